@@ -1,0 +1,71 @@
+# ----------------------------------------------------------------------------
+# Makefile    Build, check and sign off the hoptrim blocks
+# ----------------------------------------------------------------------------
+
+PYTHON       ?= python3
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+CELLS        := npn_array rstring
+CONFIGS      := signoff/bandgap.toml
+DESIGN       := designs/bandgap.toml
+SOURCES      := $(wildcard hoptrim/*.py hoptrim/*/*.py hoptrim/templates/*.j2)
+
+GDS          := $(CELLS:%=build/gds/%.gds)
+NETLISTS     := $(CELLS:%=build/netlist/%.spice)
+INSTALLED    := build/.installed
+
+.PHONY: all install layout netlist checks test signoff pending clean
+
+all: layout netlist
+
+# ============================================================================
+# Install
+# ============================================================================
+
+install: $(INSTALLED)
+
+$(INSTALLED): pyproject.toml
+	$(PYTHON) -m pip install --quiet -e .
+	@mkdir -p build && touch $@
+
+# ============================================================================
+# Cells
+# ============================================================================
+
+layout: $(GDS)
+
+netlist: $(NETLISTS)
+
+build/gds/%.gds: $(DESIGN) $(SOURCES) | $(INSTALLED)
+	$(PYTHON) -m hoptrim layout $*
+
+build/netlist/%.spice: $(DESIGN) $(SOURCES) | $(INSTALLED)
+	$(PYTHON) -m hoptrim netlist $*
+
+# ============================================================================
+# Own checks and sign-off
+# ============================================================================
+
+checks: $(GDS) | $(INSTALLED)
+	$(PYTHON) -m hoptrim.rules.guard_ring build/gds/npn_array.gds build/gds/rstring.gds
+
+signoff: $(GDS) $(NETLISTS)
+	@status=0; for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+pending:
+	@echo "signoff/pending:"
+	@grep -v '^\s*$$' signoff/pending | sed 's/^/    /'
+
+test: $(INSTALLED)
+	$(PYTHON) -m pytest -q
+	rm -rf build/gds build/netlist
+	$(MAKE) --no-print-directory all
+	$(MAKE) --no-print-directory checks
+	$(MAKE) --no-print-directory signoff
+
+clean:
+	rm -rf build
