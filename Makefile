@@ -2,11 +2,13 @@
 # Makefile    Build, check and sign off the hoptrim blocks
 # ----------------------------------------------------------------------------
 
-PYTHON       ?= python3
+BASE_PYTHON  ?= $(shell command -v python3.11 || echo $${PYTHON_EXE:-python3})
+VENV         := build/venv
+PYTHON       := $(VENV)/bin/python
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 CELLS        := npn_array rstring
-CONFIGS      := signoff/bandgap.toml
+CONFIGS      := signoff/bandgap.toml signoff/bias.toml
 DESIGN       := designs/bandgap.toml
 SOURCES      := $(wildcard hoptrim/*.py hoptrim/*/*.py hoptrim/templates/*.j2)
 
@@ -25,8 +27,10 @@ all: layout netlist
 install: $(INSTALLED)
 
 $(INSTALLED): pyproject.toml
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
 	$(PYTHON) -m pip install --quiet -e .
-	@mkdir -p build && touch $@
+	touch $@
 
 # ============================================================================
 # Cells
