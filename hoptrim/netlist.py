@@ -45,7 +45,32 @@ def npn_array_context(design):
 
 
 def rstring_context(design):
-    raise NotImplementedError("rstring netlist")
+    rstring = design.rstring
+
+    def string(prefix, first, last, count):
+        nodes = [first, *(f"{prefix}_{i}" for i in range(1, count)), last]
+        return list(zip(nodes, nodes[1:]))
+
+    # Trim segment, tap by tap
+    trim = []
+    for tap, step in enumerate(rstring.trim_step_units):
+        trim += string(f"t{tap}", f"tap{tap}", f"tap{tap + 1}", step)
+
+    strings = [
+        {"name": "R5", "units": string("r5", "r5a", "r5b", rstring.units["r5"])},
+        {"name": "R6", "units": string("r6", "r6a", "r6b", rstring.units["r6"])},
+        {"name": "R7", "units": string("r7", "r7a", "r7b", rstring.units["r7"])},
+        {"name": "R8", "units": string("r8", "r8a", "tap0", rstring.units["r8"])},
+        {"name": "RT", "units": trim},
+        {"name": "R9", "units": string("r9", f"tap{rstring.trim_taps - 1}", "r9b", rstring.units["r9"])},
+    ]
+    return {
+        "taps":    [f"tap{i}" for i in range(rstring.trim_taps)],
+        "strings": strings,
+        "dummies": 2 * rstring.dummies_each_end,
+        "w":       f"{rstring.unit_w_um:g}e-6",
+        "l":       f"{rstring.unit_l_um:g}e-6",
+    }
 
 
 CELLS = {
