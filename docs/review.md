@@ -19,7 +19,7 @@ The findings are listed below in the review's order.
 | DR7 | removed guard ring invisible to LVS and LU.b | the own closed-ring check with a 1 um gap case that must fail (tests/test_guard_ring.py), run on npn_array and rstring in `make test` | check built and run; the fault entries stay open (pending hoptrim:fault:guard_ring_removed, hoptrim:fault:guard_ring_removed_layout_check) |
 | DR8 | trim range and step not derived from HBT mismatch | the sizer's sigma(Vref) against a 40-sample ngspice run at tt | open; Q2 is four units and Q1 32 from the hand estimate of docs/provisional-sizing.md section 5 |
 | DR9 | supply errors inside the PTAT loop | the sizer's supply sensitivity against the line bench at tt and ff_hot | open, covered by the sizer and the line bench (pending bandgap:spec:line_regulation) |
-| DR10 | CI budget set for 8 cores | the first whole sign-off's CPU times, written into docs/ci-budget.md | measured for the first cells; to be measured again on the first extracted bandgap |
+| DR10 | CI budget set for 8 cores | the first whole sign-off's CPU times, written into docs/ci-budget.md | measured on 2 cores for the first two cells (35.5 s for all of .ci/run); to be measured again on the first extracted bandgap |
 
 ## 3 Cases from the second review
 
