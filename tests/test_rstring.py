@@ -2,7 +2,6 @@
 # test_rstring.py    Ordering, layout and netlist of the resistor string
 # ----------------------------------------------------------------------------
 
-import os
 import re
 from collections import Counter
 
@@ -60,7 +59,6 @@ def test_overlapping_spans_get_different_tracks():
 # Layout
 # ============================================================================
 
-@pytest.mark.skipif(not os.environ.get("PDK_ROOT"), reason="PDK_ROOT is not set")
 def test_gds_labels(tmp_path):
     import klayout.db as db
     from hoptrim.layout import kit

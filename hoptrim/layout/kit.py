@@ -27,6 +27,7 @@ LAYERS = {
     "Metal3":    (30, 0),
     "Metal3pin": (30, 2),
     "Metal3lbl": (30, 25),
+    "TRANS":     (26, 0),
     "NWell":     (31, 0),
     "EmWind":    (33, 0),
     "PolyRes":   (128, 0),

@@ -9,15 +9,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-LAYERS = {
-    "Activ":   (1, 0),
-    "Cont":    (6, 0),
-    "Metal1":  (8, 0),
-    "pSD":     (14, 0),
-    "TRANS":   (26, 0),
-    "NWell":   (31, 0),
-    "PolyRes": (128, 0),
-}
+from hoptrim.layout.kit import LAYERS as KIT_LAYERS
+
+LAYERS = {name: KIT_LAYERS[name]
+          for name in ("Activ", "Cont", "Metal1", "pSD", "TRANS", "NWell", "PolyRes")}
 
 # An HBT is counted by its TRANS region, one per npn13G2 instance whatever
 # its emitter count, so the whole transistor must sit inside the ring and
