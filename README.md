@@ -62,7 +62,7 @@ The folders are listed below.
 | hoptrim/templates/ | jinja2 netlist templates |
 | designs/ | design files, read by the netlist and layout generators |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| docs/ | notes, the review table and the CI budget |
+| docs/ | the cells datasheet, notes, the review table and the CI budget |
 | tests/ | pytest, with tests/cases for the project's own test inputs |
 
 build/ holds everything generated and is never committed.
