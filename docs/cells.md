@@ -17,6 +17,8 @@ The commands below write the views into build/.
 
 npn_array holds Q1 and Q2 of the core. Each unit is one npn13G2 instance with Nx = 1. Q2 is q2_units instances and Q1 is ratio times as many, from the design file. With the provisional design that is 4 and 32 units on a 6 by 6 active grid. Q2 takes the four centre places, so the centroids of Q1 and Q2 coincide. A full ring of 28 dummies surrounds the active grid, so every active unit has a neighbour on all four sides. Each dummy has its collector, base and emitter tied to vss, and LVS drops it as a shorted dummy. A closed p+ substrate-tie ring surrounds the array.
 
+The ring is drawn from the layers of the kit's ptap1 (Activ, pSD, Cont and Metal1) as one closed frame, because the ptap1 PCell draws only a rectangle. Magic extracts it as the substrate tie. A trial run on commit cf47ec1 with the ring replaced by bare Metal1 failed LVS with an untied substrate under the npn13G2 devices.
+
 ### 2.2 Ports
 
 The ports are listed below. The collector, base and emitter ports are labelled on Metal2 spines at the left edge. vss is labelled on the spine over the ring and on the ring's Metal1.
