@@ -51,7 +51,7 @@ build/netlist/%.spice: $(DESIGN) $(SOURCES) | $(INSTALLED)
 # ============================================================================
 
 checks: $(GDS) | $(INSTALLED)
-	$(PYTHON) -m hoptrim.rules.guard_ring build/gds/npn_array.gds build/gds/rstring.gds
+	$(PYTHON) -m hoptrim.rules.guard_ring $(GDS)
 
 signoff: $(GDS) $(NETLISTS)
 	@status=0; for config in $(CONFIGS); do \

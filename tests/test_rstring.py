@@ -44,6 +44,21 @@ def test_lopsided_row_refused():
         rstring.check_centroids(grouped)
 
 
+def test_centroid_at_the_limit_passes():
+    units = [("r5", 0), ("r6", 0), ("r6", 1)]
+    assert rstring.centroid_offsets(units)["r5"] == pytest.approx(-1.0)
+    rstring.check_centroids(units, limit=1.0)
+
+
+@pytest.mark.parametrize("units", [
+    [("r5", 0), ("r6", 0), ("r6", 1), ("r6", 2)],
+    [("r6", 0), ("r6", 1), ("r6", 2), ("r5", 0)],
+])
+def test_centroid_just_past_the_limit_fails(units):
+    with pytest.raises(rstring.OrderingError, match="r5"):
+        rstring.check_centroids(units, limit=1.0)
+
+
 def test_overlapping_spans_get_different_tracks():
     spans = [(2, 10), (5, 20), (11, 30), (21, 25)]
     tracks = rstring.assign_tracks(spans)
