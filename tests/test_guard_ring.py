@@ -7,22 +7,15 @@ import subprocess
 import sys
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
-from cases import ring_cases
+from cases import cell_cases, ring_cases
 from hoptrim import design
-from hoptrim.layout import kit, npn_array
+from hoptrim.layout import kit, npn_array, rstring
 from hoptrim.layout.placement import common_centroid
 from hoptrim.rules import guard_ring
 
 ROOT = Path(__file__).resolve().parent.parent
-
-VERDICT = {
-    0: "PASS",
-    1: "FAIL no closed tie ring",
-    2: "FAIL cannot check",
-}
 
 
 def run(capsys, *paths):
@@ -36,11 +29,11 @@ def run(capsys, *paths):
 
 @pytest.mark.parametrize("name", ring_cases.EXPECTED)
 def test_case(name, tmp_path, capsys):
-    expected = ring_cases.EXPECTED[name]
+    expected, words = ring_cases.EXPECTED[name]
     status, out = run(capsys, ring_cases.write(name, tmp_path))
 
     assert status == expected, out
-    assert VERDICT[expected] in out
+    assert words in out
     if expected == 0:
         assert "FAIL" not in out
 
@@ -122,47 +115,95 @@ def test_command_line_without_files():
 
 
 # ============================================================================
-# The real npn_array cell
+# The real cells, damaged
 # ============================================================================
 
-RING_LAYERS = ("Activ", "Metal1", "pSD", "Cont")
+BUILDERS = {
+    "npn_array": npn_array.build,
+    "rstring":   rstring.build,
+}
+
+COUNTS = {
+    "npn_array": "64 npn13G2 devices",
+    "rstring":   "101 rppd devices",
+}
+
+NO_RING    = ring_cases.NO_RING
+NO_CONTACT = ring_cases.NO_CONTACT
+OPEN_METAL = ring_cases.OPEN_METAL
+NO_PORT    = ring_cases.NO_PORT
 
 
-def remove(layout, cell, names, area):
-    for name in names:
-        shapes = cell.shapes(layout.layer(*kit.LAYERS[name]))
-        kept = db.Region(shapes) - area
-        shapes.clear()
-        shapes.insert(kept)
-
-
-def open_side(layout, cell):
-    """Ring layers cut over 1 um of the right side, the devices' own cells untouched."""
-    activ = db.Region(cell.shapes(layout.layer(*kit.LAYERS["Activ"])))
-    ring = activ.bbox().to_dtype(layout.dbu)
-    middle = ring.center().y
-    stretch = db.DBox(ring.right - 0.8, middle - 0.5, ring.right + 0.1, middle + 0.5)
-    remove(layout, cell, RING_LAYERS, db.Region(stretch.to_itype(layout.dbu)))
-
-
-def drop_contacts(layout, cell):
-    remove(layout, cell, ["Cont"], db.Region(cell.bbox()))
-
-
-@pytest.mark.parametrize("damage, expected", [
-    (None,           0),
-    (open_side,      1),
-    (drop_contacts,  1),
-])
-def test_npn_array(damage, expected, tmp_path, capsys):
+@pytest.fixture(scope="module")
+def cells(tmp_path_factory):
     plan = design.load()
-    layout, cell = npn_array.build(plan)
-    if damage:
-        damage(layout, cell)
-    path = kit.write(layout, cell, tmp_path / "npn_array.gds")
+    folder = tmp_path_factory.mktemp("cells")
+    return {name: kit.write(*build(plan), folder / f"{name}.gds") for name, build in BUILDERS.items()}
+
+
+def test_cell_counts_follow_the_design():
+    plan = design.load()
+    units = len(common_centroid(plan.npn_array.q2_units, plan.npn_array.ratio))
+    strips = len(rstring.row(plan.rstring))
+
+    assert COUNTS["npn_array"] == f"{units} npn13G2 devices"
+    assert COUNTS["rstring"] == f"{strips} rppd devices"
+
+
+@pytest.mark.parametrize("cell", BUILDERS)
+def test_cell_as_drawn(cell, cells, capsys):
+    status, out = run(capsys, cells[cell])
+
+    assert status == 0, out
+    assert f"PASS {COUNTS[cell]} inside one closed tie ring" in out
+
+
+@pytest.mark.parametrize("cell, case, words", [
+    ("npn_array", "open_side",      [NO_RING]),
+    ("npn_array", "drop_contacts",  [NO_CONTACT]),
+    ("npn_array", "corner_removed", [NO_RING]),
+    ("npn_array", "metal1_island",  [OPEN_METAL, NO_PORT]),
+    ("rstring",   "open_side",      [NO_RING]),
+    ("rstring",   "drop_contacts",  [NO_CONTACT]),
+    ("rstring",   "corner_removed", [NO_RING]),
+    ("rstring",   "metal1_island",  [OPEN_METAL, NO_PORT]),
+])
+def test_cell_damaged(cell, case, words, cells, tmp_path, capsys):
+    status, out = run(capsys, cell_cases.damaged(cells[cell], case, tmp_path))
+
+    lines = out.splitlines()
+    assert status == 1, out
+    for word in words:
+        assert any(word in line and COUNTS[cell] in line for line in lines), out
+    assert not any(": PASS " in line for line in lines)
+
+
+def test_npn_moved_into_ring_is_named(cells, tmp_path, capsys):
+    path = cell_cases.damaged(cells["npn_array"], "device_moved_1.500um", tmp_path)
     status, out = run(capsys, path)
 
-    units = len(common_centroid(plan.npn_array.q2_units, plan.npn_array.ratio))
+    assert status == 1, out
+    assert "FAIL npn13G2 at (48.400, 21.555) um has its own diffusion 0.000 um from the ring" in out
+    assert f"tie ring around {COUNTS['npn_array']}" in out
+    assert out.count(": FAIL ") == 1
+
+
+@pytest.mark.parametrize("case, expected, words", [
+    ("device_moved_0.990um", 0, "PASS 64 npn13G2 devices inside one closed tie ring"),
+    ("device_moved_0.991um", 1, "FAIL npn13G2 at (47.891, 21.555) um has its own diffusion"
+                                " 0.209 um from the ring"),
+])
+def test_npn_clearance_edge(case, expected, words, cells, tmp_path, capsys):
+    status, out = run(capsys, cell_cases.damaged(cells["npn_array"], case, tmp_path))
+
     assert status == expected, out
-    assert VERDICT[expected] in out
-    assert f" {units} npn13G2 devices" in out
+    assert words in out
+
+
+def test_rppd_moved_into_ring(cells, tmp_path, capsys):
+    path = cell_cases.damaged(cells["rstring"], "device_moved_1.500um", tmp_path)
+    status, out = run(capsys, path)
+
+    assert status == 1, out
+    assert "PASS 100 rppd devices inside one closed tie ring" in out
+    assert "FAIL no closed tie ring around 1 rppd device, (201.500, 0.000)" in out

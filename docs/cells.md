@@ -61,3 +61,53 @@ The figures below were printed by `signoff run signoff/bandgap.toml -v` on commi
 | rstring | 204.7 um by 35.9 um, 7339 um2 | no violation | 101 devices and 25 ports match | 521.6 fF | 101 rppd inside one closed tie ring |
 
 The extraction keeps capacitance only (parasitics "c"), so it reports no wire resistance.
+
+## 5 Guard-ring check
+
+### 5.1 Rules
+
+The project's own check hoptrim/rules/guard_ring.py holds every matched array inside a closed substrate-tie ring. `make checks` runs it on the GDS of every cell. A matched device is an instance of a cell that draws a TRANS marker (npn13G2) or a PolyRes marker (rppd). The devices are grouped by the innermost ring hole that holds their marker, and each group is judged by the rules below. The limits are the kit's DRC values in its KLayout rule decks.
+
+| rule | statement | limit | source |
+|---|---|---|---|
+| tie closed | Activ under pSD and outside NWell forms a closed ring around the devices. Corners that meet at one point stay apart, and every part narrower than the limit in any direction is cut out before the ring is traced. The devices' own Activ does not count as ring. | 0.15 um | Act.a, least Activ width |
+| contact | At least one contact lies inside both the ring's diffusion and Metal1. | one contact | |
+| Metal1 closed | The Metal1 that covers the ring's contacts is closed around every device of the group, with the same treatment of points and narrow parts. | 0.16 um | M1.a, least Metal1 width |
+| port | That Metal1 reaches the vss port through metals and vias. A via joins two metals only where it overlaps both by some area. | overlap above zero | the port label that signoff reads, a text on the metal's datatype 25 in the top cell (kit notes, section 2) |
+| clearance | The Activ that each device's own cell draws keeps the limit from the ring. Closer than that, it either breaks Act.b or merges with the ring, and a merged frame can form a ring hole of its own around the device. | 0.21 um | Act.b, least Activ space |
+
+The check cannot judge a file whose top cell draws a device marker itself, or whose device cell holds more than one marker, because the devices' own Activ cannot then be told from the ring. Such a file exits 2, as do a missing or unreadable file, a layout without one top cell, no matched device and no vss label.
+
+### 5.2 Cases
+
+Each rule has a drawn case just inside and just past its limit, typed by tests/cases/ring_cases.py. The table lists them.
+
+| rule | just inside, passes | just past, fails |
+|---|---|---|
+| tie closed | abutting_pieces, activ_corner_0.150um, activ_diagonal_0.107um, psd_leaves_0.150um, nwell_leaves_0.150um | gap_1dbu, activ_corner_point, activ_corner_0.149um, activ_diagonal_0.106um, psd_corner_point, psd_gap_1dbu, psd_leaves_0.149um, nwell_leaves_0.149um |
+| contact | closed | no_contacts, contacts_beside_ring |
+| Metal1 closed | metal1_leaves_0.160um | metal1_corner_point, metal1_gap_1dbu, metal1_leaves_0.159um |
+| port | port_via_overlap_1dbu | port_via_touching, port_on_other_metal1 |
+| clearance | npn_clearance_0.210um | npn_clearance_0.209um, npn_touching_ring, npn_merged_into_ring |
+
+The diagonal cases run each side 0.106 um or 0.107 um into the cut corner, so the sides meet across a neck of 0.106 times root 2 (0.1499 um) or 0.107 times root 2 (0.1513 um). The corner cases put back one square of 0.149 um or 0.150 um, which is the neck's width. The cases npn_nearest_right and npn_nearest_top put the nearest side of the ring at 0.209 um on one side and 0.3 um on the other, and both must report 0.209 um.
+
+### 5.3 Damaged cells
+
+tests/cases/cell_cases.py damages a copy of a cell's GDS as drawn from the design file. The table lists what tests/test_guard_ring.py makes of each case, from its pytest run.
+
+| case | damage | npn_array | rstring |
+|---|---|---|---|
+| open_side | every ring layer cut over 1 um of the right side | fails, no closed tie ring | fails, no closed tie ring |
+| drop_contacts | every contact of the top cell removed | fails, no contact | fails, no contact |
+| corner_removed | the ring's Activ without its top right corner square, so two sides meet at a point | fails, no closed tie ring | fails, no closed tie ring |
+| metal1_island | the ring's Metal1 removed but for an island over two contacts of the right side | fails, Metal1 not closed and not joined to vss | fails, Metal1 not closed and not joined to vss |
+| device_moved_1.500um | the device nearest the middle of the right side moved 1.5 um towards the ring | fails, npn13G2 at (48.400, 21.555) um 0.000 um from the ring | fails, one rppd outside the ring |
+| device_moved_0.990um | the same device moved 0.990 um | passes, 0.210 um by hand | not run |
+| device_moved_0.991um | the same device moved 0.991 um | fails, npn13G2 at (47.891, 21.555) um 0.209 um from the ring | not run |
+
+The distances follow from the drawing by hand. The npn13G2 PCell draws its own Activ 0.2 um inside its outline, and npn_array leaves 1.0 um from the outline to the ring, so the clearance is 1.2 um less the shift. The device in column 7 and row 3 sits at 7 times 6.70 um and 3 times 7.11 um, and its TRANS centre lies 0.225 um above the PCell origin.
+
+### 5.4 Known limit
+
+The check counts one contact as enough to tie the ring. It does not check contact density along the ring, so a ring with a single contact passes.
