@@ -151,6 +151,17 @@ def _contacts_beside():
     return layout
 
 
+def _single_contact():
+    """Ring with one contact, on its bottom side."""
+    layout, page = sheet()
+    page.ringed_bars(0, 0, contacts=False)
+    x1, y1, _, _ = INNER
+    half = CUT_SIZE / 2
+    page.box("Cont", x1 + 1.0 - half, y1 - RING_WIDTH / 2 - half,
+             x1 + 1.0 + half, y1 - RING_WIDTH / 2 + half)
+    return layout
+
+
 def _nwell(x1, y1, x2, y2):
     layout, page = sheet()
     page.ringed_bars(0, 0)
@@ -393,6 +404,7 @@ CASES = {
     "nwell_leaves_0.150um":    (0, PASSES,     lambda: _nwell(INNER[2] + 0.150, 1.0, INNER[2] + 1.0, 2.0)),
 
     # Contacts between diffusion and Metal1
+    "single_contact":          (0, PASSES,     _single_contact),
     "no_contacts":             (1, NO_CONTACT, lambda: _ringed(contacts=False)),
     "no_metal1":               (1, NO_CONTACT, lambda: _ringed(metal=False)),
     "contacts_beside_ring":    (1, NO_CONTACT, _contacts_beside),

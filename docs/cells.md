@@ -85,7 +85,7 @@ Each rule has a drawn case just inside and just past its limit, typed by tests/c
 | rule | just inside, passes | just past, fails |
 |---|---|---|
 | tie closed | abutting_pieces, activ_corner_0.150um, activ_diagonal_0.107um, psd_leaves_0.150um, nwell_leaves_0.150um | gap_1dbu, activ_corner_point, activ_corner_0.149um, activ_diagonal_0.106um, psd_corner_point, psd_gap_1dbu, psd_leaves_0.149um, nwell_leaves_0.149um |
-| contact | closed | no_contacts, contacts_beside_ring |
+| contact | single_contact | no_contacts, contacts_beside_ring |
 | Metal1 closed | metal1_leaves_0.160um | metal1_corner_point, metal1_gap_1dbu, metal1_leaves_0.159um |
 | port | port_via_overlap_1dbu | port_via_touching, port_on_other_metal1 |
 | clearance | npn_clearance_0.210um | npn_clearance_0.209um, npn_touching_ring, npn_merged_into_ring |
@@ -110,4 +110,4 @@ The distances follow from the drawing by hand. The npn13G2 PCell draws its own A
 
 ### 5.4 Known limit
 
-The check counts one contact as enough to tie the ring. It does not check contact density along the ring, so a ring with a single contact passes.
+The check counts one contact as enough to tie the ring. It does not check contact density along the ring, so a ring with a single contact passes (case single_contact).
