@@ -289,7 +289,7 @@ def ring_faults(ring, devices, contacts, metal1, net, dbu):
         faults.append("no contact joins the ring's diffusion to Metal1")
 
     covers = [polygon for polygon in metal1.interacting(cuts).each()]
-    closed = [polygon for polygon in covers if markers.outside(hull(polygon)).is_empty()]
+    closed = [polygon for polygon in covers if markers.not_inside(hull(polygon)).is_empty()]
     if not cuts.is_empty() and not closed:
         faults.append(f"the ring's Metal1 is not closed, or narrower than {METAL1_WIDTH} um"
                       f" (M1.a) somewhere")

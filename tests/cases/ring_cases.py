@@ -238,6 +238,15 @@ def _right_side(layers, keep):
     return layout
 
 
+def _open_metal1_plate():
+    """Metal1 open on the right side, with a plate from the bottom side over half of each bar."""
+    layout = _right_side(("Metal1",), 0.0)
+    page = Sheet(layout, layout.top_cell())
+    x1, y1, x2, _ = INNER
+    page.box("Metal1", x1, y1, x2, BAR_LENGTH / 2)
+    return layout
+
+
 def _port_through_via(overlap, label=True):
     """Port label on a Metal2 strap whose via overlaps the ring's Metal1 by overlap um."""
     layout, page = sheet()
@@ -414,6 +423,7 @@ CASES = {
     "metal1_gap_1dbu":         (1, OPEN_METAL, lambda: _right_side(("Metal1",), 0.0)),
     "metal1_leaves_0.159um":   (1, OPEN_METAL, lambda: _right_side(("Metal1",), 0.159)),
     "metal1_leaves_0.160um":   (0, PASSES,     lambda: _right_side(("Metal1",), 0.160)),
+    "metal1_open_plate":       (1, OPEN_METAL, _open_metal1_plate),
 
     # Metal1 joined to the vss port
     "port_via_overlap_1dbu":   (0, PASSES,     lambda: _port_through_via(DBU)),

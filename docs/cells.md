@@ -86,11 +86,11 @@ Each rule has a drawn case just inside and just past its limit, typed by tests/c
 |---|---|---|
 | tie closed | abutting_pieces, activ_corner_0.150um, activ_diagonal_0.107um, psd_leaves_0.150um, nwell_leaves_0.150um | gap_1dbu, activ_corner_point, activ_corner_0.149um, activ_diagonal_0.106um, psd_corner_point, psd_gap_1dbu, psd_leaves_0.149um, nwell_leaves_0.149um |
 | contact | single_contact | no_contacts, contacts_beside_ring |
-| Metal1 closed | metal1_leaves_0.160um | metal1_corner_point, metal1_gap_1dbu, metal1_leaves_0.159um |
+| Metal1 closed | metal1_leaves_0.160um | metal1_corner_point, metal1_gap_1dbu, metal1_leaves_0.159um, metal1_open_plate |
 | port | port_via_overlap_1dbu | port_via_touching, port_on_other_metal1 |
 | clearance | npn_clearance_0.210um | npn_clearance_0.209um, npn_touching_ring, npn_merged_into_ring |
 
-The diagonal cases run each side 0.106 um or 0.107 um into the cut corner, so the sides meet across a neck of 0.106 times root 2 (0.1499 um) or 0.107 times root 2 (0.1513 um). The corner cases put back one square of 0.149 um or 0.150 um, which is the neck's width. The cases npn_nearest_right and npn_nearest_top put the nearest side of the ring at 0.209 um on one side and 0.3 um on the other, and both must report 0.209 um.
+The diagonal cases run each side 0.106 um or 0.107 um into the cut corner, so the sides meet across a neck of 0.106 times root 2 (0.1499 um) or 0.107 times root 2 (0.1513 um). The corner cases put back one square of 0.149 um or 0.150 um, which is the neck's width. The case metal1_open_plate leaves the Metal1 ring open and joins a plate over the lower half of every bar to it, so that each bar lies partly on the Metal1 and none lies wholly outside it. The cases npn_nearest_right and npn_nearest_top put the nearest side of the ring at 0.209 um on one side and 0.3 um on the other, and both must report 0.209 um.
 
 ### 5.3 Damaged cells
 
