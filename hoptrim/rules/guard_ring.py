@@ -143,14 +143,15 @@ def find_devices(layout, top):
             found.append((kind, marker, shapes.cell_index(), shapes.trans()))
             shapes.next()
 
-    cells = {cell for _, _, cell, _ in found}
-    for kind, marker, cell, _ in found:
+    flat_drawn = [(kind, marker) for kind, marker, cell, _ in found if cell == top.cell_index()]
+    if flat_drawn:
+        kind, marker = flat_drawn[0]
         centre = marker.bbox().center().to_dtype(layout.dbu)
-        if cell == top.cell_index():
-            raise CheckError(f"{kind} at ({centre.x:.3f}, {centre.y:.3f}) um is drawn in the top"
-                             f" cell, so its own diffusion cannot be told from the ring")
+        raise CheckError(f"{kind} at ({centre.x:.3f}, {centre.y:.3f}) um is drawn in the top"
+                         f" cell, so its own diffusion cannot be told from the ring")
 
     # Markers drawn in each device cell, once per cell and not per instance
+    cells = {cell for _, _, cell, _ in found}
     for cell in cells:
         markers = sum(layout.cell(cell).shapes(index).size()
                       for index in (layer_index(layout, name) for name in DEVICES.values())
