@@ -12,11 +12,13 @@ CONFIGS      := signoff/bandgap.toml signoff/bias.toml
 DESIGN       := designs/bandgap.toml
 SOURCES      := $(wildcard hoptrim/*.py hoptrim/*/*.py hoptrim/templates/*.j2)
 
+JOBS         ?= $(shell nproc)
+
 GDS          := $(CELLS:%=build/gds/%.gds)
 NETLISTS     := $(CELLS:%=build/netlist/%.spice)
 INSTALLED    := build/.installed
 
-.PHONY: all install layout netlist checks test signoff pending clean
+.PHONY: all install fit derive report model-check layout netlist checks test signoff pending clean
 
 all: layout netlist
 
@@ -31,6 +33,25 @@ $(INSTALLED): pyproject.toml
 	$(PYTHON) -m pip install --quiet --upgrade pip
 	$(PYTHON) -m pip install --quiet -e .
 	touch $@
+
+# ============================================================================
+# Model
+# ============================================================================
+
+fit: | $(INSTALLED)
+	$(PYTHON) -m hoptrim fit -j $(JOBS)
+
+derive: | $(INSTALLED)
+	$(PYTHON) -m hoptrim derive
+
+report: | $(INSTALLED)
+	$(PYTHON) -m hoptrim report -j $(JOBS)
+
+# Remake every fit and the derivation from the kit and hold them to the committed files
+model-check: | $(INSTALLED)
+	$(PYTHON) -m hoptrim fit --check -j $(JOBS)
+	$(PYTHON) -m hoptrim derive --out build/derivation.md
+	diff -u reports/derivation.md build/derivation.md
 
 # ============================================================================
 # Cells
@@ -66,6 +87,7 @@ pending:
 
 test: $(INSTALLED)
 	$(PYTHON) -m pytest -q
+	$(MAKE) --no-print-directory model-check
 	rm -rf build/gds build/netlist
 	$(MAKE) --no-print-directory all
 	$(MAKE) --no-print-directory checks

@@ -4,16 +4,26 @@
 
 import argparse
 import importlib
+import os
 import sys
 from pathlib import Path
 
 from hoptrim import design as design_file
 from hoptrim import netlist
 
+class FitCheckError(Exception):
+    pass
+
+
 GENERATORS = {
     "npn_array": "hoptrim.layout.npn_array",
     "rstring":   "hoptrim.layout.rstring",
 }
+
+
+# Errors of the model steps that end the command with their one-line reason
+HANDLED = {"SpiceError", "FitError", "FitFileError", "CardError", "VbeError", "DeriveError",
+           "PredictError"}
 
 
 def _layout(args):
@@ -32,6 +42,49 @@ def _netlist(args):
     print(f"hoptrim: wrote {path}")
 
 
+def _fit(args):
+    from hoptrim import fit
+
+    kinds = list(fit.KINDS) if args.kind == "all" else [args.kind]
+    failed = []
+    for kind in kinds:
+        for corner in args.corner or fit.corners(kind):
+            if args.check:
+                found = fit.check(kind, corner, args.jobs, args.out, args.remade)
+                for line in found:
+                    print(f"hoptrim: {kind} {corner}: {line}", file=sys.stderr)
+                failed += found
+                print(f"hoptrim: {kind} {corner}: {len(found)} values differ")
+            else:
+                path = fit.make(kind, corner, args.jobs, args.out)
+                print(f"hoptrim: wrote {path}")
+    if failed:
+        raise FitCheckError(f"{len(failed)} fitted values differ from the committed files")
+
+
+def _vbe(args):
+    from hoptrim import vbe
+
+    values = vbe.vbe(args.corner, args.bias, args.current, args.temp, args.fits)
+    for temp, value in zip(args.temp, values):
+        print(f"{temp:g} {value:.6f}")
+
+
+def _derive(args):
+    from hoptrim import derive
+
+    path = derive.write_report(args.out)
+    print(f"hoptrim: wrote {path}")
+
+
+def _predict(args):
+    from hoptrim import predict
+
+    codes = predict.parse_codes(args.codes)
+    result = predict.predict(args.design, args.corner, codes, args.fits)
+    print(predict.render(result), end="")
+
+
 def _parser():
     parser = argparse.ArgumentParser(prog="hoptrim")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -47,6 +100,35 @@ def _parser():
     cells.add_argument("--design", default="bandgap")
     cells.add_argument("--out", default="build/netlist")
     cells.set_defaults(run=_netlist)
+
+    fits = commands.add_parser("fit", help="fit the device models from the kit")
+    fits.add_argument("kind", nargs="?", default="all", choices=["all", "hbt", "mos"])
+    fits.add_argument("--corner", nargs="+")
+    fits.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    fits.add_argument("--out", default="models/fit")
+    fits.add_argument("--check", action="store_true",
+                      help="remake into --remade and compare with --out")
+    fits.add_argument("--remade", default="build/fit")
+    fits.set_defaults(run=_fit)
+
+    vbe = commands.add_parser("vbe", help="VBE(T) from the fits")
+    vbe.add_argument("--corner", required=True)
+    vbe.add_argument("--bias", required=True, choices=["constant", "ptat"])
+    vbe.add_argument("--current", required=True, type=float, help="in A, 1e-7 to 1e-5")
+    vbe.add_argument("--temp", required=True, type=float, nargs="+")
+    vbe.add_argument("--fits", default="models/fit")
+    vbe.set_defaults(run=_vbe)
+
+    derive = commands.add_parser("derive", help="derive the equations and compare with the paper")
+    derive.add_argument("--out", default="reports/derivation.md")
+    derive.set_defaults(run=_derive)
+
+    predict = commands.add_parser("predict", help="Vref(T) of a design from the model")
+    predict.add_argument("design")
+    predict.add_argument("--corner", default="tt")
+    predict.add_argument("--codes", default="8,4")
+    predict.add_argument("--fits", default="models/fit")
+    predict.set_defaults(run=_predict)
     return parser
 
 
@@ -54,7 +136,12 @@ def main(argv=None):
     args = _parser().parse_args(argv)
     try:
         args.run(args)
-    except (design_file.DesignError, OSError) as error:
+    except (design_file.DesignError, OSError, FitCheckError) as error:
+        print(f"hoptrim: {error}", file=sys.stderr)
+        return 1
+    except Exception as error:
+        if type(error).__name__ not in HANDLED:
+            raise
         print(f"hoptrim: {error}", file=sys.stderr)
         return 1
     return 0

@@ -8,7 +8,7 @@ The project is at its first cells. The table lists what is built now.
 
 | part | state |
 |---|---|
-| designs/bandgap.toml | provisional sizes from a hand calculation (docs/provisional-sizing.md) |
+| designs/bandgap.toml | provisional sizes from a hand calculation (doc/provisional-sizing.md) |
 | npn_array | Q1 and Q2 as a 1:8 common centroid with dummies and a substrate-tie ring |
 | rstring | R5 to R9 and the 16 magnitude-trim taps as interdigitated rppd strips |
 | guard-ring check | the project's own check that every matched array sits inside a closed tie ring |
@@ -62,7 +62,7 @@ The folders are listed below.
 | hoptrim/templates/ | jinja2 netlist templates |
 | designs/ | design files, read by the netlist and layout generators |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| docs/ | the cells datasheet, notes, the review table and the CI budget |
+| doc/ | the cells datasheet, notes, the design review table and the CI budget |
 | tests/ | pytest, with tests/cases for the project's own test inputs |
 
 build/ holds everything generated and is never committed.

@@ -2,7 +2,7 @@
 
 ## 1 Overview
 
-The bandgap's first two cells are npn_array and rstring. Both are drawn by KLayout Python generators from designs/bandgap.toml, with the kit's SG13_dev PCells. Their schematics come from jinja2 templates in hoptrim/templates and are written apart from the layout. The sizes are provisional (docs/provisional-sizing.md).
+The bandgap's first two cells are npn_array and rstring. Both are drawn by KLayout Python generators from designs/bandgap.toml, with the kit's SG13_dev PCells. Their schematics come from jinja2 templates in hoptrim/templates and are written apart from the layout. The sizes are provisional (doc/provisional-sizing.md).
 
 The commands below write the views into build/.
 

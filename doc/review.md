@@ -16,10 +16,10 @@ The findings are listed below in the review's order.
 | DR4 | loop stability never measured | the stab bench with the rows loop_phase_margin and loop_gain_margin, and its unity-gain frequency against a hand calculation at tt | open, covered by the benches step (pending bandgap:spec:loop_phase_margin) |
 | DR5 | amplifier pair above the HBT's 1.6 V | the op bench's largest VCE at the trim codes' ends (row hbt_vce) | open, covered by the benches step (pending bandgap:spec:hbt_vce) |
 | DR6 | start-up figures that pass a dead core | a dead core must fail and an early start prints 0, with the final value from an .op in the same deck | open, covered by the start-up bench (pending bandgap:spec:startup_fast) |
-| DR7 | removed guard ring invisible to LVS and LU.b | the own closed-ring check with a 1 um gap case that must fail (tests/test_guard_ring.py), run on npn_array and rstring in `make test`, with the rules and cases of docs/cells.md section 5 | check built and run; the fault entries stay open until the top cell exists (pending hoptrim:fault:guard_ring_removed, hoptrim:fault:guard_ring_removed_layout_check), see below |
-| DR8 | trim range and step not derived from HBT mismatch | the sizer's sigma(Vref) against a 40-sample ngspice run at tt | open; Q2 is four units and Q1 32 from the hand estimate of docs/provisional-sizing.md section 5 |
+| DR7 | removed guard ring invisible to LVS and LU.b | the own closed-ring check with a 1 um gap case that must fail (tests/test_guard_ring.py), run on npn_array and rstring in `make test`, with the rules and cases of doc/cells.md section 5 | check built and run; the fault entries stay open until the top cell exists (pending hoptrim:fault:guard_ring_removed, hoptrim:fault:guard_ring_removed_layout_check), see below |
+| DR8 | trim range and step not derived from HBT mismatch | the sizer's sigma(Vref) against a 40-sample ngspice run at tt | open; Q2 is four units and Q1 32 from the hand estimate of doc/provisional-sizing.md section 5 |
 | DR9 | supply errors inside the PTAT loop | the sizer's supply sensitivity against the line bench at tt and ff_hot | open, covered by the sizer and the line bench (pending bandgap:spec:line_regulation) |
-| DR10 | CI budget set for 8 cores | the first whole sign-off's CPU times, written into docs/ci-budget.md | measured on 2 cores for the first two cells (35.5 s for all of .ci/run); to be measured again on the first extracted bandgap |
+| DR10 | CI budget set for 8 cores | the first whole sign-off's CPU times, written into doc/ci-budget.md | measured on 2 cores for the first two cells (35.5 s for all of .ci/run); to be measured again on the first extracted bandgap |
 
 ## 3 Cases from the second review
 
