@@ -23,7 +23,7 @@ GENERATORS = {
 
 # Errors of the model steps that end the command with their one-line reason
 HANDLED = {"SpiceError", "FitError", "FitFileError", "CardError", "VbeError", "DeriveError",
-           "PredictError"}
+           "PredictError", "MosError", "ReportError"}
 
 
 def _layout(args):
@@ -85,6 +85,17 @@ def _predict(args):
     print(predict.render(result), end="")
 
 
+def _report(args):
+    from hoptrim import report
+
+    command = "hoptrim report" + (f" --out {args.out}" if args.out != str(report.OUT.relative_to(report.ROOT)) else "")
+    path, failed = report.write(args.out, args.fits, args.jobs, command=command)
+    print(f"hoptrim: wrote {path}")
+    if failed:
+        names = "; ".join(f"{row[0]}, {row[1]}" for row in failed)
+        raise report.ReportError(f"{len(failed)} comparisons fail: {names}")
+
+
 def _parser():
     parser = argparse.ArgumentParser(prog="hoptrim")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -129,6 +140,12 @@ def _parser():
     predict.add_argument("--codes", default="8,4")
     predict.add_argument("--fits", default="models/fit")
     predict.set_defaults(run=_predict)
+
+    report = commands.add_parser("report", help="write the model report with its comparisons")
+    report.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    report.add_argument("--out", default="reports/model.md")
+    report.add_argument("--fits", default="models/fit")
+    report.set_defaults(run=_report)
     return parser
 
 

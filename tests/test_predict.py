@@ -1,0 +1,259 @@
+# ----------------------------------------------------------------------------
+# test_predict.py    Vref(T) prediction and its first-order check
+# ----------------------------------------------------------------------------
+
+import math
+import shutil
+
+import pytest
+
+from hoptrim import cli, derive, predict
+from hoptrim.design import ROOT
+from hoptrim.fit import store
+from hoptrim.predict import PredictError
+
+DESIGN = ROOT / "designs" / "bandgap.toml"
+
+
+def _variant(tmp_path, old, new):
+    text = DESIGN.read_text()
+    assert old in text
+    path = tmp_path / "bandgap.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def _line(text, key):
+    return next(line for line in text.splitlines() if line.startswith(key))
+
+
+# ============================================================================
+# Prediction on the provisional design
+# ============================================================================
+
+@pytest.fixture(scope="module")
+def typical():
+    return predict.predict(DESIGN, "tt", (8, 4))
+
+
+def test_prediction_covers_the_range_in_5c_steps(typical):
+    temps = [point.temp_c for point in typical.points]
+    assert temps[0] == -40.0 and temps[-1] == 125.0
+    assert all(b - a == 5.0 for a, b in zip(temps, temps[1:]))
+
+
+def test_prediction_is_marked_provisional(typical):
+    assert "provisional" in typical.status
+    assert "# design status: provisional" in predict.render(typical)
+
+
+def test_prediction_adds_the_compensation_to_the_first_order_vref(typical):
+    model = predict.load_model(DESIGN)
+    card = predict.kitcard.rppd("res_typ")
+    for point in typical.points:
+        r9 = predict._resistance(model.r9_ohm, 1.0, card, point.temp_c)
+        added = r9 * (point.ictat_a + point.icq5_a)
+        assert point.vref_v == pytest.approx(point.first_v + added, abs=1e-12)
+        assert point.icq5_a == pytest.approx(max(0.0, point.inm18_a - model.alpha * point.ictat_a))
+
+
+def test_first_order_vref_at_25c_against_hand_calculation(typical):
+    model = predict.load_model(DESIGN)
+    fits = predict.vbe.load("hbt_typ")
+    point = next(p for p in typical.points if p.temp_c == 25.0)
+    card = predict.kitcard.rppd("res_typ")
+    r5, r8, r9, rc = (predict._resistance(value, 1.0, card, 25.0)
+                      for value in (model.r5_ohm, model.r8_ohm, model.r9_ohm, model.rc_ohm))
+    thermal = 1.380649e-23 * 298.15 / 1.602176634e-19
+    nf = predict._emission(fits, 1e-7, 1e-6, 25.0)
+
+    # G VBE2 + 2 nF VT ln 8 (R5 + R9)/R8 at r = 1
+    hand = (1 + (r5 + r9) / rc) * point.vbe2_v + 2 * nf * thermal * math.log(8) * (r5 + r9) / r8
+    assert point.first_v == pytest.approx(hand, rel=1e-4)
+
+
+def test_render_prints_every_temperature_and_the_figures(typical):
+    text = predict.render(typical)
+    assert len([line for line in text.splitlines() if line[:1] == " "]) == 34 + 1
+    for key in ("box_tc_ppm", "first_tc_ppm", "extrema_c", "t1_c"):
+        _line(text, key)
+    assert float(_line(text, "box_tc_ppm").split()[1]) == pytest.approx(typical.box_tc_ppm, abs=1e-3)
+
+
+def test_higher_magnitude_code_raises_vref():
+    low = predict.predict(DESIGN, "tt", (7, 4), temps_c=(-40.0, 27.0, 125.0))
+    high = predict.predict(DESIGN, "tt", (9, 4), temps_c=(-40.0, 27.0, 125.0))
+    assert high.points[1].first_v > low.points[1].first_v
+
+
+@pytest.mark.parametrize("corner", ["ss_cold", "ff_hot", "sf_hot_low", "fs_cold_high"])
+def test_prediction_runs_at_every_corner(corner):
+    result = predict.predict(DESIGN, corner, (8, 4))
+    assert len(result.points) == 34 and math.isfinite(result.box_tc_ppm)
+
+
+# ============================================================================
+# Codes and the crossover
+# ============================================================================
+
+def test_reset_code_gives_equal_branch_currents():
+    model = predict.load_model(DESIGN)
+    assert predict.ratio_of_code(model, model.mag_reset) == 1.0
+    assert predict.ratio_of_code(model, model.mag_reset + 1) == pytest.approx(1 + model.mag_step)
+
+
+@pytest.mark.parametrize("codes", [(16, 4), (-1, 4), (8, 8), (8, -1)])
+def test_code_outside_its_range_fails(codes):
+    with pytest.raises(PredictError, match="code"):
+        predict.predict(DESIGN, "tt", codes, temps_c=(-40.0, 27.0, 125.0))
+
+
+@pytest.mark.parametrize("text", ["8", "8,4,1", "a,4", "8;4", ""])
+def test_garbled_codes_fail(text):
+    with pytest.raises(PredictError, match="codes"):
+        predict.parse_codes(text)
+
+
+def _point(temp, ictat, inm18):
+    return predict.Point(temp, 0.0, 0.0, 0.0, ictat, inm18, 0.0)
+
+
+def test_crossover_interpolates_where_inm18_falls_below_alpha_ictat():
+    points = [_point(20.0, 1.0, 2.2), _point(25.0, 1.0, 1.8)]
+    assert predict.crossover(points, 2.0) == pytest.approx(22.5)
+
+
+def test_crossover_takes_only_a_falling_edge():
+    rising = [_point(20.0, 1.0, 1.8), _point(25.0, 1.0, 2.2)]
+    assert predict.crossover(rising, 2.0) is None
+    assert predict.crossover(list(reversed(rising)), 2.0) is None
+
+
+def test_no_crossover_in_range_gives_none():
+    points = [_point(t, 1.0, 3.0) for t in (20.0, 25.0, 30.0)]
+    assert predict.crossover(points, 2.0) is None
+
+
+# ============================================================================
+# Bad input
+# ============================================================================
+
+def test_unknown_corner_fails():
+    with pytest.raises(PredictError, match="unknown corner 'nokit'"):
+        predict.predict(DESIGN, "nokit", (8, 4))
+
+
+def test_missing_design_fails(tmp_path):
+    with pytest.raises(PredictError, match="design file not found"):
+        predict.load_model(tmp_path / "absent.toml")
+
+
+def test_garbled_design_fails(tmp_path):
+    path = tmp_path / "bandgap.toml"
+    path.write_text("[prediction\nr5_kohm = 40\n")
+    with pytest.raises(PredictError, match="not a readable TOML"):
+        predict.load_model(path)
+
+
+def test_design_without_prediction_table_fails(tmp_path):
+    path = _variant(tmp_path, "[prediction]", "[predictions]")
+    with pytest.raises(PredictError, match=r"table \[prediction\] is missing"):
+        predict.load_model(path)
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("r8_kohm     = 29.8", "r8_kohm     = \"29.8\"", "not a number"),
+    ("r8_kohm     = 29.8", "r8_kohm     = 0.0", "must be above 0"),
+    ("r9_kohm", "r9_ohms", "'r9_kohm' is missing"),
+    ("mag_codes   = 16", "mag_codes   = 16.5", "whole number"),
+])
+def test_bad_prediction_value_fails(tmp_path, old, new, words):
+    path = _variant(tmp_path, old, new)
+    with pytest.raises(PredictError, match=words):
+        predict.load_model(path)
+
+
+def test_missing_fit_file_fails(tmp_path):
+    for name in ("hbt_typ.toml", "hbt_bcs.toml", "hbt_wcs.toml"):
+        shutil.copy(store.FIT_DIR / name, tmp_path / name)
+    with pytest.raises(store.FitFileError, match="mos_hv_tt.toml"):
+        predict.predict(DESIGN, "tt", (8, 4), fit_dir=tmp_path)
+
+
+def test_garbled_limits_fail(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text("[[corner]]\nname = \"tt\"\n")
+    with pytest.raises(PredictError, match="without name or process"):
+        predict.predict(DESIGN, "tt", (8, 4), limits=path)
+
+
+def test_command_prints_the_curve(capsys):
+    assert cli.main(["predict", str(DESIGN), "--corner", "tt", "--codes", "8,4"]) == 0
+    text = capsys.readouterr().out
+    assert text.startswith("# hoptrim predict")
+    _line(text, "t1_c")
+
+
+@pytest.mark.parametrize("arguments, words", [
+    (["--corner", "nokit"], "unknown corner 'nokit'"),
+    (["--codes", "8"], "codes '8'"),
+    (["--fits", "absent"], "absent"),
+])
+def test_command_refuses_with_one_line(capsys, arguments, words):
+    assert cli.main(["predict", str(DESIGN)] + arguments) != 0
+    error = capsys.readouterr().err
+    assert len(error.strip().splitlines()) == 1 and words in error
+
+
+# ============================================================================
+# First-order Vref against a pair run
+# ============================================================================
+
+def test_first_order_vref_against_ngspice(tmp_path):
+    rows = predict.first_order_against_ngspice(DESIGN, "hbt_typ", folder=tmp_path)
+    assert [row["temp_c"] for row in rows] == [-40.0, 27.0, 125.0]
+    for row in rows:
+        assert abs(row["error_pct"]) <= predict.PAIR_LIMIT_PCT, row
+        assert row["pass"]
+
+
+def _pair(scale_delta=1.0, swap=False):
+    """A synthetic pair run from the fits themselves, on the 1 C grid."""
+    fits = predict.vbe.load("hbt_typ")
+    temps = [float(t) for t in predict.hbt.sweep_temps()]
+    vbe2 = predict.vbe.evaluate(fits, "ptat", 2e-6, temps)
+    vbe1 = predict.vbe.evaluate(fits, "ptat", 2e-6 / 8, temps)
+    vbe1 = [b - scale_delta * (b - a) for a, b in zip(vbe1, vbe2)]
+    return (temps, vbe1, vbe2) if swap else (temps, vbe2, vbe1)
+
+
+def test_first_order_check_passes_the_fits_own_pair():
+    rows = predict.first_order_against_ngspice(DESIGN, simulated=_pair())
+    assert all(row["pass"] for row in rows)
+
+
+@pytest.mark.parametrize("pair", [_pair(scale_delta=2.0), _pair(swap=True), _pair(scale_delta=1.02)])
+def test_first_order_check_fails_a_doubled_swapped_or_slightly_wrong_difference(pair):
+    rows = predict.first_order_against_ngspice(DESIGN, simulated=pair)
+    assert not all(row["pass"] for row in rows)
+
+
+def test_pair_run_off_the_grid_fails(tmp_path):
+    path = tmp_path / "pair.txt"
+    path.write_text("".join(f"{t} 0.7 0.65\n" for t in range(-40, 126, 5)))
+    with pytest.raises(PredictError, match="temperatures"):
+        predict.read_pair(path)
+
+
+def test_pair_run_with_an_unparsed_line_fails(tmp_path):
+    path = tmp_path / "pair.txt"
+    path.write_text("-40 0.7 0.65\n-39 nan-ish 0.65\n")
+    with pytest.raises(predict.spice.SpiceError):
+        predict.read_pair(path)
+
+
+def test_pair_run_missing_a_temperature_fails():
+    temps, vbe2, vbe1 = _pair()
+    del temps[67], vbe2[67], vbe1[67]
+    with pytest.raises(PredictError, match="27 C"):
+        predict.first_order_against_ngspice(DESIGN, simulated=(temps, vbe2, vbe1))
