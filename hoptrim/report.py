@@ -206,9 +206,11 @@ def comparisons(fit_dir, workers, folder):
 def prediction_section():
     lines = ["## 5 Prediction", "",
              "The table gives `hoptrim predict designs/bandgap.toml --corner <corner> --codes 8,4` "
-             "at every corner of the limits file. The design's compensation values are "
-             "provisional and set by hand, so these figures show the model at work and are not "
-             "the design's performance.", ""]
+             "at every corner of the limits file. The design's resistor and compensation values "
+             "are provisional until the sizer writes them, so these figures show the model at "
+             "work and are not the design's performance. The first-order TC is that of Vref "
+             "without the term R9 (ICTAT + ICQ5), which in this core carries part of the "
+             "first-order balance.", ""]
     rows = []
     for corner in CORNERS:
         result = predict.predict(DESIGN, corner, (8, 4))
