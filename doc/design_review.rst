@@ -1,0 +1,276 @@
+Design review
+=============
+
+1 Scope
+-------
+
+This table tracks the findings DR1 to DR11 of the design review of the plan,
+the second-review case R2-1, and the review of the chosen core (section 3). A
+finding is closed only when the test or run in its row exists and passes. A
+row that names a later step stays open until that step lands.
+
+2 Findings
+----------
+
+The findings are listed below in the review's order. Severity is the
+review's own ranking, most severe first within DR1 to DR11.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 24 26 10
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+     - state
+   * - DR1
+     - at tt a sizer that minimises TC gives 1.04 V and fails vref_untrimmed
+     - blocks a row
+     - Vref = G VBG with G from Rc across Q2's junction (doc/core.md)
+     - derivation half: tests/test_derive.py
+       (test_first_order_vref_reduces_to_the_paper_under_the_mapping,
+       test_a_gain_other_than_one_differs,
+       test_first_order_vref_scales_vbe2_by_g). Sizer half: the solve at tt
+       in 1.15 V to 1.30 V with a model box TC below 15 ppm/C
+     - derivation half closed, sizer half open (pending hoptrim:sizer:solve)
+   * - DR2
+     - a model without nF(T) is 1.5 % low at 125 C and fails model_vref
+     - blocks a row
+     - nF(T) fitted per HBT corner and carried through the derivation and
+       `hoptrim vbe`
+     - tests/test_vbe.py (``hoptrim vbe`` against fresh ngspice runs within
+       0.3 mV, and 0.3 % at 125 C, at every HBT corner, and a model without
+       nF(T) that must fail), tests/test_predict.py (first-order Vref against
+       a pair run within 0.1 %), and reports/model.md section 4
+     - closed for the fits, model_vref stays open until the whole netlist
+       exists
+   * - DR3
+     - at ff, or with alpha 10 % high, T1 falls below 27 C and the curvature
+       code is invisible in the two readings
+     - blocks a row
+     - the trim knows only the two readings, the reset code and the design;
+       the sizer holds T1 in place at every corner
+     - trim tests (equal readings under two corner names, a tie, T1 below
+       27 C exits non-zero) and the brute-force comparison at every corner
+     - open (pending hoptrim:trim:table)
+   * - DR4
+     - an extracted netlist at ss_cold with 10 degrees of phase margin passes
+       every row
+     - blocks a row
+     - stability bench with loop-breaking injection at NM10's gate, rows
+       loop_phase_margin and loop_gain_margin
+     - the stab bench, and its unity-gain frequency against a hand
+       calculation at tt
+     - open (pending bandgap:spec:loop_phase_margin)
+   * - DR5
+     - at 3.6 V VCE(Q4) is 1.6 V to 2.0 V and hbt_vce fails
+     - blocks a row
+     - cascode every npn13G2 whose VCE can pass 1.3 V, with a headroom line
+       at ss_cold and 2.7 V
+     - the op bench's largest VCE at the trim codes' ends (row hbt_vce)
+     - open (pending bandgap:spec:hbt_vce)
+   * - DR6
+     - a dead core prints 0 us, and a good core on the 1 ms ramp prints a
+       negative time
+     - blocks a row
+     - final value from an .op in the same deck, settle time at least 0,
+       void run when Vref is outside the band at the window's end
+     - a dead core must fail and an early start prints 0
+     - open (pending bandgap:spec:startup_fast)
+   * - DR7
+     - the guard-ring patch passes LVS and LU.b
+     - risks a fault
+     - own closed-ring check, with a 1 um gap that must fail
+     - tests/test_guard_ring.py, run on npn_array and rstring in
+       ``make test`` (rules and cases in doc/cells.md section 5)
+     - check built and run; the fault entries stay open until the top cell
+       exists (pending hoptrim:fault:guard_ring_removed)
+   * - DR8
+     - with a single-emitter Q2 the worst of 40 samples lies about 4 % off
+       and a 16-code trim cannot reach it
+     - blocks a row
+     - the sizer computes sigma(Vref) from the kit's mismatch and sets the
+       unit count, range and graded steps
+     - the sizer's sigma(Vref) against a 40-sample ngspice run at tt
+     - open; Q2 is four units and Q1 32 from the hand estimate of
+       doc/provisional-sizing.md section 5
+   * - DR9
+     - at 125 C the Early voltage and PMOS conductance put psrr_1khz below
+       60 dB
+     - blocks a row
+     - cascodes on the pair, its loads and the compensation mirrors, and
+       the supply sensitivity as a sizer constraint
+     - the sizer's supply sensitivity against the line bench at tt and
+       ff_hot
+     - open (pending bandgap:spec:line_regulation)
+   * - DR10
+     - a 44-minute plan on 8 cores takes about 150 minutes on 2
+     - risks CI
+     - a 2-core budget of 48 minutes
+     - CPU times measured on 2 cores in doc/ci-budget.md
+     - measured again with the model step, 101 s for .ci/run on 2 cores
+       (doc/ci-budget.md section 2)
+   * - DR11
+     - a derivation from a composite loop cannot reduce to the paper's
+       printed equation
+     - blocks a test
+     - three realizations allowed; the Brokaw-type one is chosen and the
+       mapping of the paper's resistor names is stated (doc/core.md)
+     - tests/test_derive.py, and the review of the chosen core (section 3)
+     - closed for the derivation; the core review's faults are listed in
+       section 3
+   * - R2-1
+     - NM5 too weak, the .op converges to the dead state and the start-up
+       bench passes it
+     - blocks a row
+     - a run is void unless its .op final value lies within 10 % of the
+       design target
+     - the start-up bench (not built)
+     - open (reasons of pending bandgap:spec:startup_fast and startup_slow)
+
+3 Review of the chosen core
+---------------------------
+
+The core is the Brokaw-type realization of architecture section 2.3, in
+which equal branch currents add in the shared string R5 and R9
+(doc/core.md). It was chosen because it is the reading that the paper's
+section 2.2 gives in words, it keeps R6 = R7, and it keeps the amplifier pair
+out of the PTAT voltage. The composite connection puts the pair's mismatch
+into that voltage, and one junction difference at ratio n squared needs R6
+and R7 in a ratio of 8.
+
+The choice was reviewed by a helper that had no part in it. It was given only
+the specification, the architecture, the kit notes and doc/core.md, and it
+worked the core through its worst corners by hand and with ngspice on the
+kit's models. doc/core.md gives no sizes, so the review took the plan's
+currents and its own values (1 uA per branch, R6 = R7 = 40 kohm,
+R8 = 55 kohm, R5 = R9 = 113 kohm, Rc = 1.15 Mohm, ideal cascode gates and a
+start-up of its own). Its decks were kept outside the repository and are not
+part of it. The faults it showed are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 24 22 10
+
+   * - case
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+     - state
+   * - C1
+     - with Q3's base on X and the output at Q4's collector, the loop is
+       positive (about +440 V/V opened at NM10's gate at tt), the crossing
+       at 1.24 V to 1.25 V is unstable, and vref ends at 0.50 V to 0.73 V
+       from zero at every corner
+     - blocks every Vref row
+     - Q4's base on the tap at X and Q3's base on Y (doc/core.md section 2);
+       with that sense the review found one stable crossing at 1.241 V to
+       1.254 V at every corner
+     - the op bench's vref_untrimmed and the stability bench (DR4)
+     - fixed in doc/core.md, open until the netlist exists (pending
+       hoptrim:sizer:netlist)
+   * - C2
+     - at 3.6 V the NMOS cascode gates need 1.89 V at -40 C and 2.04 V at
+       125 C, 0.78 V above vref; tied to vref, Q3 and Q4 saturate and Vref
+       is 1.306 V at tt (fails vref_untrimmed by 6 mV); without cascodes
+       VCE(Q3) is 2.28 V (fails hbt_vce by 0.68 V)
+     - blocks a row
+     - the cascode gate from a diode-connected sg13_hv_nmos stacked on vref
+       and fed by the cascode-bias branch, about 2.2 V to 2.35 V
+     - the op bench's vce_max_v at the trim codes' ends (row hbt_vce)
+     - open (pending bandgap:spec:hbt_vce)
+   * - C3
+     - NM10 carries 2.0 uA to 3.45 uA, so at 2.7 V its gate leaves only
+       0.26 V to 0.39 V for PM8 and its cascode; the loop holds down to
+       2.760 V at ff_hot and 2.885 V at sf_hot_low, and line regulation is
+       0.286 % and 1.68 % against 0.1 %
+     - blocks a row
+     - a wider NM10 (20u/2u held sf_hot_low down to 2.630 V to 2.645 V in
+       the review's runs), and the headroom line held by the sizer at the
+       hot corners as well as at ss_cold
+     - the line bench at every corner (row line_regulation) and the sizer's
+       headroom constraint
+     - open (pending bandgap:spec:line_regulation, hoptrim:sizer:solve)
+   * - C4
+     - the amplifier's pull-up on NM10's gate is 1 nA at vref 0.75 V at the
+       cold corners, and a release on vref with a grounded-source NMOS trips
+       at 0.49 V to 0.73 V; at fs_cold_high on the 1 ms ramp, vref settles
+       1493 us after the ramp (fails startup_slow by 493 us)
+     - blocks a row
+     - a small standing tail current for Q3 and Q4 from the start-up
+       branch, or a release on vref above about 1.0 V or on a sensed
+       amplifier current
+     - the start-up benches at every corner (rows startup_fast and
+       startup_slow)
+     - open (pending bandgap:spec:startup_slow)
+   * - C5
+     - with a 40 mV drop across R6, 1 mV of amplifier offset moves Vref by
+       12.45 mV; 40 samples of the kit's mismatch (seed 17) give a Vref
+       sigma of 45.5 mV and a span of 17.3 %, which 16 codes cannot trim
+       to 0.5 %
+     - blocks a row
+     - a larger drop across R6 and R7, several units for Q3 and Q4 and a
+       larger PM7 and PM8; the sizer's sigma(Vref) includes the amplifier
+       (doc/core.md section 2)
+     - the 40-sample trim bench (row vref_trimmed_mc) and the sizer's
+       sigma(Vref) against it (DR8)
+     - open (pending bandgap:spec:vref_trimmed_mc)
+   * - C6
+     - Vref moves 9.98 mV per mV of Q2's VBE, so a single-emitter Q2 gives
+       a sigma of 2.0 %, not the 1.3 % of architecture section 2.5
+     - minor
+     - the sizer takes the unit count and the trim range from this
+       sensitivity (Q2 is already four units in designs/bandgap.toml)
+     - as DR8
+     - open with DR8
+
+The review also reported the checks below, in which it found no fault, with
+its own values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - check
+     - result
+   * - Q1 and Q2 VCE at 3.6 V
+     - at most 0.729 V at -40 C, 0.87 V inside hbt_vce
+   * - Q3 and Q4 VCE at 3.6 V with cascode gates at 2.0 V
+     - at most 0.598 V, given the bias of C2
+   * - ss_cold at 2.7 V
+     - the loop holds down to 2.665 V, 35 mV to spare
+   * - zero state
+     - exists at every corner, so the start-up is needed
+   * - start-up on the 1 us ramp, inputs as in C1's fix
+     - settles in 7.7 us to 10.1 us at every corner
+   * - untrimmed Vref at tt
+     - 1.2486 V, inside 1.15 V to 1.30 V
+   * - core and amplifier supply current at 3.3 V and 27 C
+     - at most 4.53 uA against 5.0 uA planned for these branches
+   * - magnitude trim law (1 + r) ln(8 r)
+     - steps equal within 0.3 % for r from 0.69 to 1.31
+
+4 Notes
+-------
+
+Case R2-1 comes from the second review of the plan, which was made by
+reading. Where NM5 is too weak, the dead state is a valid DC solution, and
+the bench's .op can converge to it. The transient from the zero state then
+ends inside the band around that dead value, so the bench prints a short
+settle time and the row passes. The planted fault startup_opened can pass for
+the same reason. A start-up run is therefore void unless its .op final value
+lies within 10 % of the design target in designs/bandgap.toml. The bias
+block's start-up bench takes the same rule for its output currents. Both
+rules stand in the reasons of the pending rows bandgap:spec:startup_fast,
+bandgap:spec:startup_slow and bias:spec:startup_fast until the benches are
+built.
+
+The lone cell npn_array has no substrate tie but its ring. A trial run on
+commit cf47ec1, with the ring replaced by bare Metal1, failed LVS with an
+untied substrate under the npn13G2 devices. This does not answer DR7, since
+the top cell will hold other ties that keep the substrate on vss. The fault
+entries of DR7 are therefore built with the top cell, where the review's
+analysis applies.

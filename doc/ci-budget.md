@@ -6,29 +6,36 @@ CI must end within 60 minutes on a machine with 2 cores (architecture section 14
 
 ## 2 Measured run
 
-The first whole sign-off was timed on a clean clone of commit dde4009 on 2026-12-24. The machine has 8 cores, and every command was pinned to two of them with `taskset -c 0,1`. Each line was timed alone with `/usr/bin/time`, whose user and system times include the child processes. The pip cache was empty, so the install includes the downloads. A second whole run of .ci/run with an empty HOME on the same two cores took 35.5 s of wall time, with 33.8 s user and 5.4 s system time.
+The run with the model step was timed on a clean clone of commit 753dc87 on 2026-12-24. The machine has 8 cores, and every command was pinned to two of them with `taskset -c 0,1`, so `nproc` and the Makefile's job count gave 2. Each line was timed alone with `/usr/bin/time`, whose user and system times include the child processes. The pip cache was empty, so the install includes the downloads. A whole run of .ci/run with an empty HOME on the same two cores took 101 s of wall time, with 128 s user and 15 s system time.
 
 The table lists the parts of that run.
 
 | part | command | wall | user + system CPU |
 |---|---|---|---|
-| install | `make install` (venv and PyPI packages) | 27.5 s | 26.5 s |
-| pytest | `pytest -q`, 80 tests | 1.4 s | 1.4 s |
-| netlists and layout | `make all`, two cells | 1.1 s | 1.1 s |
+| install | `make install` (venv and PyPI packages) | 24.7 s | 23.9 s |
+| pytest | `pytest -q`, 688 tests, with the ngspice comparisons | 21.8 s | 26.0 s |
+| fit check | `hoptrim fit --check -j 2`, every HBT and MOS fit remade from the kit | 38.3 s | 74.5 s |
+| derivation check | `hoptrim derive` and the diff with reports/derivation.md | 3.5 s | 3.6 s |
+| netlists and layout | `make all`, two cells | 1.2 s | 1.2 s |
 | own checks | `make checks`, the guard-ring check | 0.2 s | 0.2 s |
-| signoff bandgap | drc, lvs and pex of npn_array and rstring, lock, spec rows all pending | 8.9 s | 13.9 s |
-| signoff bias | lock, spec rows all pending | 0.6 s | 0.7 s |
-| total | | 39.7 s | 43.8 s |
+| signoff bandgap | drc, lvs and pex of npn_array and rstring, spec rows all pending | 8.8 s | 13.1 s |
+| signoff bias | spec rows all pending | 0.6 s | 0.7 s |
+| total | | 99.1 s | 143.2 s |
+
+The fit check is the largest part. It runs 489 ngspice sweeps (450 MOS and 39 HBT), two at a time.
 
 ## 3 Budget for 2 cores
 
-The table below keeps the plan's budget for the parts still to come, beside the figure measured so far. The sign-off figure covers two cells without benches, so it says little about the extracted bandgap at five corners with 40 samples and the faults. It is measured again on the first extracted bandgap.
+The table below keeps the plan's budget for the parts still to come, beside the figure measured so far. The sign-off figure covers two cells without benches, so it says little about the extracted bandgap at five corners with 40 samples and the faults. It is measured again with the sizer's first netlist.
 
 | part | planned | measured now |
 |---|---|---|
-| install | 4 min | 0.5 min |
-| pytest | 4 min | under 0.1 min |
+| install | 4 min | 0.4 min |
+| pytest | 4 min | 0.4 min |
+| model check (fits and derivation) | not in the plan | 0.7 min |
 | netlists, layout, views | 3 min | under 0.1 min |
 | signoff bandgap (drc, lvs, pex, spec at 5 corners, 40 samples, faults) | 25 min | 0.2 min, cells only |
 | signoff bias | 12 min | under 0.1 min, no schematic yet |
-| total | 48 min | 0.7 min |
+| total | 48 min | 1.7 min |
+
+The model check was not in the plan's budget. At 0.7 min it leaves the total well inside 48 min.

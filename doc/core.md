@@ -29,7 +29,9 @@ The table lists the core's devices and nodes. Node T is the source of the follow
 | B to T | wire | | the bases sit on the output |
 | NM17 | gate B, source F | drain to the mirror PM14 | CTAT current of the compensation |
 
-The amplifier (Q3, Q4, R3, PM7 and PM8, with cascodes) holds X and Y equal and drives NM10's gate. Q1 and Q2 run with their collectors a few tens of mV below their bases, which the HBT tolerates.
+The amplifier (Q3, Q4, R3, PM7 and PM8, with cascodes) holds X and Y equal and drives NM10's gate. Q4's base is on the tap of R6 at X and Q3's base is on Y. PM7 is the mirror's diode on Q3's collector, and NM10's gate is on Q4's collector. When vref rises above its balance point, Q2's current grows faster than Q1's, Y falls below X, and Q4 pulls NM10's gate down, so the loop is negative. The first draft of this note put Q3 on X, which made the loop positive (review case C1 in doc/design_review.rst).
+
+Q1 and Q2 run with their collectors below their bases by the drop I R6. That drop divides the amplifier's input offset into the ratio r, so a drop of 40 mV gives Vref about 12 mV per mV of offset (review case C5). The sizer takes the drop as large as the base-collector forward bias allows at 125 C.
 
 ## 3 Equations
 
@@ -50,4 +52,4 @@ With G = 1 (Rc open), nF = 1, r = 1, base currents zero and the compensation off
 
 ## 5 Trim
 
-The magnitude trim moves the amplifier's X input along a tapped segment of R6. The input draws only Q3's base current, so no switch carries a branch current. A tap above the reset tap makes the effective R6 smaller than R7, so r = R6eff/R7 falls below 1. The PTAT term scales with (1 + r) ln(n r), which changes by about 1 % for 1 % of r. This departs from the wording of architecture section 2.5 (a tapped segment between R8 and R9), because a tap there would carry a branch current. The curvature trim is on beta through PM16, as in the architecture.
+The magnitude trim moves the amplifier's X input along a tapped segment of R6. The input draws only Q4's base current, so no switch carries a branch current. A tap above the reset tap makes the effective R6 smaller than R7, so r = R6eff/R7 falls below 1. The PTAT term scales with (1 + r) ln(n r), which changes by about 1 % for 1 % of r. This departs from the wording of architecture section 2.5 (a tapped segment between R8 and R9), because a tap there would carry a branch current. The curvature trim is on beta through PM16, as in the architecture.
