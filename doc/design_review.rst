@@ -141,10 +141,9 @@ out of the PTAT voltage. The composite connection puts the pair's mismatch
 into that voltage, and one junction difference at ratio n squared needs R6
 and R7 in a ratio of 8.
 
-The choice was reviewed by a helper that had no part in it. It was given only
-the specification, the architecture, the kit notes and doc/core.md, and it
-worked the core through its worst corners by hand and with ngspice on the
-kit's models. doc/core.md gives no sizes, so the review took the plan's
+A helper that had no part in the choice worked the core through its worst
+corners by hand and with ngspice on the kit's models. It was given only the
+specification, the architecture, the kit notes and doc/core.md. doc/core.md gives no sizes, so the review took the plan's
 currents and its own values (1 uA per branch, R6 = R7 = 40 kohm,
 R8 = 55 kohm, R5 = R9 = 113 kohm, Rc = 1.15 Mohm, ideal cascode gates and a
 start-up of its own). Its decks were kept outside the repository and are not

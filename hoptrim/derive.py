@@ -174,7 +174,7 @@ def core():
 
 
 def vref_form(item):
-    """The solved vref written with G, verified against the solve."""
+    """The solved vref written with G, checked against the solve."""
     form = item.gain * VBE2 + (1 + r) * item.junction * (R5 + R9) / R8 + R9 * (ICTAT + ICQ5)
     _require(_same(form, item.vref), "core: vref does not take the form G VBE2 + PTAT + R9 currents")
     return form

@@ -174,7 +174,7 @@ def test_command_prints_temperature_and_vbe(capsys):
     (["--corner", "hbt_typ", "--bias", "ptat", "--current", "1", "--temp", "27"], "outside"),
     (["--corner", "hbt_typ", "--bias", "ptat", "--current", "1e-6", "--temp", "130"], "outside"),
     (["--corner", "hbt_typ", "--bias", "ptat", "--current", "1e-6", "--temp", "27",
-      "--fits", "/nonexistent/fits"], "not found"),
+      "--fits", "absent/fits"], "not found"),
 ])
 def test_command_refuses_with_one_line(capsys, arguments, words):
     assert cli.main(["vbe"] + arguments) == 1

@@ -2,11 +2,11 @@
 # mos_cases.py    Synthetic sweeps and damaged fit files of the sg13_hv MOS
 # ----------------------------------------------------------------------------
 
-import re
-
 import numpy as np
 
 from hoptrim.fit import mos
+
+from . import fit_file
 
 # Each case gives a pattern, its replacement and words of the expected reason. It is
 # applied to the first match, or to every match for the names in EVERY_MATCH.
@@ -40,12 +40,7 @@ EVERY_MATCH = ("pmos_missing", "no_geometry")
 
 
 def garble(text, name):
-    pattern, replacement, _ = FIT_FILE_GARBLES[name]
-    limit = 0 if name in EVERY_MATCH else 1
-    changed, count = re.subn(pattern, replacement, text, count=limit, flags=re.MULTILINE)
-    if count < 1:
-        raise ValueError(f"{name}: pattern not found, the case no longer fits the file")
-    return changed
+    return fit_file.garble(FIT_FILE_GARBLES, EVERY_MATCH, text, name)
 
 
 # ============================================================================
