@@ -67,6 +67,7 @@ class Point:
     ictat_a:     float
     inm18_a:     float
     icq5_a:      float
+    source_v:    float
 
 
 @dataclass(frozen=True)
@@ -290,7 +291,8 @@ def solve_point(model, fits, nmos, sheet, card, r, beta, temp_c):
             raise PredictError(f"{temp_c:g} C: {name} carries {current:.3g} A, outside the fitted "
                                f"{window.current_min_a:g} A to {window.current_max_a:g} A")
 
-    return Point(temp_c, first + r9 * (ictat + icq5), first, vbe2, ictat, inm18, icq5)
+    return Point(temp_c, first + r9 * (ictat + icq5), first, vbe2, ictat, inm18, icq5,
+                 source_of(ictat))
 
 
 # ============================================================================

@@ -2,6 +2,7 @@
 # test_predict.py    Vref(T) prediction and its first-order check
 # ----------------------------------------------------------------------------
 
+import dataclasses
 import math
 import shutil
 
@@ -9,7 +10,7 @@ import pytest
 
 from hoptrim import cli, derive, predict
 from hoptrim.design import ROOT
-from hoptrim.fit import store
+from hoptrim.fit import mos, store
 from hoptrim.predict import PredictError
 
 DESIGN = ROOT / "designs" / "bandgap.toml"
@@ -115,7 +116,7 @@ def test_garbled_codes_fail(text):
 
 
 def _point(temp, ictat, inm18):
-    return predict.Point(temp, 0.0, 0.0, 0.0, ictat, inm18, 0.0)
+    return predict.Point(temp, 0.0, 0.0, 0.0, ictat, inm18, 0.0, 0.0)
 
 
 def test_crossover_interpolates_where_inm18_falls_below_alpha_ictat():
@@ -185,6 +186,66 @@ def test_garbled_limits_fail(tmp_path):
     path.write_text("[[corner]]\nname = \"tt\"\n")
     with pytest.raises(PredictError, match="without name or process"):
         predict.predict(DESIGN, "tt", (8, 4), limits=path)
+
+
+@pytest.mark.parametrize("changes, words", [
+    ({"r5_kohm     = 40.7": "r5_kohm     = 5.0"}, "ICTAT is below"),
+    ({"beta_zero   = 1.407": "beta_zero   = 20.0", "alpha       = 0.606": "alpha       = 4.0"},
+     "ICTAT is above"),
+    ({"r9_kohm     = 89.9": "r9_kohm     = 120.0"}, "above the fitted body bias"),
+    ({"beta_zero   = 1.407": "beta_zero   = 10.0"}, "NM18: VDS"),
+])
+def test_design_outside_the_fitted_devices_fails(tmp_path, changes, words):
+    text = DESIGN.read_text()
+    for old, new in changes.items():
+        assert old in text
+        text = text.replace(old, new)
+    path = tmp_path / "bandgap.toml"
+    path.write_text(text)
+    with pytest.raises(PredictError, match=words):
+        predict.predict(path, "tt", (8, 4))
+
+
+THREE_TEMPS = (-40.0, 27.0, 125.0)
+
+
+def _narrowed(monkeypatch, **changes):
+    """Load the MOS fit with its NMOS window changed."""
+    load = mos.load
+
+    def narrowed(corner, fit_dir=None):
+        fit = load(corner, fit_dir)
+        device = dataclasses.replace(fit.devices[predict.NMOS], **changes)
+        return dataclasses.replace(fit, devices={**fit.devices, predict.NMOS: device})
+
+    monkeypatch.setattr(predict.mos, "load", narrowed)
+
+
+@pytest.mark.parametrize("scale, passes", [(1 + 1e-6, True), (1 - 1e-6, False)])
+def test_nm17_source_just_inside_and_past_the_fitted_body_bias(monkeypatch, scale, passes):
+    highest = max(p.source_v for p in predict.predict(DESIGN, "tt", (8, 4), temps_c=THREE_TEMPS).points)
+    _narrowed(monkeypatch, bulks_v=(0.0, highest * scale))
+    if passes:
+        predict.predict(DESIGN, "tt", (8, 4), temps_c=THREE_TEMPS)
+    else:
+        with pytest.raises(PredictError, match="above the fitted body bias"):
+            predict.predict(DESIGN, "tt", (8, 4), temps_c=THREE_TEMPS)
+
+
+@pytest.mark.parametrize("edge, scale, passes", [
+    ("current_max_a", 1 + 1e-6, True), ("current_max_a", 1 - 1e-6, False),
+    ("current_min_a", 1 - 1e-6, True), ("current_min_a", 1 + 1e-6, False),
+])
+def test_nm17_current_just_inside_and_past_the_fitted_currents(monkeypatch, edge, scale, passes):
+    points = predict.predict(DESIGN, "tt", (8, 4), temps_c=THREE_TEMPS).points
+    currents = [p.ictat_a for p in points] + [p.inm18_a for p in points if p.icq5_a > 0]
+    bound = (max if edge == "current_max_a" else min)(currents) * scale
+    _narrowed(monkeypatch, **{edge: bound})
+    if passes:
+        predict.predict(DESIGN, "tt", (8, 4), temps_c=THREE_TEMPS)
+    else:
+        with pytest.raises(PredictError, match="outside the fitted"):
+            predict.predict(DESIGN, "tt", (8, 4), temps_c=THREE_TEMPS)
 
 
 def test_command_prints_the_curve(capsys):
