@@ -37,6 +37,8 @@ The model is also read through the hoptrim command, for example as below.
 | `build/venv/bin/hoptrim vbe --corner hbt_typ --bias constant --current 2e-6 --temp -40 27 125` | one line `<temp_c> <vbe_v>` per temperature, from the fits, for 0.1 uA to 10 uA |
 | `build/venv/bin/hoptrim predict designs/bandgap.toml --corner tt --codes 8,4` | Vref(T) from -40 C to 125 C in 5 C steps, the box TC, the extrema and T1 |
 
+`make test` remakes every fit in build/fit and compares it with models/fit at 5 significant digits. A value that differs is named with its fit kind, corner and key, and the run fails.
+
 A bad input, a failed ngspice run or a fit that does not converge ends a command with a one-line reason and a non-zero exit. No committed file is overwritten by a partial result.
 
 CI runs .ci/run, which installs the system packages it needs and calls `make test`.
