@@ -88,7 +88,7 @@ def _predict(args):
 def _report(args):
     from hoptrim import report
 
-    command = "hoptrim report" + (f" --out {args.out}" if args.out != str(report.OUT.relative_to(report.ROOT)) else "")
+    command = "hoptrim report" + ("" if Path(args.out) == Path("reports/model.md") else f" --out {args.out}")
     path, failed = report.write(args.out, args.fits, args.jobs, command=command)
     print(f"hoptrim: wrote {path}")
     if failed:

@@ -2,7 +2,6 @@
 # derive.py    Symbolic derivation of the core and its compensation
 # ----------------------------------------------------------------------------
 
-import os
 import re
 from dataclasses import dataclass
 from functools import lru_cache
@@ -10,6 +9,8 @@ from pathlib import Path
 
 import numpy
 import sympy
+
+from hoptrim import files
 
 BOLTZMANN = 1.380649e-23
 CHARGE    = 1.602176634e-19
@@ -978,11 +979,7 @@ def write_report(path="reports/derivation.md"):
         path.parent.mkdir(parents=True, exist_ok=True)
     except OSError as error:
         raise DeriveError(f"cannot create the folder {path.parent} ({error.strerror})") from None
-    partial = path.with_name(f".{path.name}.partial")
     try:
-        partial.write_text(text)
-        os.replace(partial, path)
+        return files.write_whole(path, text)
     except OSError as error:
-        partial.unlink(missing_ok=True)
         raise DeriveError(f"cannot write {path} ({error.strerror})") from None
-    return path

@@ -11,7 +11,7 @@ import numpy
 import pytest
 import sympy
 
-from hoptrim import cli, derive
+from hoptrim import cli, derive, files
 from hoptrim.derive import DeriveError, UnitsError
 from hoptrim.design import ROOT
 
@@ -506,7 +506,7 @@ def test_a_failed_rename_leaves_no_partial_file(tmp_path, monkeypatch):
     def refused(source, target):
         raise PermissionError(13, "Permission denied")
 
-    monkeypatch.setattr(derive.os, "replace", refused)
+    monkeypatch.setattr(files.os, "replace", refused)
     with pytest.raises(DeriveError, match="cannot write"):
         derive.write_report(tmp_path / "derivation.md")
     assert list(tmp_path.iterdir()) == []

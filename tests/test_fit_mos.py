@@ -676,6 +676,19 @@ def test_nmos_between_geometries_against_ngspice(tmp_path, level, temp, vg):
     mos.check_rows(rows, fits.devices["sg13_hv_nmos"].bound_pct)
 
 
+# Listed miss. drain_current() serves any bias inside the fitted voltages, even where
+# the current lies far below the fitted 10 nA. The report's first MOS point was here
+# before it was moved inside the window, and the model was 17 % low at mos_tt and
+# 24 % low at mos_ss. hoptrim predict refuses such currents for NM17 and NM18 itself.
+@pytest.mark.xfail(strict=True, reason="drain_current extrapolates below the fitted 10 nA "
+                   "without refusing, and is 17 % low there at -40 C")
+def test_nmos_below_the_fitted_currents_against_ngspice(tmp_path):
+    fits = _fits()
+    rows = mos.compare(fits, "sg13_hv_nmos", 3.0, 2.0, 1, 0.8, 1.8, 0.3, [-40.0], folder=tmp_path)
+    assert rows[0]["ngspice_a"] < fits.devices["sg13_hv_nmos"].current_min_a
+    mos.check_rows(rows, fits.devices["sg13_hv_nmos"].bound_pct)
+
+
 def test_pmos_against_ngspice(tmp_path):
     fits = _fits()
     rows = mos.compare(fits, "sg13_hv_pmos", 6.0, 2.0, 1, 1.2, 1.0, 2.0, [-40.0, 27.0, 125.0], folder=tmp_path)

@@ -67,7 +67,7 @@ def test_missing_fit_file_leaves_the_old_report(tmp_path):
     with pytest.raises(store.FitFileError, match="mos_hv_ss.toml"):
         report.write(out, fit_dir=fits, folder=tmp_path / "run")
     assert out.read_text() == "old report\n"
-    assert not (tmp_path / "model.md.partial").exists()
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["fits", "model.md"]
 
 
 def test_commit_outside_git_fails(tmp_path, monkeypatch):

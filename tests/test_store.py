@@ -16,7 +16,7 @@ def test_a_written_file_reads_back_with_its_header(tmp_path):
     back = store.load(path)
     assert back["vbe"]["vg0_v"] == pytest.approx(0.9812346, abs=1e-12)
     assert back["vbe"]["temps"] == [-40, 27.5]
-    assert not (tmp_path / "fit.partial").exists()
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["fit.toml"]
 
 
 def test_a_value_that_cannot_be_written_leaves_no_file(tmp_path):

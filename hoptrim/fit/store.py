@@ -3,10 +3,10 @@
 # ----------------------------------------------------------------------------
 
 import math
-import os
 import tomllib
 from pathlib import Path
 
+from hoptrim import files
 from hoptrim.design import ROOT
 
 FIT_DIR = ROOT / "models" / "fit"
@@ -62,13 +62,7 @@ def render(data, header):
 
 def write(path, data, header):
     """Write atomically, so a failed fit never leaves half a file."""
-    path = Path(path)
-    text = render(data, header)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_suffix(".partial")
-    partial.write_text(text)
-    os.replace(partial, path)
-    return path
+    return files.write_whole(path, render(data, header))
 
 
 # ============================================================================
