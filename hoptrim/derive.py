@@ -51,11 +51,13 @@ VBE, VBE2, VBE0, VG0, VTH0, mu      = _make("VBE VBE2 VBE0 VG0 VTH0 mu", positiv
 S, W, L, WL17, WL18                 = _make("S W L WL17 WL18", positive=True)
 alpha, beta, M, g, p                = _make("alpha beta M g p", positive=True)
 ICTAT, ICQ5, P17, m18               = _make("ICTAT ICQ5 P17 m18", positive=True)
+INM18, VDS18, VBE7                  = _make("INM18 VDS18 VBE7", positive=True)
 channel_modulation,                 = _make("lambda", positive=True)
 N, s                                = _make("N s", positive=True)
 a, b, c, d, e                       = _make("a b c d e", positive=True)
 eta, zeta                           = _make("eta zeta", real=True)
 I1, I2, VX, VY, VE1, VE, VF, VB     = _make("I1 I2 VX VY VE1 VE VF VB", real=True)
+VG7, VD18                           = _make("VG7 VD18", real=True)
 dVBE, shift                         = _make("dVBE x", real=True)
 u                                   = _make(" ".join(f"u{j}" for j in range(5)), real=True)
 w                                   = _make(" ".join(f"w{j}" for j in range(5)), real=True)
@@ -262,6 +264,78 @@ def q2_collector_current(nf, temp, r8, r, n, beta_f):
 
 
 # ============================================================================
+# Drawn compensation branch
+# ============================================================================
+
+@dataclass(frozen=True)
+class Branch:
+    equations:   tuple
+    solved:      dict
+    vds18:       sympy.Expr
+    inm18:       sympy.Expr
+    icq5:        sympy.Expr
+    conducting:  sympy.Expr
+    reverse:     sympy.Expr
+    vds_paper:   sympy.Expr
+    vds_t1:      sympy.Expr
+    vds_gap:     sympy.Expr
+    vds_equal:   tuple
+    units:       tuple
+
+
+def _one_log(expression, scale, step):
+    """scale times one logarithm, with any numeric factor kept outside it."""
+    inner = sympy.expand(sympy.expand_log(expression / scale, force=True))
+    factor, rest = inner.as_content_primitive()
+    combined = scale * factor * sympy.logcombine(rest, force=True)
+    _require(_same(combined, expression), f"{step}: the form does not reduce to one logarithm")
+    return combined
+
+
+@lru_cache(maxsize=None)
+def branch():
+    # Q7 diode on node G7, Q6 from G7 to NM18's drain D18, node K
+    equations = (
+        ("Q7 base-emitter, node G7",  sympy.Eq(VG7, nF * THERMAL * sympy.log(beta * ICTAT / IS))),
+        ("Q6 base-emitter, node D18", sympy.Eq(VG7 - VD18, nF * THERMAL * sympy.log(INM18 / (M * IS)))),
+        ("node K",                    sympy.Eq(alpha * ICTAT, INM18 + ICQ5)),
+    )
+    solved = solve_unique([eq for _, eq in equations], [VG7, VD18, ICQ5], "compensation branch")
+    solved = {x: _one_log(value, nF * THERMAL, f"compensation branch, {x}") if x != ICQ5
+              else value for x, value in solved.items()}
+
+    # NM18's source is on vss, so its VDS is V(D18)
+    vds18 = solved[VD18]
+
+    # drawn equation 3, and Q5 cut off where node K has no excess
+    vth = VTH0 - mu * (T - T0)
+    inm18 = S * WL18 / 2 * (VBE7 - vth) ** 2 * (1 + channel_modulation * VDS18)
+    conducting = solved[ICQ5]
+    icq5 = sympy.Max(0, conducting)
+    reverse = sympy.expand(conducting + (INM18 - alpha * ICTAT))
+
+    # the printed VDS against the drawn one at the crossover, INM18 = alpha ICTAT
+    vds_paper = THERMAL * sympy.log(M * alpha / beta)
+    vds_t1 = _one_log(vds18.subs({INM18: alpha * ICTAT, nF: 1}), THERMAL, "VDS18 at T1")
+    vds_gap = _one_log(vds_t1 - vds_paper, THERMAL, "VDS18 at T1 against the print")
+    vds_equal = tuple(sympy.solve(sympy.expand_log(vds_gap, force=True), alpha))
+
+    # units of the drawn forms
+    units = []
+    for name, form, expected in (
+            ("VBE7",  solved[VG7], volt),
+            ("VDS18", vds18, volt),
+            ("INM18", inm18.subs(VDS18, vds18), ampere),
+            ("ICQ5",  icq5, ampere)):
+        balances, unit = balance(form, expected)
+        _require(balances, f"compensation branch: the units of {name} do not balance ({unit})")
+        units.append((name, unit))
+
+    return Branch(equations, solved, vds18, inm18, icq5, conducting, reverse, vds_paper,
+                  vds_t1, vds_gap, vds_equal, tuple(units))
+
+
+# ============================================================================
 # Compensation currents and the form of equation 5
 # ============================================================================
 
@@ -279,6 +353,8 @@ class Compensation:
     harmonic:  dict
     dropped:   sympy.Expr
 
+
+DIFFERENCE = "INM18 - alpha ICTAT"
 
 SIGNS = {"a": (4, -1), "b": (3, 1), "c": (2, 1), "d": (1, -1), "e": (0, -1)}
 
@@ -311,13 +387,13 @@ def compensation():
     w_values = _coefficients(drive17, KEPT_POWER)
     _require(sympy.degree(drive18, T) == KEPT_POWER, "VBE(T) is not a polynomial of degree 4")
 
-    # equations 2, 3 and ICQ5 = INM18 - alpha ICTAT
+    # equations 2, 3 and 5 as printed, INM18 - alpha ICTAT
     channel = channel_modulation * THERMAL * sympy.log(M * alpha / beta)
     inm18 = sympy.expand(S * WL18 / 2 * drive18 ** 2 * (1 + channel))
     ictat = sympy.expand(S * WL17 / 2 * drive17 ** 2)
-    icq5 = sympy.expand(inm18 - alpha * ictat)
+    difference = sympy.expand(inm18 - alpha * ictat)
     degrees = {"VBE": sympy.degree(drive18, T), "ICTAT": sympy.degree(ictat, T),
-               "INM18": sympy.degree(inm18, T), "ICQ5": sympy.degree(icq5, T)}
+               "INM18": sympy.degree(inm18, T), DIFFERENCE: sympy.degree(difference, T)}
 
     # the same product with the drive coefficients as symbols, for display
     generic18 = sympy.expand(sum(u[j] * T ** j for j in range(5)) ** 2 * (1 + m18 * T))
@@ -331,7 +407,7 @@ def compensation():
     for name, (power, sign) in SIGNS.items():
         form = sign * S / 2 * (WL18 * generic18.coeff(T, power)
                                - alpha * WL17 * generic17.coeff(T, power))
-        direct = sign * icq5.coeff(T, power)
+        direct = sign * difference.coeff(T, power)
         _require(sympy.expand(form.subs(values) - direct) == 0,
                  f"coefficient {name}: the drive form differs from the direct expansion")
         inner = sympy.expand(form.subs(same_drive) / (S * W / (2 * L)))
@@ -340,7 +416,8 @@ def compensation():
         full[name] = direct
 
     harmonic = {terms: sympy.expand(T * log_series(terms)).coeff(T, 1) for terms in (3, 4, 5)}
-    dropped = sum(icq5.coeff(T, j) * T0 ** j for j in range(KEPT_POWER + 1, degrees["ICQ5"] + 1))
+    dropped = sum(difference.coeff(T, j) * T0 ** j
+                  for j in range(KEPT_POWER + 1, degrees[DIFFERENCE] + 1))
     return Compensation(series, vbe, vth, u_values, w_values, degrees, general, paper,
                         full, harmonic, sympy.expand(dropped))
 
@@ -378,7 +455,7 @@ class Entry:
 GLOSSARY = {
     "T":      Entry(kelvin, "absolute temperature"),
     "T0":     Entry(kelvin, "reference temperature of the VBE form, 300.15 K in the fits"),
-    "T1":     Entry(kelvin, "crossover temperature above which Q5 is cut off"),
+    "T1":     Entry(kelvin, "crossover temperature where alpha ICTAT equals INM18"),
     "k":      Entry(JOULE / kelvin, "Boltzmann constant"),
     "q":      Entry(ampere * second, "electron charge"),
     "VT":     Entry(volt, "thermal voltage k T/q"),
@@ -386,7 +463,7 @@ GLOSSARY = {
     "r":      Entry(1, "collector current of Q2 over Q1, R6eff/R7, 1 at the reset code"),
     "nF":     Entry(1, "emission coefficient nF(T) = NF (1 + TNF (T - Tnom)) at the temperature of use"),
     "beta_F": Entry(1, "forward current gain of Q1 and Q2"),
-    "IS":     Entry(ampere, "saturation current of one unit of Q2"),
+    "IS":     Entry(ampere, "saturation current of one npn13G2 unit, as in Q2, Q6 and Q7"),
     "R2":     Entry(OHM, "start-up resistor of section 2.1", core=False),
     "R5":     Entry(OHM, "upper part of the shared emitter string"),
     "R6":     Entry(OHM, "collector load of Q1 up to the trim tap (R6eff)"),
@@ -414,9 +491,12 @@ GLOSSARY = {
     "g":      Entry(1, "VBE2 coefficient of VGS17"),
     "p":      Entry(1, "VT coefficient of VGS17"),
     "P17":    Entry(volt / kelvin, "p k/q, the PTAT slope of VGS17"),
-    "m18":    Entry(1 / kelvin, "lambda k ln(M alpha/beta)/q, the channel-length term of NM18"),
+    "m18":    Entry(1 / kelvin, "lambda k ln(M alpha/beta)/q, the channel-length term of equation 3 as printed"),
     "ICTAT":  Entry(ampere, "drain current of NM17"),
-    "ICQ5":   Entry(ampere, "collector current of Q5"),
+    "ICQ5":   Entry(ampere, "current of the diode-connected Q5 into node F"),
+    "INM18":  Entry(ampere, "drain current of NM18, the emitter current of Q6"),
+    "VBE7":   Entry(volt, "base-emitter voltage of Q7, the gate of NM18 and the base of Q6"),
+    "VDS18":  Entry(volt, "drain-source voltage of NM18"),
     "N":      Entry(None, "never defined, printed in ln N", defined=False),
     "s":      Entry(None, "never defined, printed in lower case in b", defined=False),
     "a":      Entry(ampere / kelvin ** 4, "T^4 coefficient of equation 5"),
@@ -468,6 +548,10 @@ def dimension(expression):
         if dimension(exponent) != 1:
             raise UnitsError(f"the exponent of {_text(expression)} is not a pure number")
         return dimension(base) ** exponent
+    if isinstance(expression, (sympy.Max, sympy.Min)):
+        # A zero branch takes the unit of the others
+        return dimension(sympy.Add(*[arg for arg in expression.args if arg != 0],
+                                   evaluate=False))
     if isinstance(expression, (sympy.log, sympy.exp)):
         inner = dimension(expression.args[0])
         if inner != 1:
@@ -626,7 +710,7 @@ def _section_scope():
         "## 1 Scope",
         "",
         "This report derives the first-order reference of the drawn core of doc/core.md and "
-        "the compensation current ICQ5 with sympy, and compares them with " + PAPER + ", "
+        "the compensation currents of the drawn circuit with sympy, and compares them with " + PAPER + ", "
         "sections 1.2, 2.2 and 2.3. Every expression below is the output of one run of "
         f"`{COMMAND}`, which repeats the whole derivation. No device value, fit or "
         "simulation enters it, so the report holds no measured figure.",
@@ -770,21 +854,88 @@ def _section_reduction():
 
 def _section_compensation():
     item = core()
+    drawn = branch()
     paper_names_p = sympy.factor(item.p.subs({nF: 1, r: 1}).xreplace(INVERSE_MAPPING))
+    units = dict(drawn.units)
+    if drawn.vds_equal:
+        agree = " or ".join(f"alpha = {_text(value)}" for value in drawn.vds_equal)
+        agree_text = f"so the two agree only at {agree}."
+    else:
+        agree_text = "so the two agree for no alpha."
     return [
         "## 5 Compensation currents",
         "",
-        "The table sets each equation of the paper's section 2.3 as printed beside the form "
-        "used here. The VBE of equations 2 and 3 is the one VBE(T) of section 1.2, and "
-        "NM17's gate-source voltage is VGS17 of the drawn core.",
+        "### 5.1 Equations",
         "",
-        *_table(("equation", "printed", "used"), [
+        "The table sets each equation of the paper's section 2.3 as printed beside the form "
+        "of the drawn circuit. The VBE of equation 2 is the one VBE(T) of section 1.2, and "
+        "NM17's gate-source voltage is VGS17 of the drawn core. The cascode NM11 holds the "
+        "drain of NM17 near vref, so VDS17 is about VGS17. The gate of NM18 is VBE7.",
+        "",
+        *_table(("equation", "printed", "drawn"), [
             ("2", f"`{EQUATIONS_PRINTED['2']}`", "`ICTAT = S*WL17/2*(g*VBE + p*VT - VTH)^2`"),
             ("3", f"`{EQUATIONS_PRINTED['3']}`",
-             "`INM18 = S*WL18/2*(VBE - VTH)^2*(1 + lambda*VT*ln(M*alpha/beta))`"),
+             f"{_equation(sympy.Eq(INM18, drawn.inm18))} with "
+             f"{_equation(sympy.Eq(VDS18, drawn.vds18))}"),
             ("4", f"`{EQUATIONS_PRINTED['4']}`", "`VTH = VTH0 - mu*(T - T0)`"),
-            ("5", f"`{EQUATIONS_PRINTED['5']}`", "`ICQ5 = INM18 - alpha*ICTAT`"),
+            ("5", f"`{EQUATIONS_PRINTED['5']}`", _equation(sympy.Eq(ICQ5, drawn.icq5))),
         ]),
+        "",
+        "### 5.2 Branch of NM18, Q6 and Q7",
+        "",
+        "PM16 feeds beta ICTAT into Q7, one diode-connected npn13G2 unit. Its VBE7 drives "
+        "the gate of NM18 and the base of Q6, which has M units. The emitter of Q6 is the "
+        "drain D18 of NM18, whose source is on vss. The collector of Q6 at node K takes "
+        "alpha ICTAT from PM15, and the excess flows through the diode-connected Q5 into "
+        "node F. Q6 and Q7 share nF and the unit saturation current IS. The base currents "
+        "of Q6 and Q7 are neglected, so Q6 carries INM18. The equations below describe the "
+        "branch.",
+        "",
+        *_table(("equation", "sympy form"),
+                [(label, _equation(eq)) for label, eq in drawn.equations]),
+        "",
+        "sympy.solve returns one solution in V(G7), V(D18) and ICQ5. The table gives the "
+        "results with the unit that the units check finds for each.",
+        "",
+        *_table(("result", "form", "unit"), [
+            ("VBE7 = V(G7)", _code(drawn.solved[VG7]), units["VBE7"]),
+            ("VDS18 = V(D18)", _code(drawn.vds18), units["VDS18"]),
+            ("INM18", _code(drawn.inm18.subs(VDS18, drawn.vds18)), units["INM18"]),
+            ("ICQ5", _code(drawn.icq5), units["ICQ5"]),
+        ]),
+        "",
+        "NM18's VDS is the VBE step from Q7 to Q6. INM18 enters its own VDS, so the drawn "
+        "equation 3 holds INM18 on both sides and has no closed polynomial form. "
+        "hoptrim/predict.py solves the branch at each temperature with the fitted MOS and "
+        "HBT models in place of the square law.",
+        "",
+        "### 5.3 Drawn forms against equations 3 and 5",
+        "",
+        "The table compares the drawn forms with the printed ones. Each entry is the output "
+        "of sympy.",
+        "",
+        *_table(("comparison", "form"), [
+            ("drawn ICQ5 plus printed INM18 - alpha ICTAT, where Q5 conducts",
+             _code(drawn.reverse)),
+            ("VDS of NM18 as printed in equation 3", _code(drawn.vds_paper)),
+            ("drawn VDS18 at T1, where INM18 = alpha ICTAT, and nF = 1", _code(drawn.vds_t1)),
+            ("drawn VDS18 at T1 minus the printed VDS", _code(drawn.vds_gap)),
+        ]),
+        "",
+        "The drawn ICQ5 is alpha ICTAT - INM18, the reverse sign of the paper's "
+        "INM18 - alpha ICTAT. Q5 conducts where alpha ICTAT exceeds INM18 and is cut off "
+        "where INM18 is the larger. The paper's section 2.3 has Q5 conduct below T1, where "
+        "its INM18 exceeds alpha ICTAT. With the currents crossing in that sense, Q5 of the "
+        "drawn circuit conducts above T1, on the hot side, and is cut off below it. The "
+        "sense follows from the realization, in which Q6 sinks INM18 from node K and Q5 "
+        "takes what is left of alpha ICTAT. hoptrim predict gives T1 of a sized circuit.",
+        "",
+        "Equation 3 prints NM18's VDS as VT ln(M alpha/beta), a fixed multiple of VT. The "
+        "drawn VDS18 is nF VT ln(M beta ICTAT/INM18) and follows the ratio of the two "
+        "currents. At T1 and nF = 1 it is VT ln(M beta/alpha), with alpha and beta in the "
+        f"reverse places of the print, {agree_text}",
+        "",
+        "### 5.4 Gate drive of NM17",
         "",
         "The coefficients g and p of VGS17 = g VBE + p VT are listed below for the drawn core "
         "and for the paper's equation 2.",
@@ -809,13 +960,18 @@ def _section_series():
         dropped_text = "The dropped terms sum to zero at T0."
     else:
         dropped_text = ("The dropped terms do not sum to zero at T0, so a to e alone do not "
-                        "give ICQ5 even there, and a model of ICQ5 takes the closed forms of "
-                        "equations 2 and 3 instead.")
+                        "give the difference even there, and a model of ICQ5 takes the closed "
+                        "forms of equations 2 and 3 instead.")
     series = log_series(SERIES_TERMS).subs(T, T0 * (1 + shift))
     vbe = VG0 - (VG0 - VBE0) * T / T0 - (eta - zeta) * k * T / q * sympy.expand(series)
     degree_rows = [(name, str(value)) for name, value in item.degrees.items()]
     return [
         "## 6 Series and truncation",
+        "",
+        "Sections 6 and 7 expand the paper's equations 2, 3 and 5 as printed, with NM18's "
+        "VDS fixed at VT ln(M alpha/beta), since a to e are the paper's coefficients. The "
+        "drawn ICQ5 is minus the difference INM18 - alpha ICTAT where Q5 conducts, with the "
+        "drawn VDS18 of section 5.2 in INM18.",
         "",
         "Equation 1 survives in the extracted text only as a stray 2 and its last term, "
         "1/3*(T/T0 - 1)^3. It is read as the series of ln(T/T0) about T0 up to that term, "
@@ -840,7 +996,7 @@ def _section_series():
         *_table(("quantity", "degree in T"), degree_rows),
         "",
         f"The form of equation 5 keeps the powers T^0 to T^{KEPT_POWER} and drops T^5 to "
-        f"T^{item.degrees['ICQ5']}. The paper's form stops at T^4 because T^4 is the highest "
+        f"T^{item.degrees[DIFFERENCE]}. The paper's form stops at T^4 because T^4 is the highest "
         "power of VBE itself with the three terms of equation 1. The cut is by power of T, "
         "not by order of smallness about T0. " + dropped_text,
         "",
@@ -872,10 +1028,10 @@ def _section_coefficients():
         "",
         "### 7.1 Recomputed coefficients",
         "",
-        "ICQ5 = INM18 - alpha ICTAT is written as -a T^4 + b T^3 + c T^2 - d T - e. The "
-        "table gives each coefficient in the drive coefficients of section 6, with m18 = "
-        "lambda k ln(M alpha/beta)/q. sympy checks each against the direct expansion of "
-        "ICQ5.",
+        "The paper's equation 5, INM18 - alpha ICTAT, is written as -a T^4 + b T^3 + c T^2 "
+        "- d T - e. The table gives each coefficient in the drive coefficients of section 6, "
+        "with m18 = lambda k ln(M alpha/beta)/q. sympy checks each against the direct "
+        "expansion of the difference.",
         "",
         *_table(("coefficient", "recomputed"), general_rows),
         "",

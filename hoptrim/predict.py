@@ -2,6 +2,7 @@
 # predict.py    Vref(T) of a design from the fits
 # ----------------------------------------------------------------------------
 
+import dataclasses
 import math
 import tomllib
 from dataclasses import dataclass
@@ -18,8 +19,7 @@ TEMPS_C = tuple(float(t) for t in range(-40, 130, 5))
 RESISTOR_TNOM_C = 27.0
 NMOS            = "sg13_hv_nmos"
 
-# NM17's drain sits on the diode of PM14, about a VSG below vdd
-NM17_DRAIN_ABOVE_SOURCE_V = 1.5
+# NM17's cascode holds its drain near its gate, at vref
 
 
 class PredictError(Exception):
@@ -44,6 +44,7 @@ class Model:
     r9_ohm:        float
     rc_ohm:        float
     mag_reset:     int
+    mag_ratio_zero: float
     mag_step:      float
     mag_codes:     int
     curv_reset:    int
@@ -159,6 +160,7 @@ def load_model(path):
         r9_ohm     = number("r9_kohm") * 1e3,
         rc_ohm     = number("rc_kohm") * 1e3,
         mag_reset  = number("mag_reset", int),
+        mag_ratio_zero = number("mag_ratio_zero"),
         mag_step   = number("mag_step"),
         mag_codes  = number("mag_codes", int, 2),
         curv_reset = number("curv_reset", int),
@@ -172,7 +174,10 @@ def load_model(path):
         nm18_w_um  = number("nm18_w_um"),
         nm18_l_um  = number("nm18_l_um"),
     )
-    for key in ("r5_ohm", "r8_ohm", "r9_ohm", "rc_ohm", "alpha", "beta_zero",
+    # Rc of 0 means no resistor across Q2's junction
+    if model.rc_ohm == 0:
+        model = dataclasses.replace(model, rc_ohm=math.inf)
+    for key in ("r5_ohm", "r8_ohm", "r9_ohm", "mag_ratio_zero", "alpha", "beta_zero",
                 "nm17_w_um", "nm17_l_um", "nm18_w_um", "nm18_l_um"):
         if getattr(model, key) <= 0:
             raise PredictError(f"{where}: {key} must be above 0")
@@ -187,7 +192,7 @@ def ratio_of_code(model, mag):
     """Q2 over Q1 collector current, R6eff/R7, at a magnitude code."""
     if not 0 <= mag < model.mag_codes:
         raise PredictError(f"magnitude code {mag} is outside 0 to {model.mag_codes - 1}")
-    return 1.0 + (mag - model.mag_reset) * model.mag_step
+    return model.mag_ratio_zero + mag * model.mag_step
 
 
 def beta_of_code(model, curv):
@@ -224,7 +229,17 @@ def _drain(nmos, width, length, gate, drain, source, temp_c, what):
         raise PredictError(f"{temp_c:g} C, {what}: {error}") from None
 
 
-def solve_point(model, fits, nmos, sheet, card, r, beta, temp_c):
+@dataclass(frozen=True)
+class Shifts:
+    """Mismatch of one part: Q2's VBE, the pair's VBE step, both in volts."""
+    vbe2_v:  float = 0.0
+    delta_v: float = 0.0
+
+
+NO_SHIFTS = Shifts()
+
+
+def solve_point(model, fits, nmos, sheet, card, r, beta, temp_c, shifts=NO_SHIFTS):
     temp_k = temp_c + hbt.KELVIN
     thermal = hbt.thermal_voltage(temp_k)
     r5, r8, r9, rc = (_resistance(value, sheet, card, temp_c)
@@ -238,22 +253,34 @@ def solve_point(model, fits, nmos, sheet, card, r, beta, temp_c):
     nf = _emission(fits, q2_unit / model.ratio, q2_unit, temp_c)
     i1 = nf * thermal * math.log(model.ratio * r) / r8
     q2_unit = r * i1 / model.q2_units
-    vbe2 = _vbe_at(fits, q2_unit, temp_c, "Q2 unit")
+    vbe2 = _vbe_at(fits, q2_unit, temp_c, "Q2 unit") + shifts.vbe2_v
 
-    first = derive.first_order_vref(vbe2, nf, temp_k, r5, r8, r9, rc, r, model.ratio)
-    gate_source = derive.vgs17(vbe2, nf, temp_k, r5, r8, rc, r, model.ratio)
-    emitters = (1 + r) * i1 + vbe2 / rc
+    # A shift of the VBE step adds to the junction difference on R8
+    extra = (1 + r) * shifts.delta_v / r8
+    first = derive.first_order_vref(vbe2, nf, temp_k, r5, r8, r9, rc, r, model.ratio) + extra * (r5 + r9)
+    gate_source = derive.vgs17(vbe2, nf, temp_k, r5, r8, rc, r, model.ratio) + extra * r5
+    emitters = (1 + r) * i1 + extra + vbe2 / rc
 
-    # Compensation currents for a given ICTAT
+    # Compensation currents for a given ICTAT. Q7 (one unit, beta ICTAT) sets
+    # the gate of NM18 and the base of Q6 (M units), whose emitter is NM18's
+    # drain, so NM18's VDS is the VBE step between Q7 and Q6 at Q6's current.
     def branch(ictat):
         if ictat <= 0:
             return 0.0, 0.0
         q7 = beta * ictat
         vbe7 = _vbe_at(fits, q7, temp_c, "Q7")
-        drain = _emission(fits, q7, q7 * model.m_ratio, temp_c) * thermal * \
-            math.log(model.m_ratio * model.alpha / beta)
-        inm18 = _drain(nmos, model.nm18_w_um, model.nm18_l_um, vbe7, drain, 0.0, temp_c, "NM18")
-        return inm18, max(0.0, inm18 - model.alpha * ictat)
+        step = _emission(fits, q7 / model.m_ratio, q7, temp_c) * thermal
+
+        def excess(log_i6):
+            drain = step * (math.log(model.m_ratio * q7) - log_i6)
+            return math.log(_drain(nmos, model.nm18_w_um, model.nm18_l_um, vbe7, drain, 0.0,
+                                   temp_c, "NM18")) - log_i6
+
+        # Q6 at M beta ICTAT leaves NM18 no VDS, so the root lies below it
+        high = math.log(model.m_ratio * q7) - 1e-9
+        low = high - 40.0
+        inm18 = math.exp(brentq(excess, low, high, xtol=1e-12, maxiter=200))
+        return inm18, max(0.0, model.alpha * ictat - inm18)
 
     # NM17's current falls as its source rises, so a source above the fitted
     # body bias is evaluated at the edge while bracketing, which overstates the
@@ -267,7 +294,7 @@ def solve_point(model, fits, nmos, sheet, card, r, beta, temp_c):
     def mismatch(ictat):
         source = min(source_of(ictat), source_limit)
         drawn = _drain(nmos, model.nm17_w_um, model.nm17_l_um, source + gate_source,
-                       source + NM17_DRAIN_ABOVE_SOURCE_V, source, temp_c, "NM17")
+                       source + gate_source, source, temp_c, "NM17")
         return drawn - ictat
 
     # Q7 carries beta ICTAT, which must stay inside the fitted currents
@@ -300,27 +327,30 @@ def solve_point(model, fits, nmos, sheet, card, r, beta, temp_c):
 # ============================================================================
 
 def crossover(points, alpha):
-    """Lowest temperature where INM18 falls below alpha ICTAT, or None."""
+    """Lowest temperature where alpha ICTAT crosses INM18 in either sense, or None."""
     points = sorted(points, key=lambda point: point.temp_c)
     for a, b in zip(points, points[1:]):
-        da = a.inm18_a - alpha * a.ictat_a
-        db = b.inm18_a - alpha * b.ictat_a
-        if da > 0 >= db:
+        da = alpha * a.ictat_a - a.inm18_a
+        db = alpha * b.ictat_a - b.inm18_a
+        if (da > 0 >= db) or (da <= 0 < db):
             return a.temp_c + (b.temp_c - a.temp_c) * da / (da - db)
     return None
 
 
-def predict(design, corner_name="tt", codes=(8, 4), fit_dir=None, limits=LIMITS,
-            temps_c=TEMPS_C):
-    model = load_model(design)
+@dataclass(frozen=True)
+class Inputs:
+    corner: Corner
+    fits:   object
+    nmos:   object
+    card:   object
+    sheet:  float
+
+
+def corner_inputs(corner_name="tt", fit_dir=None, limits=LIMITS):
     table = corners(limits)
     if corner_name not in table:
         raise PredictError(f"unknown corner '{corner_name}' (known: {', '.join(table)})")
     corner = table[corner_name]
-    mag, curv = codes
-    r = ratio_of_code(model, mag)
-    beta = beta_of_code(model, curv)
-
     fit_dir = Path(fit_dir) if fit_dir else store.FIT_DIR
     fits = vbe.load(corner.hbt, fit_dir)
     nmos = mos.load(corner.mos, fit_dir)
@@ -329,8 +359,15 @@ def predict(design, corner_name="tt", codes=(8, 4), fit_dir=None, limits=LIMITS,
         sheet = card.rsh / kitcard.rppd("res_typ").rsh
     except kitcard.CardError as error:
         raise PredictError(str(error)) from None
+    return Inputs(corner, fits, nmos, card, sheet)
 
-    points = tuple(solve_point(model, fits, nmos, sheet, card, r, beta, t) for t in temps_c)
+
+def predict_model(model, inputs, codes=(8, 4), temps_c=TEMPS_C, shifts=NO_SHIFTS, design=""):
+    mag, curv = codes
+    r = ratio_of_code(model, mag)
+    beta = beta_of_code(model, curv)
+    points = tuple(solve_point(model, inputs.fits, inputs.nmos, inputs.sheet, inputs.card, r, beta,
+                               t, shifts) for t in temps_c)
     temps = [p.temp_c for p in points]
     vrefs = [p.vref_v for p in points]
     try:
@@ -340,8 +377,15 @@ def predict(design, corner_name="tt", codes=(8, 4), fit_dir=None, limits=LIMITS,
     except curve.CurveError as error:
         raise PredictError(str(error)) from None
 
-    return Prediction(str(design), model.status, corner, (mag, curv), points, box, first,
+    return Prediction(str(design), model.status, inputs.corner, (mag, curv), points, box, first,
                       found, crossover(points, model.alpha))
+
+
+def predict(design, corner_name="tt", codes=(8, 4), fit_dir=None, limits=LIMITS,
+            temps_c=TEMPS_C):
+    model = load_model(design)
+    inputs = corner_inputs(corner_name, fit_dir, limits)
+    return predict_model(model, inputs, codes, temps_c, design=design)
 
 
 # ============================================================================

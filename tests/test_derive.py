@@ -31,15 +31,16 @@ def _paper_case(expression):
     return sympy.limit(expression, X["Rc"], sympy.oo).subs({X["nF"]: 1, X["r"]: 1})
 
 
+CACHED = ("core", "branch", "compensation", "_lambdified")
+
+
 @pytest.fixture
 def fresh():
-    derive.core.cache_clear()
-    derive.compensation.cache_clear()
-    derive._lambdified.cache_clear()
+    for name in CACHED:
+        getattr(derive, name).cache_clear()
     yield
-    derive.core.cache_clear()
-    derive.compensation.cache_clear()
-    derive._lambdified.cache_clear()
+    for name in CACHED:
+        getattr(derive, name).cache_clear()
 
 
 # ============================================================================
@@ -181,12 +182,49 @@ def test_a_core_solve_with_two_solutions_stops_the_report(tmp_path, monkeypatch,
 
 
 # ============================================================================
+# Drawn compensation branch
+# ============================================================================
+
+def test_drawn_icq5_has_the_reverse_sign_of_equation_5():
+    printed = derive.parse(derive.EQUATIONS_PRINTED["5"].split("~")[1].split("=")[0])
+    assert printed == X["INM18"] - X["alpha"] * X["ICTAT"]
+    drawn = derive.branch().icq5
+    assert isinstance(drawn, sympy.Max) and 0 in drawn.args
+    conducting, = [arg for arg in drawn.args if arg != 0]
+    assert sympy.expand(conducting + printed) == 0
+
+    # Q5 conducts where alpha ICTAT exceeds INM18, where the print is negative
+    hot = {X["alpha"]: 2, X["ICTAT"]: 3, X["INM18"]: 5}
+    cold = {X["alpha"]: 2, X["ICTAT"]: 2, X["INM18"]: 5}
+    assert drawn.subs(hot) == 1 and printed.subs(hot) == -1
+    assert drawn.subs(cold) == 0 and printed.subs(cold) == 1
+
+
+def test_vds18_is_the_vbe_step_from_q7_to_q6():
+    item = derive.branch()
+    vt = X["k"] * X["T"] / X["q"]
+    expected = X["nF"] * vt * sympy.log(X["M"] * X["beta"] * X["ICTAT"] / X["INM18"])
+    assert sympy.simplify(sympy.expand_log(item.vds18 - expected, force=True)) == 0
+    assert sympy.simplify(sympy.expand_log(
+        item.vds_t1 - vt * sympy.log(X["M"] * X["beta"] / X["alpha"]), force=True)) == 0
+    assert item.vds_equal == (X["beta"],)
+
+
+def test_units_of_the_drawn_branch_balance():
+    assert derive.branch().units == (("VBE7", "V"), ("VDS18", "V"), ("INM18", "A"),
+                                     ("ICQ5", "A"))
+    assert derive.dimension(sympy.Max(0, X["ICTAT"] - X["INM18"])) == derive.ampere
+    with pytest.raises(UnitsError):
+        derive.dimension(sympy.Max(X["ICTAT"], X["VBE7"]))
+
+
+# ============================================================================
 # Compensation and the form of equation 5
 # ============================================================================
 
 def test_degrees_follow_the_three_term_series():
     degrees = derive.compensation().degrees
-    assert degrees == {"VBE": 4, "ICTAT": 8, "INM18": 9, "ICQ5": 9}
+    assert degrees == {"VBE": 4, "ICTAT": 8, "INM18": 9, "INM18 - alpha ICTAT": 9}
 
 
 def test_t1_coefficient_of_t_ln_is_minus_the_harmonic_number():

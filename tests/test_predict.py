@@ -13,7 +13,7 @@ from hoptrim.design import ROOT
 from hoptrim.fit import mos, store
 from hoptrim.predict import PredictError
 
-DESIGN = ROOT / "designs" / "bandgap.toml"
+DESIGN = ROOT / "tests" / "cases" / "provisional_design.toml"
 
 
 def _variant(tmp_path, old, new):
@@ -37,6 +37,14 @@ def typical():
     return predict.predict(DESIGN, "tt", (8, 4))
 
 
+# Q5 is off up to 50 C and conducts from 55 C
+@pytest.fixture(scope="module")
+def conducting(tmp_path_factory):
+    path = _variant(tmp_path_factory.mktemp("conducting"), "alpha       = 0.606",
+                    "alpha       = 1.2")
+    return path, predict.predict(path, "tt", (8, 4))
+
+
 def test_prediction_covers_the_range_in_5c_steps(typical):
     temps = [point.temp_c for point in typical.points]
     assert temps[0] == -40.0 and temps[-1] == 125.0
@@ -48,14 +56,16 @@ def test_prediction_is_marked_provisional(typical):
     assert "# design status: provisional" in predict.render(typical)
 
 
-def test_prediction_adds_the_compensation_to_the_first_order_vref(typical):
-    model = predict.load_model(DESIGN)
+def test_prediction_adds_the_compensation_to_the_first_order_vref(typical, conducting):
     card = predict.kitcard.rppd("res_typ")
-    for point in typical.points:
-        r9 = predict._resistance(model.r9_ohm, 1.0, card, point.temp_c)
-        added = r9 * (point.ictat_a + point.icq5_a)
-        assert point.vref_v == pytest.approx(point.first_v + added, abs=1e-12)
-        assert point.icq5_a == pytest.approx(max(0.0, point.inm18_a - model.alpha * point.ictat_a))
+    for path, result in ((DESIGN, typical), conducting):
+        model = predict.load_model(path)
+        for point in result.points:
+            r9 = predict._resistance(model.r9_ohm, 1.0, card, point.temp_c)
+            added = r9 * (point.ictat_a + point.icq5_a)
+            assert point.vref_v == pytest.approx(point.first_v + added, abs=1e-12)
+            excess = model.alpha * point.ictat_a - point.inm18_a
+            assert point.icq5_a == pytest.approx(max(0.0, excess))
 
 
 def test_first_order_vref_at_25c_against_hand_calculation(typical):
@@ -94,6 +104,58 @@ def test_prediction_runs_at_every_corner(corner):
 
 
 # ============================================================================
+# Compensation branch
+# ============================================================================
+
+def test_icq5_is_zero_where_alpha_ictat_is_below_inm18(conducting):
+    path, result = conducting
+    alpha = predict.load_model(path).alpha
+    off = [point for point in result.points if alpha * point.ictat_a < point.inm18_a]
+    assert 0 < len(off) < len(result.points)
+    assert all(point.icq5_a == 0.0 for point in off)
+    assert off[-1].temp_c < result.t1_c < off[-1].temp_c + 5.0
+
+
+def test_nm18_current_against_a_hand_solve_at_25c(typical, tmp_path):
+    model = predict.load_model(DESIGN)
+    corner = predict.corners()["tt"]
+    fits = predict.vbe.load(corner.hbt)
+    point = next(p for p in typical.points if p.temp_c == 25.0)
+    thermal = 1.380649e-23 * 298.15 / 1.602176634e-19
+
+    # Q7 at beta ICTAT, Q6 at INM18 over M units
+    q7 = predict.beta_of_code(model, 4) * point.ictat_a
+    gate = predict.vbe.evaluate(fits, "constant", q7, [25.0])[0]
+    nf = predict._emission(fits, q7 / model.m_ratio, q7, 25.0)
+    drain = nf * thermal * math.log(model.m_ratio * q7 / point.inm18_a)
+    hand = mos.drain_current(mos.load(corner.mos), predict.NMOS, model.nm18_w_um,
+                             model.nm18_l_um, gate, drain, 0.0, 25.0)
+    assert hand == pytest.approx(point.inm18_a, rel=1e-6)
+
+    # Twice the Q6 units
+    path = _variant(tmp_path, "m_ratio     = 8", "m_ratio     = 16")
+    doubled = predict.predict(path, "tt", (8, 4), temps_c=(-40.0, 25.0, 125.0)).points[1]
+    assert doubled.inm18_a > 1.05 * point.inm18_a
+
+
+def test_nm17_drain_sits_at_its_gate_at_25c(typical):
+    model = predict.load_model(DESIGN)
+    corner = predict.corners()["tt"]
+    fits = predict.vbe.load(corner.hbt)
+    point = next(p for p in typical.points if p.temp_c == 25.0)
+    card = predict.kitcard.rppd("res_typ")
+    r5, r8, rc = (predict._resistance(value, 1.0, card, 25.0)
+                  for value in (model.r5_ohm, model.r8_ohm, model.rc_ohm))
+    nf = predict._emission(fits, 1e-7, 1e-6, 25.0)
+
+    gate = point.source_v + derive.vgs17(point.vbe2_v, nf, 298.15, r5, r8, rc,
+                                         predict.ratio_of_code(model, 8), model.ratio)
+    hand = mos.drain_current(mos.load(corner.mos), predict.NMOS, model.nm17_w_um,
+                             model.nm17_l_um, gate, gate, point.source_v, 25.0)
+    assert hand == pytest.approx(point.ictat_a, rel=1e-6)
+
+
+# ============================================================================
 # Codes and the crossover
 # ============================================================================
 
@@ -119,19 +181,19 @@ def _point(temp, ictat, inm18):
     return predict.Point(temp, 0.0, 0.0, 0.0, ictat, inm18, 0.0, 0.0)
 
 
-def test_crossover_interpolates_where_inm18_falls_below_alpha_ictat():
-    points = [_point(20.0, 1.0, 2.2), _point(25.0, 1.0, 1.8)]
-    assert predict.crossover(points, 2.0) == pytest.approx(22.5)
+@pytest.mark.parametrize("inm18, crossing", [
+    ((2.3, 1.9, 1.9), 23.75),
+    ((1.9, 2.3, 2.3), 21.25),
+    ((2.3, 1.9, 2.3), 23.75),
+], ids=["on_going_up", "off_going_up", "lowest_of_two"])
+def test_crossover_interpolates_in_either_sense(inm18, crossing):
+    points = [_point(t, 1.0, i) for t, i in zip((20.0, 25.0, 30.0), inm18)]
+    assert predict.crossover(reversed(points), 2.0) == pytest.approx(crossing)
 
 
-def test_crossover_takes_only_a_falling_edge():
-    rising = [_point(20.0, 1.0, 1.8), _point(25.0, 1.0, 2.2)]
-    assert predict.crossover(rising, 2.0) is None
-    assert predict.crossover(list(reversed(rising)), 2.0) is None
-
-
-def test_no_crossover_in_range_gives_none():
-    points = [_point(t, 1.0, 3.0) for t in (20.0, 25.0, 30.0)]
+@pytest.mark.parametrize("inm18", [3.0, 1.0])
+def test_no_crossover_in_range_gives_none(inm18):
+    points = [_point(t, 1.0, inm18) for t in (20.0, 25.0, 30.0)]
     assert predict.crossover(points, 2.0) is None
 
 
@@ -190,10 +252,9 @@ def test_garbled_limits_fail(tmp_path):
 
 @pytest.mark.parametrize("changes, words", [
     ({"r5_kohm     = 40.7": "r5_kohm     = 5.0"}, "ICTAT is below"),
-    ({"beta_zero   = 1.407": "beta_zero   = 20.0", "alpha       = 0.606": "alpha       = 4.0"},
-     "ICTAT is above"),
+    ({"beta_zero   = 1.407": "beta_zero   = 20.0"}, "ICTAT is above"),
     ({"r9_kohm     = 89.9": "r9_kohm     = 120.0"}, "above the fitted body bias"),
-    ({"beta_zero   = 1.407": "beta_zero   = 10.0"}, "NM18: VDS"),
+    ({"nm18_w_um   = 3.84": "nm18_w_um   = 60.0"}, "NM18: W/L 30 is outside the fitted range"),
 ])
 def test_design_outside_the_fitted_devices_fails(tmp_path, changes, words):
     text = DESIGN.read_text()

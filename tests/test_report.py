@@ -7,11 +7,22 @@ import shutil
 import pytest
 
 from hoptrim import cli, curve, predict, report
+from hoptrim.design import ROOT
 from hoptrim.fit import store
+
+DESIGN = ROOT / "tests" / "cases" / "provisional_design.toml"
+
+
+# The sizer rewrites designs/bandgap.toml, so the report predicts from the case file
+@pytest.fixture(scope="module", autouse=True)
+def provisional():
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(report, "DESIGN", DESIGN)
+        yield
 
 
 @pytest.fixture(scope="module")
-def written(tmp_path_factory):
+def written(provisional, tmp_path_factory):
     folder = tmp_path_factory.mktemp("report")
     path, failed = report.write(folder / "model.md", workers=2, folder=folder / "run")
     return path.read_text(), failed
