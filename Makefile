@@ -8,6 +8,7 @@ PYTHON       := $(VENV)/bin/python
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 CELLS        := npn_array rstring
+NETLIST_CELLS := $(CELLS) bandgap
 CONFIGS      := signoff/bandgap.toml signoff/bias.toml
 DESIGN       := designs/bandgap.toml
 SOURCES      := $(wildcard hoptrim/*.py hoptrim/*/*.py hoptrim/templates/*.j2)
@@ -15,12 +16,18 @@ SOURCES      := $(wildcard hoptrim/*.py hoptrim/*/*.py hoptrim/templates/*.j2)
 JOBS         ?= $(shell nproc)
 
 GDS          := $(CELLS:%=build/gds/%.gds)
-NETLISTS     := $(CELLS:%=build/netlist/%.spice)
+NETLISTS     := $(NETLIST_CELLS:%=build/netlist/%.spice)
 INSTALLED    := build/.installed
 
-.PHONY: all install fit derive report model-check layout netlist checks test signoff pending clean
+.PHONY: all cells install fit derive report size model-check layout netlist checks test signoff pending clean
 
-all: layout netlist
+# The main job remakes the fits and the sizes, then the cells from them
+all: | $(INSTALLED)
+	$(MAKE) --no-print-directory fit
+	$(MAKE) --no-print-directory size
+	$(MAKE) --no-print-directory cells
+
+cells: layout netlist
 
 # ============================================================================
 # Install
@@ -40,6 +47,9 @@ $(INSTALLED): pyproject.toml
 
 fit: | $(INSTALLED)
 	$(PYTHON) -m hoptrim fit -j $(JOBS)
+
+size: | $(INSTALLED)
+	$(PYTHON) -m hoptrim size bandgap
 
 derive: | $(INSTALLED)
 	$(PYTHON) -m hoptrim derive
@@ -89,7 +99,7 @@ test: $(INSTALLED)
 	$(PYTHON) -m pytest -q
 	$(MAKE) --no-print-directory model-check
 	rm -rf build/gds build/netlist
-	$(MAKE) --no-print-directory all
+	$(MAKE) --no-print-directory cells
 	$(MAKE) --no-print-directory checks
 	$(MAKE) --no-print-directory signoff
 

@@ -34,7 +34,11 @@ review's own ranking, most severe first within DR1 to DR11.
        test_a_gain_other_than_one_differs,
        test_first_order_vref_scales_vbe2_by_g). Sizer half: the solve at tt
        in 1.15 V to 1.30 V with a model box TC below 15 ppm/C
-     - derivation half closed, sizer half open (pending hoptrim:sizer:solve)
+     - derivation half closed. Sizer half open: ``hoptrim size bandgap``
+       (designs/bandgap.toml, made at the commit that adds hoptrim/size.py)
+       lands at 1.173 V in the model, inside the window, with a box TC of
+       27.6 ppm/C at tt and the reset code, above 15 ppm/C. The solve found
+       Rc open (G = 1) best and raises Vref with R9 ICTAT instead
    * - DR2
      - a model without nF(T) is 1.5 % low at 125 C and fails model_vref
      - blocks a row
@@ -53,8 +57,16 @@ review's own ranking, most severe first within DR1 to DR11.
      - the trim knows only the two readings, the reset code and the design;
        the sizer holds T1 in place at every corner
      - trim tests (equal readings under two corner names, a tie, T1 below
-       27 C exits non-zero) and the brute-force comparison at every corner
-     - open (pending hoptrim:trim:table)
+       27 C exits non-zero) and the brute-force comparison at every corner.
+       Sizer half: hoptrim/size.py holds, at every corner and every
+       curvature code, the column-normalised condition number of the 27 C
+       and 85 C reading sensitivities at 30 or less and the reading change
+       of one curvature code at 0.1 mV or more
+     - sizer half met in the model by the committed design (condition 8.5
+       to 12.4, least curvature step 0.23 mV, [sizing.checks] of
+       designs/bandgap.toml). Q5 conducts at every temperature at tt in
+       that design, so T1 lies below -40 C there. Trim half open (pending
+       hoptrim:trim:table)
    * - DR4
      - an extracted netlist at ss_cold with 10 degrees of phase margin passes
        every row
@@ -69,8 +81,11 @@ review's own ranking, most severe first within DR1 to DR11.
      - blocks a row
      - cascode every npn13G2 whose VCE can pass 1.3 V, with a headroom line
        at ss_cold and 2.7 V
-     - the op bench's largest VCE at the trim codes' ends (row hbt_vce)
-     - open (pending bandgap:spec:hbt_vce)
+     - the op bench's largest VCE at the trim codes' ends (row hbt_vce),
+       benches/op.sp, and the sizer's VCE estimate (0.93 V)
+     - cascodes NM7 and NM8 drawn (doc/core.md section 6). The row holds on
+       the schematic where the op bench converges (doc/bandgap-datasheet.md
+       section 4); it stays open for the layout
    * - DR6
      - a dead core prints 0 us, and a good core on the 1 ms ramp prints a
        negative time
@@ -94,8 +109,14 @@ review's own ranking, most severe first within DR1 to DR11.
      - the sizer computes sigma(Vref) from the kit's mismatch and sets the
        unit count, range and graded steps
      - the sizer's sigma(Vref) against a 40-sample ngspice run at tt
-     - open; Q2 is four units and Q1 32 from the hand estimate of
-       doc/provisional-sizing.md section 5
+     - sizer half built. hoptrim/size.py takes sigma(Vref) from the HBT area
+       spread of Q1, Q2, Q3 and Q4 and the rppd strip spread (0.40 % per
+       strip, from a 300-strip ngspice run), and picks Q2 = 8 units. The
+       committed design gives sigma 12.2 mV (1.04 %), a reach of -6.2 % and
+       +5.4 % against the need of 3 sigma plus the corner spread, and a mean
+       step of 0.77 %. MOS mirror mismatch is left out of sigma. The
+       40-sample comparison is open until the trim exists (pending
+       bandgap:spec:vref_trimmed_mc)
    * - DR9
      - at 125 C the Early voltage and PMOS conductance put psrr_1khz below
        60 dB
@@ -104,7 +125,11 @@ review's own ranking, most severe first within DR1 to DR11.
        the supply sensitivity as a sizer constraint
      - the sizer's supply sensitivity against the line bench at tt and
        ff_hot
-     - open (pending bandgap:spec:line_regulation)
+     - sizer half built: 0.24 mV/V at tt and 125 C in the committed design,
+       from PM8's and PM15's conductance with Early voltages scaled from the
+       2 um PMOS fit. NMOS cascodes on Q3, Q4 and NM17 are drawn, PMOS
+       cascodes are not (doc/core.md section 6). The comparison with the
+       line bench is open (pending bandgap:spec:line_regulation)
    * - DR10
      - a 44-minute plan on 8 cores takes about 150 minutes on 2
      - risks CI
@@ -169,8 +194,9 @@ part of it. The faults it showed are listed below.
        with that sense the review found one stable crossing at 1.241 V to
        1.254 V at every corner
      - the op bench's vref_untrimmed and the stability bench (DR4)
-     - fixed in doc/core.md, open until the netlist exists (pending
-       hoptrim:sizer:netlist)
+     - drawn in hoptrim/templates/bandgap.spice.j2; the op bench at tt
+       settles at the model's Vref (doc/bandgap-datasheet.md section 4).
+       The loop's phase margin stays open with DR4
    * - C2
      - at 3.6 V the NMOS cascode gates need 1.89 V at -40 C and 2.04 V at
        125 C, 0.78 V above vref; tied to vref, Q3 and Q4 saturate and Vref
@@ -180,7 +206,9 @@ part of it. The faults it showed are listed below.
      - the cascode gate from a diode-connected sg13_hv_nmos stacked on vref
        and fed by the cascode-bias branch, about 2.2 V to 2.35 V
      - the op bench's vce_max_v at the trim codes' ends (row hbt_vce)
-     - open (pending bandgap:spec:hbt_vce)
+     - drawn as NM9 on vref, fed by PM12 from the ICTAT mirror. NM11's gate
+       went to the amplifier output, because on vc it left a second stable
+       state at -40 C (doc/core.md section 7)
    * - C3
      - NM10 carries 2.0 uA to 3.45 uA, so at 2.7 V its gate leaves only
        0.26 V to 0.39 V for PM8 and its cascode; the loop holds down to
@@ -216,13 +244,15 @@ part of it. The faults it showed are listed below.
        (doc/core.md section 2)
      - the 40-sample trim bench (row vref_trimmed_mc) and the sizer's
        sigma(Vref) against it (DR8)
-     - open (pending bandgap:spec:vref_trimmed_mc)
+     - the committed design has a 120 mV drop and 16 units each for Q3 and
+       Q4, for a pair share of 4.6 mV in the sizer's sigma. Open until the
+       trim exists (pending bandgap:spec:vref_trimmed_mc)
    * - C6
      - Vref moves 9.98 mV per mV of Q2's VBE, so a single-emitter Q2 gives
        a sigma of 2.0 %, not the 1.3 % of architecture section 2.5
      - minor
      - the sizer takes the unit count and the trim range from this
-       sensitivity (Q2 is already four units in designs/bandgap.toml)
+       sensitivity (Q2 is eight units in the committed design)
      - as DR8
      - open with DR8
 

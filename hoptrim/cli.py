@@ -23,7 +23,7 @@ GENERATORS = {
 
 # Errors of the model steps that end the command with their one-line reason
 HANDLED = {"SpiceError", "FitError", "FitFileError", "CardError", "VbeError", "DeriveError",
-           "PredictError", "MosError", "ReportError"}
+           "PredictError", "MosError", "ReportError", "SizeError"}
 
 
 def _layout(args):
@@ -96,6 +96,23 @@ def _report(args):
         raise report.ReportError(f"{len(failed)} comparisons fail: {names}")
 
 
+def _size(args):
+    from hoptrim import size
+
+    if args.generations is None:
+        args.generations = size.GENERATIONS
+    spec = size.read_spec(args.limits)
+    evaluator = size.Evaluator(spec, args.fits, args.limits)
+    solution = size.solve(spec, evaluator, args.generations)
+    defaults = {"limits": "signoff/bandgap.limits.toml", "fits": "models/fit", "out": "designs/bandgap.toml",
+                "generations": size.GENERATIONS}
+    command = "hoptrim size bandgap" + "".join(
+        f" --{key} {getattr(args, key)}" for key, value in defaults.items()
+        if str(getattr(args, key)) != str(value))
+    path = size.write(solution, args.out, command, f"{args.limits} and {args.fits}")
+    print(f"hoptrim: wrote {path}, box TC {solution.score:.2f} ppm/C at tt in the model")
+
+
 def _parser():
     parser = argparse.ArgumentParser(prog="hoptrim")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -111,6 +128,14 @@ def _parser():
     cells.add_argument("--design", default="bandgap")
     cells.add_argument("--out", default="build/netlist")
     cells.set_defaults(run=_netlist)
+
+    sizer = commands.add_parser("size", help="solve the sizes from the specification and the fits")
+    sizer.add_argument("design", choices=["bandgap"])
+    sizer.add_argument("--limits", default="signoff/bandgap.limits.toml")
+    sizer.add_argument("--fits", default="models/fit")
+    sizer.add_argument("--out", default="designs/bandgap.toml")
+    sizer.add_argument("--generations", type=int, default=None)
+    sizer.set_defaults(run=_size)
 
     fits = commands.add_parser("fit", help="fit the device models from the kit")
     fits.add_argument("kind", nargs="?", default="all", choices=["all", "hbt", "mos"])

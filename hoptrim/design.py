@@ -34,6 +34,7 @@ class ResistorString:
     units:            dict
     trim_taps:        int
     trim_step_units:  tuple
+    trim_segment_units: int
 
     @property
     def trim_units(self):
@@ -47,6 +48,7 @@ class Design:
     path:      Path
     npn_array: NpnArray
     rstring:   ResistorString
+    tables:    dict
 
 
 # ============================================================================
@@ -124,6 +126,7 @@ def load(name_or_path="bandgap"):
         units=counts,
         trim_taps=taps,
         trim_step_units=tuple(steps),
+        trim_segment_units=_number(trim, "segment_units", f"{where}.trim", int, least=1),
     )
 
     return Design(
@@ -132,4 +135,5 @@ def load(name_or_path="bandgap"):
         path=path,
         npn_array=npn_array,
         rstring=rstring,
+        tables=data,
     )

@@ -16,6 +16,7 @@ from hoptrim.layout.placement import common_centroid
 from hoptrim.rules import guard_ring
 
 ROOT = Path(__file__).resolve().parent.parent
+CASE = ROOT / "tests" / "cases" / "cell_design.toml"
 
 
 def run(capsys, *paths):
@@ -136,13 +137,13 @@ NO_PORT    = ring_cases.NO_PORT
 
 @pytest.fixture(scope="module")
 def cells(tmp_path_factory):
-    plan = design.load()
+    plan = design.load(CASE)
     folder = tmp_path_factory.mktemp("cells")
     return {name: kit.write(*build(plan), folder / f"{name}.gds") for name, build in BUILDERS.items()}
 
 
 def test_cell_counts_follow_the_design():
-    plan = design.load()
+    plan = design.load(CASE)
     units = len(common_centroid(plan.npn_array.q2_units, plan.npn_array.ratio))
     strips = len(rstring.row(plan.rstring))
 

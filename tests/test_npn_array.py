@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import re
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -11,10 +12,12 @@ from hoptrim import design as design_file
 from hoptrim import netlist
 from hoptrim.layout import kit, npn_array
 
+CASE = Path(__file__).resolve().parent / "cases" / "cell_design.toml"
+
 
 @pytest.fixture(scope="module")
 def written(tmp_path_factory):
-    design = design_file.load("bandgap")
+    design = design_file.load(CASE)
     layout, cell = npn_array.build(design)
     path = kit.write(layout, cell, tmp_path_factory.mktemp("gds") / "npn_array.gds")
     read = db.Layout()
@@ -58,7 +61,7 @@ def test_instance_count_matches_the_design(written):
 
 
 def test_netlist_keeps_the_ratio_without_multipliers():
-    design = design_file.load("bandgap")
+    design = design_file.load(CASE)
     text = netlist.render("npn_array", design)
     lines = [line for line in text.splitlines() if line.startswith("X")]
     assert sum(1 for line in lines if line.startswith("XQ1_")) == 32

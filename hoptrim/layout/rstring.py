@@ -65,8 +65,10 @@ def interleave(counts):
 
 
 def row(rstring):
-    counts = {group: rstring.trim_units if group == "trim" else rstring.units[group]
-              for group in GROUPS}
+    counts = {group: rstring.units[group] for group in GROUPS if group not in ("r6", "trim")}
+    counts["r6"] = rstring.units["r6"] + rstring.trim_segment_units
+    counts["trim"] = rstring.trim_units
+    counts = {group: counts[group] for group in GROUPS}
     ends = rstring.dummies_each_end
     left = [(DUMMY, i) for i in range(ends)]
     right = [(DUMMY, ends + i) for i in range(ends)]
@@ -105,19 +107,22 @@ def chains(units, rstring):
         return [slots[group][i] for i in sorted(slots[group])]
 
     result = []
-    for name in ("r5", "r6", "r7"):
+    for name in ("r5", "r7", "r8", "r9"):
         strips = series(name)
         result.append((strips, {0: f"{name}a", len(strips): f"{name}b"}))
 
-    # R8 runs left to right, the trim segment back and R9 forward again, so the
-    # joints at tap0 and tap15 stay short.
-    r8, trim, r9 = series("r8"), series("trim")[::-1], series("r9")
-    ports = {0: "r8a", len(r8): "tap0", len(r8) + len(trim) + len(r9): "r9b"}
-    node = len(r8)
+    # R6 is its upper part and the trim segment, whose ends the divider spans
+    r6 = series("r6")
+    result.append((r6, {0: "r6a", rstring.units["r6"]: "r6m", len(r6): "r6b"}))
+
+    # Trim divider across the segment, a tap between each step
+    divider = series("trim")
+    ports = {0: "tap0"}
+    node = 0
     for tap, step in enumerate(rstring.trim_step_units, start=1):
         node += step
         ports[node] = f"tap{tap}"
-    result.append((r8 + trim + r9, ports))
+    result.append((divider, ports))
     return result
 
 
@@ -135,7 +140,7 @@ def nets(strings):
 
 def port_names(rstring):
     taps = [f"tap{i}" for i in range(rstring.trim_taps)]
-    return ["r5a", "r5b", "r6a", "r6b", "r7a", "r7b", "r8a", *taps, "r9b", "vss"]
+    return ["r5a", "r5b", "r6a", "r6m", "r6b", "r7a", "r7b", "r8a", "r8b", "r9a", "r9b", *taps, "vss"]
 
 
 def assign_tracks(spans):

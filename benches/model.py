@@ -1,0 +1,172 @@
+# ----------------------------------------------------------------------------
+# model.py    Predicted Vref(T) of the bandgap against ngspice
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+from pathlib import Path
+
+from hoptrim import curve, kitcard, predict, spice, vbe
+from hoptrim.design import ROOT
+from hoptrim.fit import mos, store
+
+DESIGN    = ROOT / "designs" / "bandgap.toml"
+CODES     = (8, 4)
+MAG_BITS  = 4
+CURV_BITS = 3
+TEMPS_C   = tuple(float(t) for t in range(-40, 130, 5))
+
+# Both sweeps start next to 27 C, since one from -40 C fails to converge
+SWEEPS = (
+    ("model_cold.txt", 25, -40, -5),
+    ("model_hot.txt",  30, 125,  5),
+)
+
+
+class BenchError(Exception):
+    pass
+
+
+# ============================================================================
+# Deck
+# ============================================================================
+
+def trim_sources(codes=CODES):
+    """Static trim inputs, each bit at 0 V or vdd."""
+    mag, curv = codes
+    lines = []
+    for prefix, code, bits in (("VTM", mag, MAG_BITS), ("VTC", curv, CURV_BITS)):
+        for bit in range(bits):
+            level = "{vdd}" if code >> bit & 1 else "0"
+            lines.append(f"{prefix}{bit} {prefix[1:].lower()}{bit} 0 {level}")
+    return lines
+
+
+def deck(header, netlist, codes=CODES):
+    ports = [f"tm{bit}" for bit in range(MAG_BITS)] + [f"tc{bit}" for bit in range(CURV_BITS)]
+    body = [
+        f"* model bench, Vref over temperature at codes {codes[0]},{codes[1]}",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        "VDD vdd 0 {vdd}",
+        *trim_sources(codes),
+        f"XDUT vdd 0 vref {' '.join(ports)} bandgap",
+        "CL vref 0 1p",
+    ]
+    control = []
+    for name, start, stop, step in SWEEPS:
+        control += [f"dc temp {start} {stop} {step}", f"wrdata {name} v(vref)"]
+    return "\n".join(body) + "\n" + spice.control(control) + ".end\n"
+
+
+# ============================================================================
+# Simulated curve
+# ============================================================================
+
+def read_curve(files, temps_c=TEMPS_C):
+    """Temperatures and Vref of both sweeps joined, in rising temperature."""
+    rows = []
+    for name, _, _, _ in SWEEPS:
+        try:
+            rows += spice.read_table(Path(files[name]), 2)
+        except spice.SpiceError as error:
+            raise BenchError(str(error)) from None
+    rows.sort()
+    temps = [row[0] for row in rows]
+    if len(temps) != len(temps_c) or any(abs(a - b) > 1e-6 for a, b in zip(temps, temps_c)):
+        raise BenchError(f"the sweeps hold {len(temps)} temperatures, expected the "
+                         f"{len(temps_c)} from {temps_c[0]:g} to {temps_c[-1]:g} C in 5 C steps")
+    return temps, [row[1] for row in rows]
+
+
+def simulate(folder, header, netlist, codes=CODES):
+    job = spice.Job("model", deck(header, netlist, codes), tuple(name for name, *_ in SWEEPS))
+    try:
+        return spice.run([job], lambda item, files: read_curve(files), folder=folder)[0]
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from None
+
+
+# ============================================================================
+# Comparison
+# ============================================================================
+
+def vref_error_pct(predicted, simulated):
+    """Largest |model - ngspice| / ngspice over the common grid, in percent."""
+    (model_temps, model_vrefs), (sim_temps, sim_vrefs) = predicted, simulated
+    if len(model_temps) != len(sim_temps) or \
+            any(abs(a - b) > 1e-6 for a, b in zip(model_temps, sim_temps)):
+        raise BenchError("the prediction and ngspice have different temperatures")
+    worst = 0.0
+    for model_v, sim_v in zip(model_vrefs, sim_vrefs):
+        if sim_v <= 0:
+            raise BenchError(f"ngspice gives Vref of {sim_v} V, not above 0")
+        worst = max(worst, abs(model_v - sim_v) / sim_v * 100)
+    return worst
+
+
+def _listed(found):
+    return ", ".join(f"{e.kind} at {float(e.temp_c):.1f} C" for e in found) or "none"
+
+
+def extremum_error_c(predicted, simulated):
+    """Largest gap between the extrema matched in rising temperature."""
+    if len(predicted) != len(simulated):
+        raise BenchError(f"the prediction has {len(predicted)} extrema ({_listed(predicted)}) "
+                         f"and ngspice {len(simulated)} ({_listed(simulated)})")
+    for model, sim in zip(predicted, simulated):
+        if model.kind != sim.kind:
+            raise BenchError(f"the prediction has a {model.kind} at {float(model.temp_c):.1f} C "
+                             f"where ngspice has a {sim.kind} at {float(sim.temp_c):.1f} C")
+    return max((abs(float(m.temp_c) - float(s.temp_c)) for m, s in zip(predicted, simulated)),
+               default=0.0)
+
+
+def figures(prediction, simulated):
+    temps, vrefs = simulated
+    model_points = ([p.temp_c for p in prediction.points], [p.vref_v for p in prediction.points])
+    try:
+        found = curve.extrema(temps, vrefs)
+    except curve.CurveError as error:
+        raise BenchError(str(error)) from None
+    return [
+        f"vref_error_pct = {vref_error_pct(model_points, simulated):.6g}",
+        f"extremum_error_c = {extremum_error_c(prediction.extrema, found):.4g}",
+        f"extrema of the prediction: {_listed(prediction.extrema)}",
+        f"extrema in ngspice: {_listed(found)}",
+    ]
+
+
+# ============================================================================
+# Command
+# ============================================================================
+
+def _environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; the bench runs under signoff")
+    return value
+
+
+def main():
+    try:
+        corner = _environment("SIGNOFF_CORNER")
+        header = _environment("SIGNOFF_HEADER")
+        netlist = _environment("SIGNOFF_NETLIST")
+        folder = Path(_environment("SIGNOFF_DIR"))
+        simulated = simulate(folder, header, netlist)
+        try:
+            prediction = predict.predict(DESIGN, corner, CODES, temps_c=TEMPS_C)
+        except (predict.PredictError, vbe.VbeError, mos.MosError, store.FitFileError,
+                kitcard.CardError, OSError) as error:
+            raise BenchError(f"prediction at {corner}: {error}") from None
+        lines = figures(prediction, simulated)
+    except BenchError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

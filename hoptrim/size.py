@@ -1,0 +1,844 @@
+# ----------------------------------------------------------------------------
+# size.py    Equation solve of the bandgap from its specification
+# ----------------------------------------------------------------------------
+
+import dataclasses
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from scipy.optimize import differential_evolution
+
+from hoptrim import kitcard, predict
+from hoptrim.design import ROOT
+from hoptrim.fit import hbt, mos, store
+from hoptrim.predict import PredictError
+
+LIMITS = ROOT / "signoff" / "bandgap.limits.toml"
+OUT    = ROOT / "designs" / "bandgap.toml"
+
+# ============================================================================
+# Fixed choices
+# ============================================================================
+
+RATIO             = 8           # density ratio n, the 1:8 of architecture 2.5
+Q2_CHOICES        = (8, 12)
+UNIT_W_UM         = 1.0
+UNIT_L_UM         = 20.0
+RPPD_WIDTH_GROW_M = 0.006e-6    # weff = w + 6 nm in the kit's rppd subcircuit
+RPPD_HEAD_OHM_M   = 35e-6       # each head adds 35 ohm um / w
+BRANCH_CURRENT_A  = 1.0e-6      # each core branch at 27 C
+DROP_V            = 0.12        # collector drop I R7 at 27 C
+TAIL_CURRENT_A    = 1.0e-6      # amplifier tail at 27 C
+TRIM_TAPS         = 16
+MAG_RESET         = 8
+CURV_CODES        = 8
+CURV_RESET        = 4
+PM14_UNITS        = 20
+CURV_UNITS        = (1, 2, 4)
+BIAS_UNITS        = 2
+PAIR_UNITS        = 16
+MOS_L_UM          = 2.0         # the fitted channel length of NM17 and NM18
+MOS_W_MIN_UM      = 1.0
+MOS_W_MAX_UM      = 40.0
+MOS_GRID_UM       = 0.05
+M_CHOICES         = (1, 2, 4, 8)
+MIRROR_L_UM       = 10.0
+LOAD_L_UM         = 10.0
+FOLLOWER_W_UM     = 20.0
+FOLLOWER_L_UM     = 2.0
+
+# No cap_cmim on the amplifier output. With four units there, the .op failed
+# to converge at 6 of 35 corner and code points of the bring-up runs, and
+# none failed without it. The loop's compensation is left to the stability bench.
+MILLER_UNITS      = 0
+
+# Margins and bounds of the sizer's own constraints
+VREF_MARGIN_V       = 0.02
+T1_WINDOW_C         = (35.0, 80.0)
+CONDITION_MAX       = 30.0
+CURV_LSB_MIN_V      = 0.1e-3      # architecture 2.4, the reading resolution
+HEADROOM_MIN_V      = 0.15        # PM8's VSD at ss_cold and 2.7 V
+VCE_MARGIN_V        = 0.2
+SENSITIVITY_MAX_V_V = 0.5e-3      # architecture 2.3, at 125 C
+STEP_MAX_PCT        = 0.8         # half a step stays after trim, 0.1 % is left for the trim's own error
+READINGS_C          = (27.0, 85.0)
+CROSSING_MARGIN     = 0.02        # of ICTAT, either side of T1
+SUPPLY_MARGIN_A     = 1.0e-6
+RC_MAX_UNITS        = 150
+
+# The start-up pull-down's current, booked from one ngspice run of its 16
+# devices at mos_ff, 3.6 V and -40 C (0.22 uA, doc/core.md section 8)
+STARTUP_BLEED_A = 0.25e-6
+
+# Mismatch of the kit's cards
+HBT_AREA_SIGMA  = 0.10          # agauss(1, 0.1) per npn13G2 instance
+
+# One 1 um by 20 um rppd strip, from 300 strips in one ngspice run at
+# res_typ_mismatch (0.40 %, sheet, width and length terms together)
+RPPD_STRIP_SIGMA = 0.004
+
+# Estimates of the kit's hv devices at ss and -40 C, from kit notes section 1
+NM10_VGS_SS_COLD_V = 1.113      # W = L = 2 um at 1 uA, source at 1.25 V
+SLOPE_FACTOR       = 1.3
+
+
+class SizeError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Spec:
+    vref_min_v:     float
+    vref_max_v:     float
+    supply_max_a:   float
+    vce_max_v:      float
+    tc_max_ppm:     float
+    corners:        dict
+
+
+@dataclass(frozen=True)
+class Candidate:
+    q2_units:  int
+    r5:        int
+    r6:        int
+    r7:        int
+    r8:        int
+    r9:        int
+    rc:        int
+    segment:   int
+    tail:      int
+    pm15:      int
+    pm16:      int
+    m_ratio:   int
+    nm17_w_um: float
+    nm18_w_um: float
+
+
+# ============================================================================
+# Specification
+# ============================================================================
+
+def _row(rows, name, key, where):
+    for row in rows:
+        if row.get("name") == name:
+            value = row.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise SizeError(f"{where}: row {name} has no number '{key}'")
+            return float(value)
+    raise SizeError(f"{where}: row {name} is missing")
+
+
+def read_spec(limits=LIMITS):
+    path = Path(limits)
+    if not path.is_file():
+        raise SizeError(f"{path}: limits file not found")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SizeError(f"{path}: not a readable TOML file ({error})") from None
+    rows = data.get("spec")
+    if not isinstance(rows, list):
+        raise SizeError(f"{path}: no [[spec]] rows")
+    corners = {}
+    entries = data.get("corner", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise SizeError(f"{path}: corners are not [[corner]] tables")
+    for entry in entries:
+        name, vdd, temp = entry.get("name"), entry.get("vdd"), entry.get("temp")
+        if not isinstance(name, str) or not isinstance(vdd, (int, float)) or not isinstance(temp, (int, float)):
+            raise SizeError(f"{path}: a corner without name, vdd or temp")
+        corners[name] = {"vdd": float(vdd), "temp": float(temp)}
+    for name in ("tt", "ss_cold"):
+        if name not in corners:
+            raise SizeError(f"{path}: corner {name} is missing")
+    return Spec(
+        vref_min_v   = _row(rows, "vref_untrimmed", "min", path),
+        vref_max_v   = _row(rows, "vref_untrimmed", "max", path),
+        supply_max_a = _row(rows, "supply_current", "max", path) * 1e-6,
+        vce_max_v    = _row(rows, "hbt_vce", "max", path),
+        tc_max_ppm   = _row(rows, "tc_typical", "max", path),
+        corners      = corners,
+    )
+
+
+# ============================================================================
+# Resistors and devices
+# ============================================================================
+
+def unit_ohm(section="res_typ"):
+    """One rppd strip of the string at 27 C."""
+    card = kitcard.rppd(section)
+    width = UNIT_W_UM * 1e-6
+    return card.rsh * UNIT_L_UM * 1e-6 / (width + RPPD_WIDTH_GROW_M) + 2 * RPPD_HEAD_OHM_M / width
+
+
+def segment_units(segment, steps=TRIM_TAPS - 1):
+    """The trim segment in parallel with its divider, in strips."""
+    return segment * steps / (segment + steps)
+
+
+def ratio_table(candidate):
+    """R6eff/R7 at code 0 and its step per code."""
+    step = segment_units(candidate.segment) / (TRIM_TAPS - 1) / candidate.r7
+    return candidate.r6 / candidate.r7, step
+
+
+def beta_table(candidate):
+    return candidate.pm16 / PM14_UNITS, 1 / PM14_UNITS
+
+
+def model_of(candidate, status="sized"):
+    unit = unit_ohm()
+    zero, step = ratio_table(candidate)
+    beta_zero, beta_step = beta_table(candidate)
+    return predict.Model(
+        status         = status,
+        q2_units       = candidate.q2_units,
+        ratio          = RATIO,
+        r5_ohm         = candidate.r5 * unit,
+        r8_ohm         = candidate.r8 * unit,
+        r9_ohm         = candidate.r9 * unit,
+        rc_ohm         = candidate.rc * unit if candidate.rc else math.inf,
+        mag_reset      = MAG_RESET,
+        mag_ratio_zero = zero,
+        mag_step       = step,
+        mag_codes      = TRIM_TAPS,
+        curv_reset     = CURV_RESET,
+        curv_codes     = CURV_CODES,
+        beta_zero      = beta_zero,
+        beta_step      = beta_step,
+        alpha          = candidate.pm15 / PM14_UNITS,
+        m_ratio        = candidate.m_ratio,
+        nm17_w_um      = candidate.nm17_w_um,
+        nm17_l_um      = MOS_L_UM,
+        nm18_w_um      = candidate.nm18_w_um,
+        nm18_l_um      = MOS_L_UM,
+    )
+
+
+def pair_step(q2_units=4):
+    """nF VT ln n of the core pair at 27 C and the planned branch current, in volts."""
+    fits = predict.vbe.load("hbt_typ")
+    nf = predict._emission(fits, BRANCH_CURRENT_A / q2_units / RATIO, BRANCH_CURRENT_A / q2_units, 27.0)
+    return nf * hbt.thermal_voltage(27.0 + hbt.KELVIN) * math.log(RATIO)
+
+
+def core_units(q2_units):
+    """R8 from the branch current, R7 from the collector drop and R3 from the tail, in strips."""
+    unit = unit_ohm()
+    r8 = max(1, round(pair_step(q2_units) / BRANCH_CURRENT_A / unit))
+    tail = max(1, round(0.55 / TAIL_CURRENT_A / unit))
+    return r8, core_r7(r8, q2_units), tail
+
+
+# ============================================================================
+# Figures of a candidate
+# ============================================================================
+
+class Evaluator:
+    def __init__(self, spec, fit_dir=None, limits=LIMITS):
+        self.spec = spec
+        self.inputs = {name: predict.corner_inputs(name, fit_dir, limits) for name in spec.corners}
+        self.calls = 0
+
+    def curve(self, model, corner="tt", codes=(MAG_RESET, CURV_RESET), shifts=predict.NO_SHIFTS,
+              temps_c=predict.TEMPS_C):
+        self.calls += 1
+        return predict.predict_model(model, self.inputs[corner], codes, temps_c, shifts)
+
+    def point(self, model, corner, temp_c, codes=(MAG_RESET, CURV_RESET), shifts=predict.NO_SHIFTS):
+        inputs = self.inputs[corner]
+        r = predict.ratio_of_code(model, codes[0])
+        beta = predict.beta_of_code(model, codes[1])
+        return predict.solve_point(model, inputs.fits, inputs.nmos, inputs.sheet, inputs.card,
+                                   r, beta, temp_c, shifts)
+
+
+def core_current(candidate, point):
+    """Current of the emitter string above F, which NM10 feeds."""
+    return point.source_v / (candidate.r9 * unit_ohm()) - point.ictat_a - point.icq5_a
+
+
+def supply_estimate(model, point):
+    """Current from vdd at one point, with the booked tail and start-up bleed."""
+    beta = model.beta_zero + model.curv_reset * model.beta_step
+    mirror = point.ictat_a * (1 + model.alpha + beta + BIAS_UNITS / PM14_UNITS)
+    core = point.source_v / model.r9_ohm - point.ictat_a - point.icq5_a
+    return core + mirror + TAIL_CURRENT_A * point.vref_v / 1.2 + STARTUP_BLEED_A
+
+
+def supply_current(candidate, model, point):
+    """Current from vdd at one point, with the tail of the drawn R3."""
+    beta = model.beta_zero + model.curv_reset * model.beta_step
+    mirror = point.ictat_a * (1 + model.alpha + beta + BIAS_UNITS / PM14_UNITS)
+    tail = max(0.0, point.vref_v - DROP_V - point.vbe2_v) / (candidate.tail * unit_ohm())
+    return core_current(candidate, point) + mirror + tail + STARTUP_BLEED_A
+
+
+def headroom(spec, evaluator, candidate, model):
+    """PM8's VSD at ss_cold and its supply, with NM10's VGS scaled from the kit notes."""
+    corner = spec.corners["ss_cold"]
+    point = evaluator.point(model, "ss_cold", corner["temp"])
+    thermal = hbt.thermal_voltage(corner["temp"] + hbt.KELVIN)
+    width_ratio = FOLLOWER_W_UM / FOLLOWER_L_UM
+    vgs = NM10_VGS_SS_COLD_V + SLOPE_FACTOR * thermal * math.log(
+        core_current(candidate, point) / 1e-6 / width_ratio)
+    return corner["vdd"] - point.vref_v - vgs
+
+
+def vce_estimate(evaluator, model):
+    """Largest HBT VCE, Q3 and Q4 at the drop plus VBE when cold, Q6 at F plus VBE when hot."""
+    cold = evaluator.point(model, "tt", -40.0)
+    hot = evaluator.point(model, "tt", 125.0)
+    return max(DROP_V + cold.vbe2_v, hot.source_v + hot.vbe2_v)
+
+
+def readings(evaluator, model, corner, mag, curv):
+    return [evaluator.point(model, corner, temp, (mag, curv)).vref_v for temp in READINGS_C]
+
+
+def trim_sensitivity(evaluator, model, corner, curv=CURV_RESET):
+    """Reading changes for one magnitude code and one curvature code, rows 27 C and 85 C."""
+    base = readings(evaluator, model, corner, MAG_RESET, curv)
+    mag = readings(evaluator, model, corner, MAG_RESET + 1, curv)
+    up = readings(evaluator, model, corner, MAG_RESET, curv + 1)
+    return [[mag[0] - base[0], up[0] - base[0]], [mag[1] - base[1], up[1] - base[1]]]
+
+
+def condition(matrix):
+    """2-norm condition number of a 2 by 2 matrix, infinite when singular."""
+    (a, b), (c, d) = matrix
+    total = a * a + b * b + c * c + d * d
+    det = abs(a * d - b * c)
+    if det == 0:
+        return math.inf
+    root = math.sqrt(max(0.0, total * total - 4 * det * det))
+    return math.sqrt((total + root) / (total - root)) if total > root else math.inf
+
+
+def ratio_slope(evaluator, model, temp_c=27.0):
+    """dVref/dr at the reset code."""
+    step = 1e-4
+    moved = dataclasses.replace(model, mag_ratio_zero=model.mag_ratio_zero + step)
+    return (evaluator.point(moved, "tt", temp_c).vref_v - evaluator.point(model, "tt", temp_c).vref_v) / step
+
+
+def sigma_vref(evaluator, candidate, model):
+    """Vref sigma at 27 C from the HBT and rppd mismatch of the kit's cards."""
+    temp = 27.0
+    base = evaluator.point(model, "tt", temp)
+    step = 1e-3
+    a = (evaluator.point(model, "tt", temp, shifts=predict.Shifts(vbe2_v=step)).vref_v - base.vref_v) / step
+    b = (evaluator.point(model, "tt", temp, shifts=predict.Shifts(delta_v=step)).vref_v - base.vref_v) / step
+    slope = ratio_slope(evaluator, model, temp)
+    thermal = hbt.thermal_voltage(temp + hbt.KELVIN)
+
+    # Q2's VBE enters directly and through the step, Q1's only through the step
+    q2 = thermal * HBT_AREA_SIGMA / math.sqrt(candidate.q2_units)
+    q1 = thermal * HBT_AREA_SIGMA / math.sqrt(RATIO * candidate.q2_units)
+
+    # The pair's offset over the collector drop and the R6 to R7 mismatch move r
+    pair = thermal * HBT_AREA_SIGMA * math.sqrt(2 / PAIR_UNITS)
+    r6 = candidate.r6 + segment_units(candidate.segment)
+    ratio = RPPD_STRIP_SIGMA * math.sqrt(1 / r6 + 1 / candidate.r7)
+    ptat = base.first_v - base.vbe2_v
+    string = RPPD_STRIP_SIGMA * math.sqrt(1 / candidate.r8 + 1 / (candidate.r5 + candidate.r9)) * ptat
+    terms = {
+        "q2":     (a + b) * q2,
+        "q1":     b * q1,
+        "pair":   slope * pair / DROP_V,
+        "r6_r7":  slope * ratio,
+        "string": string,
+    }
+    return math.sqrt(sum(value * value for value in terms.values())), terms
+
+
+def trim_range(evaluator, model):
+    """Vref change in % at 27 C from the reset code to codes 0 and 15, at tt."""
+    reset = evaluator.point(model, "tt", 27.0).vref_v
+    low = evaluator.point(model, "tt", 27.0, (0, CURV_RESET)).vref_v
+    high = evaluator.point(model, "tt", 27.0, (TRIM_TAPS - 1, CURV_RESET)).vref_v
+    return (low - reset) / reset * 100, (high - reset) / reset * 100
+
+
+def corner_spread(evaluator, model):
+    """Largest moves of Vref at 27 C above and below tt over the corners' processes, in %."""
+    typical = evaluator.point(model, "tt", 27.0).vref_v
+    moves = [(evaluator.point(model, name, 27.0).vref_v - typical) / typical * 100
+             for name in evaluator.inputs]
+    return max(0.0, max(moves)), max(0.0, -min(moves))
+
+
+def pmos_early_v(evaluator, temp_c, l_um):
+    """Early voltage of an hv PMOS from the fit at 2 um, scaled by its length."""
+    nmos = evaluator.inputs["tt"].nmos
+    device = "sg13_hv_pmos"
+    fit = nmos.devices[device]
+    width = fit.geometries[0].w_um
+    low, high = (mos.drain_current(nmos, device, width, fit.l_um, 2.5, 3.3 - drain, 3.3, temp_c)
+                 for drain in (1.0, 2.0))
+    if not high > low:
+        raise SizeError("the PMOS fit gives no output conductance")
+    return (low / (high - low) - 1.0) * l_um / fit.l_um
+
+
+def supply_sensitivity(evaluator, candidate, model, temp_c=125.0):
+    """dVref/dVDD from PM8's conductance and, while Q5 conducts, PM15's."""
+    point = evaluator.point(model, "tt", temp_c)
+    thermal = hbt.thermal_voltage(temp_c + hbt.KELVIN)
+    load = abs(ratio_slope(evaluator, model, temp_c)) * thermal / DROP_V / \
+        pmos_early_v(evaluator, temp_c, LOAD_L_UM)
+    mirror = 0.0
+    if point.icq5_a > 0:
+        mirror = candidate.r9 * unit_ohm() * model.alpha * point.ictat_a / \
+            pmos_early_v(evaluator, temp_c, MIRROR_L_UM)
+    return load + mirror
+
+
+# ============================================================================
+# Solve
+# ============================================================================
+
+def _grid(value):
+    return min(MOS_W_MAX_UM, max(MOS_W_MIN_UM, round(value / MOS_GRID_UM) * MOS_GRID_UM))
+
+
+def core_r7(r8, q2_units=4):
+    """R7 for the collector drop at the branch current that R8 sets."""
+    return max(2, round(DROP_V * r8 / pair_step(q2_units)))
+
+
+def reset_top(r7, segment):
+    """R6 above the segment, so that the reset code sits nearest r = 1."""
+    return max(1, round(r7 - MAG_RESET / (TRIM_TAPS - 1) * segment_units(segment)))
+
+
+def score(spec, evaluator, candidate):
+    """Predicted box TC at tt and the reset code, in ppm/C, with the solve's penalties added."""
+    return penalised(spec, evaluator, candidate)
+
+
+def least(scored):
+    """The candidate of least score, the first of equal ones; None when none is finite."""
+    best = None
+    for value, candidate in scored:
+        if math.isfinite(value) and (best is None or value < best[0]):
+            best = (value, candidate)
+    return best
+
+
+# Bounds of the continuous search: R8 in strips, (R5 + R9)/R8, R5/(R5 + R9),
+# G, NM17's W, alpha, beta at the reset code, NM18's W and M
+BOUNDS = ((5.0, 16.0), (2.0, 6.0), (0.05, 0.95), (1.0, 1.25), (MOS_W_MIN_UM, 8.0),
+          (0.1, 5.0), (0.2, 8.0), (MOS_W_MIN_UM, 20.0), (1.0, 16.0))
+SEED            = 1
+GENERATIONS     = 40
+POPULATION      = 12
+
+
+def _continuous_model(start, x):
+    r8, k59, f5, gain, w17, alpha, beta, w18 = x
+    unit = unit_ohm()
+    total = k59 * r8 * unit
+    fixed = beta * PM14_UNITS - reset_curv_units()
+    return dataclasses.replace(
+        model_of(start),
+        r8_ohm=r8 * unit, r5_ohm=f5 * total, r9_ohm=(1 - f5) * total,
+        rc_ohm=math.inf if gain <= 1.0 + k59 * r8 / RC_MAX_UNITS else total / (gain - 1),
+        nm17_w_um=w17, nm18_w_um=w18, alpha=alpha, beta_zero=fixed / PM14_UNITS)
+
+
+def violations(spec, evaluator, candidate, model):
+    """Sum of the constraint misses that the solve can steer, each relative to its limit.
+
+    It holds the Vref window at tt, the supply current and the trim sensitivity
+    at the reset code at every corner (DR3), and the trim reach against 3 sigma
+    plus the corner spread (DR8). A model failure anywhere is infinite.
+    """
+    total = 0.0
+    vref = evaluator.point(model, "tt", 27.0).vref_v
+    low, high = spec.vref_min_v + VREF_MARGIN_V, spec.vref_max_v - VREF_MARGIN_V
+    total += (max(0.0, low - vref) + max(0.0, vref - high)) / 0.01
+    for name in evaluator.inputs:
+        for temp in (-40.0, 125.0):
+            evaluator.point(model, name, temp)
+        current = supply_estimate(model, evaluator.point(model, name, 27.0))
+        total += max(0.0, current / (spec.supply_max_a - SUPPLY_MARGIN_A) - 1.0)
+        matrix = trim_sensitivity(evaluator, model, name)
+        total += max(0.0, normalised_condition(matrix) / CONDITION_MAX - 1.0) if \
+            math.isfinite(normalised_condition(matrix)) else 10.0
+        lsb = max(abs(matrix[0][1]), abs(matrix[1][1]))
+        total += max(0.0, 1.0 - lsb / CURV_LSB_MIN_V)
+    reach_low, reach_high = trim_range(evaluator, model)
+    if reach_low >= 0 or reach_high <= 0:
+        return math.inf
+    down, up = trim_need(evaluator, candidate, model)
+    total += max(0.0, down / -reach_low - 1.0) + max(0.0, up / reach_high - 1.0)
+    step = (reach_high - reach_low) / (TRIM_TAPS - 1)
+    total += max(0.0, step / STEP_MAX_PCT - 1.0)
+    return total
+
+
+def penalised(spec, evaluator, candidate, model=None):
+    """Box TC at tt and the reset code in ppm/C, plus 1000 for each relative miss."""
+    model = model or model_of(candidate)
+    try:
+        result = evaluator.curve(model)
+        miss = violations(spec, evaluator, candidate, model)
+    except (PredictError, mos.MosError, ZeroDivisionError):
+        return math.inf
+    return result.box_tc_ppm + 1e3 * miss
+
+
+def _continuous(spec, evaluator, start, generations=GENERATIONS):
+    """Seeded differential evolution over the continuous sizes, then rounding to whole units."""
+    def cost(x):
+        trial = dataclasses.replace(start, r8=max(1, round(x[0])), m_ratio=int(round(x[8])))
+        trial = dataclasses.replace(trial, r7=core_r7(trial.r8, trial.q2_units))
+        trial = dataclasses.replace(trial, r6=reset_top(trial.r7, trial.segment))
+        value = penalised(spec, evaluator, trial, _continuous_model(trial, x[:8]))
+        return value if math.isfinite(value) else 1e6
+
+    found = differential_evolution(cost, BOUNDS, seed=SEED, maxiter=generations, popsize=POPULATION,
+                                   tol=1e-7, polish=False)
+    r8, k59, f5, gain, w17, alpha, beta, w18, m_ratio = found.x
+    r8 = max(1, round(r8))
+    total = k59 * r8
+    r7 = core_r7(r8, start.q2_units)
+    return dataclasses.replace(
+        start, r8=r8, m_ratio=int(round(m_ratio)), r5=max(1, round(f5 * total)), r9=max(1, round((1 - f5) * total)),
+        rc=0 if gain <= 1.0 + total / RC_MAX_UNITS else max(1, round(total / (gain - 1))),
+        r7=r7, r6=reset_top(r7, start.segment),
+        nm17_w_um=_grid(w17), nm18_w_um=_grid(w18),
+        pm15=max(1, round(alpha * PM14_UNITS)),
+        pm16=max(1, round(beta * PM14_UNITS) - reset_curv_units()))
+
+
+DESCENT_ROUNDS    = 6
+
+
+def reset_curv_units(code=CURV_RESET):
+    return sum(units for bit, units in enumerate(CURV_UNITS) if code >> bit & 1)
+
+
+def _neighbours(candidate):
+    for key in ("r5", "r9", "rc", "pm15", "pm16"):
+        for step in (-1, 1):
+            value = getattr(candidate, key) + step
+            if value >= 1 and not (key == "rc" and (value > RC_MAX_UNITS or candidate.rc == 0)):
+                yield dataclasses.replace(candidate, **{key: value})
+    for key in ("nm17_w_um", "nm18_w_um"):
+        for step in (-MOS_GRID_UM, MOS_GRID_UM):
+            value = _grid(getattr(candidate, key) + step)
+            if value != getattr(candidate, key):
+                yield dataclasses.replace(candidate, **{key: value})
+
+
+def descend(spec, evaluator, candidate):
+    """Whole-unit coordinate descent from a rounded solution."""
+    current = (score(spec, evaluator, candidate), candidate)
+    for _ in range(DESCENT_ROUNDS):
+        found = least([current] + [(score(spec, evaluator, n), n) for n in _neighbours(candidate)])
+        if found is None or found[1] == current[1]:
+            break
+        current = found
+        candidate = found[1]
+    return current
+
+
+def start_candidate(q2_units, segment):
+    r8, r7, tail = core_units(q2_units)
+    scale = r8 / 6
+    return Candidate(
+        q2_units  = q2_units,
+        r5        = max(1, round(8 * scale)),
+        r6        = reset_top(r7, segment),
+        r7        = r7,
+        r8        = r8,
+        r9        = max(1, round(17 * scale)),
+        rc        = 0,
+        segment   = segment,
+        tail      = tail,
+        pm15      = 12,
+        pm16      = 36 - reset_curv_units(),
+        m_ratio   = 8,
+        nm17_w_um = _grid(1.6 / scale),
+        nm18_w_um = 1.0,
+    )
+
+
+# ============================================================================
+# Constraints
+# ============================================================================
+
+@dataclass(frozen=True)
+class Check:
+    name:   str
+    value:  float
+    limit:  float
+    sense:  str
+    unit:   str
+    about:  str
+
+    @property
+    def passed(self):
+        if not math.isfinite(self.value):
+            return False
+        return self.value <= self.limit if self.sense == "max" else self.value >= self.limit
+
+
+def normalised_condition(matrix):
+    """Condition number with each column scaled to unit length, since the codes differ in size."""
+    (a, b), (c, d) = matrix
+    first, second = math.hypot(a, c), math.hypot(b, d)
+    if first == 0 or second == 0:
+        return math.inf
+    return condition([[a / first, b / second], [c / first, d / second]])
+
+
+def trim_need(evaluator, candidate, model):
+    """Reach needed below and above the reset code, 3 sigma plus the corners on that side, in %."""
+    sigma, _ = sigma_vref(evaluator, candidate, model)
+    vref = evaluator.point(model, "tt", 27.0).vref_v
+    above, below = corner_spread(evaluator, model)
+    return 3 * sigma / vref * 100 + above, 3 * sigma / vref * 100 + below
+
+
+def checks(spec, evaluator, candidate):
+    """Every constraint of the solve on one candidate, at the corners that bind it.
+
+    A figure that the model cannot evaluate is infinite, so its row fails.
+    """
+    model = model_of(candidate)
+    found = []
+
+    def add(name, limit, sense, unit, about, figure):
+        try:
+            value = float(figure())
+        except (PredictError, SizeError, mos.MosError):
+            value = math.inf if sense == "max" else -math.inf
+        found.append(Check(name, value, float(limit), sense, unit, about))
+
+    def vref():
+        return evaluator.point(model, "tt", 27.0).vref_v
+
+    add("vref_low", spec.vref_min_v + VREF_MARGIN_V, "min", "V", "untrimmed Vref at tt, 27 C", vref)
+    add("vref_high", spec.vref_max_v - VREF_MARGIN_V, "max", "V", "untrimmed Vref at tt, 27 C", vref)
+
+    for name in evaluator.inputs:
+        add(f"supply_{name}", spec.supply_max_a * 1e6, "max", "uA", f"supply current at {name}, 27 C",
+            lambda name=name: supply_current(candidate, model, evaluator.point(model, name, 27.0)) * 1e6)
+
+    add("headroom", HEADROOM_MIN_V, "min", "V", "PM8's VSD at ss_cold and 2.7 V",
+        lambda: headroom(spec, evaluator, candidate, model))
+    add("vce", spec.vce_max_v - VCE_MARGIN_V, "max", "V", "largest HBT VCE, estimated",
+        lambda: vce_estimate(evaluator, model))
+
+    for name in evaluator.inputs:
+        matrices = []
+
+        def sweep(name=name):
+            if not matrices:
+                matrices.extend(trim_sensitivity(evaluator, model, name, curv)
+                                for curv in range(CURV_CODES - 1))
+            return matrices
+
+        add(f"condition_{name}", CONDITION_MAX, "max", "",
+            f"trim sensitivity at 27 C and 85 C, {name}, every curvature code",
+            lambda: max(normalised_condition(matrix) for matrix in sweep()))
+        add(f"curv_lsb_{name}", CURV_LSB_MIN_V * 1e3, "min", "mV",
+            f"least reading change of one curvature code, {name}",
+            lambda: min(max(abs(m[0][1]), abs(m[1][1])) for m in sweep()) * 1e3)
+
+    try:
+        low, high = trim_range(evaluator, model)
+        need = trim_need(evaluator, candidate, model)
+    except (PredictError, SizeError, mos.MosError):
+        low, high, need = math.inf, -math.inf, (math.inf, math.inf)
+    add("trim_down", need[0], "min", "%", "Vref reach of code 0 below the reset code, against the need",
+        lambda: -low)
+    add("trim_up", need[1], "min", "%", "Vref reach of code 15 above the reset code, against the need",
+        lambda: high)
+    add("trim_step", STEP_MAX_PCT, "max", "%", "mean magnitude step",
+        lambda: (high - low) / (TRIM_TAPS - 1))
+    add("sensitivity", SENSITIVITY_MAX_V_V * 1e3, "max", "mV/V", "supply sensitivity at tt, 125 C",
+        lambda: supply_sensitivity(evaluator, candidate, model) * 1e3)
+    return found
+
+
+def trim_fit(evaluator, candidate):
+    """The least segment whose reach covers the need on both sides."""
+    for segment in range(1, 13):
+        trial = dataclasses.replace(candidate, segment=segment, r6=reset_top(candidate.r7, segment))
+        model = model_of(trial)
+        try:
+            low, high = trim_range(evaluator, model)
+            down, up = trim_need(evaluator, trial, model)
+            if -low >= down and high >= up:
+                return trial
+        except PredictError:
+            return None
+    return None
+
+
+def release_units(evaluator, model):
+    """PM6 units that give twice the pull-down's booked current at the least ICTAT."""
+    least_ictat = min(evaluator.point(model, name, temp).ictat_a
+                      for name in evaluator.inputs for temp in (-40.0, 27.0, 125.0))
+    return max(1, math.ceil(2 * STARTUP_BLEED_A / least_ictat * PM14_UNITS))
+
+
+def relative_miss(row):
+    """How far a failed row lies past its limit, relative to the limit; infinite when unevaluated."""
+    if not math.isfinite(row.value):
+        return math.inf
+    return abs(row.value - row.limit) / max(abs(row.limit), 1e-12)
+
+
+@dataclass(frozen=True)
+class Solution:
+    candidate: Candidate
+    score:     float
+    checks:    tuple
+    sigma_v:   float
+    terms:     dict
+    release:   int
+
+
+def solve(spec, evaluator, generations=GENERATIONS, q2_choices=Q2_CHOICES):
+    """The least-TC candidate that meets every constraint, or SizeError with the nearest one."""
+    nearest = None
+    for q2_units in q2_choices:
+        start = start_candidate(q2_units, 3)
+        found = _continuous(spec, evaluator, start, generations)
+        value, candidate = descend(spec, evaluator, found)
+        trimmed = trim_fit(evaluator, candidate)
+        if trimmed is not None:
+            value, candidate = descend(spec, evaluator, trimmed)
+        rows = list(checks(spec, evaluator, candidate))
+        try:
+            sigma, terms = sigma_vref(evaluator, candidate, model_of(candidate))
+            release = release_units(evaluator, model_of(candidate))
+        except (PredictError, mos.MosError) as error:
+            sigma, terms, release = math.nan, {}, 0
+            rows.append(Check("model_range", math.inf, 0.0, "max", "",
+                              f"the model cannot evaluate the solution ({error})"))
+        failed = [row for row in rows if not row.passed]
+        solution = Solution(candidate, value, tuple(rows), sigma, terms, release)
+        if not failed:
+            return solution
+        if nearest is None or len(failed) < len(nearest[1]):
+            nearest = (solution, failed)
+    # A measured miss says more than a figure the model could not evaluate
+    row = max(nearest[1], key=lambda row: (math.isfinite(row.value), relative_miss(row)))
+    error = SizeError(f"constraint {row.name} ({row.about}) is not met: best {row.value:.4g} {row.unit}, "
+                      f"{'at most' if row.sense == 'max' else 'at least'} {row.limit:.4g} {row.unit}")
+    error.solution = nearest[0]
+    raise error
+
+
+# ============================================================================
+# Design file
+# ============================================================================
+
+def _table(name, rows, note=""):
+    width = max(len(key) for key, _ in rows)
+    lines = [f"# {note}"] if note else []
+    lines.append(f"[{name}]")
+    for key, value in rows:
+        if isinstance(value, str):
+            text = f'"{value}"'
+        elif isinstance(value, (list, tuple)):
+            text = "[" + ", ".join(str(item) for item in value) + "]"
+        elif isinstance(value, float):
+            text = f"{value:.6g}"
+        else:
+            text = str(value)
+        lines.append(f"{key:<{width}} = {text}")
+    return "\n".join(lines)
+
+
+def render_design(solution, command="hoptrim size bandgap", sources="signoff/bandgap.limits.toml and models/fit"):
+    candidate = solution.candidate
+    model = model_of(candidate)
+    unit = unit_ohm()
+    rule = "# " + "=" * 76
+    parts = [
+        f"# Generated by `{command}` (hoptrim/size.py) from {sources}; "
+        "remake it with `make size`, since edits by hand are lost.",
+        "# " + "-" * 76,
+        "# bandgap.toml    Sizes of the bandgap reference",
+        "# " + "-" * 76,
+        "",
+        'name   = "bandgap"',
+        'status = "sized"',
+        "",
+        rule, "# Core", rule, "",
+        _table("npn_array", [("q2_units", candidate.q2_units), ("ratio", RATIO), ("nx", 1)],
+               "Q2 is q2_units single-emitter npn13G2 instances and Q1 is ratio times as many."),
+        "",
+        _table("rstring", [("unit_w_um", UNIT_W_UM), ("unit_l_um", UNIT_L_UM), ("dummies_each_end", 2)],
+               "Every resistor is a series string of equal rppd strips, so ratios are strip counts."),
+        "",
+        _table("rstring.units", [("r5", candidate.r5), ("r6", candidate.r6), ("r7", candidate.r7),
+                                 ("r8", candidate.r8), ("r9", candidate.r9)]),
+        "",
+        _table("rstring.trim", [("taps", TRIM_TAPS), ("segment_units", candidate.segment),
+                                ("step_units", [1] * (TRIM_TAPS - 1))],
+               "The divider spans the trim segment at R6's foot, one strip between neighbouring taps."),
+        "",
+        rule, "# Amplifier, follower and compensation", rule, "",
+        _table("amplifier", [("pair_units", PAIR_UNITS), ("tail_units", candidate.tail),
+                             ("cascode_w_um", 2.0), ("cascode_l_um", 2.0),
+                             ("load_w_um", 2.0), ("load_l_um", LOAD_L_UM), ("miller_units", MILLER_UNITS)]),
+        "",
+        _table("follower", [("w_um", FOLLOWER_W_UM), ("l_um", FOLLOWER_L_UM), ("fingers", 2)]),
+        "",
+        _table("mirror", [("unit_w_um", 2.0), ("unit_l_um", MIRROR_L_UM), ("pm14_units", PM14_UNITS),
+                          ("pm15_units", candidate.pm15), ("pm16_units", candidate.pm16),
+                          ("curv_units", list(CURV_UNITS)), ("bias_units", BIAS_UNITS)]),
+        "",
+        _table("compensation", [("rc_units", candidate.rc), ("m_ratio", candidate.m_ratio),
+                                ("nm17_w_um", candidate.nm17_w_um), ("nm17_l_um", MOS_L_UM),
+                                ("nm18_w_um", candidate.nm18_w_um), ("nm18_l_um", MOS_L_UM)]),
+        "",
+        _table("startup", [("pulldown_devices", 16), ("pulldown_w_um", 0.3), ("pulldown_l_um", 50.0),
+                           ("inject_w_um", 0.5), ("inject_l_um", 10.0), ("release_units", solution.release),
+                           ("hold_units", 1)]),
+        "",
+        _table("logic", [("pmos_w_um", 1.0), ("nmos_w_um", 0.5), ("switch_w_um", 1.0), ("l_um", 0.5)]),
+        "",
+        _table("capacitor", [("unit_w_um", 10.0), ("unit_l_um", 10.0)]),
+        "",
+        rule, "# Prediction inputs and figures", rule, "",
+        _table("prediction", [
+            ("status", "sized"),
+            ("r5_kohm", model.r5_ohm / 1e3), ("r8_kohm", model.r8_ohm / 1e3),
+            ("r9_kohm", model.r9_ohm / 1e3),
+            ("rc_kohm", 0.0 if candidate.rc == 0 else model.rc_ohm / 1e3),
+            ("mag_codes", TRIM_TAPS), ("mag_reset", MAG_RESET),
+            ("mag_ratio_zero", model.mag_ratio_zero), ("mag_step", model.mag_step),
+            ("curv_codes", CURV_CODES), ("curv_reset", CURV_RESET),
+            ("beta_zero", model.beta_zero), ("beta_step", model.beta_step),
+            ("alpha", model.alpha), ("m_ratio", candidate.m_ratio),
+            ("nm17_w_um", candidate.nm17_w_um), ("nm17_l_um", MOS_L_UM),
+            ("nm18_w_um", candidate.nm18_w_um), ("nm18_l_um", MOS_L_UM)],
+            f"Resistors at 27 C from {unit:.1f} ohm per strip at res_typ."),
+        "",
+        _table("sizing", [("box_tc_ppm", round(solution.score, 3)),
+                          ("sigma_vref_mv", round(solution.sigma_v * 1e3, 3))]
+               + [(f"sigma_{key}_mv", round(float(value) * 1e3, 3)) for key, value in solution.terms.items()],
+               "Figures of the solve, written for reading; nothing reads them back."),
+        "",
+        _table("sizing.checks", [(row.name, round(row.value, 4)) for row in solution.checks],
+               "Each constraint's value; its limit is in hoptrim/size.py and the limits file."),
+    ]
+    return "\n".join(parts) + "\n"
+
+
+def write(solution, path=OUT, command="hoptrim size bandgap",
+          sources="signoff/bandgap.limits.toml and models/fit"):
+    from hoptrim.files import write_whole
+    return write_whole(Path(path), render_design(solution, command, sources))

@@ -1,0 +1,208 @@
+# ----------------------------------------------------------------------------
+# test_model_bench.py    Own arithmetic of the model and tc benches
+# ----------------------------------------------------------------------------
+
+import importlib.util
+import types
+
+import pytest
+
+from hoptrim.curve import Extremum
+from hoptrim.design import ROOT
+
+GRID = [float(t) for t in range(-40, 130, 5)]
+
+
+def _load(name):
+    # The benches are run as scripts, not installed, so they are loaded from their files
+    spec = importlib.util.spec_from_file_location(f"bench_{name}", ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+model = _load("model")
+tc_post = _load("tc_post")
+
+
+def _wrdata(path, temps, values):
+    path.write_text("".join(f" {t:.10e}  {v:.10e} \n" for t, v in zip(temps, values)))
+    return path
+
+
+def _sweeps(folder, names, values=None):
+    """The two sweeps as the decks write them, outward from the middle."""
+    values = values or {t: 1.2 + 1e-5 * (t + 40) for t in GRID}
+    cold = [t for t in reversed(GRID) if t <= 25]
+    hot = [t for t in GRID if t >= 30]
+    for name, temps in zip(names, (cold, hot)):
+        _wrdata(folder / name, temps, [values[t] for t in temps])
+    return {name: folder / name for name in names}
+
+
+MODEL_FILES = tuple(name for name, *_ in model.SWEEPS)
+
+
+# ============================================================================
+# Model bench: Vref error
+# ============================================================================
+
+def test_vref_error_is_taken_against_ngspice_at_the_worst_point():
+    # |1.2625 - 1.25| / 1.25 = 1.0 %, larger than the 0.05 % at 0 C
+    predicted = ([0.0, 50.0, 100.0], [1.2006, 1.2625, 1.2])
+    simulated = ([0.0, 50.0, 100.0], [1.2, 1.25, 1.2])
+    assert model.vref_error_pct(predicted, simulated) == pytest.approx(1.0, abs=1e-9)
+
+
+def test_vref_error_counts_a_model_below_ngspice_alike():
+    above = model.vref_error_pct(([0.0, 50.0], [1.2006, 1.2]), ([0.0, 50.0], [1.2, 1.2]))
+    below = model.vref_error_pct(([0.0, 50.0], [1.1994, 1.2]), ([0.0, 50.0], [1.2, 1.2]))
+    assert above == pytest.approx(0.05) and below == pytest.approx(0.05)
+
+
+def test_vref_error_refuses_different_temperatures():
+    with pytest.raises(model.BenchError, match="different temperatures"):
+        model.vref_error_pct(([0.0, 50.0], [1.2, 1.2]), ([0.0, 55.0], [1.2, 1.2]))
+
+
+# ============================================================================
+# Model bench: extremum matching
+# ============================================================================
+
+def _extrema(*pairs):
+    return [Extremum(kind, temp, 1.2) for kind, temp in pairs]
+
+
+@pytest.mark.parametrize("simulated, gap", [
+    (_extrema(("max", 25.0), ("min", 80.0)), 10.0),   # larger gap second, ngspice below
+    (_extrema(("max", 10.0), ("min", 95.0)), 10.0),   # larger gap first, ngspice above
+])
+def test_matched_extrema_give_the_largest_gap_in_either_order(simulated, gap):
+    predicted = _extrema(("max", 20.0), ("min", 90.0))
+    assert model.extremum_error_c(predicted, simulated) == pytest.approx(gap)
+
+
+def test_no_extrema_on_either_side_give_no_gap():
+    assert model.extremum_error_c([], []) == 0.0
+
+
+def test_a_count_of_extrema_unlike_the_prediction_fails():
+    with pytest.raises(model.BenchError, match="1 extrema .* and ngspice 0"):
+        model.extremum_error_c(_extrema(("min", 65.7)), [])
+
+
+def test_a_minimum_matched_with_a_maximum_fails():
+    with pytest.raises(model.BenchError, match="min at 65.7 C where ngspice has a max"):
+        model.extremum_error_c(_extrema(("min", 65.7)), _extrema(("max", 60.0)))
+
+
+# ============================================================================
+# Model bench: deck and ngspice output
+# ============================================================================
+
+def test_reset_code_drives_magnitude_bit_3_and_curvature_bit_2_high():
+    high = [line.split()[0] for line in model.trim_sources((8, 4)) if line.endswith("{vdd}")]
+    assert high == ["VTM3", "VTC2"]
+
+
+def test_the_two_sweeps_join_into_the_whole_grid(tmp_path):
+    temps, vrefs = model.read_curve(_sweeps(tmp_path, MODEL_FILES))
+    assert temps == GRID
+    assert vrefs[0] == pytest.approx(1.2) and vrefs[-1] == pytest.approx(1.20165)
+
+
+def test_a_missing_sweep_fails(tmp_path):
+    files = _sweeps(tmp_path, MODEL_FILES)
+    files[MODEL_FILES[1]].unlink()
+    with pytest.raises(model.BenchError, match="ngspice wrote no output"):
+        model.read_curve(files)
+
+
+def test_a_garbled_sweep_fails(tmp_path):
+    files = _sweeps(tmp_path, MODEL_FILES)
+    path = files[MODEL_FILES[0]]
+    path.write_text(path.read_text().replace("1.2000", "1.2o00", 1))
+    with pytest.raises(model.BenchError, match="unparsed line"):
+        model.read_curve(files)
+
+
+def test_a_sweep_cut_short_fails(tmp_path):
+    files = _sweeps(tmp_path, MODEL_FILES)
+    path = files[MODEL_FILES[0]]
+    path.write_text("".join(path.read_text().splitlines(keepends=True)[:-1]))
+    with pytest.raises(model.BenchError, match="33 temperatures, expected the 34"):
+        model.read_curve(files)
+
+
+@pytest.fixture
+def signoff_run(tmp_path, monkeypatch):
+    """The command's environment, with ngspice replaced by files in the run folder."""
+    for name, value in (("CORNER", "tt"), ("HEADER", tmp_path / "header.spice"),
+                        ("NETLIST", tmp_path / "cells.spice"), ("DIR", tmp_path)):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+
+    def run(jobs, parse, workers=1, folder=None):
+        return [parse(job, {name: tmp_path / name for name in job.outputs}) for job in jobs]
+
+    monkeypatch.setattr(model.spice, "run", run)
+    return tmp_path
+
+
+def test_the_command_fails_in_one_line_on_garbled_output(signoff_run, capsys):
+    _sweeps(signoff_run, MODEL_FILES)
+    (signoff_run / MODEL_FILES[1]).write_text("temp v(vref)\n")
+    assert model.main() == 1
+    error = capsys.readouterr().err
+    assert error.startswith("model: ") and error.count("\n") == 1
+
+
+def test_the_command_prints_both_figures(signoff_run, monkeypatch, capsys):
+    values = {t: 1.2 + 1e-6 * (t - 40) ** 2 for t in GRID}
+    _sweeps(signoff_run, MODEL_FILES, values)
+    points = tuple(types.SimpleNamespace(temp_c=t, vref_v=values[t] * 1.001) for t in GRID)
+    found = (Extremum("min", 35.0, 1.2),)
+    monkeypatch.setattr(model.predict, "predict",
+                        lambda *args, **options: types.SimpleNamespace(points=points, extrema=found))
+    assert model.main() == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "vref_error_pct = 0.1"
+    assert lines[1] == "extremum_error_c = 5"
+
+
+# ============================================================================
+# tc bench post-processing
+# ============================================================================
+
+def test_tc_post_gives_the_box_tc_of_a_straight_line(tmp_path):
+    # 1.65 mV / (1.200825 V x 165 K) = 8.3276 ppm/K, and no extremum
+    _sweeps(tmp_path, tc_post.SWEEPS)
+    lines = tc_post.figures(*tc_post.read_curve(tmp_path))
+    assert lines[0].startswith("tc_ppm = ")
+    assert float(lines[0].split("=")[1]) == pytest.approx(8.3276, abs=1e-4)
+    assert lines[1:] == ["extrema = 0"]
+
+
+def test_tc_post_names_each_extremum(tmp_path):
+    values = {t: 1.2 + 1e-6 * (t - 40) ** 2 for t in GRID}
+    _sweeps(tmp_path, tc_post.SWEEPS, values)
+    lines = tc_post.figures(*tc_post.read_curve(tmp_path))
+    assert lines[1:] == ["extrema = 1", "extremum1_c = 40", "extremum 1 is a min of 1.200000 V"]
+
+
+@pytest.mark.parametrize("damage, words", [
+    (lambda path: path.unlink(), "ngspice wrote no output"),
+    (lambda path: path.write_text("no data\n"), "unparsed line"),
+    (lambda path: path.write_text(" 3.0e+01 1.2 1.2\n"), "3 fields, expected 2"),
+])
+def test_tc_post_fails_on_damaged_output(tmp_path, damage, words):
+    _sweeps(tmp_path, tc_post.SWEEPS)
+    damage(tmp_path / tc_post.SWEEPS[1])
+    with pytest.raises(tc_post.PostError, match=words):
+        tc_post.read_curve(tmp_path)
+
+
+def test_tc_post_exits_non_zero_in_one_line(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert tc_post.main() == 1
+    error = capsys.readouterr().err
+    assert error.startswith("tc_post: ") and error.count("\n") == 1

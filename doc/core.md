@@ -52,4 +52,56 @@ With G = 1 (Rc open), nF = 1, r = 1, base currents zero and the compensation off
 
 ## 5 Trim
 
-The magnitude trim moves the amplifier's X input along a tapped segment of R6. The input draws only Q4's base current, so no switch carries a branch current. A tap above the reset tap makes the effective R6 smaller than R7, so r = R6eff/R7 falls below 1. The PTAT term scales with (1 + r) ln(n r), which changes by about 1 % for 1 % of r. This departs from the wording of architecture section 2.5 (a tapped segment between R8 and R9), because a tap there would carry a branch current. The curvature trim is on beta through PM16, as in the architecture.
+The magnitude trim moves the amplifier's X input along a divider. R6 is drawn as its upper part (r6a to r6m) and a short trim segment (r6m to r6b, the collector of Q1). A divider of 15 equal strips spans the segment, with the taps tap0 at r6m and tap15 at r6b. A binary tree of 30 NMOS switches connects tap number trim_mag to Q4's base xt, and an inverter on each bit drives the other half of each pair. The input draws only Q4's base current, so no switch carries a branch current. The divider in parallel makes the segment's effective value segment x 15/(segment + 15) strips, so one code moves R6eff by a fifteenth of that, which is a finer step than one strip. A larger code takes a tap further from vref, makes R6eff larger and raises Vref. This departs from the wording of architecture section 2.5 (a tapped segment between R8 and R9), because a tap there would carry a branch current.
+
+The curvature trim is on beta through PM16. PM16 has fixed units and three binary groups of 1, 2 and 4 units. A group is switched by its gate, which a PMOS pass device joins to the mirror line p14 when the bit is high, and a PMOS pull-up holds at vdd when the bit is low. A larger trim_curv gives a larger beta.
+
+## 6 Amplifier, follower and cascode bias
+
+The table lists the amplifier and its bias.
+
+| device | connection | role |
+|---|---|---|
+| Q3, Q4 | bases on Y and xt, emitters on et | the input pair, pair_units instances each |
+| R3 | et to vss | the tail, no separate bias current |
+| NM7, NM8 | gates on vc, on the collectors of Q3 and Q4 | cascodes that hold VCE of the pair below 1.3 V at every supply |
+| PM7, PM8 | mirror load, PM8's drain is node g | the load, long channel for output resistance |
+| C1 | g to vss, cap_cmim units | the dominant pole of the loop |
+| NM9 | diode from vc to vref | the cascode gate, one VGS above vref |
+| PM12 | bias_units of the mirror, into vc | NM9's current |
+| NM10 | drain vdd, gate g, source vref | the source follower that feeds the core |
+
+PMOS cascodes on PM7 and PM8 do not fit under 2.7 V at ss and -40 C, where NM10's gate sits about 2.3 V above vss (kit notes, section 1). PM7 and PM8 use a long channel instead, and the supply sensitivity that their conductance gives is a constraint of the sizer (architecture 2.3).
+
+## 7 Curvature compensation
+
+The table lists the compensation as drawn.
+
+| device | connection | role |
+|---|---|---|
+| NM17 | gate vref (node B), source F, drain d17 | ICTAT, with VGS17 = VBE2 plus R5's share of the PTAT drop |
+| NM11 | gate g, source d17, drain p14 | cascode that holds NM17's drain near vref |
+| PM14 | diode on p14, pm14_units | the mirror's input |
+| PM15 | pm15_units, drain k | alpha ICTAT |
+| PM16 | fixed and switched units, drain g7 | beta ICTAT |
+| Q7 | one unit, diode on g7 | NM18's gate and Q6's base |
+| Q6 | m_ratio units, collector k, base g7, emitter d18 | sets NM18's VDS as the VBE step between Q7 and Q6 |
+| NM18 | gate g7, drain d18, source vss | INM18 |
+| Q5 | diode from k to F | carries ICQ5 = alpha ICTAT - INM18 into R9 where that is positive |
+
+NM11's gate is on the amplifier output g and not on vc. With its gate on vc the circuit has a second stable state at -40 C, found in the first bring-up run. In that state vc is low, NM11 is off, ICTAT is zero, PM12 gives no current and vc stays low.
+
+Q5 conducts where alpha ICTAT exceeds INM18. In this realization that happens above the crossover T1, on the hot side, while the paper's section 2.3 has Q5 conduct below T1. The sizer holds Q5 off at 27 C and on at 85 C at every corner, so the curvature code moves the 85 C reading and not the 27 C one (review finding DR3). No R10 is drawn, because the VBE step of Q6 and Q7 sets NM18's drain voltage without a resistor.
+
+## 8 Start-up
+
+The start-up keeps node a low while the core is off. The table lists its devices.
+
+| device | connection | role |
+|---|---|---|
+| NM1 | pulldown_devices long NMOS in series, gates on vdd, from a to vss | a weak pull-down of node a |
+| C0 | a to vss, cap_cmim | holds a low while vdd ramps |
+| PM5 | source vdd, gate a, drain g | injects current into NM10's gate while a is low |
+| PM6 | release_units of the mirror, drain a | pulls a up once ICTAT flows, which turns PM5 off |
+
+The pull-down sets the standing current of the start-up after start. One ngspice run of its 16 devices (0.3 um by 50 um) gave 0.22 uA at mos_ff, 3.6 V and -40 C and 0.13 uA at mos_tt, 3.3 V and 27 C, and the sizer books 0.25 uA. The sizer gives PM6 enough units to source twice that at the least ICTAT of any corner. The paper's start-up of section 2.1 uses NM1 to NM6, R1 and R2, and its figure survives only as device names, so the drawn start-up keeps the paper's role for each part and not its device list. The start-up bench is a later step.
