@@ -66,10 +66,12 @@ The table lists the amplifier and its bias.
 | R3 | et to vss | the tail, no separate bias current |
 | NM7, NM8 | gates on vc, on the collectors of Q3 and Q4 | cascodes that hold VCE of the pair below 1.3 V at every supply |
 | PM7, PM8 | mirror load, PM8's drain is node g | the load, long channel for output resistance |
-| C1 | g to vss, cap_cmim units | the dominant pole of the loop |
+| C1 | g to vss, cap_cmim units, none in the committed design | the dominant pole of the loop |
 | NM9 | diode from vc to vref | the cascode gate, one VGS above vref |
 | PM12 | bias_units of the mirror, into vc | NM9's current |
 | NM10 | drain vdd, gate g, source vref | the source follower that feeds the core |
+
+The committed design draws no C1, because four cap_cmim units on g made the .op fail at 6 of 35 corner and code points of the bring-up runs, and none failed without them (doc/bandgap-datasheet.md section 6). The stability bench will set the loop's compensation.
 
 PMOS cascodes on PM7 and PM8 do not fit under 2.7 V at ss and -40 C, where NM10's gate sits about 2.3 V above vss (kit notes, section 1). PM7 and PM8 use a long channel instead, and the supply sensitivity that their conductance gives is a constraint of the sizer (architecture 2.3).
 
