@@ -135,8 +135,9 @@ review's own ranking, most severe first within DR1 to DR11.
      - risks CI
      - a 2-core budget of 48 minutes
      - CPU times measured on 2 cores in doc/ci-budget.md
-     - measured again with the model step, 101 s for .ci/run on 2 cores
-       (doc/ci-budget.md section 2)
+     - reopened: with the bandgap's schematic benches, .ci/run on 2 cores
+       passed 43.5 minutes before the model bench started, so it exceeds
+       60 minutes (doc/ci-budget.md section 4)
    * - DR11
      - a derivation from a composite loop cannot reduce to the paper's
        printed equation
