@@ -135,9 +135,10 @@ review's own ranking, most severe first within DR1 to DR11.
      - risks CI
      - a 2-core budget of 48 minutes
      - CPU times measured on 2 cores in doc/ci-budget.md
-     - reopened: with the bandgap's schematic benches, .ci/run on 2 cores
-       passed 43.5 minutes before the model bench started, so it exceeds
-       60 minutes (doc/ci-budget.md section 4)
+     - measured again with the bandgap's schematic benches: .ci/run on 2
+       cores took 53.9 minutes, inside 60 but above the plan's 48
+       (doc/ci-budget.md section 4); open until the benches still to come
+       fit
    * - DR11
      - a derivation from a composite loop cannot reduce to the paper's
        printed equation
