@@ -44,12 +44,14 @@ def npn_array_context(design):
     }
 
 
+def _series(prefix, first, last, count):
+    nodes = [first, *(f"{prefix}_{i}" for i in range(1, count)), last]
+    return list(zip(nodes, nodes[1:]))
+
+
 def rstring_context(design):
     rstring = design.rstring
-
-    def string(prefix, first, last, count):
-        nodes = [first, *(f"{prefix}_{i}" for i in range(1, count)), last]
-        return list(zip(nodes, nodes[1:]))
+    string = _series
 
     # Trim divider, tap by tap
     trim = []
@@ -75,11 +77,6 @@ def rstring_context(design):
     }
 
 
-def _series(prefix, first, last, count):
-    nodes = [first, *(f"{prefix}_{i}" for i in range(1, count)), last]
-    return list(zip(nodes, nodes[1:]))
-
-
 def _parallel(first, last, count):
     return [(first, last)] * count
 
@@ -93,17 +90,6 @@ def _table(design, key):
     if not isinstance(table, dict):
         raise design_file.DesignError(f"{design.path}: table [{key}] is missing")
     return table
-
-
-def _value(table, key, where, kind=float, least=0):
-    value = table.get(key)
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise design_file.DesignError(f"{where}: key '{key}' is missing or not a number")
-    if kind is int and not isinstance(value, int):
-        raise design_file.DesignError(f"{where}: key '{key}' must be a whole number ({value!r})")
-    if value < least:
-        raise design_file.DesignError(f"{where}: key '{key}' is {value}, below {least}")
-    return kind(value)
 
 
 def _mux(taps, ports, inverses):
@@ -135,7 +121,7 @@ def bandgap_context(design):
     capacitor    = _table(design, "capacitor")
 
     def value(table, name, key, kind=float, least=0):
-        return _value(table, key, f"{where} [{name}]", kind, least)
+        return design_file._number(table, key, f"{where} [{name}]", kind, least)
 
     bits = rstring.trim_taps.bit_length() - 1
     if 2 ** bits != rstring.trim_taps:

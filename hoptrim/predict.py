@@ -19,8 +19,6 @@ TEMPS_C = tuple(float(t) for t in range(-40, 130, 5))
 RESISTOR_TNOM_C = 27.0
 NMOS            = "sg13_hv_nmos"
 
-# NM17's cascode holds its drain near its gate, at vref
-
 
 class PredictError(Exception):
     pass
@@ -293,6 +291,7 @@ def solve_point(model, fits, nmos, sheet, card, r, beta, temp_c, shifts=NO_SHIFT
 
     def mismatch(ictat):
         source = min(source_of(ictat), source_limit)
+        # NM17's cascode holds its drain near its gate, at vref
         drawn = _drain(nmos, model.nm17_w_um, model.nm17_l_um, source + gate_source,
                        source + gate_source, source, temp_c, "NM17")
         return drawn - ictat
