@@ -56,13 +56,14 @@ l_um    = 2.0
 fingers = 2
 
 [mirror]
-unit_w_um  = 2.0
-unit_l_um  = 10.0
-pm14_units = 10
-pm15_units = 6
-pm16_units = 5
-curv_units = [1, 2, 4]
-bias_units = 1
+unit_w_um   = 2.0
+unit_l_um   = 10.0
+pm14_units  = 10
+pm15_units  = 6
+pm16_units  = 5
+curv_units  = [1, 2, 4]
+bias_units  = 1
+sense_units = 8
 
 [compensation]
 rc_units  = 0
