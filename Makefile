@@ -57,6 +57,11 @@ derive: | $(INSTALLED)
 report: | $(INSTALLED)
 	$(PYTHON) -m hoptrim report -j $(JOBS)
 
+# Convergence count of the bandgap's .op, run by hand and not in CI
+.PHONY: study-op
+study-op: $(NETLISTS) | $(INSTALLED)
+	$(PYTHON) -m hoptrim study-op -j $(JOBS)
+
 # Remake every fit and the derivation from the kit and hold them to the committed files
 model-check: | $(INSTALLED)
 	$(PYTHON) -m hoptrim fit --check -j $(JOBS)

@@ -23,7 +23,7 @@ GENERATORS = {
 
 # Errors of the model steps that end the command with their one-line reason
 HANDLED = {"SpiceError", "FitError", "FitFileError", "CardError", "VbeError", "DeriveError",
-           "PredictError", "MosError", "ReportError", "SizeError"}
+           "PredictError", "MosError", "ReportError", "SizeError", "StudyError"}
 
 
 def _layout(args):
@@ -94,6 +94,25 @@ def _report(args):
     if failed:
         names = "; ".join(f"{row[0]}, {row[1]}" for row in failed)
         raise report.ReportError(f"{len(failed)} comparisons fail: {names}")
+
+
+def _study_op(args):
+    from hoptrim import study
+
+    command = f"hoptrim study-op -j {args.jobs}" + (
+        "" if Path(args.out) == Path("reports/study-op.md") else f" --out {args.out}")
+
+    def progress(point, outcome):
+        print(f"hoptrim: {point.name}: {'converged' if outcome[0] else 'failed'}", flush=True)
+
+    path, summary = study.write(args.out, args.jobs, seconds=args.timeout, fit_dir=args.fits,
+                                command=command, progress=progress)
+    print(f"hoptrim: wrote {path}")
+    print(f"hoptrim: {summary.converged} of {summary.points} points converged, "
+          f"{summary.right} in the right state")
+    if not summary.passed:
+        raise study.StudyError(f"{len(summary.failures)} failures, {len(summary.wrong)} wrong "
+                               f"states, {len(summary.unpredicted)} points without a prediction")
 
 
 def _size(args):
@@ -171,6 +190,13 @@ def _parser():
     report.add_argument("--out", default="reports/model.md")
     report.add_argument("--fits", default="models/fit")
     report.set_defaults(run=_report)
+
+    study_op = commands.add_parser("study-op", help="count how well the bandgap's .op converges")
+    study_op.add_argument("-j", "--jobs", type=int, default=3)
+    study_op.add_argument("--out", default="reports/study-op.md")
+    study_op.add_argument("--fits", default="models/fit")
+    study_op.add_argument("--timeout", type=int, default=300, help="seconds per ngspice run")
+    study_op.set_defaults(run=_study_op)
     return parser
 
 
