@@ -53,9 +53,11 @@ def deck(header, netlist, codes=CODES):
         f"XDUT vdd 0 vref {' '.join(ports)} bandgap",
         "CL vref 0 1p",
     ]
+    # Each sweep starts afresh, since one that starts from the state at -40 C
+    # failed at fs_cold_high
     control = []
     for name, start, stop, step in SWEEPS:
-        control += [f"dc temp {start} {stop} {step}", f"wrdata {name} v(vref)"]
+        control += ["reset", spice.OP_SOLVER, f"dc temp {start} {stop} {step}", f"wrdata {name} v(vref)"]
     return "\n".join(body) + "\n" + spice.control(control) + ".end\n"
 
 

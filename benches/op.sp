@@ -44,6 +44,9 @@ while run le 5
   alterparam mag  = $mags[$&run]
   alterparam curv = $curvs[$&run]
   reset
+
+  * Operating-point procedure, the same line as hoptrim.spice.OP_SOLVER
+  optran 0 1 1 100n 10u 0
   op
 
   * Supply figures at the reset code

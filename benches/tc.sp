@@ -30,10 +30,18 @@ CL    vref 0 1p
 * corner's temperature, so two sweeps run outward from 25 C.
 .control
 set num_threads = 1
+
+* Operating-point procedure, the same line as hoptrim.spice.OP_SOLVER
+optran 0 1 1 100n 10u 0
 set wr_singlescale
 
 dc temp 25 -40 -5
 wrdata tc_cold.txt v(vref)
+
+* A fresh start for the hot sweep, since one that starts from the state at
+* -40 C failed at fs_cold_high
+reset
+optran 0 1 1 100n 10u 0
 
 dc temp 30 125 5
 wrdata tc_hot.txt v(vref)

@@ -206,3 +206,41 @@ def test_tc_post_exits_non_zero_in_one_line(tmp_path, monkeypatch, capsys):
     assert tc_post.main() == 1
     error = capsys.readouterr().err
     assert error.startswith("tc_post: ") and error.count("\n") == 1
+
+
+# ============================================================================
+# Operating-point procedure
+# ============================================================================
+
+def _solver_before_each_analysis(lines):
+    """True when the shared procedure stands before the first analysis and after every reset."""
+    from hoptrim import spice
+
+    armed = False
+    for line in lines:
+        words = line.split()[:1]
+        if line == spice.OP_SOLVER:
+            armed = True
+        elif words == ["reset"]:
+            armed = False
+        elif words in (["op"], ["dc"]) and not armed:
+            return False
+    return True
+
+
+@pytest.mark.parametrize("name", ["op.sp", "tc.sp"])
+def test_each_plain_deck_runs_the_shared_operating_point_procedure(name):
+    lines = [line.strip() for line in (ROOT / "benches" / name).read_text().splitlines()]
+    assert _solver_before_each_analysis(lines)
+
+
+def test_the_model_deck_runs_the_shared_operating_point_procedure():
+    text = model.deck("header.spice", "bandgap.spice")
+    assert _solver_before_each_analysis([line.strip() for line in text.splitlines()])
+
+
+def test_a_reset_without_the_procedure_after_it_is_found():
+    from hoptrim import spice
+
+    assert not _solver_before_each_analysis([spice.OP_SOLVER, "dc temp 25 -40 -5", "reset", "dc temp 30 125 5"])
+    assert not _solver_before_each_analysis(["op"])
