@@ -16,7 +16,7 @@ MAG_BITS  = 4
 CURV_BITS = 3
 TEMPS_C   = tuple(float(t) for t in range(-40, 130, 5))
 
-# Both sweeps start next to 27 C, since one from -40 C fails to converge
+# Two runs of temperature points outward from 27 C, each written to its own file
 SWEEPS = (
     ("model_cold.txt", 25, -40, -5),
     ("model_hot.txt",  30, 125,  5),
@@ -42,6 +42,26 @@ def trim_sources(codes=CODES):
     return lines
 
 
+def temperature_points(temps, vrefs, count):
+    """One fresh .op per temperature of the const vector temps, Vref into vrefs.
+
+    A .dc sweep of temp failed at its first point at fs_cold_high and in some
+    samples, where a fresh .op at the same temperature converged.
+    """
+    return [
+        "let point = 0",
+        f"while point lt {count}",
+        f"  let temp_c = const.{temps}[point]",
+        "  reset",
+        "  option temp = $&temp_c",
+        f"  {spice.OP_SOLVER}",
+        "  op",
+        f"  let const.{vrefs}[point] = v(vref)",
+        "  let point = point + 1",
+        "end",
+    ]
+
+
 def deck(header, netlist, codes=CODES):
     ports = [f"tm{bit}" for bit in range(MAG_BITS)] + [f"tc{bit}" for bit in range(CURV_BITS)]
     body = [
@@ -53,11 +73,16 @@ def deck(header, netlist, codes=CODES):
         f"XDUT vdd 0 vref {' '.join(ports)} bandgap",
         "CL vref 0 1p",
     ]
-    # Each sweep starts afresh, since one that starts from the state at -40 C
-    # failed at fs_cold_high
-    control = []
-    for name, start, stop, step in SWEEPS:
-        control += ["reset", spice.OP_SOLVER, f"dc temp {start} {stop} {step}", f"wrdata {name} v(vref)"]
+    control = ["setplot const"]
+    for index, (_, start, stop, step) in enumerate(SWEEPS):
+        count = int(round((stop - start) / step)) + 1
+        control += [f"let temps{index} = {start} + {step} * vector({count})", f"let vrefs{index} = vector({count})"]
+    for index, (_, start, stop, step) in enumerate(SWEEPS):
+        count = int(round((stop - start) / step)) + 1
+        control += temperature_points(f"temps{index}", f"vrefs{index}", count)
+    control.append("setplot const")
+    for index, (name, _, _, _) in enumerate(SWEEPS):
+        control += [f"setscale temps{index}", f"wrdata {name} vrefs{index}"]
     return "\n".join(body) + "\n" + spice.control(control) + ".end\n"
 
 

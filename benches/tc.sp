@@ -23,28 +23,49 @@ XDUT  vdd 0 vref tm0 tm1 tm2 tm3 tc0 tc1 tc2 bandgap
 CL    vref 0 1p
 
 * ============================================================================
-* Sweeps
+* Temperature points
 * ============================================================================
 
-* A sweep from -40 C fails to converge from the operating point at the
-* corner's temperature, so two sweeps run outward from 25 C.
+* One operating point per temperature, each from a fresh start. A .dc sweep of
+* temp failed at its first point (25 C or 30 C) at fs_cold_high and in some
+* samples, where a fresh .op at the same temperature converged.
 .control
 set num_threads = 1
-
-* Operating-point procedure, the same line as hoptrim.spice.OP_SOLVER
-optran 0 1 1 100n 10u 0
 set wr_singlescale
 
-dc temp 25 -40 -5
-wrdata tc_cold.txt v(vref)
+setplot const
+let cold_temps = 25 - 5 * vector(14)
+let hot_temps  = 30 + 5 * vector(20)
+let cold_vref  = vector(14)
+let hot_vref   = vector(20)
 
-* A fresh start for the hot sweep, since one that starts from the state at
-* -40 C failed at fs_cold_high
-reset
-optran 0 1 1 100n 10u 0
+let point = 0
+while point lt 34
+  if point lt 14
+    let temp_c = cold_temps[point]
+  else
+    let temp_c = hot_temps[point - 14]
+  end
+  reset
+  option temp = $&temp_c
 
-dc temp 30 125 5
-wrdata tc_hot.txt v(vref)
+  * Operating-point procedure, the same line as hoptrim.spice.OP_SOLVER
+  optran 0 1 1 100n 10u 0
+  op
+
+  if point lt 14
+    let const.cold_vref[point] = v(vref)
+  else
+    let const.hot_vref[point - 14] = v(vref)
+  end
+  let point = point + 1
+end
+
+setplot const
+setscale cold_temps
+wrdata tc_cold.txt cold_vref
+setscale hot_temps
+wrdata tc_hot.txt hot_vref
 .endc
 
 .end

@@ -17,7 +17,8 @@ The table lists the core's devices and nodes. Node T is the source of the follow
 
 | device | from | to | role |
 |---|---|---|---|
-| NM10 | vdd (drain), gate at the amplifier output | T (source) | source follower that feeds the core |
+| NM10 | dn (drain), gate at the amplifier output | T (source) | source follower that feeds the core |
+| PM13 | vdd to dn, diode, sense_units of the mirror unit | | carries NM10's current, the core's own, for the cascode bias and the start-up release |
 | R6 | T | X | collector load of Q1, a tapped segment for the magnitude trim |
 | R7 | T | Y | collector load of Q2 |
 | Q1, 8 q2_units instances | collector X, base B | emitter E1 | large side of the pair |
@@ -68,10 +69,12 @@ The table lists the amplifier and its bias.
 | PM7, PM8 | mirror load, PM8's drain is node g | the load, long channel for output resistance |
 | C1 | g to vss, cap_cmim units, none in the committed design | the dominant pole of the loop |
 | NM9 | diode from vc to vref | the cascode gate, one VGS above vref |
-| PM12 | bias_units of the mirror, into vc | NM9's current |
+| PM12 | bias_units of the mirror unit, gate on dn, into vc | NM9's current, a copy of NM10's |
 | NM10 | drain vdd, gate g, source vref | the source follower that feeds the core |
 
 The committed design draws no C1, because four cap_cmim units on g made the .op fail at 6 of 35 corner and code points of the bring-up runs, and none failed without them (doc/bandgap-datasheet.md section 6). The stability bench will set the loop's compensation.
+
+NM9's current comes from PM12, which mirrors PM13 and so NM10's own current. It flows only while the follower feeds the core, and it returns into vref, so it adds nothing to the supply current. NM10's drain sits one PMOS VSG below vdd, which the sizer holds against NM10's saturation at ss_cold and 2.7 V.
 
 PMOS cascodes on PM7 and PM8 do not fit under 2.7 V at ss and -40 C, where NM10's gate sits about 2.3 V above vss (kit notes, section 1). PM7 and PM8 use a long channel instead, and the supply sensitivity that their conductance gives is a constraint of the sizer (architecture 2.3).
 
@@ -82,7 +85,7 @@ The table lists the compensation as drawn.
 | device | connection | role |
 |---|---|---|
 | NM17 | gate vref (node B), source F, drain d17 | ICTAT, with VGS17 = VBE2 plus R5's share of the PTAT drop |
-| NM11 | gate g, source d17, drain p14 | cascode that holds NM17's drain near vref |
+| NM11 | gate vc, source d17, drain p14 | cascode that holds NM17's drain near vref |
 | PM14 | diode on p14, pm14_units | the mirror's input |
 | PM15 | pm15_units, drain k | alpha ICTAT |
 | PM16 | fixed and switched units, drain g7 | beta ICTAT |
@@ -91,19 +94,27 @@ The table lists the compensation as drawn.
 | NM18 | gate g7, drain d18, source vss | INM18 |
 | Q5 | diode from k to F | carries ICQ5 = alpha ICTAT - INM18 into R9 where that is positive |
 
-NM11's gate is on the amplifier output g and not on vc. With its gate on vc the circuit has a second stable state at -40 C, found in the first bring-up run. In that state vc is low, NM11 is off, ICTAT is zero, PM12 gives no current and vc stays low.
+NM11's gate is on vc. On g it closed a positive loop inside the regulation loop, since g moved NM17's drain, ICTAT and vref, which the amplifier returned to g (review finding CR3). The first bring-up put it on g because vc then had a second stable state at -40 C, with vc low, NM11 off, no ICTAT and so no current in PM12. That state is gone, since PM12 now mirrors NM10's current and not ICTAT.
 
 Q5 conducts where alpha ICTAT exceeds INM18. In this realization that happens above the crossover T1, on the hot side, while the paper's section 2.3 has Q5 conduct below T1. The sizer holds Q5 off at 27 C and on at 85 C at every corner, so the curvature code moves the 85 C reading and not the 27 C one (review finding DR3). No R10 is drawn, because the VBE step of Q6 and Q7 sets NM18's drain voltage without a resistor.
 
 ## 8 Start-up
 
-The start-up keeps node a low while the core is off. The table lists its devices.
+The start-up keeps node a low while the core is off, so that PM5 injects current into NM10's gate. It releases on the core's own current. The table lists its devices.
 
 | device | connection | role |
 |---|---|---|
 | NM1 | pulldown_devices long NMOS in series, gates on vdd, from a to vss | a weak pull-down of node a |
 | C0 | a to vss, cap_cmim | holds a low while vdd ramps |
 | PM5 | source vdd, gate a, drain g | injects current into NM10's gate while a is low |
-| PM6 | release_units of the mirror, drain a | pulls a up once ICTAT flows, which turns PM5 off |
+| PM6 | release_units of the mirror unit, gate on dn | pulls a up once NM10 carries current, which turns PM5 off |
 
-The pull-down sets the standing current of the start-up after start. One ngspice run of its 16 devices (0.3 um by 50 um) gave 0.22 uA at mos_ff, 3.6 V and -40 C and 0.13 uA at mos_tt, 3.3 V and 27 C, and the sizer books 0.25 uA. The sizer gives PM6 enough units to source twice that at the least ICTAT of any corner. The paper's start-up of section 2.1 uses NM1 to NM6, R1 and R2, and its figure survives only as device names, so the drawn start-up keeps the paper's role for each part and not its device list. The start-up bench is a later step.
+PM6 mirrors PM13, which carries NM10's current and nothing else. In the dead state NM10 is off, so PM6 gives no current, a stays low and PM5 injects. The first schematic took PM6's gate from the ICTAT mirror p14. ICTAT flows in weak inversion in the dead state, because NM17's gate sits on vref, so PM6 released the start-up while the core was off. PM12 then fed vref through NM9 from the same current, and the state vref 0.486 V held itself (review finding CR1). No bias of the core is now taken from ICTAT. PM12, PM6 and the cascode gate vc all follow NM10's current, which is zero in the dead state.
+
+The pull-down sets the standing current of the start-up after start. One ngspice run of its 16 devices (0.3 um by 50 um) gave 0.22 uA at mos_ff, 3.6 V and -40 C and 0.13 uA at mos_tt, 3.3 V and 27 C, and the sizer books 0.25 uA. The sizer gives PM6 enough units to source twice that at the least NM10 current of any corner. The paper's start-up of section 2.1 uses NM1 to NM6, R1 and R2, and its figure survives only as device names. Its text has NM6 pull node A low as the reference voltage rises. The drawn start-up keeps the roles of injector, release and hold capacitor, and releases on the follower's current instead of on the reference voltage.
+
+## 9 One operating point
+
+The circuit has one DC operating point at every corner and supply when the analysis of the opened loop finds one crossing. `hoptrim crossings` opens the loop at NM10's gate, sweeps that gate from 0 V to vdd and counts the crossings of the amplifier's output with it. doc/bandgap-datasheet.md gives the result with the run that made it.
+
+Every bench runs the operating point with the same procedure, the line OP_SOLVER of hoptrim/spice.py. It skips ngspice's direct Newton step from the all-zero guess and starts with dynamic gmin stepping. In the failing runs the direct step ended with NaN in every node voltage, next to the self-heating network's message "The temperature limiting function received NaN", and the gmin stepping that followed did not recover. In a scratch run of the op bench's 25 corner and code points on this netlist, the default procedure failed at sf_hot_low with codes 0 and 0 after 67 s and with codes 0 and 7 after 288 s, each through gmin stepping, source stepping and the transient fallback. Without the direct step all 25 points converged by dynamic gmin stepping, in 0.8 s to 2.7 s each. No nodeset, option or element is added for the solver, and the HBT self-heating stays on.
