@@ -101,7 +101,7 @@ def test_decks():
 def test_jobs_cover_every_bias_once():
     jobs = mos._jobs("mos_tt")
     per_geometry = len(NMOS.drains_v) * len(NMOS.bulks_v) + len(PMOS.drains_v) * len(PMOS.bulks_v)
-    assert len(jobs) == len(mos.GEOMETRIES) * per_geometry == 90
+    assert len(jobs) == len(mos.GEOMETRIES) * per_geometry == 115
     assert len({job.name for job in jobs}) == len(jobs)
 
 
@@ -424,15 +424,15 @@ def test_committed_file_loads():
     assert fits.corner == "mos_tt" and fits.path == store.FIT_DIR / "mos_hv_tt.toml"
     nmos, pmos = fits.devices["sg13_hv_nmos"], fits.devices["sg13_hv_pmos"]
     assert (nmos.bound_pct, pmos.bound_pct) == (8.0, 2.0)
-    assert nmos.drains_v == (0.02, 0.05, 0.1, 1.0, 2.0) and nmos.bulks_v == (0.0, 0.3, 0.5)
+    assert nmos.drains_v == (0.02, 0.05, 0.1, 1.0, 2.0) and nmos.bulks_v == (0.0, 0.3, 0.5, 0.7)
     assert pmos.drains_v == (0.5, 1.0, 2.0) and pmos.bulks_v == (0.0,)
     assert (nmos.gate_max_v, pmos.gate_max_v) == (0.9, 1.8)
     for device in (nmos, pmos):
         assert device.l_um == 2.0
         assert [geometry.ratio for geometry in device.geometries] == [0.5, 1.0, 2.0, 5.0, 20.0]
     w1 = _geometry(fits, "sg13_hv_nmos", "w1_l2")
-    assert w1.parameters["log_beta0"] == pytest.approx(math.log(5.749502e-05), rel=1e-12)
-    assert w1.parameters["vth0_v"] == 0.5941399
+    assert w1.parameters["log_beta0"] == pytest.approx(math.log(5.775837e-05), rel=1e-12)
+    assert w1.parameters["vth0_v"] == 0.5943912
 
 
 @pytest.mark.parametrize("corner", mos.CORNERS)
@@ -485,7 +485,7 @@ def test_garbled_fit_file_fails(tmp_path, name):
 
 def test_smallest_positive_beta_loads(tmp_path):
     text = (store.FIT_DIR / "mos_hv_tt.toml").read_text()
-    text = text.replace("beta0_a_per_v2   = 5.749502e-05", "beta0_a_per_v2   = 1e-300", 1)
+    text = text.replace("beta0_a_per_v2   = 5.775837e-05", "beta0_a_per_v2   = 1e-300", 1)
     fits = mos.load("mos_tt", _copy(tmp_path, text=text))
     assert _geometry(fits, "sg13_hv_nmos", "w1_l2").parameters["log_beta0"] == pytest.approx(math.log(1e-300))
 
@@ -512,7 +512,7 @@ def test_reordered_file_gives_the_same_current(tmp_path):
     with pytest.raises(mos.MosError, match="VDS"):
         mos.drain_current(reordered, "sg13_hv_nmos", 6.0, 2.0, 1.0, 2.5 + 1e-6, 0.5, 27.0)
     with pytest.raises(mos.MosError, match="VSB"):
-        mos.drain_current(reordered, "sg13_hv_nmos", 6.0, 2.0, 1.0, 2.5, 0.5 + 1e-6, 27.0)
+        mos.drain_current(reordered, "sg13_hv_nmos", 6.0, 2.0, 1.0, 2.5, 0.7 + 1e-6, 27.0)
 
 
 # ============================================================================
@@ -592,7 +592,7 @@ def test_zero_vds_outside_the_ratio_range_still_fails():
 
 @pytest.mark.parametrize("device, vg, vd, vs, temp", [
     ("sg13_hv_nmos", 0.9, 2.0, 0.0, -40.0),
-    ("sg13_hv_nmos", 1.4, 2.5, 0.5, 125.0),
+    ("sg13_hv_nmos", 1.6, 2.7, 0.7, 125.0),
     ("sg13_hv_nmos", 0.0, 1.0, 0.0, 27.0),
     ("sg13_hv_pmos", 0.2, 0.0, 2.0, -40.0),
     ("sg13_hv_pmos", 1.8, 0.0, 1.8, 125.0),
@@ -609,7 +609,7 @@ def test_edges_of_the_fitted_box_are_served(device, vg, vd, vs, temp):
     ("sg13_hv_nmos", 6.0, 2.0, 0.3 - 1e-6, 1.3, 0.3, 27.0, "VGS"),
     ("sg13_hv_nmos", 6.0, 2.0, 1.0, 2.3 + 1e-6, 0.3, 27.0, "VDS"),
     ("sg13_hv_nmos", 6.0, 2.0, 1.0, 0.3 - 1e-6, 0.3, 27.0, "VDS"),
-    ("sg13_hv_nmos", 6.0, 2.0, 1.0, 1.6, 0.5 + 1e-6, 27.0, "VSB"),
+    ("sg13_hv_nmos", 6.0, 2.0, 1.0, 1.6, 0.7 + 1e-6, 27.0, "VSB"),
     ("sg13_hv_nmos", 6.0, 2.0, 0.5, 1.0, -1e-6, 27.0, "VSB"),
     ("sg13_hv_pmos", 6.0, 2.0, 0.2 - 1e-6, 1.0, 2.0, 27.0, "VGS"),
     ("sg13_hv_pmos", 6.0, 2.0, 2.0 + 1e-6, 1.0, 2.0, 27.0, "VGS"),

@@ -253,7 +253,7 @@ def test_garbled_limits_fail(tmp_path):
 @pytest.mark.parametrize("changes, words", [
     ({"r5_kohm     = 40.7": "r5_kohm     = 5.0"}, "ICTAT is below"),
     ({"beta_zero   = 1.407": "beta_zero   = 20.0"}, "ICTAT is above"),
-    ({"r9_kohm     = 89.9": "r9_kohm     = 120.0"}, "above the fitted body bias"),
+    ({"r9_kohm     = 89.9": "r9_kohm     = 160.0"}, "above the fitted body bias"),
     ({"nm18_w_um   = 3.84": "nm18_w_um   = 60.0"}, "NM18: W/L 30 is outside the fitted range"),
 ])
 def test_design_outside_the_fitted_devices_fails(tmp_path, changes, words):

@@ -77,9 +77,11 @@ GEOMETRIES = (
     Geometry("w40_l2", 40.0, 2.0, 4),
 )
 
+# NM17's source reaches 0.518 V in the sized design (ff_hot, codes 15,0, 125 C),
+# so the body bias runs to 0.7 V and leaves 0.18 V above it.
 DEVICES = {
     "nmos": Device("nmos", "sg13_hv_nmos",
-                   drains_v=(0.02, 0.05, 0.1, 1.0, 2.0), bulks_v=(0.0, 0.3, 0.5),
+                   drains_v=(0.02, 0.05, 0.1, 1.0, 2.0), bulks_v=(0.0, 0.3, 0.5, 0.7),
                    gate_stop_v=1.3, gate_max_v=0.9,
                    current_min_a=10e-9, current_max_a=3e-6,
                    kp_start=3e-4, held=()),
