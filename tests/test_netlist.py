@@ -303,9 +303,9 @@ def test_missing_key_refused(table, key, tmp_path):
 
 
 @pytest.mark.parametrize("old, new", [
-    ("curv_units = [1, 2, 4]", "curv_units = [1, true, 4]"),
-    ("curv_units = [1, 2, 4]", "curv_units = [1, 2.5, 4]"),
-    ("curv_units = [1, 2, 4]", "curv_units = 7"),
+    ("curv_units  = [1, 2, 4]", "curv_units  = [1, true, 4]"),
+    ("curv_units  = [1, 2, 4]", "curv_units  = [1, 2.5, 4]"),
+    ("curv_units  = [1, 2, 4]", "curv_units  = 7"),
     ("rc_units  = 0",          "rc_units  = -1"),
     ("tail_units   = 7",       "tail_units   = 0"),
 ])
