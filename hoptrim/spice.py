@@ -14,11 +14,12 @@ from hoptrim.design import ROOT
 KIT = "ihp-sg13g2"
 
 # Operating-point procedure of every bandgap deck. The direct Newton step from
-# the all-zero guess runs the HBT self-heating into NaN, and the gmin stepping
-# that follows starts from that state, so the first step is skipped (the leading
-# 0). Dynamic gmin and source stepping stay on, and the transient fallback is
-# bounded to 100 steps of 100 ns.
-OP_SOLVER = "optran 0 1 1 100n 10u 0"
+# the all-zero guess ended with NaN in every node at chance points, and the
+# stepping that followed did not recover, so it is skipped (the leading 0).
+# Dynamic and then true gmin stepping follow. Source stepping failed in every
+# failed run that was read and cost minutes, so it is off. The transient
+# fallback is bounded to 100 steps of 100 ns.
+OP_SOLVER = "optran 0 1 0 100n 10u 0"
 
 
 class SpiceError(Exception):
