@@ -89,6 +89,11 @@ build/netlist/%.spice: $(DESIGN) $(SOURCES) | $(INSTALLED)
 checks: $(GDS) | $(INSTALLED)
 	$(PYTHON) -m hoptrim.rules.guard_ring $(GDS)
 
+# Operating points of the bandgap, counted with its loop opened at the follower
+.PHONY: crossings
+crossings: $(NETLISTS) | $(INSTALLED)
+	$(PYTHON) -m hoptrim crossings -j $(JOBS)
+
 signoff: $(GDS) $(NETLISTS)
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \

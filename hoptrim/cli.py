@@ -23,7 +23,8 @@ GENERATORS = {
 
 # Errors of the model steps that end the command with their one-line reason
 HANDLED = {"SpiceError", "FitError", "FitFileError", "CardError", "VbeError", "DeriveError",
-           "PredictError", "MosError", "ReportError", "SizeError", "StudyError"}
+           "PredictError", "MosError", "ReportError", "SizeError", "StudyError",
+           "CrossingsError"}
 
 
 def _layout(args):
@@ -132,6 +133,20 @@ def _size(args):
     print(f"hoptrim: wrote {path}, box TC {solution.score:.2f} ppm/C at tt in the model")
 
 
+def _crossings(args):
+    from hoptrim import crossings
+
+    command = f"hoptrim crossings -j {args.jobs}" + (
+        "" if Path(args.out) == Path("build/crossings.md") else f" --out {args.out}")
+    path, results = crossings.write(args.out, args.jobs, command=command)
+    for result in results:
+        print(f"hoptrim: {crossings.line(result)}")
+    failed = [result for result in results if not result.verdict.passed]
+    if failed:
+        raise crossings.CrossingsError(f"wrote {path}, {len(failed)} of {len(results)} runs fail")
+    print(f"hoptrim: wrote {path}, {len(results)} of {len(results)} runs have one operating point")
+
+
 def _parser():
     parser = argparse.ArgumentParser(prog="hoptrim")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -197,6 +212,11 @@ def _parser():
     study_op.add_argument("--fits", default="models/fit")
     study_op.add_argument("--timeout", type=int, default=300, help="seconds per ngspice run")
     study_op.set_defaults(run=_study_op)
+
+    crossings = commands.add_parser("crossings", help="count the operating points with the loop opened")
+    crossings.add_argument("-j", "--jobs", type=int, default=3)
+    crossings.add_argument("--out", default="build/crossings.md")
+    crossings.set_defaults(run=_crossings)
     return parser
 
 
