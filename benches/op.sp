@@ -46,7 +46,7 @@ while run le 5
   reset
 
   * Operating-point procedure, the same line as hoptrim.spice.OP_SOLVER
-  optran 0 1 0 100n 10u 0
+  optran 0 1 0 0 10u 0
   op
 
   * Supply figures at the reset code

@@ -50,7 +50,7 @@ while point lt 34
   option temp = $&temp_c
 
   * Operating-point procedure, the same line as hoptrim.spice.OP_SOLVER
-  optran 0 1 0 100n 10u 0
+  optran 0 1 0 0 10u 0
   op
 
   if point lt 14

@@ -38,14 +38,6 @@ HYSTERESIS_V = 0.1
 
 GRID_TOLERANCE_V = 1e-6
 
-# ngspice's option listing gives delmin = 0 inside a dc sweep of the .control
-# block. At the fold of the opened CR1 circuit, the transient op of OP_SOLVER
-# (then with source stepping, without the shunt below) ran 12 minutes without
-# returning before it was stopped. The sweeps therefore keep the solver's
-# other settings and set its transient step to 0, which turns the transient
-# op off, so that a point that fails ends the run with an ngspice error.
-SWEEP_SOLVER = " ".join(spice.OP_SOLVER.split()[:4] + ["0"] + spice.OP_SOLVER.split()[5:])
-
 # Below about 0.8 V of gate the core is off and many nodes hang on off
 # devices. Without a shunt the sweeps stopped there at ss_cold, fs_cold_high
 # and tt at 2.7 V, where Newton, gmin and source stepping failed at every
@@ -378,7 +370,7 @@ def _header(point, netlists, opened):
 
 def deck(point, netlists, opened):
     """The deck that sweeps the open gate up, then down."""
-    control = [spice.OP_SOLVER, SWEEP_SOLVER]
+    control = [spice.OP_SOLVER]
     for name, (start, stop, step) in zip(OUTPUTS, ((0.0, point.vdd_v, STEP_V),
                                                    (point.vdd_v, 0.0, -STEP_V))):
         control += [f"dc VGATE {start:.6g} {stop:.6g} {step:.6g}",
@@ -495,8 +487,8 @@ def render(results, command, commit, workers=1):
         f"new net {OPEN_GATE} driven by a source. The amplifier output g keeps its own load. "
         f"Each run sweeps {OPEN_GATE} from 0 V to vdd and back in {STEP_V * 1e3:g} mV steps. A "
         f"sign change of f = v(g) - V({OPEN_GATE}) is a closed-loop operating point. The sweeps "
-        f"use the operating-point procedure of hoptrim.spice without its transient step "
-        f"({SWEEP_SOLVER}), so a point that does not converge ends the run as incomplete. "
+        f"use the operating-point procedure of hoptrim.spice ({spice.OP_SOLVER}), so a point "
+        "that does not converge ends the run as incomplete. "
         f"Every node has {RSHUNT_OHM:g} ohm to ground (ngspice's rshunt), which lets the sweeps "
         "pass the region where the core is off.",
         "",

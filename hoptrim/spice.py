@@ -18,8 +18,10 @@ KIT = "ihp-sg13g2"
 # stepping that followed did not recover, so it is skipped (the leading 0).
 # Dynamic and then true gmin stepping follow. Source stepping failed in every
 # failed run that was read and cost minutes, so it is off. The transient
-# fallback is bounded to 100 steps of 100 ns.
-OP_SOLVER = "optran 0 1 0 100n 10u 0"
+# fallback is off too (a step of 0): ngspice runs it with delmin = 0 inside
+# .control, where it ran 12 minutes at one point, and while the loop has no
+# compensation it does not settle. A point that fails ends with an error.
+OP_SOLVER = "optran 0 1 0 0 10u 0"
 
 
 class SpiceError(Exception):

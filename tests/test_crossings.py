@@ -366,16 +366,10 @@ def test_the_deck_holds_the_corner_the_solver_and_both_sweeps(tmp_path, monkeypa
         assert line in lines, line
     control = lines[lines.index(".control"):]
     assert control[3:] == [
-        spice.OP_SOLVER, crossings.SWEEP_SOLVER,
+        spice.OP_SOLVER,
         "dc VGATE 0 2.7 0.001", "wrdata up.txt v(xdut.g) v(vref)",
         "dc VGATE 2.7 0 -0.001", "wrdata down.txt v(xdut.g) v(vref)",
         ".endc", ".end"]
-
-
-def test_the_sweeps_keep_the_solver_but_its_transient_step():
-    solver, sweeps = spice.OP_SOLVER.split(), crossings.SWEEP_SOLVER.split()
-    assert solver[4] != "0"
-    assert sweeps == solver[:4] + ["0"] + solver[5:]
 
 
 # ============================================================================

@@ -117,6 +117,6 @@ The pull-down sets the standing current of the start-up after start. One ngspice
 
 The circuit has one DC operating point at every corner and supply when the analysis of the opened loop finds one crossing. `hoptrim crossings` opens the loop at NM10's gate, sweeps that gate from 0 V to vdd and counts the crossings of the amplifier's output with it. doc/bandgap-datasheet.md gives the result with the run that made it.
 
-Every bench runs the operating point with the same procedure, the line OP_SOLVER of hoptrim/spice.py. It skips ngspice's direct Newton step from the all-zero guess and starts with dynamic gmin stepping. In the failing runs the direct step ended with NaN in every node voltage, next to the self-heating network's message "The temperature limiting function received NaN", and the gmin stepping that followed did not recover. In a scratch run of the op bench's 25 corner and code points on this netlist, the default procedure failed at sf_hot_low with codes 0 and 0 after 67 s and with codes 0 and 7 after 288 s, each through gmin stepping, source stepping and the transient fallback. Without the direct step all 25 points converged by dynamic gmin stepping, in 0.8 s to 2.7 s each. Source stepping failed in every failed run that was read and took minutes, so the procedure leaves it out. The transient fallback is bounded to 100 steps of 100 ns. It cannot settle while the loop has no compensation, so it fails there rather than return a moving state. No nodeset or element is added for the solver, and the HBT self-heating stays on.
+Every bench runs the operating point with the same procedure, the line OP_SOLVER of hoptrim/spice.py. It skips ngspice's direct Newton step from the all-zero guess and starts with dynamic gmin stepping. In the failing runs the direct step ended with NaN in every node voltage, next to the self-heating network's message "The temperature limiting function received NaN", and the gmin stepping that followed did not recover. In a scratch run of the op bench's 25 corner and code points on this netlist, the default procedure failed at sf_hot_low with codes 0 and 0 after 67 s and with codes 0 and 7 after 288 s, each through gmin stepping, source stepping and the transient fallback. Without the direct step all 25 points converged by dynamic gmin stepping, in 0.8 s to 2.7 s each. Source stepping failed in every failed run that was read and took minutes, so the procedure leaves it out. The transient fallback is off as well. Inside a .control block ngspice runs it with delmin = 0, and at one point of the crossings analysis it ran for 12 minutes. While the loop has no compensation it cannot settle, and with compensation it could end on a state that still moves. A point that fails therefore ends its run with an error after the gmin stepping, in about 20 s. No nodeset or element is added for the solver, and the HBT self-heating stays on.
 
 A .dc sweep of temperature solves a fresh operating point at its first point, and in the runs of this netlist it failed there at fs_cold_high and in some samples where a fresh .op at the same temperature converged. The tc and model benches therefore run one fresh .op per temperature.
