@@ -106,7 +106,7 @@ def _study_op(args):
     def progress(point, outcome):
         print(f"hoptrim: {point.name}: {'converged' if outcome[0] else 'failed'}", flush=True)
 
-    path, summary = study.write(args.out, args.jobs, seconds=args.timeout, fit_dir=args.fits,
+    path, summary = study.write(args.out, args.jobs, fit_dir=args.fits,
                                 command=command, progress=progress)
     print(f"hoptrim: wrote {path}")
     print(f"hoptrim: {summary.converged} of {summary.points} points converged, "
@@ -210,7 +210,6 @@ def _parser():
     study_op.add_argument("-j", "--jobs", type=int, default=3)
     study_op.add_argument("--out", default="reports/study-op.md")
     study_op.add_argument("--fits", default="models/fit")
-    study_op.add_argument("--timeout", type=int, default=300, help="seconds per ngspice run")
     study_op.set_defaults(run=_study_op)
 
     crossings = commands.add_parser("crossings", help="count the operating points with the loop opened")

@@ -3,10 +3,8 @@
 # ----------------------------------------------------------------------------
 
 import math
-import os
 import queue
 import re
-import shutil
 import statistics
 import time
 import tomllib
@@ -35,8 +33,6 @@ MAG_BITS   = 4
 CURV_BITS  = 3
 
 RIGHT_STATE_PCT = 10.0
-TIMEOUT_S       = 300
-TIMEOUT_CODES   = (124, 137)
 
 MISMATCH = {"mos": "mos_tt_mismatch", "res": "res_typ_mismatch",
             "cap": "cap_typ_mismatch", "hbt": "hbt_typ_mismatch"}
@@ -364,25 +360,6 @@ def predictions(points, design=DESIGN, fit_dir=None, limits=LIMITS):
 # Runs
 # ============================================================================
 
-def _wrapper(folder, seconds):
-    """An ngspice under timeout(1), handed to spice.run through HOPTRIM_NGSPICE.
-
-    spice.run takes no time-out, so the limit sits in the executable it starts.
-    """
-    limiter = shutil.which("timeout")
-    if limiter is None:
-        raise StudyError("timeout(1) not found on PATH")
-    executable = shutil.which(os.environ.get("HOPTRIM_NGSPICE", "ngspice"))
-    if executable is None:
-        raise StudyError("ngspice not found on PATH")
-    path = Path(folder) / "ngspice-limited"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(f'#!/bin/sh\nexec "{limiter}" --kill-after=10 {int(seconds)} '
-                    f'"{executable}" "$@"\n')
-    path.chmod(0o755)
-    return path
-
-
 def _read_run(job, found):
     answer = Path(found[ANSWER])
     try:
@@ -396,22 +373,18 @@ def _read_run(job, found):
     return vref, iterations, read_stage(text), version
 
 
-def run_point(job, slot, seconds):
+def run_point(job, slot):
     start = time.perf_counter()
     try:
         vref, iterations, stage, version = spice.run([job], _read_run, folder=slot)[0]
     except spice.SpiceError as error:
-        elapsed = time.perf_counter() - start
-        reason = str(error)
-        if any(f"exited {code} " in reason for code in TIMEOUT_CODES):
-            reason = f"time-out after {seconds} s"
-        return (False, None, None, elapsed, "", reason), ""
+        return (False, None, None, time.perf_counter() - start, "", str(error)), ""
     except StudyError as error:
         return (False, None, None, time.perf_counter() - start, "", str(error)), ""
     return (True, vref, iterations, time.perf_counter() - start, stage, ""), version
 
 
-def run(points, workers=3, folder=FOLDER, seconds=TIMEOUT_S, fit_dir=None,
+def run(points, workers=3, folder=FOLDER, fit_dir=None,
         netlists=NETLISTS, progress=None):
     """Records of every point, in the points' order, and the ngspice version."""
     for path in netlists:
@@ -427,29 +400,19 @@ def run(points, workers=3, folder=FOLDER, seconds=TIMEOUT_S, fit_dir=None,
     for index in range(workers):
         slots.put(folder / f"slot{index}")
 
-    wrapper = _wrapper(folder, seconds)
-    before = os.environ.get("HOPTRIM_NGSPICE")
-    os.environ["HOPTRIM_NGSPICE"] = str(wrapper)
-
     def task(point):
         job = spice.Job(point.job, deck(point, models, netlists), (ANSWER,))
         slot = slots.get()
         try:
-            result = run_point(job, slot, seconds)
+            result = run_point(job, slot)
         finally:
             slots.put(slot)
         if progress:
             progress(point, result[0])
         return result
 
-    try:
-        with ThreadPoolExecutor(max_workers=workers) as pool:
-            results = list(pool.map(task, points))
-    finally:
-        if before is None:
-            os.environ.pop("HOPTRIM_NGSPICE", None)
-        else:
-            os.environ["HOPTRIM_NGSPICE"] = before
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = list(pool.map(task, points))
 
     records = []
     for point, ((converged, vref, iterations, seconds_taken, stage, reason), _) in \
@@ -519,7 +482,7 @@ def summary_rows(summary):
     ]
 
 
-def render(records, mismatch_from, command, commit, date, version, workers, seconds):
+def render(records, mismatch_from, command, commit, date, version, workers):
     corner_records = records[:mismatch_from]
     sample_records = records[mismatch_from:]
     summary = summarize(records)
@@ -546,11 +509,9 @@ def render(records, mismatch_from, command, commit, date, version, workers, seco
         "A point converged when ngspice printed one finite vref and its iteration count and "
         "reported no error. The iteration count is the line 'Total iterations' that "
         "`rusage totiter` prints after the .op, the Newton iterations of the run summed over "
-        "every stage of OP_SOLVER. It includes the iterations of the transient fallback, which "
-        "`rusage traniter` leaves out. Every run is bounded by counts, which are ngspice's "
-        "default iteration limits for each Newton solve and each stepping stage and the "
-        "transient fallback's step count that OP_SOLVER sets. A time-out of "
-        f"{seconds} s per run guards the study, and a run that reaches it is a failure. The "
+        "every stage of OP_SOLVER. Every run is bounded by counts, which are ngspice's "
+        "default iteration limits for each Newton solve and each gmin stepping stage, since "
+        "OP_SOLVER leaves source stepping and the transient fallback off. The "
         "time is the wall time of the whole ngspice run, netlist reading included.",
         "",
         f"A converged point is in the right state when vref lies within {RIGHT_STATE_PCT:g} % "
@@ -594,7 +555,7 @@ def render(records, mismatch_from, command, commit, date, version, workers, seco
     return "\n".join(lines) + "\n", summary
 
 
-def write(out=OUT, workers=3, folder=FOLDER, seconds=TIMEOUT_S, fit_dir=None,
+def write(out=OUT, workers=3, folder=FOLDER, fit_dir=None,
           command="hoptrim study-op", progress=None):
     """Run the study, write the report whole and return its path and summary."""
     from hoptrim import report
@@ -607,8 +568,6 @@ def write(out=OUT, workers=3, folder=FOLDER, seconds=TIMEOUT_S, fit_dir=None,
     corners = read_corners()
     points = corner_points(corners)
     samples = mismatch_points(corners)
-    records, version = run(points + samples, workers, folder, seconds, fit_dir,
-                           progress=progress)
-    text, summary = render(records, len(points), command, commit, date, version, workers,
-                           seconds)
+    records, version = run(points + samples, workers, folder, fit_dir, progress=progress)
+    text, summary = render(records, len(points), command, commit, date, version, workers)
     return files.write_whole(out, text), summary

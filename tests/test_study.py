@@ -11,7 +11,6 @@ from hoptrim.study import Record, StudyError
 
 from cases import study_cases
 
-SLOW_NGSPICE = ROOT / "tests" / "cases" / "slow_ngspice.sh"
 
 
 def _record(name, vref=1.2, predicted=1.2, converged=True, seconds=1.0, iterations=300):
@@ -180,15 +179,6 @@ def test_one_point_at_tt_converges_in_the_right_state(tmp_path):
     assert study.state(record) == "right"
     assert record.iterations > 0
     assert version.startswith("45")
-
-
-def test_a_run_past_the_time_out_is_a_failure(tmp_path, monkeypatch):
-    monkeypatch.setenv("HOPTRIM_NGSPICE", str(SLOW_NGSPICE))
-    point = study.corner_points(study.read_corners())[0]
-    records, _ = study.run([point], workers=1, folder=tmp_path / "run", seconds=1,
-                           netlists=_netlists(tmp_path / "netlist"))
-    assert not records[0].converged
-    assert records[0].reason == "time-out after 1 s"
 
 
 def test_an_ngspice_error_fails_the_point_and_names_it(tmp_path):
