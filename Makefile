@@ -111,6 +111,7 @@ test: $(INSTALLED)
 	rm -rf build/gds build/netlist
 	$(MAKE) --no-print-directory cells
 	$(MAKE) --no-print-directory checks
+	$(MAKE) --no-print-directory crossings
 	$(MAKE) --no-print-directory signoff
 
 clean:
