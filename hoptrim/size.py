@@ -37,7 +37,8 @@ CURV_CODES        = 8
 CURV_RESET        = 4
 PM14_UNITS        = 20
 CURV_UNITS        = (1, 2, 4)
-BIAS_UNITS        = 2
+BIAS_UNITS        = 1           # PM12 units, into the cascode gate vc
+SENSE_UNITS       = 8           # PM13 units, the diode in NM10's drain
 PAIR_UNITS        = 16
 MOS_L_UM          = 2.0         # the fitted channel length of NM17 and NM18
 MOS_W_MIN_UM      = 1.0
@@ -81,6 +82,9 @@ RPPD_STRIP_SIGMA = 0.004
 
 # Estimates of the kit's hv devices at ss and -40 C, from kit notes section 1
 NM10_VGS_SS_COLD_V = 1.113      # W = L = 2 um at 1 uA, source at 1.25 V
+PM13_VSG_SS_COLD_V = 0.997      # W = L = 2 um at 1 uA
+MIRROR_W_UM        = 2.0
+FOLLOWER_VDS_MIN_V = 0.2        # NM10 stays saturated
 SLOPE_FACTOR       = 1.3
 
 
@@ -262,9 +266,13 @@ def core_current(candidate, point):
 
 
 def supply_estimate(model, point):
-    """Current from vdd at one point, with the booked tail and start-up bleed."""
+    """Current from vdd at one point, with the booked tail and start-up bleed.
+
+    NM9's current comes from NM10's own through PM12 and returns into vref,
+    so it adds nothing here.
+    """
     beta = model.beta_zero + model.curv_reset * model.beta_step
-    mirror = point.ictat_a * (1 + model.alpha + beta + BIAS_UNITS / PM14_UNITS)
+    mirror = point.ictat_a * (1 + model.alpha + beta)
     core = point.source_v / model.r9_ohm - point.ictat_a - point.icq5_a
     return core + mirror + TAIL_CURRENT_A * point.vref_v / 1.2 + STARTUP_BLEED_A
 
@@ -272,7 +280,7 @@ def supply_estimate(model, point):
 def supply_current(candidate, model, point):
     """Current from vdd at one point, with the tail of the drawn R3."""
     beta = model.beta_zero + model.curv_reset * model.beta_step
-    mirror = point.ictat_a * (1 + model.alpha + beta + BIAS_UNITS / PM14_UNITS)
+    mirror = point.ictat_a * (1 + model.alpha + beta)
     tail = max(0.0, point.vref_v - DROP_V - point.vbe2_v) / (candidate.tail * unit_ohm())
     return core_current(candidate, point) + mirror + tail + STARTUP_BLEED_A
 
@@ -286,6 +294,17 @@ def headroom(spec, evaluator, candidate, model):
     vgs = NM10_VGS_SS_COLD_V + SLOPE_FACTOR * thermal * math.log(
         core_current(candidate, point) / 1e-6 / width_ratio)
     return corner["vdd"] - point.vref_v - vgs
+
+
+def follower_vds(spec, evaluator, candidate, model):
+    """NM10's VDS at ss_cold and its supply, with PM13's VSG scaled from the kit notes."""
+    corner = spec.corners["ss_cold"]
+    point = evaluator.point(model, "ss_cold", corner["temp"])
+    thermal = hbt.thermal_voltage(corner["temp"] + hbt.KELVIN)
+    width_ratio = MIRROR_W_UM / MIRROR_L_UM
+    vsg = PM13_VSG_SS_COLD_V + SLOPE_FACTOR * thermal * math.log(
+        unit_current(candidate, point) / 1e-6 / width_ratio)
+    return corner["vdd"] - vsg - point.vref_v
 
 
 def vce_estimate(evaluator, model):
@@ -633,6 +652,8 @@ def checks(spec, evaluator, candidate):
 
     add("headroom", HEADROOM_MIN_V, "min", "V", "PM8's VSD at ss_cold and 2.7 V",
         lambda: headroom(spec, evaluator, candidate, model))
+    add("follower_vds", FOLLOWER_VDS_MIN_V, "min", "V", "NM10's VDS at ss_cold and 2.7 V",
+        lambda: follower_vds(spec, evaluator, candidate, model))
     add("vce", spec.vce_max_v - VCE_MARGIN_V, "max", "V", "largest HBT VCE, estimated",
         lambda: vce_estimate(evaluator, model))
 
@@ -683,11 +704,20 @@ def trim_fit(evaluator, candidate):
     return None
 
 
-def release_units(evaluator, model):
-    """PM6 units that give twice the pull-down's booked current at the least ICTAT."""
-    least_ictat = min(evaluator.point(model, name, temp).ictat_a
-                      for name in evaluator.inputs for temp in (-40.0, 27.0, 125.0))
-    return max(1, math.ceil(2 * STARTUP_BLEED_A / least_ictat * PM14_UNITS))
+def unit_current(candidate, point):
+    """Current of one PM13 unit, NM10's current over its units.
+
+    NM10 feeds the core less NM9's share, and NM9 carries BIAS_UNITS of the
+    SENSE_UNITS that NM10 does.
+    """
+    return core_current(candidate, point) / (SENSE_UNITS + BIAS_UNITS)
+
+
+def release_units(evaluator, candidate, model):
+    """PM6 units that give twice the pull-down's booked current at the least NM10 current."""
+    least = min(unit_current(candidate, evaluator.point(model, name, temp))
+                for name in evaluator.inputs for temp in (-40.0, 27.0, 125.0))
+    return max(1, math.ceil(2 * STARTUP_BLEED_A / least))
 
 
 def relative_miss(row):
@@ -720,7 +750,7 @@ def solve(spec, evaluator, generations=GENERATIONS, q2_choices=Q2_CHOICES):
         rows = list(checks(spec, evaluator, candidate))
         try:
             sigma, terms = sigma_vref(evaluator, candidate, model_of(candidate))
-            release = release_units(evaluator, model_of(candidate))
+            release = release_units(evaluator, candidate, model_of(candidate))
         except (PredictError, mos.MosError) as error:
             sigma, terms, release = math.nan, {}, 0
             rows.append(Check("model_range", math.inf, 0.0, "max", "",
@@ -798,7 +828,8 @@ def render_design(solution, command="hoptrim size bandgap", sources="signoff/ban
         "",
         _table("mirror", [("unit_w_um", 2.0), ("unit_l_um", MIRROR_L_UM), ("pm14_units", PM14_UNITS),
                           ("pm15_units", candidate.pm15), ("pm16_units", candidate.pm16),
-                          ("curv_units", list(CURV_UNITS)), ("bias_units", BIAS_UNITS)]),
+                          ("curv_units", list(CURV_UNITS)), ("bias_units", BIAS_UNITS),
+                          ("sense_units", SENSE_UNITS)]),
         "",
         _table("compensation", [("rc_units", candidate.rc), ("m_ratio", candidate.m_ratio),
                                 ("nm17_w_um", candidate.nm17_w_um), ("nm17_l_um", MOS_L_UM),

@@ -313,3 +313,39 @@ def test_trim_need_adds_three_sigma_to_the_move_on_its_side(monkeypatch, evaluat
     monkeypatch.setattr(size, "sigma_vref", lambda evaluator, candidate, model: (1.2e-3, {}))
     down, up = size.trim_need(evaluator, CANDIDATE, size.model_of(CANDIDATE))
     assert (down, up) == (pytest.approx(0.3 + 0.5), pytest.approx(0.3 + 0.25))
+
+
+# ============================================================================
+# Follower sense, release and VDS
+# ============================================================================
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_release_units_take_the_least_follower_current_in_either_order(monkeypatch, evaluator, reverse):
+    currents = [9e-6, 4.5e-6] * 8
+    if reverse:
+        currents.reverse()
+    drawn = iter(currents)
+    monkeypatch.setattr(size, "core_current", lambda candidate, point: next(drawn))
+    monkeypatch.setattr(evaluator, "point", lambda model, name, temp: None)
+
+    # 4.5 uA over 9 units is 0.5 uA a unit, and twice 0.25 uA needs one unit
+    assert size.release_units(evaluator, CANDIDATE, None) == 1
+
+
+def test_release_units_round_up_just_past_a_whole_unit(monkeypatch, evaluator):
+    least = (size.SENSE_UNITS + size.BIAS_UNITS) * 2 * size.STARTUP_BLEED_A * 0.999
+    monkeypatch.setattr(size, "core_current", lambda candidate, point: least)
+    monkeypatch.setattr(evaluator, "point", lambda model, name, temp: None)
+    assert size.release_units(evaluator, CANDIDATE, None) == 2
+
+
+def test_follower_vds_against_hand_calculation(monkeypatch, evaluator):
+    spec = size.read_spec()
+    point = SimpleNamespace(vref_v=1.2)
+    monkeypatch.setattr(evaluator, "point", lambda model, name, temp: point)
+
+    # One unit current of 0.2 uA through a unit of W/L 0.2 gives the kit's 1 uA value
+    monkeypatch.setattr(size, "core_current",
+                        lambda candidate, point: 0.2e-6 * (size.SENSE_UNITS + size.BIAS_UNITS))
+    hand = 2.7 - size.PM13_VSG_SS_COLD_V - 1.2
+    assert size.follower_vds(spec, evaluator, CANDIDATE, None) == pytest.approx(hand, abs=1e-12)
