@@ -4,7 +4,8 @@
 
 import pytest
 
-from hoptrim import crossings, spice
+from hoptrim import crossings, netlist, spice
+from hoptrim import design as design_file
 from hoptrim.design import ROOT
 
 CASES  = ROOT / "tests" / "cases" / "crossings"
@@ -376,7 +377,6 @@ def test_the_deck_holds_the_corner_the_solver_and_both_sweeps(tmp_path, monkeypa
 # ngspice runs on the built netlist
 # ============================================================================
 
-NETLIST_PATH = ROOT / "build" / "netlist" / "bandgap.spice"
 
 
 def _tt_at(vdd):
@@ -384,9 +384,18 @@ def _tt_at(vdd):
     return crossings.Point(corner, vdd)
 
 
-def _built_netlist():
-    assert NETLIST_PATH.is_file(), f"{NETLIST_PATH} is missing; run make netlist"
-    return NETLIST_PATH.read_text()
+@pytest.fixture(scope="module")
+def netlists(tmp_path_factory):
+    """The committed design's netlists, rendered here so that no build step is needed."""
+    folder = tmp_path_factory.mktemp("netlist")
+    design = design_file.load("bandgap")
+    for cell in ("npn_array", "rstring", "bandgap"):
+        netlist.write(cell, design, folder)
+    return folder
+
+
+def _built_netlist(folder):
+    return (folder / "bandgap.spice").read_text()
 
 
 def _regated(text, name, old, new):
@@ -403,21 +412,42 @@ def _regated(text, name, old, new):
     return "\n".join(lines) + "\n"
 
 
+def _counted(text, name, count):
+    """The netlist with count instances name_k, copies of the first of them."""
+    lines = text.splitlines()
+    kept = [line for line in lines if not line.split()[:1] or not line.split()[0].startswith(f"{name}_")]
+    first = next(line for line in lines if line.split()[:1] and line.split()[0].startswith(f"{name}_"))
+    at = lines.index(first)
+    copies = [" ".join([f"{name}_{index}"] + first.split()[1:]) for index in range(count)]
+    before = [line for line in lines[:at] if line in kept]
+    return "\n".join(before + copies + [line for line in lines[at:] if line in kept]) + "\n"
+
+
 def _review_cr1(text):
-    """The circuit of review finding CR1: NM11 on g, PM6 and PM12 on the ICTAT mirror."""
+    """The circuit of review finding CR1: NM11 on g, and the 30 release units and 2 bias
+    units of the first schematic on the ICTAT mirror."""
     text = _regated(text, "XNM11", "vc", "g")
-    text = _regated(text, "XPM6", "dn", "p14")
-    return _regated(text, "XPM12", "dn", "p14")
+    text = _counted(_regated(text, "XPM6", "dn", "p14"), "XPM6", 30)
+    return _counted(_regated(text, "XPM12", "dn", "p14"), "XPM12", 2)
+
+
+def test_the_planted_cr1_circuit_has_the_first_schematic_counts(netlists):
+    text = _review_cr1(_built_netlist(netlists))
+    names = [line.split()[0] for line in text.splitlines() if line.split()[:1]]
+    assert sum(name.startswith("XPM6_") for name in names) == 30
+    assert sum(name.startswith("XPM12_") for name in names) == 2
+    assert all(line.split()[2] == "p14" for line in text.splitlines() if line.startswith(("XPM6_", "XPM12_")))
 
 
 @pytest.fixture(scope="module")
-def review_cr1_result(tmp_path_factory):
+def review_cr1_result(tmp_path_factory, netlists):
     folder = tmp_path_factory.mktemp("crossings_cr1")
-    return crossings.run(_review_cr1(_built_netlist()), [_tt_at(3.3)], folder=folder)[0]
+    return crossings.run(_review_cr1(_built_netlist(netlists)), [_tt_at(3.3)], netlists=netlists,
+                         folder=folder)[0]
 
 
-def test_the_built_bandgap_has_one_operating_point_at_tt(tmp_path):
-    result, = crossings.run(_built_netlist(), [_tt_at(3.3)], folder=tmp_path)
+def test_the_built_bandgap_has_one_operating_point_at_tt(tmp_path, netlists):
+    result, = crossings.run(_built_netlist(netlists), [_tt_at(3.3)], netlists=netlists, folder=tmp_path)
     assert result.verdict.passed, result.verdict.failures
     assert result.points == 2 * 3301
 
