@@ -1,8 +1,8 @@
-# bandgap datasheet (first draft)
+# bandgap datasheet (second draft)
 
 ## 1 Description
 
-The bandgap block is a curvature-compensated reference for IHP SG13G2 at 2.7 V to 3.6 V. It is a Brokaw-type core with a source follower, an HBT amplifier with NMOS cascodes, the compensation current ICQ5 of the paper's section 2.3, a 4-bit magnitude trim and a 3-bit curvature trim. doc/core.md describes the circuit. This draft gives the sizes of the first solve and the first schematic runs. It is not a sign-off datasheet, since signoff has not passed and most rows are open (signoff/pending).
+The bandgap block is a curvature-compensated reference for IHP SG13G2 at 2.7 V to 3.6 V. It is a Brokaw-type core with a source follower, an HBT amplifier with NMOS cascodes, the compensation current ICQ5 of the paper's section 2.3, a 4-bit magnitude trim and a 3-bit curvature trim. doc/core.md describes the circuit. This draft gives the sizes of the first solve and the schematic runs after the repair of the operating point. It is not a sign-off datasheet, since signoff has not passed and most rows are open (signoff/pending).
 
 ## 2 Ports
 
@@ -20,7 +20,7 @@ A larger trim_mag raises Vref. A larger trim_curv raises beta and lowers ICQ5.
 
 ## 3 Design from the solve
 
-`hoptrim size bandgap` wrote designs/bandgap.toml at commit 14aa54c, in one run of about 10 minutes on one core. The table lists its main sizes.
+`hoptrim size bandgap` solved the whole units of designs/bandgap.toml at commit 14aa54c, in one run of about 10 minutes on one core. The repair of the operating point added PM13, moved PM6 and PM12 onto it and changed the fits' body-bias window to 0.7 V (commit 32580bb). On the new fits the solve lands on another design, with a model box TC of 47.8 ppm/C (review finding CR6, open). The committed file therefore keeps the solved whole units, and designs/rewrite.py writes them with the sizer's writer, which adds the new devices and refreshes every figure on the new fits. The table lists the main sizes.
 
 | item | value |
 |---|---|
@@ -33,72 +33,121 @@ A larger trim_mag raises Vref. A larger trim_curv raises beta and lowers ICQ5.
 | alpha, beta at reset | 14/20 and 25/20 of PM14 |
 | M | 11 |
 | NM17, NM18 | 1.85 um and 2.0 um wide, 2 um long |
+| PM13, PM12, PM6 | 8, 1 and 2 units of the 2 um by 10 um mirror unit |
 
-The model's figures of the same run are listed below. They come from the [sizing] tables of the design file, and each is a prediction, not a simulation.
+The model's figures of the same file are listed below. They come from the [sizing] tables of the design file, and each is a prediction, not a simulation.
 
 | figure | value | the sizer's bound |
 |---|---|---|
 | untrimmed Vref at tt, 27 C | 1.1731 V | 1.17 V to 1.28 V |
-| box TC at tt, reset code | 27.6 ppm/C | objective, none |
-| supply current at 27 C, ff_hot | 9.25 uA | 12 uA |
+| box TC at tt, reset code | 27.7 ppm/C | objective, none |
+| supply current at 27 C, ff_hot | 9.12 uA | 12 uA |
 | PM8's VSD at ss_cold, 2.7 V | 0.46 V | at least 0.15 V |
+| NM10's VDS at ss_cold, 2.7 V | 0.53 V | at least 0.2 V |
 | largest HBT VCE, estimated | 0.93 V | at most 1.4 V |
 | sigma of Vref at 27 C | 12.2 mV | none, it sets the trim reach |
-| trim reach below and above reset | 6.18 % and 5.44 % | the need, 4.87 % and 4.18 % |
+| trim reach below and above reset | 6.18 % and 5.44 % | the need, 4.87 % and 4.19 % |
 | mean magnitude step | 0.77 % | at most 0.8 % |
-| worst trim condition number | 12.4 | at most 30 |
+| worst trim condition number | 12.5 | at most 30 |
 | supply sensitivity at 125 C | 0.24 mV/V | at most 0.5 mV/V |
 
 ## 4 Results on the schematic
 
-One whole `signoff run signoff/bandgap.toml` on the committed design, before commit 14aa54c and with the same netlists, ended SIGNOFF FAIL. The rows were then listed in signoff/pending. The op bench printed the figures below where its first .op converged. A run is void when any later .op of the same deck fails, so none of these values counts for its row.
+One whole `signoff run signoff/bandgap.toml` at commit 36593e7 measured the schematic at every corner. It ended SIGNOFF OPEN (spec and faults open), with every failing item in signoff/pending. The op bench printed the figures below. Each deck runs five .op analyses, at the reset code and at the four ends of the codes, and vce_max_v is the largest VCE of any npn13G2 over all five.
 
 | corner and point | vref_v | idd_ua | vce_max_v |
 |---|---|---|---|
-| tt, 3.3 V, 27 C | 1.1738 | 7.78 | void |
-| fs_cold_high, 3.3 V, 27 C | 1.1799 | 7.76 | 0.958 |
-| sf_hot_low, 3.3 V, 27 C | 1.1731 | 8.03 | void |
-| ff_hot, 3.6 V | 1.1903 | 10.28 | 0.870 |
-| fs_cold_high, 3.6 V | 1.1911 | 8.03 | 1.029 |
+| tt, 3.3 V, 27 C | 1.1738 | 7.78 | 0.946 |
+| tt, 3.6 V | 1.1739 | 7.81 | 0.946 |
+| ss_cold, 3.3 V, 27 C | 1.1615 | 6.32 | 0.922 |
+| ss_cold, 3.6 V | 1.1559 | 5.96 | 0.984 |
+| ff_hot, 3.3 V, 27 C | 1.1937 | 9.88 | 0.973 |
+| ff_hot, 3.6 V | 1.1903 | 10.27 | 0.870 |
+| sf_hot_low, 3.3 V, 27 C | 1.1731 | 8.03 | 0.938 |
 | sf_hot_low, 3.6 V | 1.1860 | 9.17 | 0.839 |
+| fs_cold_high, 3.3 V, 27 C | 1.1799 | 7.76 | 0.958 |
+| fs_cold_high, 3.6 V | 1.1911 | 8.03 | 1.029 |
 
-The same run gave these temperature figures at the reset code.
+The rows that the op bench measures hold on the schematic at every corner where they apply. vref_untrimmed gives 1.1738 V at tt, supply_current 10.27 uA at most, and hbt_vce 1.029 V at most.
 
-| bench | corner | figure |
+The tc bench measures Vref from -40 C to 125 C in 5 C steps at the reset code, since the two-temperature trim is not built yet. The figures below are therefore untrimmed.
+
+| corner | untrimmed box TC | extremum |
 |---|---|---|
-| tc | sf_hot_low | 91.3 ppm/C, no extremum |
-| tc | fs_cold_high | 71.8 ppm/C, minimum at 112.5 C |
-| tc | 40 samples at tt | 19.9 ppm/C to 41.8 ppm/C, untrimmed |
-| model | fs_cold_high | 0.28 % Vref error, 17.9 C extremum error against 15 C |
+| tt | 26.95 ppm/C | minimum at 13.6 C |
+| ss_cold | 92.18 ppm/C | none |
+| ff_hot | 86.13 ppm/C | minimum at 109.3 C |
+| sf_hot_low | 91.29 ppm/C | none |
+| fs_cold_high | 71.97 ppm/C | minimum at 112.6 C |
+| 40 samples at tt | 17.9 ppm/C to 79.9 ppm/C over 39 samples | sample 26 gave no value (section 6) |
 
-At tt the op bench's Vref lies 0.7 mV from the model's 1.1731 V.
+The model bench compares the prediction with ngspice over the same temperatures at the reset code. Its figures are listed below.
 
-## 5 Known faults and open items
+| corner | vref_error_pct | extremum_error_c | note |
+|---|---|---|---|
+| tt | 0.177 | 11.4 | minimum at 25.0 C predicted, 13.6 C simulated |
+| ss_cold | 0.043 | 0 | no extremum in either |
+| ff_hot | 0.416 | 10.4 | minimum at 98.9 C predicted, 109.3 C simulated |
+| sf_hot_low | no value | no value | the prediction has a minimum at -29.0 C and ngspice none, so the run fails |
+| fs_cold_high | 0.279 | 17.5 | minimum at 95.1 C predicted, 112.6 C simulated, against 15 C |
+
+## 5 One operating point
+
+`hoptrim crossings` (`make crossings`) opens the loop at NM10's gate, sweeps that gate from 0 V to vdd and back in 1 mV steps, and counts the crossings of the amplifier's output with the swept gate (doc/core.md section 9). The run at commit 193d9fc found exactly one crossing at every corner and supply, with the up and down sweeps in agreement. The table lists the crossings.
+
+| corner | vdd | gate at the crossing | vref there |
+|---|---|---|---|
+| tt, 27 C | 2.7 V | 2.1222 V | 1.1733 V |
+| tt, 27 C | 3.6 V | 2.1183 V | 1.1740 V |
+| ss_cold, -40 C | 2.7 V | 2.1750 V | 1.1556 V |
+| ss_cold, -40 C | 3.6 V | 2.1705 V | 1.1558 V |
+| ff_hot, 125 C | 2.7 V | 2.0491 V | 1.1898 V |
+| ff_hot, 125 C | 3.6 V | 2.0447 V | 1.1902 V |
+| sf_hot_low, 125 C | 2.7 V | 2.1286 V | 1.1854 V |
+| sf_hot_low, 125 C | 3.6 V | 2.1243 V | 1.1861 V |
+| fs_cold_high, -40 C | 2.7 V | 2.1342 V | 1.1906 V |
+| fs_cold_high, -40 C | 3.6 V | 2.1302 V | 1.1912 V |
+
+A copy of the first schematic's bias, with PM6 and PM12 on the ICTAT mirror and NM11's gate on g, fails the same analysis. Its upward sweep stops at a fold near 2.13 V of gate, and its two sweeps differ by 1.9 V in v(g), which is the second state of review finding CR1 (tests/test_crossings.py).
+
+## 6 Convergence study
+
+`make study-op` ran the plain .op with the benches' procedure over 225 corner points and 50 mismatch points (reports/study-op.md, run at commit 193d9fc). The table lists its summary.
+
+| figure | value |
+|---|---|
+| points | 275 |
+| converged | 274 |
+| in the right state | 274 of the converged |
+| failures | 1, ss_cold at 27 C, 2.7 V and codes 0 and 0 |
+| wrong states | 0 |
+| median and worst time | 1.7 s and 11.4 s |
+| median and worst Newton iterations | 426 and 854 |
+| largest gap to the prediction | 3.07 %, mismatch sample 6 at codes 0 and 7 |
+
+The study fails, since it passes only with no failure. The same study on the netlist with PM6 at 4 units converged at all 275 points, so this failure is of the kind that section 6 describes.
+
+The fresh .op runs of the tc and model benches cover more points, 34 temperatures in each of 45 runs. In the run of section 4, one of them failed, sample 26 at 75 C, and that sample's tc run gave no value. In the run before it, with PM6 at 4 units, two others failed instead, ss_cold and sample 33, both at 45 C. The tried changes of the netlist or the solver moved the failures rather than removed them. The table lists those trials on the tc bench, each a whole run of 5 corners and 40 samples.
+
+| trial | runs with a failed point, of 45 | points |
+|---|---|---|
+| committed netlist, PM6 at 2 units, ngspice's SPARSE solver | 1 | sample 26 at 75 C |
+| PM6 at 4 units, SPARSE | 2 | ss_cold at 45 C, sample 33 at 45 C |
+| PM6 at 4 units, R3 as 7 strips of 300 um in place of 105 of 20 um | 2 | tt at 85 C, sample 30 at 110 C |
+| PM6 at 4 units, KLU solver | 20 | at every corner and in 15 samples |
+
+With PM6 at 4 units, the point of sample 33 at 45 C converged with the HBT self-heating off, with KLU, and at 44 C, 45.01 C and 46 C, while a raised Newton limit per step (itl1 of 300 and 1000) did not help. At ss_cold, 45 C failed while 44.999 C and 45.001 C converged. No device was found that causes these failures, so they stand as an open item (section 7).
+
+## 7 Known faults and open items
 
 The table lists what this draft does not meet.
 
 | item | state |
 |---|---|
-| .op convergence | the first .op fails at tt and at several corners and codes. The failure moves when the netlist is perturbed, and no ngspice option tried fixed it (section 6) |
-| untrimmed TC | 27.6 ppm/C in the model at tt, 20 ppm/C to 42 ppm/C over the 40 samples, against 15 ppm/C after trim |
+| rare .op failures | About one in 300 to one in 1500 fresh .op runs fail, in the study and in the tc and model benches, at points that move with any change (section 6). The run that holds one gives no value for its row |
+| untrimmed TC | 26.95 ppm/C at tt and up to 92.2 ppm/C at the other corners, against 15 ppm/C and 30 ppm/C after trim |
+| model | model_vref holds at 0.42 % at most, but sf_hot_low gives no value, since the prediction has a minimum at -29 C and ngspice none. model_extremum misses at fs_cold_high with 17.5 C against 15 C |
 | trim | the two-temperature trim is not built, so trim_error_pct is not printed |
-| loop compensation | no capacitor on the amplifier output, since cap_cmim there made .op fail more often. The stability bench is a later step |
+| loop compensation | no capacitor on the amplifier output. The loop oscillates in a transient, and the stab bench is the next step |
+| start-up benches | not built. The start-up releases on NM10's own current (doc/core.md section 8) |
 | layout | only npn_array and rstring are laid out |
-
-## 6 Convergence study
-
-The op points of the bring-up runs were taken at 7 corner and supply points and 5 trim codes, 35 in all. The first two variants ran without setting ngspice's thread count, and the rest ran one thread each. The decks and the runner were kept outside the repository. The table lists the variants and how many points failed.
-
-| variant | failed points of 35 |
-|---|---|
-| hand sizes, four cap_cmim units on the amplifier output | 6 |
-| hand sizes, no capacitor on the amplifier output | 0 |
-| solved sizes, as committed | 4 |
-| solved sizes, self-heating of every npn13G2 off (selft = 0) | 2 |
-| solved sizes, C0 removed | 4 |
-| solved sizes, R3 as 7 long strips | 5 |
-| solved sizes, gmin of 1e-10 | 8 |
-| solved sizes, optran 1 1 1 1u 2m 0 | 4 |
-| solved sizes, optran with no Newton, gmin or source stepping | 35 |
-
-The failing points differ from variant to variant, so no single element was shown to cause them. A convergence aid that holds at every corner, code and sample is the next step before any row can be measured.
