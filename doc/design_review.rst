@@ -5,7 +5,8 @@ Design review
 -------
 
 This table tracks the findings DR1 to DR11 of the design review of the plan,
-the second-review case R2-1, and the review of the chosen core (section 3). A
+the second-review case R2-1, the review of the chosen core (section 3) and
+the findings CR1 to CR7 of the first whole schematic (section 4). A
 finding is closed only when the test or run in its row exists and passes. A
 row that names a later step stays open until that step lands.
 
@@ -135,10 +136,9 @@ review's own ranking, most severe first within DR1 to DR11.
      - risks CI
      - a 2-core budget of 48 minutes
      - CPU times measured on 2 cores in doc/ci-budget.md
-     - measured again with the bandgap's schematic benches: .ci/run on 2
-       cores took 53.9 minutes, inside 60 but above the plan's 48
-       (doc/ci-budget.md section 4); open until the benches still to come
-       fit
+     - measured again after the repair of the operating point: .ci/run on
+       2 cores took 30.8 minutes, inside the plan's 48 (doc/ci-budget.md
+       section 5); open until the benches still to come fit
    * - DR11
      - a derivation from a composite loop cannot reduce to the paper's
        printed equation
@@ -208,9 +208,10 @@ part of it. The faults it showed are listed below.
      - the cascode gate from a diode-connected sg13_hv_nmos stacked on vref
        and fed by the cascode-bias branch, about 2.2 V to 2.35 V
      - the op bench's vce_max_v at the trim codes' ends (row hbt_vce)
-     - drawn as NM9 on vref, fed by PM12 from the ICTAT mirror. NM11's gate
-       went to the amplifier output, because on vc it left a second stable
-       state at -40 C (doc/core.md section 7)
+     - drawn as NM9 on vref. PM12 feeds it from NM10's own current since
+       the repair of CR1, and NM11's gate is on vc again (CR3, doc/core.md
+       sections 6 and 7). The op bench's vce_max_v holds at every corner on
+       the schematic (doc/bandgap-datasheet.md section 4)
    * - C3
      - NM10 carries 2.0 uA to 3.45 uA, so at 2.7 V its gate leaves only
        0.26 V to 0.39 V for PM8 and its cascode; the loop holds down to
@@ -284,7 +285,103 @@ its own values.
    * - magnitude trim law (1 + r) ln(8 r)
      - steps equal within 0.3 % for r from 0.69 to 1.31
 
-4 Notes
+4 Review of the first whole schematic
+------------------------------------
+
+An outside reviewer ran the first whole schematic (the design of the first
+solve, commit 83a285a) with plain ngspice decks at the five corners and
+reported seven faults (../shared/design-review.md section 5). They are
+listed below with the state that the repair of the operating point left.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 24 26 10
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+     - state
+   * - CR1
+     - the start-up releases on ICTAT, which flows in the dead state, and a
+       transient op at tt, codes 0 and 0, settles at vref 0.486 V
+     - blocks every row
+     - PM13 in NM10's drain carries the follower's own current. The release
+       PM6 and the cascode bias PM12 mirror it, and no bias of the core is
+       taken from ICTAT (doc/core.md sections 6 and 8)
+     - ``hoptrim crossings`` (``make crossings``, run in ``make test``),
+       tests/test_crossings.py with a planted second crossing, and the
+       convergence study ``make study-op`` (reports/study-op.md)
+     - circuit half closed: one crossing at every corner at 2.7 V and
+       3.6 V (doc/bandgap-datasheet.md section 5). The planted CR1 circuit
+       is not caught by its crossing count, since its up sweep stops at a
+       fold; it fails the analysis as incomplete with 1.9 V of hysteresis
+       instead, and the count case stays a listed miss (strict xfail). The
+       convergence study converged at 274 of 275 points, with no wrong
+       state (doc/bandgap-datasheet.md section 6). The zero-state start-up
+       benches are the next issue's
+   * - CR2
+     - the loop has no compensation; at tt, codes 8 and 4, its phase passes
+       -180 degrees near 2.5 MHz with 24 dB of gain left
+     - blocks a row
+     - dominant-pole compensation on the amplifier output, sized by the
+       sizer at every corner
+     - the stab bench with a hand calculation of the unity-gain frequency
+       at tt
+     - open, for the issue of the loop and the start-up benches. The
+       operating-point procedure leaves ngspice's transient fallback off
+       until then (doc/core.md section 9)
+   * - CR3
+     - NM11's gate on g closes a positive loop inside the regulation loop,
+       +43 dB at 180 degrees at 10 Hz broken at NM10's gate
+     - blocks a row
+     - NM11's gate on vc, which PM12 feeds from NM10's own current, so vc
+       has its own start path and does not follow g
+     - the crossings analysis (up and down sweeps must agree) and the stab
+       bench of the next issue
+     - circuit half closed: NM11's gate is on vc in
+       hoptrim/templates/bandgap.spice.j2. The sense of the loop gain
+       stays open for the stab bench
+   * - CR4
+     - Q1 runs near saturation at the hot corners, VCE1 0.218 V at ff_hot
+     - blocks a row
+     - a least VCE of Q1 and Q2 at every corner, held by the sizer and
+       checked in ngspice
+     - the op bench's least core VCE at every corner
+     - open, for the sizer's second pass (refinement over ngspice)
+   * - CR5
+     - Q5 conducts at 27 C at tt, so the curvature code moves the 27 C
+       reading
+     - blocks a row
+     - T1 inside its window at every corner, checked in ngspice from Q5's
+       current
+     - the op bench's Q5 current at 27 C and 85 C
+     - open, for the sizer's second pass
+   * - CR6
+     - ``make`` remade the fits, which differed in their seventh digit, and
+       the solve went to another design with a model box TC of 47.5 ppm/C
+     - risks a row
+     - the solve picks among near-equal optima by a stated rule and writes
+       figures rounded above the fits' last digits (hoptrim/size.py)
+     - a test that moves every fitted number in its sixth significant
+       digit and must get the same whole-unit design (not built)
+     - open. The fits of commit 32580bb (body bias to 0.7 V) send the
+       solve to another design with a model box TC of 47.8 ppm/C against
+       27.7 ppm/C. designs/bandgap.toml keeps the whole units solved at
+       14aa54c, written by designs/rewrite.py with the sizer's writer. A
+       solve that holds its design against such changes is not landed
+   * - CR7
+     - a clean clone ran .ci/run in 69 min 26 s on 2 cores, with 25 of 40
+       tc samples giving no value
+     - risks CI
+     - an .op that converges by design, a procedure bounded by counts, and
+       the 2-core budget of DR10
+     - the CI time on 2 cores in doc/ci-budget.md
+     - closed: a clean clone of 193d9fc ran .ci/run in 1846 s on 2
+       cores (doc/ci-budget.md section 5)
+
+5 Notes
 -------
 
 Case R2-1 comes from the second review of the plan, which was made by

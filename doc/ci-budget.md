@@ -53,3 +53,17 @@ The sizer's first design added the cell bandgap with the benches op, tc and mode
 | whole .ci/run | 3232 s (53.9 min) |
 
 The run stays under the 60-minute budget by about 6 minutes, against the plan's 48 minutes. Most of the spec time goes to the tc bench of the 40 Monte Carlo samples, at about 4 CPU minutes per sample, and to .op runs that fail through every fallback of ngspice (doc/bandgap-datasheet.md section 6). The rows vref_trimmed_mc and tc_trimmed_mc_stretch run those 40 samples even though the trim that they measure is not built yet. The margin is too small for the benches still to come, so the convergence and the tc bench's cost come first in the next issue.
+
+## 5 Run after the repair of the operating point
+
+A clean clone of commit 193d9fc ran .ci/run with an empty HOME, pinned to two cores with `taskset -c 6,7`, on 2026-12-25. It ended with exit 0 and SIGNOFF OPEN on both configurations after 1846 s of wall time. Other runs shared the machine's other cores at the time. The table lists its parts, read from the run's log.
+
+| part | wall |
+|---|---|
+| install, pytest (955 tests), fit check, derivation check, cells, guard-ring check, crossings | about 8 min |
+| signoff bandgap, drc of npn_array and rstring | 29 s |
+| signoff bandgap, spec at five corners with 40 samples | 1224 s |
+| signoff bandgap, faults | 62 s |
+| whole .ci/run | 1846 s (30.8 min) |
+
+The run is inside the plan's 48 minutes. The spec part fell from 2989 s to 1224 s, because a failing .op now ends after the gmin stepping in about 20 s instead of running every fallback for minutes. The tc bench now runs one .op per temperature, 34 in each of its 45 runs. The commits after 193d9fc change only documents, the pending reasons and reports/study-op.md, and .ci/run was not run on them again.
