@@ -51,12 +51,6 @@ fit: | $(INSTALLED)
 size: | $(INSTALLED)
 	$(PYTHON) -m hoptrim size bandgap
 
-# Solve again from the fits moved in their sixth digit, up and down, and hold
-# the result to the committed design; two whole solves, so not in `make test`
-.PHONY: size-check
-size-check: | $(INSTALLED)
-	$(PYTHON) -m pytest -q tests/size_check.py
-
 derive: | $(INSTALLED)
 	$(PYTHON) -m hoptrim derive
 

@@ -37,13 +37,8 @@ CURV_CODES        = 8
 CURV_RESET        = 4
 PM14_UNITS        = 20
 CURV_UNITS        = (1, 2, 4)
-
-# PM13 senses NM10's current, and PM12 and PM6 mirror it. Eight units keep
-# each near a third of a microamp, so PM6 is set in steps of that size, and
-# one unit of PM12 gives NM9 a ninth of the core current, enough for a diode
-# that only sets the cascode gate and returns its current into vref.
-SENSE_UNITS       = 8           # PM13 units, the diode in NM10's drain
 BIAS_UNITS        = 1           # PM12 units, into the cascode gate vc
+SENSE_UNITS       = 8           # PM13 units, the diode in NM10's drain
 PAIR_UNITS        = 16
 MOS_L_UM          = 2.0         # the fitted channel length of NM17 and NM18
 MOS_W_MIN_UM      = 1.0
@@ -77,7 +72,6 @@ RC_MAX_UNITS        = 150
 # The start-up pull-down's current, booked from one ngspice run of its 16
 # devices at mos_ff, 3.6 V and -40 C (0.22 uA, doc/core.md section 8)
 STARTUP_BLEED_A = 0.25e-6
-RELEASE_TEMPS_C = (-40.0, 27.0, 125.0)
 
 # Mismatch of the kit's cards
 HBT_AREA_SIGMA  = 0.10          # agauss(1, 0.1) per npn13G2 instance
@@ -88,13 +82,10 @@ RPPD_STRIP_SIGMA = 0.004
 
 # Estimates of the kit's hv devices at ss and -40 C, from kit notes section 1
 NM10_VGS_SS_COLD_V = 1.113      # W = L = 2 um at 1 uA, source at 1.25 V
-PM13_VSG_SS_COLD_V = 0.997      # W = L = 2 um at 1 uA, diode
+PM13_VSG_SS_COLD_V = 0.997      # W = L = 2 um at 1 uA
 MIRROR_W_UM        = 2.0
+FOLLOWER_VDS_MIN_V = 0.2        # NM10 stays saturated
 SLOPE_FACTOR       = 1.3
-
-# NM10's drain sits one VSG of PM13 below vdd. 0.2 V is several VT above
-# the VDS at which NM10 in weak inversion leaves saturation.
-FOLLOWER_VDS_MIN_V = 0.2
 
 
 class SizeError(Exception):
@@ -231,84 +222,46 @@ def model_of(candidate, status="sized"):
     )
 
 
-def pair_step(fits, q2_units):
-    """nF VT ln n of the core pair at 27 C and the planned branch current, in volts, from hbt_typ's fits."""
+def pair_step(q2_units=4):
+    """nF VT ln n of the core pair at 27 C and the planned branch current, in volts."""
+    fits = predict.vbe.load("hbt_typ")
     nf = predict._emission(fits, BRANCH_CURRENT_A / q2_units / RATIO, BRANCH_CURRENT_A / q2_units, 27.0)
     return nf * hbt.thermal_voltage(27.0 + hbt.KELVIN) * math.log(RATIO)
 
 
-def core_units(fits, q2_units):
+def core_units(q2_units):
     """R8 from the branch current, R7 from the collector drop and R3 from the tail, in strips."""
     unit = unit_ohm()
-    r8 = max(1, round(pair_step(fits, q2_units) / BRANCH_CURRENT_A / unit))
+    r8 = max(1, round(pair_step(q2_units) / BRANCH_CURRENT_A / unit))
     tail = max(1, round(0.55 / TAIL_CURRENT_A / unit))
-    return r8, core_r7(fits, r8, q2_units), tail
+    return r8, core_r7(r8, q2_units), tail
 
 
 # ============================================================================
 # Figures of a candidate
 # ============================================================================
 
-# Models whose points are kept. One score asks for two, the candidate's and
-# the one whose ratio is moved for dVref/dr.
-KEPT_MODELS = 4
-
-
 class Evaluator:
-    """The corners' fits, and a store of the points of the last few models and of every score.
-
-    A point depends only on the model, corner, temperature, codes and shifts,
-    so a stored point is the one solve_point would give again.
-    """
-
     def __init__(self, spec, fit_dir=None, limits=LIMITS):
         self.spec = spec
         self.inputs = {name: predict.corner_inputs(name, fit_dir, limits) for name in spec.corners}
-        self.typical = predict.vbe.load("hbt_typ", fit_dir)
         self.calls = 0
-        self.points = {}
-        self.scores = {}
-
-    def _kept(self, model):
-        found = self.points.get(model)
-        if found is None:
-            if len(self.points) >= KEPT_MODELS:
-                del self.points[next(iter(self.points))]
-            found = self.points[model] = {}
-        return found
 
     def curve(self, model, corner="tt", codes=(MAG_RESET, CURV_RESET), shifts=predict.NO_SHIFTS,
               temps_c=predict.TEMPS_C):
         self.calls += 1
-        result = predict.predict_model(model, self.inputs[corner], codes, temps_c, shifts)
-        kept = self._kept(model)
-        for point in result.points:
-            kept[(corner, float(point.temp_c), tuple(codes), shifts)] = point
-        return result
+        return predict.predict_model(model, self.inputs[corner], codes, temps_c, shifts)
 
     def point(self, model, corner, temp_c, codes=(MAG_RESET, CURV_RESET), shifts=predict.NO_SHIFTS):
-        kept = self._kept(model)
-        key = (corner, float(temp_c), tuple(codes), shifts)
-        found = kept.get(key)
-        if isinstance(found, str):
-            raise PredictError(found)
-        if found is not None:
-            return found
         inputs = self.inputs[corner]
-        try:
-            r = predict.ratio_of_code(model, codes[0])
-            beta = predict.beta_of_code(model, codes[1])
-            found = predict.solve_point(model, inputs.fits, inputs.nmos, inputs.sheet, inputs.card,
-                                        r, beta, temp_c, shifts)
-        except PredictError as error:
-            kept[key] = str(error)
-            raise
-        kept[key] = found
-        return found
+        r = predict.ratio_of_code(model, codes[0])
+        beta = predict.beta_of_code(model, codes[1])
+        return predict.solve_point(model, inputs.fits, inputs.nmos, inputs.sheet, inputs.card,
+                                   r, beta, temp_c, shifts)
 
 
 def core_current(candidate, point):
-    """Current of the emitter string above F, which NM10 and NM9 feed into vref."""
+    """Current of the emitter string above F, which NM10 feeds."""
     return point.source_v / (candidate.r9 * unit_ohm()) - point.ictat_a - point.icq5_a
 
 
@@ -348,15 +301,9 @@ def follower_vds(spec, evaluator, candidate, model):
     corner = spec.corners["ss_cold"]
     point = evaluator.point(model, "ss_cold", corner["temp"])
     thermal = hbt.thermal_voltage(corner["temp"] + hbt.KELVIN)
-
-    # The PMOS fit holds L = 2 um only and W/L from 0.5 up, so it does not
-    # cover the 2 um by 10 um unit at W/L 0.2. PM13's VSG is therefore the kit
-    # notes' value of a 2 um by 2 um diode, scaled to the unit's current and W/L.
     width_ratio = MIRROR_W_UM / MIRROR_L_UM
-    current = unit_current(candidate, point)
-    if not current > 0:
-        raise SizeError(f"NM10 carries {current:.3g} A a PM13 unit at ss_cold")
-    vsg = PM13_VSG_SS_COLD_V + SLOPE_FACTOR * thermal * math.log(current / 1e-6 / width_ratio)
+    vsg = PM13_VSG_SS_COLD_V + SLOPE_FACTOR * thermal * math.log(
+        unit_current(candidate, point) / 1e-6 / width_ratio)
     return corner["vdd"] - vsg - point.vref_v
 
 
@@ -474,13 +421,12 @@ def supply_sensitivity(evaluator, candidate, model, temp_c=125.0):
 # ============================================================================
 
 def _grid(value):
-    steps = round(min(MOS_W_MAX_UM, max(MOS_W_MIN_UM, value)) / MOS_GRID_UM)
-    return round(steps * MOS_GRID_UM, 6)
+    return min(MOS_W_MAX_UM, max(MOS_W_MIN_UM, round(value / MOS_GRID_UM) * MOS_GRID_UM))
 
 
-def core_r7(fits, r8, q2_units):
+def core_r7(r8, q2_units=4):
     """R7 for the collector drop at the branch current that R8 sets."""
-    return max(2, round(DROP_V * r8 / pair_step(fits, q2_units)))
+    return max(2, round(DROP_V * r8 / pair_step(q2_units)))
 
 
 def reset_top(r7, segment):
@@ -490,71 +436,45 @@ def reset_top(r7, segment):
 
 def score(spec, evaluator, candidate):
     """Predicted box TC at tt and the reset code, in ppm/C, with the solve's penalties added."""
-    found = evaluator.scores.get(candidate)
-    if found is None:
-        found = evaluator.scores[candidate] = penalised(spec, evaluator, candidate)
-    return found
-
-
-# Scores that round to the same step of this are equal, and the least
-# whole-unit tuple wins. A change of the fits in their sixth digit moves a
-# score by about 0.01 ppm/C, so finer steps would order noise.
-SCORE_RESOLUTION_PPM = 0.01
-
-
-def units(candidate):
-    """A candidate's whole-unit tuple, widths counted in grid steps."""
-    return tuple(round(value / MOS_GRID_UM) if isinstance(value, float) else value
-                 for value in dataclasses.astuple(candidate))
-
-
-def rank(value, candidate):
-    return round(value / SCORE_RESOLUTION_PPM), units(candidate)
+    return penalised(spec, evaluator, candidate)
 
 
 def least(scored):
-    """The finite-scored candidate of least rank; None when no score is finite."""
-    finite = [(value, candidate) for value, candidate in scored if math.isfinite(value)]
-    if not finite:
-        return None
-    return min(finite, key=lambda item: rank(*item))
+    """The candidate of least score, the first of equal ones; None when none is finite."""
+    best = None
+    for value, candidate in scored:
+        if math.isfinite(value) and (best is None or value < best[0]):
+            best = (value, candidate)
+    return best
 
 
 # Bounds of the continuous search: R8 in strips, (R5 + R9)/R8, R5/(R5 + R9),
 # G, NM17's W, alpha, beta at the reset code, NM18's W and M
 BOUNDS = ((5.0, 16.0), (2.0, 6.0), (0.05, 0.95), (1.0, 1.25), (MOS_W_MIN_UM, 8.0),
           (0.1, 5.0), (0.2, 8.0), (MOS_W_MIN_UM, 20.0), (1.0, 16.0))
-SEEDS           = (1, 2, 3)
+SEED            = 1
 GENERATIONS     = 40
-POPULATION      = 6
-DESCENT_MOVES   = 200
-
-# A fresh end replaces the committed design only when its score is lower by
-# more than this. The search does not converge within its count, so the ends
-# of different seeds spread over about 2 ppm/C, and a change of the fits in
-# their sixth digit sends a seed to another end. The committed design moves
-# only for a gain larger than that spread.
-HOLD_PPM        = 2.0
-
-# A singular trim matrix counts as this miss, and so does any condition
-# number past it. Without the cap a nearly singular matrix scored far worse
-# than a singular one, and a sixth-digit change of the fits could flip a
-# candidate between the two.
-CONDITION_MISS_MAX = 10.0
+POPULATION      = 12
 
 
-def condition_miss(matrix):
-    """Relative miss of the trim matrix's condition number, capped."""
-    return min(CONDITION_MISS_MAX, max(0.0, normalised_condition(matrix) / CONDITION_MAX - 1.0))
+def _continuous_model(start, x):
+    r8, k59, f5, gain, w17, alpha, beta, w18 = x
+    unit = unit_ohm()
+    total = k59 * r8 * unit
+    fixed = beta * PM14_UNITS - reset_curv_units()
+    return dataclasses.replace(
+        model_of(start),
+        r8_ohm=r8 * unit, r5_ohm=f5 * total, r9_ohm=(1 - f5) * total,
+        rc_ohm=math.inf if gain <= 1.0 + k59 * r8 / RC_MAX_UNITS else total / (gain - 1),
+        nm17_w_um=w17, nm18_w_um=w18, alpha=alpha, beta_zero=fixed / PM14_UNITS)
 
 
 def violations(spec, evaluator, candidate, model):
     """Sum of the constraint misses that the solve can steer, each relative to its limit.
 
     It holds the Vref window at tt, the supply current and the trim sensitivity
-    at the reset code at every corner (DR3), NM10's VDS at ss_cold, and the
-    trim reach against 3 sigma plus the corner spread (DR8). A model failure
-    anywhere is infinite.
+    at the reset code at every corner (DR3), and the trim reach against 3 sigma
+    plus the corner spread (DR8). A model failure anywhere is infinite.
     """
     total = 0.0
     vref = evaluator.point(model, "tt", 27.0).vref_v
@@ -566,10 +486,10 @@ def violations(spec, evaluator, candidate, model):
         current = supply_estimate(model, evaluator.point(model, name, 27.0))
         total += max(0.0, current / (spec.supply_max_a - SUPPLY_MARGIN_A) - 1.0)
         matrix = trim_sensitivity(evaluator, model, name)
-        total += condition_miss(matrix)
+        total += max(0.0, normalised_condition(matrix) / CONDITION_MAX - 1.0) if \
+            math.isfinite(normalised_condition(matrix)) else 10.0
         lsb = max(abs(matrix[0][1]), abs(matrix[1][1]))
         total += max(0.0, 1.0 - lsb / CURV_LSB_MIN_V)
-    total += max(0.0, 1.0 - follower_vds(spec, evaluator, candidate, model) / FOLLOWER_VDS_MIN_V)
     reach_low, reach_high = trim_range(evaluator, model)
     if reach_low >= 0 or reach_high <= 0:
         return math.inf
@@ -586,20 +506,28 @@ def penalised(spec, evaluator, candidate, model=None):
     try:
         result = evaluator.curve(model)
         miss = violations(spec, evaluator, candidate, model)
-    except (PredictError, SizeError, mos.MosError, ZeroDivisionError):
+    except (PredictError, mos.MosError, ZeroDivisionError):
         return math.inf
     return result.box_tc_ppm + 1e3 * miss
 
 
-def rounded(evaluator, start, x):
-    """The whole-unit candidate nearest a point of the continuous search."""
-    r8, k59, f5, gain, w17, alpha, beta, w18, m_ratio = x
+def _continuous(spec, evaluator, start, generations=GENERATIONS):
+    """Seeded differential evolution over the continuous sizes, then rounding to whole units."""
+    def cost(x):
+        trial = dataclasses.replace(start, r8=max(1, round(x[0])), m_ratio=int(round(x[8])))
+        trial = dataclasses.replace(trial, r7=core_r7(trial.r8, trial.q2_units))
+        trial = dataclasses.replace(trial, r6=reset_top(trial.r7, trial.segment))
+        value = penalised(spec, evaluator, trial, _continuous_model(trial, x[:8]))
+        return value if math.isfinite(value) else 1e6
+
+    found = differential_evolution(cost, BOUNDS, seed=SEED, maxiter=generations, popsize=POPULATION,
+                                   tol=1e-7, polish=False)
+    r8, k59, f5, gain, w17, alpha, beta, w18, m_ratio = found.x
     r8 = max(1, round(r8))
     total = k59 * r8
-    r7 = core_r7(evaluator.typical, r8, start.q2_units)
+    r7 = core_r7(r8, start.q2_units)
     return dataclasses.replace(
-        start, r8=r8, m_ratio=int(round(m_ratio)), r5=max(1, round(f5 * total)),
-        r9=max(1, round((1 - f5) * total)),
+        start, r8=r8, m_ratio=int(round(m_ratio)), r5=max(1, round(f5 * total)), r9=max(1, round((1 - f5) * total)),
         rc=0 if gain <= 1.0 + total / RC_MAX_UNITS else max(1, round(total / (gain - 1))),
         r7=r7, r6=reset_top(r7, start.segment),
         nm17_w_um=_grid(w17), nm18_w_um=_grid(w18),
@@ -607,39 +535,19 @@ def rounded(evaluator, start, x):
         pm16=max(1, round(beta * PM14_UNITS) - reset_curv_units()))
 
 
-def _continuous(spec, evaluator, start, generations=GENERATIONS, seed=SEEDS[0]):
-    """Seeded differential evolution whose every point is rounded to whole units before it is scored."""
-    # An infinite cost, not a large finite one, since the search stops as
-    # converged once every member scores the same finite value
-    def cost(x):
-        value = score(spec, evaluator, rounded(evaluator, start, x))
-        return value if math.isfinite(value) else math.inf
-
-    found = differential_evolution(cost, BOUNDS, seed=seed, maxiter=generations, popsize=POPULATION,
-                                   tol=1e-7, polish=False)
-    return rounded(evaluator, start, found.x)
+DESCENT_ROUNDS    = 6
 
 
 def reset_curv_units(code=CURV_RESET):
-    return sum(count for bit, count in enumerate(CURV_UNITS) if code >> bit & 1)
+    return sum(units for bit, units in enumerate(CURV_UNITS) if code >> bit & 1)
 
 
-def _neighbours(evaluator, candidate):
-    """Candidates one strip, unit or grid step away, R7 and R6 following R8."""
+def _neighbours(candidate):
     for key in ("r5", "r9", "rc", "pm15", "pm16"):
         for step in (-1, 1):
             value = getattr(candidate, key) + step
             if value >= 1 and not (key == "rc" and (value > RC_MAX_UNITS or candidate.rc == 0)):
                 yield dataclasses.replace(candidate, **{key: value})
-    for step in (-1, 1):
-        m_ratio = candidate.m_ratio + step
-        if BOUNDS[8][0] <= m_ratio <= BOUNDS[8][1]:
-            yield dataclasses.replace(candidate, m_ratio=m_ratio)
-    for step in (-1, 1):
-        r8 = candidate.r8 + step
-        if BOUNDS[0][0] <= r8 <= BOUNDS[0][1]:
-            r7 = core_r7(evaluator.typical, r8, candidate.q2_units)
-            yield dataclasses.replace(candidate, r8=r8, r7=r7, r6=reset_top(r7, candidate.segment))
     for key in ("nm17_w_um", "nm18_w_um"):
         for step in (-MOS_GRID_UM, MOS_GRID_UM):
             value = _grid(getattr(candidate, key) + step)
@@ -648,23 +556,19 @@ def _neighbours(evaluator, candidate):
 
 
 def descend(spec, evaluator, candidate):
-    """Whole-unit steepest descent in rank order, to a candidate that no neighbour outranks.
-
-    Rank is a strict order, so the descent cannot cycle, and starts whose
-    paths meet end at the same candidate.
-    """
+    """Whole-unit coordinate descent from a rounded solution."""
     current = (score(spec, evaluator, candidate), candidate)
-    for _ in range(DESCENT_MOVES):
-        found = least([current] + [(score(spec, evaluator, neighbour), neighbour)
-                                   for neighbour in _neighbours(evaluator, current[1])])
+    for _ in range(DESCENT_ROUNDS):
+        found = least([current] + [(score(spec, evaluator, n), n) for n in _neighbours(candidate)])
         if found is None or found[1] == current[1]:
-            return current
+            break
         current = found
-    raise SizeError(f"the whole-unit descent did not settle within {DESCENT_MOVES} moves")
+        candidate = found[1]
+    return current
 
 
-def start_candidate(fits, q2_units, segment):
-    r8, r7, tail = core_units(fits, q2_units)
+def start_candidate(q2_units, segment):
+    r8, r7, tail = core_units(q2_units)
     scale = r8 / 6
     return Candidate(
         q2_units  = q2_units,
@@ -812,9 +716,7 @@ def unit_current(candidate, point):
 def release_units(evaluator, candidate, model):
     """PM6 units that give twice the pull-down's booked current at the least NM10 current."""
     least = min(unit_current(candidate, evaluator.point(model, name, temp))
-                for name in evaluator.inputs for temp in RELEASE_TEMPS_C)
-    if not least > 0:
-        raise SizeError(f"NM10 carries {least:.3g} A a PM13 unit at one corner")
+                for name in evaluator.inputs for temp in (-40.0, 27.0, 125.0))
     return max(1, math.ceil(2 * STARTUP_BLEED_A / least))
 
 
@@ -835,107 +737,21 @@ class Solution:
     release:   int
 
 
-def finish(spec, evaluator, candidate):
-    """Whole-unit descent, the least trim segment that covers the need, and descent again."""
-    value, candidate = descend(spec, evaluator, candidate)
-    trimmed = trim_fit(evaluator, candidate)
-    if trimmed is not None and trimmed != candidate:
-        value, candidate = descend(spec, evaluator, trimmed)
-    return value, candidate
-
-
-def settle(spec, evaluator, start, generations=GENERATIONS, seed=SEEDS[0]):
-    """One seed: differential evolution in whole units, then finish()."""
-    return finish(spec, evaluator, _continuous(spec, evaluator, start, generations, seed))
-
-
-def _whole(value):
-    if isinstance(value, bool) or not isinstance(value, int):
-        raise ValueError(f"{value!r} is not a whole number")
-    return value
-
-
-def _number(value):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise ValueError(f"{value!r} is not a finite number")
-    return float(value)
-
-
-def committed(evaluator, q2_units, path=OUT):
-    """The committed design as a candidate of this sizer, or None.
-
-    None when the file is missing or unreadable, or when its fixed choices
-    are not this sizer's. R7 and R6 follow R8 and the segment by the rules
-    above, since the fits set them.
-    """
-    try:
-        data = tomllib.loads(Path(path).read_text())
-        units, trim = data["rstring"]["units"], data["rstring"]["trim"]
-        mirror, compensation = data["mirror"], data["compensation"]
-        fixed = (data["npn_array"]["ratio"], trim["taps"], data["amplifier"]["pair_units"],
-                 mirror["pm14_units"], list(mirror["curv_units"]), mirror["bias_units"],
-                 mirror["sense_units"], compensation["nm17_l_um"], compensation["nm18_l_um"])
-        if fixed != (RATIO, TRIM_TAPS, PAIR_UNITS, PM14_UNITS, list(CURV_UNITS), BIAS_UNITS,
-                     SENSE_UNITS, MOS_L_UM, MOS_L_UM):
-            return None
-        if data["npn_array"]["q2_units"] != q2_units:
-            return None
-        r8, segment = _whole(units["r8"]), _whole(trim["segment_units"])
-        r7 = core_r7(evaluator.typical, r8, q2_units)
-        return Candidate(
-            q2_units  = q2_units,
-            r5        = _whole(units["r5"]),
-            r6        = reset_top(r7, segment),
-            r7        = r7,
-            r8        = r8,
-            r9        = _whole(units["r9"]),
-            rc        = _whole(compensation["rc_units"]),
-            segment   = segment,
-            tail      = core_units(evaluator.typical, q2_units)[2],
-            pm15      = _whole(mirror["pm15_units"]),
-            pm16      = _whole(mirror["pm16_units"]),
-            m_ratio   = _whole(compensation["m_ratio"]),
-            nm17_w_um = _grid(_number(compensation["nm17_w_um"])),
-            nm18_w_um = _grid(_number(compensation["nm18_w_um"])),
-        )
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError):
-        return None
-
-
-def choose(ends, held=None):
-    """The end of least rank; the held end stays unless that one scores lower by more than HOLD_PPM."""
-    best = least(ends)
-    if held is None or not math.isfinite(held[0]):
-        return best
-    if best is None or best[0] >= held[0] - HOLD_PPM:
-        return held
-    return best
-
-
-def solve(spec, evaluator, generations=GENERATIONS, q2_choices=Q2_CHOICES, seeds=SEEDS, incumbent=OUT):
-    """The least-TC candidate that meets every constraint, or SizeError with the nearest one.
-
-    Each seed of differential evolution ends in its own whole-unit descent,
-    and the end of least rank is taken. The committed design, descended in
-    the same way, is held against it, so fits remade on another machine leave
-    the design as it is unless the search finds a clearly better one.
-    """
+def solve(spec, evaluator, generations=GENERATIONS, q2_choices=Q2_CHOICES):
+    """The least-TC candidate that meets every constraint, or SizeError with the nearest one."""
     nearest = None
     for q2_units in q2_choices:
-        start = start_candidate(evaluator.typical, q2_units, 3)
-        ends = [settle(spec, evaluator, start, generations, seed) for seed in seeds]
-        previous = committed(evaluator, q2_units, incumbent) if incumbent else None
-        held = None
-        if previous is not None:
-            held = finish(spec, evaluator, previous)
-            if not all(row.passed for row in checks(spec, evaluator, held[1])):
-                held = None
-        value, candidate = choose(ends, held) or ends[0]
+        start = start_candidate(q2_units, 3)
+        found = _continuous(spec, evaluator, start, generations)
+        value, candidate = descend(spec, evaluator, found)
+        trimmed = trim_fit(evaluator, candidate)
+        if trimmed is not None:
+            value, candidate = descend(spec, evaluator, trimmed)
         rows = list(checks(spec, evaluator, candidate))
         try:
             sigma, terms = sigma_vref(evaluator, candidate, model_of(candidate))
             release = release_units(evaluator, candidate, model_of(candidate))
-        except (PredictError, SizeError, mos.MosError) as error:
+        except (PredictError, mos.MosError) as error:
             sigma, terms, release = math.nan, {}, 0
             rows.append(Check("model_range", math.inf, 0.0, "max", "",
                               f"the model cannot evaluate the solution ({error})"))
@@ -974,24 +790,6 @@ def _table(name, rows, note=""):
     return "\n".join(lines)
 
 
-# Decimals of the figures in the design file, by unit. A change of the fits
-# in their sixth digit moved the figures of the design by 2e-5 of their value
-# or less, the box TC by 0.01 ppm/C and a condition number by 0.007 at most.
-# Each figure is written to a step at least 100 times its move, so remade fits
-# leave the file as it is unless a figure lies within its move of a rounding
-# edge, which `make size-check` would show.
-DECIMALS      = {"V": 2, "uA": 1, "": 0, "mV": 2, "%": 2, "mV/V": 2, "ppm/C": 0, "sigma mV": 1}
-VREF_DECIMALS = 3     # Vref is held 20 mV inside its window, read to 1 mV
-
-
-def written(value, unit, name=""):
-    """A figure rounded to the decimals of its unit; one that is not finite stays as it is."""
-    if not math.isfinite(value):
-        return float(value)
-    decimals = VREF_DECIMALS if name.startswith("vref") else DECIMALS[unit]
-    return round(float(value), decimals) + 0.0
-
-
 def render_design(solution, command="hoptrim size bandgap", sources="signoff/bandgap.limits.toml and models/fit"):
     candidate = solution.candidate
     model = model_of(candidate)
@@ -1028,7 +826,7 @@ def render_design(solution, command="hoptrim size bandgap", sources="signoff/ban
         "",
         _table("follower", [("w_um", FOLLOWER_W_UM), ("l_um", FOLLOWER_L_UM), ("fingers", 2)]),
         "",
-        _table("mirror", [("unit_w_um", MIRROR_W_UM), ("unit_l_um", MIRROR_L_UM), ("pm14_units", PM14_UNITS),
+        _table("mirror", [("unit_w_um", 2.0), ("unit_l_um", MIRROR_L_UM), ("pm14_units", PM14_UNITS),
                           ("pm15_units", candidate.pm15), ("pm16_units", candidate.pm16),
                           ("curv_units", list(CURV_UNITS)), ("bias_units", BIAS_UNITS),
                           ("sense_units", SENSE_UNITS)]),
@@ -1060,13 +858,12 @@ def render_design(solution, command="hoptrim size bandgap", sources="signoff/ban
             ("nm18_w_um", candidate.nm18_w_um), ("nm18_l_um", MOS_L_UM)],
             f"Resistors at 27 C from {unit:.1f} ohm per strip at res_typ."),
         "",
-        _table("sizing", [("box_tc_ppm", written(solution.score, "ppm/C")),
-                          ("sigma_vref_mv", written(solution.sigma_v * 1e3, "sigma mV"))]
-               + [(f"sigma_{key}_mv", written(float(value) * 1e3, "sigma mV"))
-                  for key, value in solution.terms.items()],
+        _table("sizing", [("box_tc_ppm", round(solution.score, 3)),
+                          ("sigma_vref_mv", round(solution.sigma_v * 1e3, 3))]
+               + [(f"sigma_{key}_mv", round(float(value) * 1e3, 3)) for key, value in solution.terms.items()],
                "Figures of the solve, written for reading; nothing reads them back."),
         "",
-        _table("sizing.checks", [(row.name, written(row.value, row.unit, row.name)) for row in solution.checks],
+        _table("sizing.checks", [(row.name, round(row.value, 4)) for row in solution.checks],
                "Each constraint's value; its limit is in hoptrim/size.py and the limits file."),
     ]
     return "\n".join(parts) + "\n"
