@@ -6,14 +6,13 @@ import os
 import sys
 from pathlib import Path
 
+from hoptrim import deck as deck_parts
 from hoptrim import curve, kitcard, predict, spice, vbe
 from hoptrim.design import ROOT
 from hoptrim.fit import mos, store
 
 DESIGN    = ROOT / "designs" / "bandgap.toml"
 CODES     = (8, 4)
-MAG_BITS  = 4
-CURV_BITS = 3
 TEMPS_C   = tuple(float(t) for t in range(-40, 130, 5))
 
 # Two runs of temperature points outward from 27 C, each written to its own file
@@ -30,17 +29,6 @@ class BenchError(Exception):
 # ============================================================================
 # Deck
 # ============================================================================
-
-def trim_sources(codes=CODES):
-    """Static trim inputs, each bit at 0 V or vdd."""
-    mag, curv = codes
-    lines = []
-    for prefix, code, bits in (("VTM", mag, MAG_BITS), ("VTC", curv, CURV_BITS)):
-        for bit in range(bits):
-            level = "{vdd}" if code >> bit & 1 else "0"
-            lines.append(f"{prefix}{bit} {prefix[1:].lower()}{bit} 0 {level}")
-    return lines
-
 
 def temperature_points(temps, vrefs, count):
     """One fresh .op per temperature of the const vector temps, Vref into vrefs.
@@ -63,14 +51,13 @@ def temperature_points(temps, vrefs, count):
 
 
 def deck(header, netlist, codes=CODES):
-    ports = [f"tm{bit}" for bit in range(MAG_BITS)] + [f"tc{bit}" for bit in range(CURV_BITS)]
     body = [
         f"* model bench, Vref over temperature at codes {codes[0]},{codes[1]}",
         f'.include "{header}"',
         f'.include "{netlist}"',
         "VDD vdd 0 {vdd}",
-        *trim_sources(codes),
-        f"XDUT vdd 0 vref {' '.join(ports)} bandgap",
+        *deck_parts.trim_sources(codes),
+        f"XDUT vdd 0 vref {' '.join(deck_parts.PORTS)} bandgap",
         "CL vref 0 1p",
     ]
     control = ["setplot const"]

@@ -4,11 +4,11 @@
 
 import math
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from hoptrim import deck as deck_parts
 from hoptrim import files, spice
 from hoptrim.design import ROOT
 
@@ -19,8 +19,6 @@ FOLDER   = ROOT / "build" / "run" / "crossings"
 
 SUPPLIES_V   = (2.7, 3.6)
 CODES        = (8, 4)
-MAG_BITS     = 4
-CURV_BITS    = 3
 
 # One step for the whole sweep. Sweeps of 5 mV with a second sweep of 0.5 mV
 # around each crossing were tried first and left out. Each second sweep starts
@@ -48,8 +46,6 @@ GRID_TOLERANCE_V = 1e-6
 # shunt moved a crossing by more than 0.1 mV of gate where both runs completed.
 RSHUNT_OHM = 1e14
 
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-PASSIVES  = ("typ", "bcs", "wcs")
 
 SUBCIRCUIT = "bandgap"
 OPENED     = "bandgap_open"
@@ -67,18 +63,8 @@ class CrossingsError(Exception):
 
 
 @dataclass(frozen=True)
-class Corner:
-    name:    str
-    process: str
-    res:     str
-    cap:     str
-    hbt:     str
-    temp_c:  float
-
-
-@dataclass(frozen=True)
 class Point:
-    corner: Corner
+    corner: deck_parts.Corner
     vdd_v:  float
 
     @property
@@ -262,38 +248,11 @@ def read_sweep(path, volts, rising=True):
 # Corners
 # ============================================================================
 
-def _choice(entry, key, choices, where, default=None):
-    value = entry.get(key, default)
-    if value not in choices:
-        raise CrossingsError(f"{where}: {key} is {value!r}, not one of {', '.join(choices)}")
-    return value
-
-
 def corners(limits=LIMITS):
-    """The corners of the limits file. An absent res, cap or hbt is typ, as in signoff."""
-    path = Path(limits)
     try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise CrossingsError(f"{path}: limits file not found") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise CrossingsError(f"{path}: not a readable TOML file ({error})") from None
-    found = []
-    for entry in data.get("corner", []):
-        name = entry.get("name")
-        temp = entry.get("temp")
-        if not isinstance(name, str):
-            raise CrossingsError(f"{path}: a corner without a name")
-        where = f"{path} corner {name}"
-        if isinstance(temp, bool) or not isinstance(temp, (int, float)):
-            raise CrossingsError(f"{where}: temp is {temp!r}, not a number")
-        found.append(Corner(name, _choice(entry, "process", PROCESSES, where),
-                            _choice(entry, "res", PASSIVES, where, "typ"),
-                            _choice(entry, "cap", PASSIVES, where, "typ"),
-                            _choice(entry, "hbt", PASSIVES, where, "typ"), float(temp)))
-    if not found:
-        raise CrossingsError(f"{path}: no corners")
-    return found
+        return deck_parts.corners(limits)
+    except deck_parts.DeckError as error:
+        raise CrossingsError(str(error)) from None
 
 
 def points(limits=LIMITS, supplies=SUPPLIES_V):
@@ -334,37 +293,22 @@ def open_loop(text):
     return "\n".join(lines) + "\n"
 
 
-def trim_sources(codes=CODES):
-    """Static trim inputs at 0 V or vdd, as benches/model.py writes them."""
-    mag, curv = codes
-    lines = []
-    for prefix, code, bits in (("VTM", mag, MAG_BITS), ("VTC", curv, CURV_BITS)):
-        for bit in range(bits):
-            level = "{vdd}" if code >> bit & 1 else "0"
-            lines.append(f"{prefix}{bit} {prefix[1:].lower()}{bit} 0 {level}")
-    return lines
-
-
 def _header(point, netlists, opened):
     models = spice.models_dir()
     corner = point.corner
-    ports = [f"tm{bit}" for bit in range(MAG_BITS)] + [f"tc{bit}" for bit in range(CURV_BITS)]
     return [
         f"* crossings bench, loop opened at {FOLLOWER}'s gate, {corner.name} at "
         f"{point.vdd_v:g} V, codes {CODES[0]},{CODES[1]}",
-        f".lib {models}/cornerMOShv.lib mos_{corner.process}",
-        f".lib {models}/cornerRES.lib res_{corner.res}",
-        f".lib {models}/cornerCAP.lib cap_{corner.cap}",
-        f".lib {models}/cornerHBT.lib hbt_{corner.hbt}",
+        *deck_parts.libraries(models, corner.sections()),
         f".temp {corner.temp_c:g}",
         f".option rshunt={RSHUNT_OHM:g}",
         f".param vdd={point.vdd_v:g}",
         *(f'.include "{Path(netlists) / f"{cell}.spice"}"' for cell in CELLS),
         f'.include "{opened}"',
         "VDD vdd 0 {vdd}",
-        *trim_sources(),
+        *deck_parts.trim_sources(CODES),
         f"VGATE {OPEN_GATE} 0 0",
-        f"XDUT vdd 0 vref {' '.join(ports)} {OPEN_GATE} {OPENED}",
+        f"XDUT vdd 0 vref {' '.join(deck_parts.PORTS)} {OPEN_GATE} {OPENED}",
     ]
 
 

@@ -7,13 +7,13 @@ import queue
 import re
 import statistics
 import time
-import tomllib
 from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from datetime import datetime, timezone
 from pathlib import Path
 
+from hoptrim import deck as deck_parts
 from hoptrim import files, kitcard, predict, spice, vbe
 from hoptrim.design import ROOT
 from hoptrim.fit import mos, store
@@ -29,15 +29,9 @@ TEMPS_C    = (-40.0, 27.0, 125.0)
 SUPPLIES_V = (2.7, 3.3, 3.6)
 CODES      = ((8, 4), (0, 0), (0, 7), (15, 0), (15, 7))
 SAMPLES    = 10
-MAG_BITS   = 4
-CURV_BITS  = 3
 
 RIGHT_STATE_PCT = 10.0
 
-MISMATCH = {"mos": "mos_tt_mismatch", "res": "res_typ_mismatch",
-            "cap": "cap_typ_mismatch", "hbt": "hbt_typ_mismatch"}
-LIBRARIES = (("mos", "cornerMOShv.lib"), ("res", "cornerRES.lib"),
-             ("cap", "cornerCAP.lib"), ("hbt", "cornerHBT.lib"))
 
 ANSWER = "study.txt"
 
@@ -56,23 +50,10 @@ class StudyError(Exception):
 
 
 @dataclass(frozen=True)
-class Corner:
-    name:    str
-    process: str
-    res:     str
-    cap:     str
-    hbt:     str
-
-    def sections(self):
-        return {"mos": f"mos_{self.process}", "res": f"res_{self.res}",
-                "cap": f"cap_{self.cap}", "hbt": f"hbt_{self.hbt}"}
-
-
-@dataclass(frozen=True)
 class Point:
     name:   str
     job:    str
-    corner: Corner
+    corner: deck_parts.Corner
     temp_c: float
     vdd_v:  float
     codes:  tuple
@@ -116,25 +97,10 @@ class Summary:
 # ============================================================================
 
 def read_corners(limits=LIMITS):
-    """The corners of the limits file with their process and passive sections."""
-    path = Path(limits)
     try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise StudyError(f"{path}: limits file not found") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise StudyError(f"{path}: not a readable TOML file ({error})") from None
-    found = []
-    for entry in data.get("corner", []):
-        fields = {key: entry.get(key, "typ") for key in ("res", "cap", "hbt")}
-        fields.update(name=entry.get("name"), process=entry.get("process"))
-        for key, value in fields.items():
-            if not isinstance(value, str) or not value:
-                raise StudyError(f"{path}: a corner has no readable '{key}' ({value!r})")
-        found.append(Corner(**fields))
-    if not found:
-        raise StudyError(f"{path}: no corners")
-    return tuple(found)
+        return tuple(deck_parts.corners(limits))
+    except deck_parts.DeckError as error:
+        raise StudyError(str(error)) from None
 
 
 def _label(value):
@@ -173,31 +139,19 @@ def mismatch_points(corners, samples=SAMPLES):
 # Deck
 # ============================================================================
 
-def trim_sources(codes):
-    """Static trim inputs, each bit at 0 V or vdd."""
-    mag, curv = codes
-    lines = []
-    for prefix, code, bits in (("VTM", mag, MAG_BITS), ("VTC", curv, CURV_BITS)):
-        for bit in range(bits):
-            level = "{vdd}" if code >> bit & 1 else "0"
-            lines.append(f"{prefix}{bit} {prefix[1:].lower()}{bit} 0 {level}")
-    return lines
-
-
 def deck(point, models, netlists=NETLISTS):
     """One .op under OP_SOLVER, with no nodeset and no further option."""
-    sections = MISMATCH if point.seed is not None else point.corner.sections()
-    ports = [f"tm{bit}" for bit in range(MAG_BITS)] + [f"tc{bit}" for bit in range(CURV_BITS)]
+    sections = deck_parts.MISMATCH if point.seed is not None else point.corner.sections()
     body = [f"* study-op point {point.name}"]
-    body += [f".lib {Path(models) / name} {sections[kind]}" for kind, name in LIBRARIES]
+    body += deck_parts.libraries(models, sections)
     if point.seed is not None:
         body.append(f".option seed={point.seed}")
     body += [f".temp {point.temp_c:g}", f".param vdd={point.vdd_v:g}"]
     body += [f'.include "{path}"' for path in netlists]
     body += [
         "VDD vdd 0 {vdd}",
-        *trim_sources(point.codes),
-        f"XDUT vdd 0 vref {' '.join(ports)} bandgap",
+        *deck_parts.trim_sources(point.codes),
+        f"XDUT vdd 0 vref {' '.join(deck_parts.PORTS)} bandgap",
         "CL vref 0 1p",
     ]
     control = [spice.OP_SOLVER, "op", f"print v(vref) > {ANSWER}",

@@ -5,6 +5,7 @@
 import pytest
 
 from hoptrim import crossings, netlist, spice
+from hoptrim import deck as deck_parts
 from hoptrim import design as design_file
 from hoptrim.design import ROOT
 
@@ -226,7 +227,7 @@ def test_sweeps_on_different_grids_are_refused():
 # ============================================================================
 
 def _result(name, vdd, crossings_found, failures=()):
-    corner = crossings.Corner(name, "ss", "wcs", "wcs", "wcs", -40.0)
+    corner = deck_parts.Corner(name, "ss", "wcs", "wcs", "wcs", -40.0)
     verdict = crossings.Verdict(tuple(crossings_found), tuple(failures))
     return crossings.Result(crossings.Point(corner, vdd), verdict, 5402, 27.0)
 
@@ -275,14 +276,14 @@ def _partial_files(folder, up_rows, down_rows):
 ])
 def test_a_failed_run_names_the_largest_gap_where_both_sweeps_reach(up, down, words, tmp_path):
     _partial_files(tmp_path, up, down)
-    point = crossings.Point(crossings.Corner("x", "tt", "typ", "typ", "typ", 27.0), 0.003)
+    point = crossings.Point(deck_parts.Corner("x", "tt", "typ", "typ", "typ", 27.0), 0.003)
     assert crossings.partial(tmp_path, point) == (
         f"up.txt ends at gate 0.002 V, down.txt ends at gate 0.001 V, where both reach, {words}")
 
 
 def test_a_failed_run_without_overlap_names_only_the_ends(tmp_path):
     _partial_files(tmp_path, [(0.0, 0.0)], None)
-    point = crossings.Point(crossings.Corner("x", "tt", "typ", "typ", "typ", 27.0), 0.003)
+    point = crossings.Point(deck_parts.Corner("x", "tt", "typ", "typ", "typ", 27.0), 0.003)
     assert crossings.partial(tmp_path, point) == "up.txt ends at gate 0.000 V, down.txt holds no points"
 
 
@@ -295,8 +296,8 @@ def test_the_points_are_the_five_corners_at_both_supplies():
     assert len(found) == 10
     assert sorted({p.vdd_v for p in found}) == [2.7, 3.6]
     named = {p.corner.name: p.corner for p in found}
-    assert named["tt"] == crossings.Corner("tt", "tt", "typ", "typ", "typ", 27.0)
-    assert named["sf_hot_low"] == crossings.Corner("sf_hot_low", "sf", "bcs", "bcs", "wcs", 125.0)
+    assert named["tt"] == deck_parts.Corner("tt", "tt", "typ", "typ", "typ", 27.0)
+    assert named["sf_hot_low"] == deck_parts.Corner("sf_hot_low", "sf", "bcs", "bcs", "wcs", 125.0)
 
 
 @pytest.mark.parametrize("entry, words", [

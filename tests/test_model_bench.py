@@ -7,6 +7,7 @@ import types
 
 import pytest
 
+from hoptrim import deck as deck_parts
 from hoptrim.curve import Extremum
 from hoptrim.design import ROOT
 
@@ -101,7 +102,7 @@ def test_a_minimum_matched_with_a_maximum_fails():
 # ============================================================================
 
 def test_reset_code_drives_magnitude_bit_3_and_curvature_bit_2_high():
-    high = [line.split()[0] for line in model.trim_sources((8, 4)) if line.endswith("{vdd}")]
+    high = [line.split()[0] for line in deck_parts.trim_sources((8, 4)) if line.endswith("{vdd}")]
     assert high == ["VTM3", "VTC2"]
 
 

@@ -4,6 +4,7 @@
 
 import pytest
 
+from hoptrim import deck as deck_parts
 from hoptrim import design as design_file
 from hoptrim import netlist, study
 from hoptrim.design import ROOT
@@ -155,7 +156,7 @@ def test_a_mismatch_deck_reads_the_mismatch_sections_and_its_seed():
     point = study.mismatch_points(study.read_corners())[7]
     text = study.deck(point, "/models")
     assert ".option seed=2" in text
-    for section in study.MISMATCH.values():
+    for section in deck_parts.MISMATCH.values():
         assert f" {section}\n" in text
     assert "nodeset" not in text and text.count(".option") == 1
 
