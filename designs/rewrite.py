@@ -40,16 +40,7 @@ def main():
     spec = size.read_spec()
     evaluator = size.Evaluator(spec)
     chosen = candidate(design.load(PATH))
-    model = size.model_of(chosen)
-    sigma, terms = size.sigma_vref(evaluator, chosen, model)
-    solution = size.Solution(
-        candidate = chosen,
-        score     = evaluator.curve(model).box_tc_ppm,
-        checks    = tuple(size.checks(spec, evaluator, chosen)),
-        sigma_v   = sigma,
-        terms     = terms,
-        release   = size.release_units(evaluator, chosen, model),
-    )
+    solution = size.finish(spec, evaluator, chosen, evaluator.curve(size.model_of(chosen)).box_tc_ppm)
     failed = [row.name for row in solution.checks if not row.passed]
     if failed:
         print(f"rewrite: constraints not met: {', '.join(failed)}", file=sys.stderr)

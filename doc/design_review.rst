@@ -74,9 +74,14 @@ review's own ranking, most severe first within DR1 to DR11.
      - blocks a row
      - stability bench with loop-breaking injection at NM10's gate, rows
        loop_phase_margin and loop_gain_margin
-     - the stab bench, and its unity-gain frequency against a hand
-       calculation at tt
-     - open (pending bandgap:spec:loop_phase_margin)
+     - benches/stab.py with benches/stab.sp (Middlebrook's double injection
+       at NM10's gate, vref loaded by 1 pF), and tests/test_stab.py, whose
+       test_the_unity_gain_frequency_matches_the_loop_model_at_tt holds the
+       bench to the sizer's loop equations within 30 % at tt
+     - schematic half closed: 71.7 to 74.9 degrees and 20.3 to 24.0 dB at
+       the five corners, at the commit that adds benches/stab.py
+       (doc/bandgap-datasheet.md section 5). Open for the layout (pending
+       bandgap:spec:loop_phase_margin)
    * - DR5
      - at 3.6 V VCE(Q4) is 1.6 V to 2.0 V and hbt_vce fails
      - blocks a row
@@ -93,8 +98,17 @@ review's own ranking, most severe first within DR1 to DR11.
      - blocks a row
      - final value from an .op in the same deck, settle time at least 0,
        void run when Vref is outside the band at the window's end
-     - a dead core must fail and an early start prints 0
-     - open (pending bandgap:spec:startup_fast)
+     - benches/startup.sp and tests/test_startup.py: the core without its
+       injector PM5 (tests/faults/startup_injector_removed.patch) voids both
+       ramps, the 1 ms ramp of the committed design prints 0, and an RC in
+       place of the bandgap holds the 1 % band, the 10 % target window and
+       the settle times to hand figures. signoff's faults
+       startup_injector_removed and startup_injector_removed_slow bind the
+       patch to startup_fast and startup_slow
+     - schematic half closed: 2.1 us to 7.1 us on the 1 us ramp and 0 us on
+       the 1 ms ramp at the five corners (doc/bandgap-datasheet.md section
+       6). Open for the layout (pending bandgap:spec:startup_fast and the
+       layout fault hoptrim:fault:startup_opened)
    * - DR7
      - the guard-ring patch passes LVS and LU.b
      - risks a fault
@@ -314,35 +328,42 @@ listed below with the state that the repair of the operating point left.
        tests/test_crossings.py with a planted second crossing, and the
        convergence study ``make study-op`` (reports/study-op.md)
      - circuit half closed: one crossing at every corner at 2.7 V and
-       3.6 V (doc/bandgap-datasheet.md section 5). The planted CR1 circuit
+       3.6 V (doc/bandgap-datasheet.md section 7). The planted CR1 circuit
        is not caught by its crossing count, since its up sweep stops at a
        fold; it fails the analysis as incomplete with 1.9 V of hysteresis
        instead, and the count case stays a listed miss (strict xfail). The
        convergence study converged at 274 of 275 points, with no wrong
-       state (doc/bandgap-datasheet.md section 6). The zero-state start-up
-       benches are the next issue's
+       state (doc/bandgap-datasheet.md section 8). From zero state the
+       start-up bench starts the core at every corner on both ramps (DR6)
    * - CR2
      - the loop has no compensation; at tt, codes 8 and 4, its phase passes
        -180 degrees near 2.5 MHz with 24 dB of gain left
      - blocks a row
      - dominant-pole compensation on the amplifier output, sized by the
        sizer at every corner
-     - the stab bench with a hand calculation of the unity-gain frequency
-       at tt
-     - open, for the issue of the loop and the start-up benches. The
-       operating-point procedure leaves ngspice's transient fallback off
-       until then (doc/core.md section 9)
+     - the stab bench and its test against the loop equations at tt
+       (DR4). C1 is 5 cap_cmim units from g to vss, PLUS on vss, sized by
+       the sizer for 60 degrees and 16 dB of model margin at every corner
+       (doc/core.md section 10)
+     - closed on the schematic: 71.7 degrees and 20.3 dB at the worst
+       corners. The 1 us start-up settles without ringing (DR6). ngspice's
+       transient fallback of the .op stays off, since at one point of a
+       scratch run it ran 21 minutes (doc/core.md section 9)
    * - CR3
      - NM11's gate on g closes a positive loop inside the regulation loop,
        +43 dB at 180 degrees at 10 Hz broken at NM10's gate
      - blocks a row
      - NM11's gate on vc, which PM12 feeds from NM10's own current, so vc
        has its own start path and does not follow g
-     - the crossings analysis (up and down sweeps must agree) and the stab
-       bench of the next issue
-     - circuit half closed: NM11's gate is on vc in
-       hoptrim/templates/bandgap.spice.j2. The sense of the loop gain
-       stays open for the stab bench
+     - the crossings analysis (up and down sweeps must agree), and the stab
+       bench's sense check: with NM11's gate back on g
+       (tests/faults/nm11_on_g.patch) the return ratio at 1 Hz is -211,
+       the bench prints no margin and fails (tests/test_stab.py and
+       signoff's fault nm11_on_g). With the amplifier's inputs swapped
+       (tests/faults/amplifier_inputs_swapped.patch) the DC point latches at
+       vref 0.614 V and the bench fails on its 10 % window
+     - closed on the schematic: NM11's gate is on vc, and the loop is of
+       negative sense at every corner
    * - CR4
      - Q1 runs near saturation at the hot corners, VCE1 0.218 V at ff_hot
      - blocks a row

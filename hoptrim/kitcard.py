@@ -14,6 +14,10 @@ HBT_SUBCKT      = "npn13G2"
 HBT_MODEL       = "npn13G2_NX_vbic"
 HBT_CORNER_FILE = "cornerHBT.lib"
 
+CAP_FILE        = "capacitors_mod.lib"
+CAP_MODEL       = "cmim_core"
+CAP_CORNER_FILE = "cornerCAP.lib"
+
 RES_FILE        = "resistors_mod.lib"
 RES_SUBCKT      = "rppd"
 RES_MODEL       = "res_rppd"
@@ -74,6 +78,15 @@ def number(text, where):
         value *= SUFFIXES[match.group(2).lower()]
     if not math.isfinite(value):
         raise CardError(f"{where}: value '{text}' is not finite")
+    return value
+
+
+def product(text, where):
+    """A product of SPICE numbers such as 0.9*1.5E-15, as the corner files write them."""
+    token = text.strip().strip("'\"{}").strip()
+    value = 1.0
+    for factor in token.split("*"):
+        value *= number(factor, where)
     return value
 
 
@@ -152,7 +165,7 @@ def section_parameter(path, section, name):
         raise CardError(f"{path.name}: section {section} not found")
     if found is None:
         raise CardError(f"{path.name}: section {section} has no parameter {name}")
-    return number(found, f"{path.name} {section} {name}")
+    return product(found, f"{path.name} {section} {name}")
 
 
 def _value(parameters, key, where):
@@ -221,3 +234,30 @@ def rppd(section="res_typ", models=None):
         tc1           = _value(parameters, "tc1", where),
         tc2           = _value(parameters, "tc2", where),
     )
+
+
+def cmim(section="cap_typ", models=None):
+    """Area and perimeter capacitance of cap_cmim, in F/um2 and F/um.
+
+    The subcircuit scales w and l by 1e6 before the model, so CJ and CJSW
+    act per square micron and per micron.
+    """
+    models = Path(models) if models else spice.models_dir()
+    where = f"{CAP_FILE} {CAP_MODEL}"
+    statement = next((s for s in _statements(_read(models / CAP_FILE))
+                      if s.split()[:2] == [".model", CAP_MODEL]), None)
+    if statement is None:
+        raise CardError(f"{where}: model not found")
+    pairs = {key.lower(): value for key, value in
+             re.findall(r"(\w+)\s*=\s*([^\s()=]+)", statement.split(None, 3)[-1])}
+    for key in ("cj", "cjsw"):
+        if key not in pairs:
+            raise CardError(f"{where}: parameter {key} is missing")
+    area = pairs["cj"]
+    if NUMBER.match(area):
+        area_f = number(area, f"{where} cj")
+    elif re.fullmatch(r"\w+", area):
+        area_f = section_parameter(models / CAP_CORNER_FILE, section, area)
+    else:
+        raise CardError(f"{where}: cj '{area}' is neither a number nor a parameter name")
+    return area_f, number(pairs["cjsw"], f"{where} cjsw")

@@ -12,9 +12,9 @@ from hoptrim.layout.placement import common_centroid
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 
 
-def _environment():
+def _environment(templates=TEMPLATES):
     return jinja2.Environment(
-        loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+        loader=jinja2.FileSystemLoader(str(templates)),
         undefined=jinja2.StrictUndefined,
         trim_blocks=True,
         lstrip_blocks=True,
@@ -158,7 +158,7 @@ def bandgap_context(design):
                           "l": _size(value(amplifier, "amplifier", "cascode_l_um", least=0.5))},
         "load":          {"w": _size(value(amplifier, "amplifier", "load_w_um", least=0.3)),
                           "l": _size(value(amplifier, "amplifier", "load_l_um", least=0.5))},
-        "miller":        _parallel("g", "vss", value(amplifier, "amplifier", "miller_units", int)),
+        "miller":        _parallel("vss", "g", value(amplifier, "amplifier", "miller_units", int)),
         "mirror":        {"w": _size(value(mirror, "mirror", "unit_w_um", least=0.3)),
                           "l": _size(value(mirror, "mirror", "unit_l_um", least=0.5)),
                           "pm14": value(mirror, "mirror", "pm14_units", int, 1),
@@ -194,16 +194,16 @@ CELLS = {
 }
 
 
-def render(cell, design):
+def render(cell, design, templates=TEMPLATES):
     if cell not in CELLS:
         raise KeyError(f"no netlist template for cell {cell}")
     context = CELLS[cell](design)
     context["design_path"] = _relative(design.path)
-    return _environment().get_template(f"{cell}.spice.j2").render(**context)
+    return _environment(templates).get_template(f"{cell}.spice.j2").render(**context)
 
 
-def write(cell, design, folder):
+def write(cell, design, folder, templates=TEMPLATES):
     path = Path(folder) / f"{cell}.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(render(cell, design))
+    path.write_text(render(cell, design, templates))
     return path

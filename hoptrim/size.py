@@ -10,7 +10,8 @@ from pathlib import Path
 
 from scipy.optimize import differential_evolution
 
-from hoptrim import kitcard, predict
+from hoptrim import deck as deck_parts
+from hoptrim import kitcard, loop, predict
 from hoptrim.design import ROOT
 from hoptrim.fit import hbt, mos, store
 from hoptrim.predict import PredictError
@@ -50,10 +51,14 @@ LOAD_L_UM         = 10.0
 FOLLOWER_W_UM     = 20.0
 FOLLOWER_L_UM     = 2.0
 
-# No cap_cmim on the amplifier output. With four units there, the .op failed
-# to converge at 6 of 35 corner and code points of the bring-up runs, and
-# none failed without it. The loop's compensation is left to the stability bench.
-MILLER_UNITS      = 0
+# Loop compensation, cap_cmim units from g to vss. Each unit's PLUS pin is on
+# vss: the kit's subcircuit ties an internal node to PLUS by 55 mohm, and on
+# g, a node of a few pS, that made SPARSE's pivoting fail the .op.
+PM_MIN_DEG        = 60.0        # 15 degrees over the specification's 45
+GM_MIN_DB         = 16.0        # 6 dB over the specification's 10
+MILLER_MAX_UNITS  = 40
+CAP_UNIT_W_UM     = 10.0
+CAP_UNIT_L_UM     = 10.0
 
 # Margins and bounds of the sizer's own constraints
 VREF_MARGIN_V       = 0.02
@@ -79,6 +84,12 @@ HBT_AREA_SIGMA  = 0.10          # agauss(1, 0.1) per npn13G2 instance
 # One 1 um by 20 um rppd strip, from 300 strips in one ngspice run at
 # res_typ_mismatch (0.40 %, sheet, width and length terms together)
 RPPD_STRIP_SIGMA = 0.004
+
+# Parasitics of the loop, booked from the stab bench on the schematic at tt
+# (doc/core.md section 10): g's own capacitance, and the two equal poles that
+# stand for the parasitic nodes, from the -180 degree frequency
+GATE_OWN_F        = 0.15e-12
+PARASITIC_POLE_HZ = 2.75e6
 
 # Estimates of the kit's hv devices at ss and -40 C, from kit notes section 1
 NM10_VGS_SS_COLD_V = 1.113      # W = L = 2 um at 1 uA, source at 1.25 V
@@ -245,6 +256,10 @@ class Evaluator:
     def __init__(self, spec, fit_dir=None, limits=LIMITS):
         self.spec = spec
         self.inputs = {name: predict.corner_inputs(name, fit_dir, limits) for name in spec.corners}
+        try:
+            self.sections = {corner.name: corner.sections() for corner in deck_parts.corners(limits)}
+        except deck_parts.DeckError as error:
+            raise SizeError(str(error)) from None
         self.calls = 0
 
     def curve(self, model, corner="tt", codes=(MAG_RESET, CURV_RESET), shifts=predict.NO_SHIFTS,
@@ -720,6 +735,85 @@ def release_units(evaluator, candidate, model):
     return max(1, math.ceil(2 * STARTUP_BLEED_A / least))
 
 
+# ============================================================================
+# Loop compensation
+# ============================================================================
+
+def cap_unit_f(section="cap_typ"):
+    area, perimeter = kitcard.cmim(section)
+    return area * CAP_UNIT_W_UM * CAP_UNIT_L_UM + perimeter * 2 * (CAP_UNIT_W_UM + CAP_UNIT_L_UM)
+
+
+def nm17_gm(evaluator, model, corner, point, temp_c, step_v=1e-3):
+    """NM17's transconductance from the MOS fit, gate on vref and source on F."""
+    inputs = evaluator.inputs[corner]
+
+    def drawn(gate):
+        return mos.drain_current(inputs.nmos, predict.NMOS, model.nm17_w_um, model.nm17_l_um,
+                                 gate, point.vref_v, point.source_v, temp_c)
+
+    return (drawn(point.vref_v + step_v) - drawn(point.vref_v - step_v)) / (2 * step_v)
+
+
+def loop_model(spec, evaluator, candidate, model, corner, miller):
+    """The loop broken at NM10's gate at one corner, at its own temperature and the reset code."""
+    sections = evaluator.sections[corner]
+    temp = spec.corners[corner]["temp"]
+    point = evaluator.point(model, corner, temp)
+    unit = unit_ohm(sections["res"])
+    thermal = hbt.thermal_voltage(temp + hbt.KELVIN)
+    ratio = predict.ratio_of_code(model, MAG_RESET)
+
+    r5, r7, r8, r9 = (count * unit for count in (candidate.r5, candidate.r7, candidate.r8, candidate.r9))
+    rc = candidate.rc * unit if candidate.rc else math.inf
+    total = core_current(candidate, point)
+    first = (total - (0.0 if math.isinf(rc) else point.vbe2_v / rc)) / (1 + ratio)
+    second = ratio * first
+    core = (first / thermal, second / thermal)
+    ictat = nm17_gm(evaluator, model, corner, point, temp)
+    feedback = loop.core_feedback(*core, ratio * r7, r7, r8, r5, r9, rc, ictat)
+
+    # Q3 runs at a lower density than Q2, so its VBE sits below Q2's
+    tail = max(0.0, point.vref_v - second * r7 - point.vbe2_v) / (candidate.tail * unit)
+    for _ in range(8):
+        density = (tail / 2 / PAIR_UNITS) / (second / candidate.q2_units)
+        vbe3 = point.vbe2_v + thermal * math.log(density)
+        tail = max(1e-12, point.vref_v - second * r7 - vbe3) / (candidate.tail * unit)
+    follower = total * SENSE_UNITS / (SENSE_UNITS + BIAS_UNITS) / (SLOPE_FACTOR * thermal)
+    load = loop.core_conductance(*core, r8, r5, r9, rc, ictat)
+    return loop.LoopModel(
+        gm_pair_s = tail / 2 / thermal,
+        feedback  = feedback,
+        follower  = loop.follower_gain(follower, load),
+        c_gate_f  = miller * cap_unit_f(sections["cap"]) + GATE_OWN_F,
+        pole_hz   = PARASITIC_POLE_HZ,
+    )
+
+
+def loop_checks(spec, evaluator, candidate, model, miller):
+    found = []
+    for corner in evaluator.inputs:
+        try:
+            found_model = loop_model(spec, evaluator, candidate, model, corner, miller)
+            pm, gm = found_model.pm_deg, found_model.gm_db
+        except (PredictError, mos.MosError, ZeroDivisionError, ValueError):
+            pm = gm = -math.inf
+        found.append(Check(f"loop_pm_{corner}", pm, PM_MIN_DEG, "min", "deg",
+                           f"phase margin of the loop model at {corner}"))
+        found.append(Check(f"loop_gm_{corner}", gm, GM_MIN_DB, "min", "dB",
+                           f"gain margin of the loop model at {corner}"))
+    return found
+
+
+def compensation_units(spec, evaluator, candidate, model):
+    """The least cap_cmim count on g that meets both margins of the model at every corner."""
+    for miller in range(1, MILLER_MAX_UNITS + 1):
+        if all(row.passed for row in loop_checks(spec, evaluator, candidate, model, miller)):
+            return miller
+    raise SizeError(f"no count of cap_cmim units up to {MILLER_MAX_UNITS} meets "
+                    f"{PM_MIN_DEG:g} deg and {GM_MIN_DB:g} dB at every corner")
+
+
 def relative_miss(row):
     """How far a failed row lies past its limit, relative to the limit; infinite when unevaluated."""
     if not math.isfinite(row.value):
@@ -735,6 +829,28 @@ class Solution:
     sigma_v:   float
     terms:     dict
     release:   int
+    miller:    int   = 0
+    target_v:  float = 0.0
+
+
+def finish(spec, evaluator, candidate, score_ppm):
+    """The solution of a whole-unit candidate: its checks, mismatch, start-up and compensation."""
+    model = model_of(candidate)
+    rows = list(checks(spec, evaluator, candidate))
+    try:
+        sigma, terms = sigma_vref(evaluator, candidate, model)
+        release = release_units(evaluator, candidate, model)
+        target = evaluator.point(model, "tt", 27.0).vref_v
+    except (PredictError, mos.MosError) as error:
+        sigma, terms, release, target = math.nan, {}, 0, 0.0
+        rows.append(Check("model_range", math.inf, 0.0, "max", "",
+                          f"the model cannot evaluate the solution ({error})"))
+    try:
+        miller = compensation_units(spec, evaluator, candidate, model)
+    except SizeError:
+        miller = MILLER_MAX_UNITS
+    rows += loop_checks(spec, evaluator, candidate, model, miller)
+    return Solution(candidate, score_ppm, tuple(rows), sigma, terms, release, miller, target)
 
 
 def solve(spec, evaluator, generations=GENERATIONS, q2_choices=Q2_CHOICES):
@@ -747,16 +863,8 @@ def solve(spec, evaluator, generations=GENERATIONS, q2_choices=Q2_CHOICES):
         trimmed = trim_fit(evaluator, candidate)
         if trimmed is not None:
             value, candidate = descend(spec, evaluator, trimmed)
-        rows = list(checks(spec, evaluator, candidate))
-        try:
-            sigma, terms = sigma_vref(evaluator, candidate, model_of(candidate))
-            release = release_units(evaluator, candidate, model_of(candidate))
-        except (PredictError, mos.MosError) as error:
-            sigma, terms, release = math.nan, {}, 0
-            rows.append(Check("model_range", math.inf, 0.0, "max", "",
-                              f"the model cannot evaluate the solution ({error})"))
-        failed = [row for row in rows if not row.passed]
-        solution = Solution(candidate, value, tuple(rows), sigma, terms, release)
+        solution = finish(spec, evaluator, candidate, value)
+        failed = [row for row in solution.checks if not row.passed]
         if not failed:
             return solution
         if nearest is None or len(failed) < len(nearest[1]):
@@ -822,7 +930,7 @@ def render_design(solution, command="hoptrim size bandgap", sources="signoff/ban
         rule, "# Amplifier, follower and compensation", rule, "",
         _table("amplifier", [("pair_units", PAIR_UNITS), ("tail_units", candidate.tail),
                              ("cascode_w_um", 2.0), ("cascode_l_um", 2.0),
-                             ("load_w_um", 2.0), ("load_l_um", LOAD_L_UM), ("miller_units", MILLER_UNITS)]),
+                             ("load_w_um", 2.0), ("load_l_um", LOAD_L_UM), ("miller_units", solution.miller)]),
         "",
         _table("follower", [("w_um", FOLLOWER_W_UM), ("l_um", FOLLOWER_L_UM), ("fingers", 2)]),
         "",
@@ -841,7 +949,11 @@ def render_design(solution, command="hoptrim size bandgap", sources="signoff/ban
         "",
         _table("logic", [("pmos_w_um", 1.0), ("nmos_w_um", 0.5), ("switch_w_um", 1.0), ("l_um", 0.5)]),
         "",
-        _table("capacitor", [("unit_w_um", 10.0), ("unit_l_um", 10.0)]),
+        _table("capacitor", [("unit_w_um", CAP_UNIT_W_UM), ("unit_l_um", CAP_UNIT_L_UM)]),
+        "",
+        _table("target", [("vref_v", round(solution.target_v, 4))],
+               "Vref of the model at tt, 27 C and the reset code. The benches void a DC point\n"
+               "# more than 10 % away from it."),
         "",
         rule, "# Prediction inputs and figures", rule, "",
         _table("prediction", [

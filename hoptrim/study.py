@@ -410,7 +410,7 @@ def _rows(records):
                      _figure(record.vref_v, ".5f"), _figure(record.predicted_v, ".5f"),
                      _gap(record), state(record), _figure(record.seconds, ".1f"),
                      _figure(record.iterations, "d"), record.stage,
-                     record.reason.replace("|", "/")])
+                     record.reason.replace(f"{ROOT}/", "").replace("|", "/")])
     return rows
 
 

@@ -122,3 +122,48 @@ def test_missing_file_fails(models, file, reader):
     (models / file).unlink()
     with pytest.raises(kitcard.CardError, match="model file not found"):
         reader(models)
+
+
+# ============================================================================
+# MIM capacitor
+# ============================================================================
+
+@pytest.mark.parametrize("section, area", [("cap_typ", 1.5e-15), ("cap_bcs", 1.35e-15), ("cap_wcs", 1.65e-15)])
+def test_cmim_reads_the_corner_area_and_the_cards_perimeter(section, area):
+    found_area, perimeter = kitcard.cmim(section)
+    assert found_area == pytest.approx(area, rel=1e-12)
+    assert perimeter == pytest.approx(40e-18, rel=1e-12)
+
+
+@pytest.mark.parametrize("text, value", [("0.9*1.5E-15", 1.35e-15), ("1.5E-15", 1.5e-15), ("2*3k", 6e3)])
+def test_a_product_of_numbers_parses(text, value):
+    assert kitcard.product(text, "here") == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["0.9*", "0.9*abc", "*1.5"])
+def test_a_damaged_product_fails(text):
+    with pytest.raises(kitcard.CardError, match="does not parse"):
+        kitcard.product(text, "here")
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("CJSW=40E-18", "", "cjsw is missing"),
+    ("CJ=cap_carea ", "", "cj is missing"),
+    ("CJ=cap_carea", "CJ=cap_odd", "has no parameter cap_odd"),
+    (".model cmim_core C", ".model other_core C", "model not found"),
+])
+def test_a_damaged_capacitor_card_fails(old, new, words, tmp_path):
+    source = spice.models_dir()
+    for name in (kitcard.CAP_FILE, kitcard.CAP_CORNER_FILE):
+        (tmp_path / name).write_bytes((source / name).read_bytes())
+    card = tmp_path / kitcard.CAP_FILE
+    text = card.read_text(encoding="latin-1")
+    assert old in text
+    card.write_text(text.replace(old, new, 1), encoding="latin-1")
+    with pytest.raises(kitcard.CardError, match=words):
+        kitcard.cmim("cap_typ", tmp_path)
+
+
+def test_a_missing_capacitor_section_fails(tmp_path):
+    with pytest.raises(kitcard.CardError, match="section cap_odd not found"):
+        kitcard.cmim("cap_odd")

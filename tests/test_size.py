@@ -12,6 +12,7 @@ import pytest
 from hoptrim import cli, design, kitcard, predict, size
 from hoptrim.design import ROOT
 from hoptrim.fit import store
+from hoptrim.predict import PredictError
 from hoptrim.size import SizeError
 
 LIMITS      = ROOT / "signoff" / "bandgap.limits.toml"
@@ -349,3 +350,70 @@ def test_follower_vds_against_hand_calculation(monkeypatch, evaluator):
                         lambda candidate, point: 0.2e-6 * (size.SENSE_UNITS + size.BIAS_UNITS))
     hand = 2.7 - size.PM13_VSG_SS_COLD_V - 1.2
     assert size.follower_vds(spec, evaluator, CANDIDATE, None) == pytest.approx(hand, abs=1e-12)
+
+
+# ============================================================================
+# Loop compensation
+# ============================================================================
+
+def test_a_cap_unit_is_its_area_and_perimeter_by_hand():
+    # 1.5 fF/um2 over 100 um2 and 40 aF/um over 40 um at cap_typ
+    assert size.cap_unit_f() == pytest.approx(150e-15 + 1.6e-15, rel=1e-12)
+
+
+def _needs(counts):
+    """A loop model per corner that meets both margins from the given count of units on."""
+    def loop_model(spec, evaluator, candidate, model, corner, miller):
+        from hoptrim import loop
+        # Past the needed count the capacitance grows, so the unity-gain frequency falls
+        c_gate = 0.2e-12 * (1 + miller) / (1 + counts[corner]) * 1.0000001
+        return loop.LoopModel(gm_pair_s=17e-6, feedback=0.2, follower=0.95,
+                              c_gate_f=c_gate, pole_hz=_pole_for_60_degrees())
+    return loop_model
+
+
+def _pole_for_60_degrees():
+    """The two-pole frequency that gives exactly 60 degrees at 0.2 pF over its count."""
+    from hoptrim import loop
+    ugf = 17e-6 * 0.2 * 0.95 / (2 * math.pi * 0.2e-12)
+    low, high = ugf, 100 * ugf
+    for _ in range(200):
+        mid = math.sqrt(low * high)
+        margin = loop.LoopModel(17e-6, 0.2, 0.95, 0.2e-12, mid).pm_deg
+        low, high = (low, mid) if margin > size.PM_MIN_DEG else (mid, high)
+    return high
+
+
+@pytest.mark.parametrize("counts, least", [({"a": 3, "b": 5}, 5), ({"a": 5, "b": 3}, 5), ({"a": 2, "b": 2}, 2)])
+def test_the_least_count_meets_the_worst_corner_in_either_order(counts, least, monkeypatch):
+    monkeypatch.setattr(size, "loop_model", _needs(counts))
+    evaluator = SimpleNamespace(inputs={"a": None, "b": None})
+    assert size.compensation_units(None, evaluator, CANDIDATE, None) == least
+    rows = {row.name: row for row in size.loop_checks(None, evaluator, CANDIDATE, None, least - 1)}
+    assert not all(row.passed for row in rows.values())
+
+
+def test_no_count_up_to_the_bound_fails_with_its_reason(monkeypatch):
+    monkeypatch.setattr(size, "loop_model", _needs({"a": size.MILLER_MAX_UNITS + 1, "b": 1}))
+    evaluator = SimpleNamespace(inputs={"a": None, "b": None})
+    with pytest.raises(SizeError, match="no count of cap_cmim units"):
+        size.compensation_units(None, evaluator, CANDIDATE, None)
+
+
+def test_a_loop_model_that_cannot_be_evaluated_fails_its_rows(monkeypatch):
+    def broken(*args):
+        raise PredictError("outside the fit")
+    monkeypatch.setattr(size, "loop_model", broken)
+    evaluator = SimpleNamespace(inputs={"a": None})
+    rows = size.loop_checks(None, evaluator, CANDIDATE, None, 5)
+    assert [row.name for row in rows] == ["loop_pm_a", "loop_gm_a"]
+    assert not any(row.passed for row in rows)
+
+
+def test_the_committed_design_holds_its_compensation():
+    loaded = design.load("bandgap")
+    checks = tomllib.loads((ROOT / "designs" / "bandgap.toml").read_text())["sizing"]["checks"]
+    assert loaded.tables["amplifier"]["miller_units"] >= 1
+    for name in ("tt", "ss_cold", "ff_hot", "sf_hot_low", "fs_cold_high"):
+        assert checks[f"loop_pm_{name}"] >= size.PM_MIN_DEG
+        assert checks[f"loop_gm_{name}"] >= size.GM_MIN_DB

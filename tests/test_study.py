@@ -107,6 +107,13 @@ def test_a_failed_point_keeps_its_time_but_has_no_iterations():
     assert summary.worst_iter == (400, "a")
 
 
+def test_a_reason_names_its_log_from_the_project_root():
+    reason = f"p: ngspice exited 1 (log {ROOT}/build/run/study-op/slot0/worker0/p.log)"
+    record = Record("p", False, None, 1.2, 20.0, None, "", reason)
+    row = study._rows([record])[0]
+    assert row[-1] == "p: ngspice exited 1 (log build/run/study-op/slot0/worker0/p.log)"
+
+
 # ============================================================================
 # ngspice output
 # ============================================================================

@@ -1,0 +1,185 @@
+# ----------------------------------------------------------------------------
+# test_startup.py    Start-up bench on the design and a dead core
+# ----------------------------------------------------------------------------
+
+import re
+import subprocess
+
+import pytest
+
+from hoptrim import deck as deck_parts
+from hoptrim import design as design_file
+from hoptrim import netlist, spice
+from hoptrim.design import ROOT
+
+DECK     = ROOT / "benches" / "startup.sp"
+FAULTS   = ROOT / "tests" / "faults"
+TEMPLATE = "hoptrim/templates/bandgap.spice.j2"
+FIGURE   = re.compile(r"^(fast_settle_us|slow_settle_us)\s*=\s*(\S+)\s*$")
+
+
+# ============================================================================
+# Deck
+# ============================================================================
+
+def _control():
+    text = DECK.read_text()
+    return [line.strip() for line in text[text.index(".control"):].splitlines()]
+
+
+def test_the_target_is_the_designs():
+    line = next(line for line in DECK.read_text().splitlines() if line.startswith(".csparam vref_target"))
+    target = design_file.load("bandgap").tables["target"]["vref_v"]
+    assert float(line.split("=")[1]) == target
+
+
+def test_the_final_value_comes_from_an_op_before_both_ramps():
+    lines = _control()
+    assert lines.index(spice.OP_SOLVER) < lines.index("op") < lines.index("tran 1u 1500u uic")
+    assert lines.index("tran 1u 1500u uic") < lines.index("tran 1u 2500u uic")
+
+
+def test_each_ramp_runs_from_zero_state_with_its_options_after_the_reset():
+    lines = _control()
+    for ramp, run in (("1u", "tran 1u 1500u uic"), ("1m", "tran 1u 2500u uic")):
+        at = lines.index(run)
+        assert lines[at - 3:at] == [f"alterparam ramp = {ramp}", "reset", "option method=gear reltol=1e-4"]
+
+
+def test_a_settle_time_is_never_negative():
+    lines = _control()
+    for name in ("fast_settle_us", "slow_settle_us"):
+        at = lines.index(f"if {name} lt 0")
+        assert lines[at + 1] == f"let {name} = 0"
+
+
+def test_the_supply_ramp_is_fifty_segments_from_zero_to_vdd():
+    text = DECK.read_text()
+    body = text[text.index("VDD   vdd  0  dc {vdd} pwl("):text.index("+ )")]
+    times = re.findall(r"\{(\d+)\*ramp/50\}", body)
+    levels = re.findall(r"\{(\d+)\*vdd/50\}", body)
+    assert [int(t) for t in times] == list(range(1, 51))
+    assert [int(v) for v in levels] == list(range(1, 51))
+
+
+# ============================================================================
+# Runs at tt
+# ============================================================================
+
+def _netlists(folder, patch=None):
+    templates = netlist.TEMPLATES
+    if patch is not None:
+        copy = folder / "copy"
+        (copy / "hoptrim" / "templates").mkdir(parents=True)
+        (copy / TEMPLATE).write_text((ROOT / TEMPLATE).read_text())
+        subprocess.run(["git", "apply", str(FAULTS / patch)], cwd=copy, check=True)
+        templates = copy / "hoptrim" / "templates"
+    design = design_file.load("bandgap")
+    return "".join(netlist.render(cell, design) for cell in ("npn_array", "rstring")) + \
+        netlist.render("bandgap", design, templates)
+
+
+def _run(folder, patch=None, cells_text=None):
+    """The deck at tt as signoff assembles it, and every line that ngspice printed."""
+    corner = {c.name: c for c in deck_parts.corners()}["tt"]
+    header = ["* startup at tt"] + deck_parts.libraries(spice.models_dir(), corner.sections())
+    header += [f".temp {corner.temp_c:g}", ".param vdd=3.3"]
+    cells = folder / "cells.spice"
+    cells.write_text(cells_text if cells_text is not None else _netlists(folder, patch))
+    deck = "\n".join(header) + f'\n.include "{cells}"\n' + DECK.read_text().split("\n", 1)[1]
+    job = spice.Job("startup", deck, ())
+    try:
+        spice.run([job], lambda item, found: None, folder=folder / "run")
+        failed = ""
+    except spice.SpiceError as error:
+        failed = str(error)
+    printed = "".join((folder / "run" / "worker0" / name).read_text(errors="replace")
+                      for name in ("startup.out", "startup.log"))
+    figures = {m.group(1): float(m.group(2)) for m in map(FIGURE.match, printed.splitlines()) if m}
+    return figures, failed, printed
+
+
+@pytest.fixture(scope="module")
+def committed(tmp_path_factory):
+    return _run(tmp_path_factory.mktemp("startup"))
+
+
+def test_the_committed_design_starts_on_the_fast_ramp(committed):
+    figures, failed, _ = committed
+    assert not failed
+    assert 0 < figures["fast_settle_us"] < 100
+
+
+def test_a_start_that_settles_before_the_ramp_ends_prints_0(committed):
+    figures, _, _ = committed
+    assert figures["slow_settle_us"] == 0
+
+
+@pytest.fixture(scope="module")
+def dead(tmp_path_factory):
+    return _run(tmp_path_factory.mktemp("startup_dead"), "startup_injector_removed.patch")
+
+
+@pytest.mark.parametrize("ramp", ["fast", "slow"])
+def test_a_core_without_its_injector_fails_both_ramps(dead, ramp):
+    figures, failed, printed = dead
+    assert f"{ramp}_settle_us" not in figures
+    assert "exited 1" in failed
+    assert f"startup: {ramp} ramp, Vref" in printed
+
+
+# ============================================================================
+# The deck's own rules on an RC in place of the bandgap
+# ============================================================================
+
+TARGET = 1.1731
+
+
+def _rc(share, tau_s):
+    """Vref as share of vdd, settling through one time constant tau_s."""
+    r1 = 1e6
+    r2 = r1 * share / (1 - share)
+    parallel = r1 * r2 / (r1 + r2)
+    return (".subckt bandgap vdd vss vref tm0 tm1 tm2 tm3 tc0 tc1 tc2\n"
+            f"R1 vdd vref {r1:.6g}\nR2 vref vss {r2:.6g}\nC1 vref vss {tau_s / parallel:.6g}\n"
+            ".ends bandgap\n")
+
+
+@pytest.mark.parametrize("ratio, passed", [(1.098, True), (1.102, False), (0.902, True), (0.898, False)])
+def test_a_final_value_past_10_percent_of_the_target_is_void(ratio, passed, tmp_path):
+    figures, failed, printed = _run(tmp_path, cells_text=_rc(TARGET * ratio / 3.3, 1e-6))
+    if passed:
+        assert not failed and set(figures) == {"fast_settle_us", "slow_settle_us"}
+    else:
+        assert "exited 1" in failed and not figures
+        assert printed.count("more than 10 % from the target") == 2
+
+
+@pytest.mark.parametrize("error, passed", [(0.008, True), (0.012, False)])
+def test_a_vref_outside_the_band_at_the_window_end_is_void(error, passed, tmp_path):
+    """The fast window ends 1499 us after the ramp, where the RC is error short of its final."""
+    import math
+    tau = 1499e-6 / math.log(1 / error)
+    figures, failed, printed = _run(tmp_path, cells_text=_rc(TARGET / 3.3, tau))
+    if passed:
+        assert "fast_settle_us" in figures
+    else:
+        assert "fast_settle_us" not in figures and "exited 1" in failed
+        assert "startup: fast ramp, Vref" in printed and "outside 1 % of the final" in printed
+
+
+def test_the_fast_settle_time_is_the_rcs_by_hand(tmp_path):
+    """tau ln 100 after the 1 us ramp, to the 1 us step of the output."""
+    import math
+    figures, failed, _ = _run(tmp_path, cells_text=_rc(TARGET / 3.3, 10e-6))
+    assert not failed
+    assert figures["fast_settle_us"] == pytest.approx(10 * math.log(100), abs=1.5)
+
+
+@pytest.mark.parametrize("tau_us, settle_us", [(5.0, 0.0), (30.0, 30 * 1.0986)])
+def test_the_slow_settle_time_counts_from_the_ramps_end(tau_us, settle_us, tmp_path):
+    """The RC lags a ramp by tau, so it leaves the band after the ramp only when tau
+    passes 1 % of the 1 ms ramp; then the 3 % lag decays to 1 % in tau ln 3."""
+    figures, failed, _ = _run(tmp_path, cells_text=_rc(TARGET / 3.3, tau_us * 1e-6))
+    assert not failed
+    assert figures["slow_settle_us"] == pytest.approx(settle_us, abs=1.5)

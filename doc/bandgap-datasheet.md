@@ -2,7 +2,7 @@
 
 ## 1 Description
 
-The bandgap block is a curvature-compensated reference for IHP SG13G2 at 2.7 V to 3.6 V. It is a Brokaw-type core with a source follower, an HBT amplifier with NMOS cascodes, the compensation current ICQ5 of the paper's section 2.3, a 4-bit magnitude trim and a 3-bit curvature trim. doc/core.md describes the circuit. This draft gives the sizes of the first solve and the schematic runs after the repair of the operating point. It is not a sign-off datasheet, since signoff has not passed and most rows are open (signoff/pending).
+The bandgap block is a curvature-compensated reference for IHP SG13G2 at 2.7 V to 3.6 V. It is a Brokaw-type core with a source follower, an HBT amplifier with NMOS cascodes, the compensation current ICQ5 of the paper's section 2.3, a 4-bit magnitude trim and a 3-bit curvature trim. doc/core.md describes the circuit. This draft gives the sizes of the first solve, the loop's compensation and the schematic runs after the repair of the operating point. It is not a sign-off datasheet, since signoff has not passed and most rows are open (signoff/pending).
 
 ## 2 Ports
 
@@ -20,7 +20,7 @@ A larger trim_mag raises Vref. A larger trim_curv raises beta and lowers ICQ5.
 
 ## 3 Design from the solve
 
-`hoptrim size bandgap` solved the whole units of designs/bandgap.toml at commit 14aa54c, in one run of about 10 minutes on one core. The repair of the operating point added PM13, moved PM6 and PM12 onto it and changed the fits' body-bias window to 0.7 V (commit 32580bb). On the new fits the solve lands on another design, with a model box TC of 47.8 ppm/C (review finding CR6, open). The committed file therefore keeps the solved whole units, and designs/rewrite.py writes them with the sizer's writer, which adds the new devices and refreshes every figure on the new fits. The table lists the main sizes.
+`hoptrim size bandgap` solved the whole units of designs/bandgap.toml at commit 14aa54c, in one run of about 10 minutes on one core. The repair of the operating point added PM13, moved PM6 and PM12 onto it and changed the fits' body-bias window to 0.7 V (commit 32580bb). On the new fits the solve lands on another design, with a model box TC of 47.8 ppm/C (review finding CR6, open). The committed file therefore keeps the solved whole units, and designs/rewrite.py writes them with the sizer's writer, which adds the new devices, sizes C1 from the loop model and refreshes every figure on the new fits. The table lists the main sizes.
 
 | item | value |
 |---|---|
@@ -34,6 +34,7 @@ A larger trim_mag raises Vref. A larger trim_curv raises beta and lowers ICQ5.
 | M | 11 |
 | NM17, NM18 | 1.85 um and 2.0 um wide, 2 um long |
 | PM13, PM12, PM6 | 8, 1 and 2 units of the 2 um by 10 um mirror unit |
+| C1 | 5 cap_cmim units of 10 um by 10 um from g to vss, 0.76 pF at cap_typ |
 
 The model's figures of the same file are listed below. They come from the [sizing] tables of the design file, and each is a prediction, not a simulation.
 
@@ -50,6 +51,7 @@ The model's figures of the same file are listed below. They come from the [sizin
 | mean magnitude step | 0.77 % | at most 0.8 % |
 | worst trim condition number | 12.5 | at most 30 |
 | supply sensitivity at 125 C | 0.24 mV/V | at most 0.5 mV/V |
+| loop phase and gain margin, worst corner | 64.0 deg and 18.3 dB, sf_hot_low | at least 60 deg and 16 dB |
 
 ## 4 Results on the schematic
 
@@ -79,7 +81,7 @@ The tc bench measures Vref from -40 C to 125 C in 5 C steps at the reset code, s
 | ff_hot | 86.13 ppm/C | minimum at 109.3 C |
 | sf_hot_low | 91.29 ppm/C | none |
 | fs_cold_high | 71.97 ppm/C | minimum at 112.6 C |
-| 40 samples at tt | 17.9 ppm/C to 79.9 ppm/C over 39 samples | sample 26 gave no value (section 6) |
+| 40 samples at tt | 17.9 ppm/C to 79.9 ppm/C over 39 samples | sample 26 gave no value (section 8) |
 
 The model bench compares the prediction with ngspice over the same temperatures at the reset code. Its figures are listed below.
 
@@ -91,7 +93,35 @@ The model bench compares the prediction with ngspice over the same temperatures 
 | sf_hot_low | no value | no value | the prediction has a minimum at -29.0 C and ngspice none, so the run fails |
 | fs_cold_high | 0.279 | 17.5 | minimum at 95.1 C predicted, 112.6 C simulated, against 15 C |
 
-## 5 One operating point
+## 5 Loop
+
+The stab bench breaks the regulation loop at NM10's gate with vref loaded by 1 pF and keeps the closed loop's DC point (doc/core.md section 10). The loop carries 5 cap_cmim units of C1 on g, which the sizer chose from its loop model. `signoff sim signoff/bandgap.toml stab --corner NAME --schematic`, run at each corner at the commit that adds benches/stab.py, printed the figures below, at the corner's own supply and temperature and the reset code.
+
+| corner | phase margin | gain margin | unity-gain frequency | loop gain at 1 Hz | model PM, GM, f_u |
+|---|---|---|---|---|---|
+| tt | 74.1 deg | 21.8 dB | 497 kHz | 69.3 dB | 68.3 deg, 20.1 dB, 545 kHz |
+| ss_cold | 74.9 deg | 21.2 dB | 419 kHz | 63.0 dB | 71.1 deg, 21.4 dB, 470 kHz |
+| ff_hot | 72.7 deg | 24.0 dB | 594 kHz | 69.2 dB | 64.6 deg, 18.5 dB, 652 kHz |
+| sf_hot_low | 71.7 deg | 23.2 dB | 577 kHz | 55.3 dB | 64.0 deg, 18.3 dB, 668 kHz |
+| fs_cold_high | 74.7 deg | 20.3 dB | 443 kHz | 73.4 dB | 71.2 deg, 21.4 dB, 468 kHz |
+
+Both rows, at least 45 degrees and 10 dB, hold on the schematic at every corner. Two planted loops fail the bench. With NM11's gate back on g the loop is of positive sense, with a return ratio of -211 at 1 Hz, and the bench prints no margin. With the amplifier's inputs swapped the DC point latches at vref 0.614 V, 48 % from the target, and the bench voids the run.
+
+## 6 Start-up
+
+The start-up bench ramps the supply from zero state and counts the settling of Vref into 1 % of the final value of an .op at the end supply (doc/core.md section 8). `signoff sim signoff/bandgap.toml startup --corner NAME --schematic`, run at each corner at the same commit, printed the figures below. Each deck takes about 20 s.
+
+| corner | 1 us ramp, from its end | 1 ms ramp, from its end |
+|---|---|---|
+| tt | 2.66 us | 0 us |
+| ss_cold | 7.10 us | 0 us |
+| ff_hot | 2.76 us | 0 us |
+| sf_hot_low | 3.78 us | 0 us |
+| fs_cold_high | 2.13 us | 0 us |
+
+Both rows, at most 1000 us, and the stretch row of 100 us hold on the schematic at every corner. On the slow ramp the core settles while the supply still rises, so the bench prints 0. Without the injector PM5 the core stays at 0.054 V and the bench voids both ramps (tests/test_startup.py, and the signoff faults startup_injector_removed and startup_injector_removed_slow).
+
+## 7 One operating point
 
 `hoptrim crossings` (`make crossings`) opens the loop at NM10's gate, sweeps that gate from 0 V to vdd and back in 1 mV steps, and counts the crossings of the amplifier's output with the swept gate (doc/core.md section 9). The run at commit 193d9fc found exactly one crossing at every corner and supply, with the up and down sweeps in agreement. The table lists the crossings.
 
@@ -110,7 +140,7 @@ The model bench compares the prediction with ngspice over the same temperatures 
 
 A copy of the first schematic's bias, with PM6 and PM12 on the ICTAT mirror and NM11's gate on g, fails the same analysis. Its upward sweep stops at a fold near 2.13 V of gate, and its two sweeps differ by 1.9 V in v(g), which is the second state of review finding CR1 (tests/test_crossings.py).
 
-## 6 Convergence study
+## 8 Convergence study
 
 `make study-op` ran the plain .op with the benches' procedure over 225 corner points and 50 mismatch points (reports/study-op.md, run at commit 193d9fc). The table lists its summary.
 
@@ -125,7 +155,7 @@ A copy of the first schematic's bias, with PM6 and PM12 on the ICTAT mirror and 
 | median and worst Newton iterations | 426 and 854 |
 | largest gap to the prediction | 3.07 %, mismatch sample 6 at codes 0 and 7 |
 
-The study fails, since it passes only with no failure. The same study on the netlist with PM6 at 4 units converged at all 275 points, so this failure is of the kind that section 6 describes.
+The study fails, since it passes only with no failure. The same study on the netlist with PM6 at 4 units converged at all 275 points, so this failure is of the kind that this section describes.
 
 The fresh .op runs of the tc and model benches cover more points, 34 temperatures in each of 45 runs. In the run of section 4, one of them failed, sample 26 at 75 C, and that sample's tc run gave no value. In the run before it, with PM6 at 4 units, two others failed instead, ss_cold and sample 33, both at 45 C. The tried changes of the netlist or the solver moved the failures rather than removed them. The table lists those trials on the tc bench, each a whole run of 5 corners and 40 samples.
 
@@ -136,18 +166,16 @@ The fresh .op runs of the tc and model benches cover more points, 34 temperature
 | PM6 at 4 units, R3 as 7 strips of 300 um in place of 105 of 20 um | 2 | tt at 85 C, sample 30 at 110 C |
 | PM6 at 4 units, KLU solver | 20 | at every corner and in 15 samples |
 
-With PM6 at 4 units, the point of sample 33 at 45 C converged with the HBT self-heating off, with KLU, and at 44 C, 45.01 C and 46 C, while a raised Newton limit per step (itl1 of 300 and 1000) did not help. At ss_cold, 45 C failed while 44.999 C and 45.001 C converged. No device was found that causes these failures, so they stand as an open item (section 7).
+With PM6 at 4 units, the point of sample 33 at 45 C converged with the HBT self-heating off, with KLU, and at 44 C, 45.01 C and 46 C, while a raised Newton limit per step (itl1 of 300 and 1000) did not help. At ss_cold, 45 C failed while 44.999 C and 45.001 C converged. No device was found that causes these failures, so they stand as an open item (section 9).
 
-## 7 Known faults and open items
+## 9 Known faults and open items
 
 The table lists what this draft does not meet.
 
 | item | state |
 |---|---|
-| rare .op failures | About one in 300 to one in 1500 fresh .op runs fail, in the study and in the tc and model benches, at points that move with any change (section 6). The run that holds one gives no value for its row |
+| rare .op failures | About one in 300 to one in 1500 fresh .op runs fail, in the study and in the tc and model benches, at points that move with any change (section 8). The run that holds one gives no value for its row |
 | untrimmed TC | 26.95 ppm/C at tt and up to 92.2 ppm/C at the other corners, against 15 ppm/C and 30 ppm/C after trim |
 | model | model_vref holds at 0.42 % at most, but sf_hot_low gives no value, since the prediction has a minimum at -29 C and ngspice none. model_extremum misses at fs_cold_high with 17.5 C against 15 C |
 | trim | the two-temperature trim is not built, so trim_error_pct is not printed |
-| loop compensation | no capacitor on the amplifier output. The loop oscillates in a transient, and the stab bench is the next step |
-| start-up benches | not built. The start-up releases on NM10's own current (doc/core.md section 8) |
 | layout | only npn_array and rstring are laid out |

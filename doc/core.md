@@ -67,12 +67,12 @@ The table lists the amplifier and its bias.
 | R3 | et to vss | the tail, no separate bias current |
 | NM7, NM8 | gates on vc, on the collectors of Q3 and Q4 | cascodes that hold VCE of the pair below 1.3 V at every supply |
 | PM7, PM8 | mirror load, PM8's drain is node g | the load, long channel for output resistance |
-| C1 | g to vss, cap_cmim units, none in the committed design | the dominant pole of the loop |
+| C1 | miller_units of cap_cmim from g to vss, each with its PLUS pin on vss | the dominant pole of the loop |
 | NM9 | diode from vc to vref | the cascode gate, one VGS above vref |
 | PM12 | bias_units of the mirror unit, gate on dn, into vc | NM9's current, a copy of NM10's |
 | NM10 | drain vdd, gate g, source vref | the source follower that feeds the core |
 
-The committed design draws no C1, because four cap_cmim units on g made the .op fail at 6 of 35 corner and code points of the bring-up runs, and none failed without them (doc/bandgap-datasheet.md section 6). The stability bench will set the loop's compensation.
+C1 sets the loop's dominant pole, and section 10 gives its sizing. Every unit has its PLUS pin on vss. The kit's cap_cmim ties an internal node to PLUS through 55 mohm, and with PLUS on g, a node of a few pS, four units made the .op fail at 6 of 35 corner and code points of the bring-up runs (kit notes, section 3). With PLUS on vss that node hangs on the reference node instead. The kit's model file names PLUS the top plate, so the bottom plate and its substrate capacitance sit on g, where they add to C1.
 
 NM9's current comes from PM12, which mirrors PM13 and so NM10's own current. It flows only while the follower feeds the core, and it returns into vref, so it adds nothing to the supply current. NM10's drain sits one PMOS VSG below vdd, which the sizer holds against NM10's saturation at ss_cold and 2.7 V.
 
@@ -111,6 +111,10 @@ The start-up keeps node a low while the core is off, so that PM5 injects current
 
 PM6 mirrors PM13, which carries NM10's current and nothing else. In the dead state NM10 is off, so PM6 gives no current, a stays low and PM5 injects. The first schematic took PM6's gate from the ICTAT mirror p14. ICTAT flows in weak inversion in the dead state, because NM17's gate sits on vref, so PM6 released the start-up while the core was off. PM12 then fed vref through NM9 from the same current, and the state vref 0.486 V held itself (review finding CR1). No bias of the core is now taken from ICTAT. PM12, PM6 and the cascode gate vc all follow NM10's current, which is zero in the dead state.
 
+The start-up bench (benches/startup.sp) ramps the supply from zero state in 1 us and in 1 ms, with the trim inputs on the same ramp, and takes the final value from an .op of the same deck at the end supply. A settle time counts to the last sample outside 1 % of that value, from the ramp's end, and is 0 when the core settles before the ramp ends. A ramp whose Vref at the window's end lies outside the band, or more than 10 % from the design's target, prints no figure and fails the run. The fast ramp settles in 2.1 us to 7.1 us after the ramp at the five corners, and the slow ramp settles before its end (doc/bandgap-datasheet.md section 6). Without PM5 the core stays at 0.054 V and both ramps fail.
+
+The ramp is drawn as 50 straight segments, whose corners are breakpoints that keep ngspice's steps short while the supply rises. As one segment with 0.1 us steps, the 1 us ramp stopped at 145 ns with "timestep too small" at Q5, and at Q6 when Q5's self-heating was off in a scratch run. Nodes k and d18 carry no DC current until ICTAT flows, and capacitance alone moves them then. After the ramp, the default trapezoidal rule with reltol 1e-3 stopped at Q1 at ff_hot and sf_hot_low, and at Q5 at ss_cold, where p14's fall at the core's start pulls k and d18 below vss through PM15's and PM16's gate-drain capacitance. Each npn13G2's self-heating node has a time constant of about 5 ns against steps of microseconds. With Gear integration and reltol 1e-4 every corner ran. The model and the circuit are unchanged by these bench settings.
+
 The pull-down sets the standing current of the start-up after start. One ngspice run of its 16 devices (0.3 um by 50 um) gave 0.22 uA at mos_ff, 3.6 V and -40 C and 0.13 uA at mos_tt, 3.3 V and 27 C, and the sizer books 0.25 uA. The sizer gives PM6 enough units to source twice that at the least NM10 current of any corner. The paper's start-up of section 2.1 uses NM1 to NM6, R1 and R2, and its figure survives only as device names. Its text has NM6 pull node A low as the reference voltage rises. The drawn start-up keeps the roles of injector, release and hold capacitor, and releases on the follower's current instead of on the reference voltage.
 
 ## 9 One operating point
@@ -119,4 +123,54 @@ The circuit has one DC operating point at every corner and supply when the analy
 
 Every bench runs the operating point with the same procedure, the line OP_SOLVER of hoptrim/spice.py. It skips ngspice's direct Newton step from the all-zero guess and starts with dynamic gmin stepping. In the failing runs the direct step ended with NaN in every node voltage, next to the self-heating network's message "The temperature limiting function received NaN", and the gmin stepping that followed did not recover. In a scratch run of the op bench's 25 corner and code points on this netlist, the default procedure failed at sf_hot_low with codes 0 and 0 after 67 s and with codes 0 and 7 after 288 s, each through gmin stepping, source stepping and the transient fallback. Without the direct step all 25 points converged by dynamic gmin stepping, in 0.8 s to 2.7 s each. Source stepping failed in every failed run that was read and took minutes, so the procedure leaves it out. The transient fallback is off as well. Inside a .control block ngspice runs it with delmin = 0, and at one point of the crossings analysis it ran for 12 minutes. While the loop has no compensation it cannot settle, and with compensation it could end on a state that still moves. A point that fails therefore ends its run with an error after the gmin stepping, in about 20 s. No nodeset or element is added for the solver, and the HBT self-heating stays on.
 
+The failures that remain are rare and fall at 2.7 V. Scratch counts of fresh .op runs over the five corners, -40 C to 124 C in 2 C steps and codes 0,0 and 8,4 (1660 points each, from a scratch script that is not committed) gave the results below. 13 of the 14 failures were at 2.7 V. Each failing log holds the self-heating network's NaN message and singular matrices on strip nodes of R3 and the string, with vref and the string's nodes at hundreds of volts in the last Newton iterate.
+
+| netlist and procedure | points | failed |
+|---|---|---|
+| no C1, OP_SOLVER | 1660 | 6 |
+| no C1, C0 with its PLUS pin on vss | 1660 | 4 |
+| no C1, a nodeset of vref at 1.17 V | 1660 | 4 |
+| 5 units of C1, OP_SOLVER, 2.7 V only | 830 | 4 |
+| 5 units of C1, ngspice's transient fallback with a 20 us supply ramp, 2.7 V only | 830 | 1, stopped after 21 minutes |
+
+Neither the hold capacitor's orientation nor a nodeset on the port vref changed the count beyond chance. ngspice's transient fallback rescued three of the four failing points, in 85 s to 135 s each, but at ff_hot, 84 C, codes 0 and 0 it ran for 21 minutes until it was stopped, so a failure would no longer end in a bounded time. A plain transient of the same point with the start-up bench's ramp and options settled at vref 1.105 V in 6 s, and an .op that followed it in the same run failed again. The procedure therefore stays as it is, and no device has been found.
+
 A .dc sweep of temperature solves a fresh operating point at its first point, and in the runs of this netlist it failed there at fs_cold_high and in some samples where a fresh .op at the same temperature converged. The tc and model benches therefore run one fresh .op per temperature.
+
+## 10 Loop and compensation
+
+The regulation loop is broken at NM10's gate, as the specification's rows loop_phase_margin and loop_gain_margin ask. From the gate, NM10 follows onto vref with gain a_f. The core turns a change of vref into a difference between Q4's base Xt and Q3's base Y with the factor beta_c. The pair turns that difference into a current gm4 (Xt - Y) into node g, where the mirror PM7 and PM8 and the cascodes leave a high resistance. Node g is the loop's dominant pole.
+
+    T(s)    = gm4 beta_c a_f / (s C_g)  x  (parasitic poles)
+    f_u     = gm4 beta_c a_f / (2 pi C_g)
+    beta_c  = (gm2 R7 - q1 R6t) / [(1 + R9 g17)(1 + R5 K) + R9 K]
+    q1      = gm1 / (1 + gm1 R8),   K = gm2 + q1 + 1/Rc
+    a_f     = gm10 / (gm10 + g_core)
+
+Here gm1 and gm2 are Q1's and Q2's transconductances, R6t is R6 down to the magnitude tap, and g17 is NM17's transconductance. NM17 has its gate on vref and its source on F, so a rise of vref raises ICTAT into R9. That lifts F and takes a share of Q2's base-emitter change away, and at tt it lowers beta_c from 0.25 to 0.20. hoptrim/loop.py holds the equations, and hoptrim/size.py evaluates them at each corner from the model's operating point.
+
+The table lists the loop's nodes.
+
+| node | what sets it | role |
+|---|---|---|
+| g | PM8 and NM8's output resistance, C1, NM10's gate | dominant pole |
+| vref | gm10 against 1 pF, the bases of Q1 and Q2 | non-dominant pole |
+| X and Y | R6 and R7 against the collector capacitance of Q1 (64 units) and Q2 | non-dominant poles |
+| d3 | PM7's transconductance against the gates of PM7 and PM8 | mirror pole and zero |
+
+The model does not compute the non-dominant poles. It books two equal poles at 2.75 MHz, the frequency where the stab bench's phase passed -180 degrees at tt with 8 units of C1, and g's own capacitance as 0.15 pF. With two equal poles at f_p, the phase margin is 90 degrees less twice atan(f_c / f_p) at the crossing f_c, and the gain margin is 20 log(2 f_p / f_u).
+
+C1 is a shunt capacitance from g to vss. The follower has unity gain, so a Miller capacitance across it would split no poles, and a shunt capacitance has no right-half-plane zero to null. The sizer takes the least count of cap_cmim units (10 um by 10 um, 0.152 pF at cap_typ) for which the model gives at least 60 degrees and 16 dB at every corner, 15 degrees and 6 dB over the specification. For the committed design that is 5 units, bound by sf_hot_low.
+
+The table compares the model with the stab bench's method at tt on the committed design with 0 to 12 units of C1. The bench figures come from scratch runs of the same injection on build/netlist/bandgap.spice at the commit that added C1.
+
+| C1 units | model f_u (kHz) | bench f_u (kHz) | model PM (deg) | bench PM (deg) | model GM (dB) | bench GM (dB) |
+|---|---|---|---|---|---|---|
+| 2 | 1093 | 1049 | 51.1 | 54.7 | 14.0 | 14.3 |
+| 4 | 655 | 607 | 64.5 | 70.3 | 18.5 | 19.9 |
+| 8 | 363 | 321 | 75.2 | 80.0 | 23.6 | 25.8 |
+| 12 | 251 | 217 | 79.6 | 83.4 | 26.8 | 29.2 |
+
+The model's unity-gain frequency lies 4 % to 16 % above the bench's, and its margins lie below the bench's, so the sizing errs on the side of margin. Without C1 the bench gave -20.7 degrees of phase margin at 2.88 MHz, which is the oscillation the first schematic showed.
+
+The stab bench (benches/stab.py with the deck benches/stab.sp) opens the netlist at NM10's gate as `hoptrim crossings` does, with the closed loop's DC point kept by a 0 V source from g to the gate. Middlebrook's double injection, a voltage through that source and then a current into the gate, gives the return ratio T from 1 Hz to 10 GHz. The bench prints pm_deg, gm_db, ugf_khz and dc_gain_db. It prints no margin, and fails, when T at 1 Hz is not near a positive real number (a loop of positive sense), when the gain never falls through unity or the phase never reaches -180 degrees, and when vref at the DC point lies more than 10 % from the design's target. doc/bandgap-datasheet.md gives its results at the five corners.
