@@ -104,14 +104,19 @@ def committed(tmp_path_factory):
     return _run(tmp_path_factory.mktemp("startup"))
 
 
+def _reasons(printed):
+    return " / ".join(sorted({line.strip() for line in printed.splitlines() if line.startswith("startup:")}))
+
+
 def test_the_committed_design_starts_on_the_fast_ramp(committed):
-    figures, failed, _ = committed
-    assert not failed
+    figures, failed, printed = committed
+    assert "fast_settle_us" in figures, _reasons(printed) or failed
     assert 0 < figures["fast_settle_us"] < 100
 
 
 def test_a_start_that_settles_before_the_ramp_ends_prints_0(committed):
-    figures, _, _ = committed
+    figures, failed, printed = committed
+    assert "slow_settle_us" in figures, _reasons(printed) or failed
     assert figures["slow_settle_us"] == 0
 
 

@@ -142,20 +142,20 @@ A copy of the first schematic's bias, with PM6 and PM12 on the ICTAT mirror and 
 
 ## 8 Convergence study
 
-`make study-op` ran the plain .op with the benches' procedure over 225 corner points and 50 mismatch points (reports/study-op.md, run at commit 193d9fc). The table lists its summary.
+`make study-op` ran the plain .op with the benches' procedure over 225 corner points and 50 mismatch points on the netlist with C1 (reports/study-op.md, which names its commit). The table lists its summary.
 
 | figure | value |
 |---|---|
 | points | 275 |
-| converged | 274 |
-| in the right state | 274 of the converged |
-| failures | 1, ss_cold at 27 C, 2.7 V and codes 0 and 0 |
+| converged | 275 |
+| in the right state | 275 of the converged |
+| failures | 0 |
 | wrong states | 0 |
-| median and worst time | 1.7 s and 11.4 s |
-| median and worst Newton iterations | 426 and 854 |
-| largest gap to the prediction | 3.07 %, mismatch sample 6 at codes 0 and 7 |
+| median and worst time | 1.2 s and 5.3 s |
+| median and worst Newton iterations | 424 and 854 |
+| largest gap to the prediction | 2.99 %, mismatch sample 6 at codes 0 and 0 |
 
-The study fails, since it passes only with no failure. The same study on the netlist with PM6 at 4 units converged at all 275 points, so this failure is of the kind that this section describes.
+The study passes. The same study on the netlist without C1 failed at one point, ss_cold at 27 C, 2.7 V and codes 0 and 0, and a wider count on the netlist with C1 still fails at about one point in 200 at 2.7 V (doc/core.md section 9). The pass of this study is therefore not a proof that every .op converges.
 
 The fresh .op runs of the tc and model benches cover more points, 34 temperatures in each of 45 runs. In the run of section 4, one of them failed, sample 26 at 75 C, and that sample's tc run gave no value. In the run before it, with PM6 at 4 units, two others failed instead, ss_cold and sample 33, both at 45 C. The tried changes of the netlist or the solver moved the failures rather than removed them. The table lists those trials on the tc bench, each a whole run of 5 corners and 40 samples.
 
