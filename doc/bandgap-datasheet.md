@@ -142,7 +142,7 @@ A copy of the first schematic's bias, with PM6 and PM12 on the ICTAT mirror and 
 
 ## 8 Convergence study
 
-`make study-op` ran the plain .op with the benches' procedure over 225 corner points and 50 mismatch points on the netlist with C1 (reports/study-op.md, which names its commit). The table lists its summary.
+`make study-op` ran the plain .op with the benches' procedure over 225 corner points and 50 mismatch points on the netlist with C1 at commit 43b6cf5 (reports/study-op.md). The table lists its summary.
 
 | figure | value |
 |---|---|
@@ -151,7 +151,7 @@ A copy of the first schematic's bias, with PM6 and PM12 on the ICTAT mirror and 
 | in the right state | 275 of the converged |
 | failures | 0 |
 | wrong states | 0 |
-| median and worst time | 1.2 s and 5.3 s |
+| median and worst time | 1.1 s and 5.8 s |
 | median and worst Newton iterations | 424 and 854 |
 | largest gap to the prediction | 2.99 %, mismatch sample 6 at codes 0 and 0 |
 
