@@ -391,7 +391,13 @@ listed below with the state that the repair of the operating point left.
        solve to another design with a model box TC of 47.8 ppm/C against
        27.7 ppm/C. designs/bandgap.toml keeps the whole units solved at
        14aa54c, written by designs/rewrite.py with the sizer's writer. A
-       solve that holds its design against such changes is not landed
+       solve that holds its design against such changes is not landed.
+       Branch sizer (commits 5837f58, 73d52ec and 1969dce, not merged)
+       holds the committed design unless a fresh solve beats it by 2 ppm/C.
+       Its sixth-digit test passed in 59 minutes, but only through the held
+       file: on the moved fits its three seeds ended at 30.6 to 39.7 ppm/C
+       (up) and 26.5 to 37.0 ppm/C (down), all other designs, and a
+       missing design file falls back to that search without a message
    * - CR7
      - a clean clone ran .ci/run in 69 min 26 s on 2 cores, with 25 of 40
        tc samples giving no value
@@ -400,7 +406,8 @@ listed below with the state that the repair of the operating point left.
        the 2-core budget of DR10
      - the CI time on 2 cores in doc/ci-budget.md
      - closed: a clean clone of 193d9fc ran .ci/run in 1846 s on 2
-       cores (doc/ci-budget.md section 5)
+       cores (doc/ci-budget.md section 5), and a clean clone of 704dd1e,
+       with the stab and start-up benches, in 1854 s (section 6)
 
 5 Notes
 -------

@@ -25,7 +25,7 @@ def _three_poles(dc, poles):
     return gain
 
 
-def _margins_by_hand(dc, poles):
+def _margins_in_closed_form(dc, poles):
     """Phase margin and gain margin of a real-pole loop, by bisection on its formulas."""
     def magnitude(f):
         return dc / math.prod(math.hypot(1, f / p) for p in poles)
@@ -48,11 +48,11 @@ def _margins_by_hand(dc, poles):
 # Margins
 # ============================================================================
 
-def test_margins_of_a_three_pole_loop_match_the_hand_figures():
+def test_margins_of_a_three_pole_loop_match_the_closed_form():
     dc, poles = 3000.0, (50.0, 3e6, 5e6)
     freqs, gains = _sweep(_three_poles(dc, poles))
     found = loop.margins(freqs, gains)
-    unity, pm, gm = _margins_by_hand(dc, poles)
+    unity, pm, gm = _margins_in_closed_form(dc, poles)
     assert found.ugf_hz == pytest.approx(unity, rel=2e-3)
     assert found.pm_deg == pytest.approx(pm, abs=0.2)
     assert found.gm_db == pytest.approx(gm, abs=0.1)
@@ -185,7 +185,7 @@ def test_an_ideal_current_break_returns_the_current_ratio():
 def test_the_return_ratio_of_a_divided_loop():
     """A source -A v_r behind R drives the break, whose gate side is a load Z.
 
-    The loop's return ratio is A Z / (R + Z). Both injections are solved by hand.
+    The loop's return ratio is A Z / (R + Z). Both injections are solved in closed form.
     """
     gain, r, z = 100.0, 1e3, 3e3
 
@@ -205,7 +205,7 @@ def test_the_return_ratio_of_a_divided_loop():
 # Core feedback
 # ============================================================================
 
-def test_the_core_feedback_matches_a_hand_figure():
+def test_the_core_feedback_matches_the_figure_from_its_numbers():
     """Equal branches of 1 uA at VT = 25.85 mV, R8 with I R8 = 2.08 VT, drop 0.126 V."""
     vt, current = 0.02585, 1e-6
     gm = current / vt

@@ -128,7 +128,7 @@ def test_least_keeps_the_first_of_equal_scores():
 # ============================================================================
 
 def _check(value, sense):
-    return size.Check("hand", value, 1.0, sense, "V", "a row made by hand")
+    return size.Check("made", value, 1.0, sense, "V", "a row made in the test")
 
 
 @pytest.mark.parametrize("value, sense, passed", [
@@ -356,7 +356,7 @@ def test_follower_vds_against_hand_calculation(monkeypatch, evaluator):
 # Loop compensation
 # ============================================================================
 
-def test_a_cap_unit_is_its_area_and_perimeter_by_hand():
+def test_a_cap_unit_is_its_area_and_perimeter():
     # 1.5 fF/um2 over 100 um2 and 40 aF/um over 40 um at cap_typ
     assert size.cap_unit_f() == pytest.approx(150e-15 + 1.6e-15, rel=1e-12)
 

@@ -173,7 +173,7 @@ def test_a_vref_outside_the_band_at_the_window_end_is_void(error, passed, tmp_pa
         assert "startup: fast ramp, Vref" in printed and "outside 1 % of the final" in printed
 
 
-def test_the_fast_settle_time_is_the_rcs_by_hand(tmp_path):
+def test_the_fast_settle_time_is_the_rcs_closed_form(tmp_path):
     """tau ln 100 after the 1 us ramp, to the 1 us step of the output."""
     import math
     figures, failed, _ = _run(tmp_path, cells_text=_rc(TARGET / 3.3, 10e-6))

@@ -55,7 +55,7 @@ The model's figures of the same file are listed below. They come from the [sizin
 
 ## 4 Results on the schematic
 
-One whole `signoff run signoff/bandgap.toml` at commit 36593e7 measured the schematic at every corner. It ended SIGNOFF OPEN (spec and faults open), with every failing item in signoff/pending. The op bench printed the figures below. Each deck runs five .op analyses, at the reset code and at the four ends of the codes, and vce_max_v is the largest VCE of any npn13G2 over all five.
+The `signoff run signoff/bandgap.toml` of .ci/run on a clean clone of commit 704dd1e measured the schematic at every corner. It ended SIGNOFF OPEN (spec and faults open), with every failing item in signoff/pending. The op bench printed the figures below. Each deck runs five .op analyses, at the reset code and at the four ends of the codes, and vce_max_v is the largest VCE of any npn13G2 over all five.
 
 | corner and point | vref_v | idd_ua | vce_max_v |
 |---|---|---|---|
@@ -81,7 +81,7 @@ The tc bench measures Vref from -40 C to 125 C in 5 C steps at the reset code, s
 | ff_hot | 86.13 ppm/C | minimum at 109.3 C |
 | sf_hot_low | 91.29 ppm/C | none |
 | fs_cold_high | 71.97 ppm/C | minimum at 112.6 C |
-| 40 samples at tt | 17.9 ppm/C to 79.9 ppm/C over 39 samples | sample 26 gave no value (section 8) |
+| 40 samples at tt | 19.5 ppm/C to 90.8 ppm/C over 38 samples | samples 15 and 38 gave no value (section 8) |
 
 The model bench compares the prediction with ngspice over the same temperatures at the reset code. Its figures are listed below.
 
@@ -155,13 +155,13 @@ A copy of the first schematic's bias, with PM6 and PM12 on the ICTAT mirror and 
 | median and worst Newton iterations | 424 and 854 |
 | largest gap to the prediction | 2.99 %, mismatch sample 6 at codes 0 and 0 |
 
-The study passes. The same study on the netlist without C1 failed at one point, ss_cold at 27 C, 2.7 V and codes 0 and 0, and a wider count on the netlist with C1 still fails at about one point in 200 at 2.7 V (doc/core.md section 9). The pass of this study is therefore not a proof that every .op converges.
+The study passes. The same study on the netlist without C1 failed at one point, ss_cold at 27 C, 2.7 V and codes 0 and 0, and a wider count on the netlist with C1 still fails at about one point in 200 to 400 at 2.7 V (doc/core.md section 9). The pass of this study is therefore not a proof that every .op converges.
 
-The fresh .op runs of the tc and model benches cover more points, 34 temperatures in each of 45 runs. In the run of section 4, one of them failed, sample 26 at 75 C, and that sample's tc run gave no value. In the run before it, with PM6 at 4 units, two others failed instead, ss_cold and sample 33, both at 45 C. The tried changes of the netlist or the solver moved the failures rather than removed them. The table lists those trials on the tc bench, each a whole run of 5 corners and 40 samples.
+The fresh .op runs of the tc and model benches cover more points, 34 temperatures in each of 45 runs. In the run of section 4, two of them failed, sample 15 at 55 C and sample 38 at 65 C, and those samples' tc runs gave no value. C1's cap_cmim units draw their own mismatch, so the samples of that run are other draws than those of the runs before C1. In the run at commit 36593e7, without C1, sample 26 failed at 75 C, and in the run before it, with PM6 at 4 units, ss_cold and sample 33 failed, both at 45 C. The tried changes of the netlist or the solver moved the failures rather than removed them. The table lists those trials on the tc bench, each a whole run of 5 corners and 40 samples.
 
 | trial | runs with a failed point, of 45 | points |
 |---|---|---|
-| committed netlist, PM6 at 2 units, ngspice's SPARSE solver | 1 | sample 26 at 75 C |
+| PM6 at 2 units, no C1, ngspice's SPARSE solver | 1 | sample 26 at 75 C |
 | PM6 at 4 units, SPARSE | 2 | ss_cold at 45 C, sample 33 at 45 C |
 | PM6 at 4 units, R3 as 7 strips of 300 um in place of 105 of 20 um | 2 | tt at 85 C, sample 30 at 110 C |
 | PM6 at 4 units, KLU solver | 20 | at every corner and in 15 samples |
@@ -174,7 +174,8 @@ The table lists what this draft does not meet.
 
 | item | state |
 |---|---|
-| rare .op failures | About one in 300 to one in 1500 fresh .op runs fail, in the study and in the tc and model benches, at points that move with any change (section 8). The run that holds one gives no value for its row |
+| rare .op failures | About one fresh .op in 200 to 400 fails at 2.7 V and far fewer at 3.6 V, at points that move with any change (section 8 and doc/core.md section 9). The study of section 8 passed, but a run that holds a failure gives no value for its row |
+| sizing reproducibility | review finding CR6 is open. designs/bandgap.toml keeps the units solved at 14aa54c, since a fresh solve on the current fits lands on other designs |
 | untrimmed TC | 26.95 ppm/C at tt and up to 92.2 ppm/C at the other corners, against 15 ppm/C and 30 ppm/C after trim |
 | model | model_vref holds at 0.42 % at most, but sf_hot_low gives no value, since the prediction has a minimum at -29 C and ngspice none. model_extremum misses at fs_cold_high with 17.5 C against 15 C |
 | trim | the two-temperature trim is not built, so trim_error_pct is not printed |

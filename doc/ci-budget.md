@@ -67,3 +67,17 @@ A clean clone of commit 193d9fc ran .ci/run with an empty HOME, pinned to two co
 | whole .ci/run | 1846 s (30.8 min) |
 
 The run is inside the plan's 48 minutes. The spec part fell from 2989 s to 1224 s, because a failing .op now ends after the gmin stepping in about 20 s instead of running every fallback for minutes. The tc bench now runs one .op per temperature, 34 in each of its 45 runs. The commits after 193d9fc change only documents, the pending reasons and reports/study-op.md, and .ci/run was not run on them again.
+
+## 6 Run with the loop's compensation and the stab and start-up benches
+
+A clean clone of commit 704dd1e ran .ci/run with an empty HOME, pinned to two cores with `taskset -c 6,7`, on 2026-12-25. It ended with exit 0 and SIGNOFF OPEN on both configurations after 1854 s of wall time. Scratch ngspice runs shared the machine's other cores at the time. The table lists its parts, read from the run's log.
+
+| part | wall |
+|---|---|
+| install, pytest (1047 tests in 277 s), fit check, derivation check, cells, guard-ring check, crossings | about 10.4 min |
+| signoff bandgap, drc, lvs and pex of npn_array and rstring | 28 s |
+| signoff bandgap, spec at five corners with 40 samples, now with the stab and startup benches | 1107 s |
+| signoff bandgap, faults, four of them bound to the stab and start-up tests | 95 s |
+| whole .ci/run | 1854 s (30.9 min) |
+
+The run stays inside the plan's 48 minutes. The spec part took 1107 s against 1224 s at commit 193d9fc, although it now also runs the stab and startup benches at five corners, which took about 6 s and 20 s per deck when run alone with `signoff sim`. The run's log does not split the spec time by bench, so the fall is not explained here.

@@ -130,10 +130,11 @@ The failures that remain are rare and fall at 2.7 V. Scratch counts of fresh .op
 | no C1, OP_SOLVER | 1660 | 6 |
 | no C1, C0 with its PLUS pin on vss | 1660 | 4 |
 | no C1, a nodeset of vref at 1.17 V | 1660 | 4 |
-| 5 units of C1, OP_SOLVER, 2.7 V only | 830 | 4 |
+| 5 units of C1, OP_SOLVER, 2.7 V only, 1 C steps | 1660 | 4 |
+| 5 units of C1, OP_SOLVER, 2.7 V only, 1 C steps, self-heating off in every npn13G2 | 1660 | 2 |
 | 5 units of C1, ngspice's transient fallback with a 20 us supply ramp, 2.7 V only | 830 | 1, stopped after 21 minutes |
 
-Neither the hold capacitor's orientation nor a nodeset on the port vref changed the count beyond chance. ngspice's transient fallback rescued three of the four failing points, in 85 s to 135 s each, but at ff_hot, 84 C, codes 0 and 0 it ran for 21 minutes until it was stopped, so a failure would no longer end in a bounded time. A plain transient of the same point with the start-up bench's ramp and options settled at vref 1.105 V in 6 s, and an .op that followed it in the same run failed again. The procedure therefore stays as it is, and no device has been found.
+Neither the hold capacitor's orientation, nor a nodeset on the port vref, nor switching off the self-heating of every HBT changed the count beyond chance. The self-heating off is a diagnosis only, since the layout's netlist keeps the kit's default. Without it the NaN message is gone, and in a failing log the last iterate holds g, the amplifier's high-impedance output, at 88 V. ngspice's transient fallback rescued three of the four failing points, in 85 s to 135 s each, but at ff_hot, 84 C, codes 0 and 0 it ran for 21 minutes until it was stopped, so a failure would no longer end in a bounded time. A plain transient of the same point with the start-up bench's ramp and options settled at vref 1.105 V in 6 s, and an .op that followed it in the same run failed again. The procedure therefore stays as it is, and no device has been found.
 
 A .dc sweep of temperature solves a fresh operating point at its first point, and in the runs of this netlist it failed there at fs_cold_high and in some samples where a fresh .op at the same temperature converged. The tc and model benches therefore run one fresh .op per temperature.
 
