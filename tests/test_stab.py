@@ -3,19 +3,14 @@
 # ----------------------------------------------------------------------------
 
 import importlib.util
-import subprocess
 import sys
 
 import pytest
 
-from hoptrim import deck as deck_parts
+from cases import bench_inputs
 from hoptrim import design as design_file
-from hoptrim import netlist, size, spice
+from hoptrim import size, spice
 from hoptrim.design import ROOT
-
-FAULTS   = ROOT / "tests" / "faults"
-TEMPLATE = "hoptrim/templates/bandgap.spice.j2"
-
 
 def _load(name):
     spec = importlib.util.spec_from_file_location(f"bench_{name}", ROOT / "benches" / f"{name}.py")
@@ -123,32 +118,14 @@ def test_the_deck_runs_the_benches_operating_point_procedure():
 # ============================================================================
 
 def _header(folder):
-    corner = {c.name: c for c in deck_parts.corners()}["tt"]
-    lines = deck_parts.libraries(spice.models_dir(), corner.sections())
-    lines += [f".temp {corner.temp_c:g}", ".param vdd=3.3"]
     path = folder / "header.spice"
-    path.write_text("\n".join(lines) + "\n")
+    path.write_text("\n".join(bench_inputs.header_lines()) + "\n")
     return path
 
 
-def _netlist(folder, patch=None):
-    """The committed design's netlists, through a patched copy of the template if asked."""
-    templates = netlist.TEMPLATES
-    if patch is not None:
-        copy = folder / "copy"
-        (copy / "hoptrim" / "templates").mkdir(parents=True)
-        (copy / TEMPLATE).write_text((ROOT / TEMPLATE).read_text())
-        subprocess.run(["git", "apply", str(FAULTS / patch)], cwd=copy, check=True)
-        templates = copy / "hoptrim" / "templates"
-    design = design_file.load("bandgap")
-    text = ""
-    for cell in ("npn_array", "rstring"):
-        text += netlist.render(cell, design)
-    return text + netlist.render("bandgap", design, templates)
-
-
 def _measure(folder, patch=None):
-    return stab.measure(folder / "run", _header(folder), _netlist(folder, patch), stab.target_v())
+    return stab.measure(folder / "run", _header(folder), bench_inputs.netlists(folder, patch),
+                         stab.target_v())
 
 
 @pytest.fixture(scope="module")

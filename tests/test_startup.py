@@ -3,18 +3,15 @@
 # ----------------------------------------------------------------------------
 
 import re
-import subprocess
 
 import pytest
 
-from hoptrim import deck as deck_parts
+from cases import bench_inputs
 from hoptrim import design as design_file
-from hoptrim import netlist, spice
+from hoptrim import spice
 from hoptrim.design import ROOT
 
 DECK     = ROOT / "benches" / "startup.sp"
-FAULTS   = ROOT / "tests" / "faults"
-TEMPLATE = "hoptrim/templates/bandgap.spice.j2"
 FIGURE   = re.compile(r"^(fast_settle_us|slow_settle_us)\s*=\s*(\S+)\s*$")
 
 
@@ -66,26 +63,11 @@ def test_the_supply_ramp_is_fifty_segments_from_zero_to_vdd():
 # Runs at tt
 # ============================================================================
 
-def _netlists(folder, patch=None):
-    templates = netlist.TEMPLATES
-    if patch is not None:
-        copy = folder / "copy"
-        (copy / "hoptrim" / "templates").mkdir(parents=True)
-        (copy / TEMPLATE).write_text((ROOT / TEMPLATE).read_text())
-        subprocess.run(["git", "apply", str(FAULTS / patch)], cwd=copy, check=True)
-        templates = copy / "hoptrim" / "templates"
-    design = design_file.load("bandgap")
-    return "".join(netlist.render(cell, design) for cell in ("npn_array", "rstring")) + \
-        netlist.render("bandgap", design, templates)
-
-
 def _run(folder, patch=None, cells_text=None):
     """The deck at tt as signoff assembles it, and every line that ngspice printed."""
-    corner = {c.name: c for c in deck_parts.corners()}["tt"]
-    header = ["* startup at tt"] + deck_parts.libraries(spice.models_dir(), corner.sections())
-    header += [f".temp {corner.temp_c:g}", ".param vdd=3.3"]
+    header = bench_inputs.header_lines()
     cells = folder / "cells.spice"
-    cells.write_text(cells_text if cells_text is not None else _netlists(folder, patch))
+    cells.write_text(cells_text if cells_text is not None else bench_inputs.netlists(folder, patch))
     deck = "\n".join(header) + f'\n.include "{cells}"\n' + DECK.read_text().split("\n", 1)[1]
     job = spice.Job("startup", deck, ())
     try:

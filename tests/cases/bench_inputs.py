@@ -1,0 +1,35 @@
+# ----------------------------------------------------------------------------
+# bench_inputs.py    Netlists and headers for the bench tests
+# ----------------------------------------------------------------------------
+
+import subprocess
+
+from hoptrim import deck as deck_parts
+from hoptrim import design as design_file
+from hoptrim import netlist, spice
+from hoptrim.design import ROOT
+
+FAULTS   = ROOT / "tests" / "faults"
+TEMPLATE = "hoptrim/templates/bandgap.spice.j2"
+
+
+def netlists(folder, patch=None):
+    """npn_array, rstring and bandgap of the committed design, the last through
+    a copy of its template with tests/faults/<patch> applied, if one is named."""
+    templates = netlist.TEMPLATES
+    if patch is not None:
+        copy = folder / "copy"
+        (copy / "hoptrim" / "templates").mkdir(parents=True)
+        (copy / TEMPLATE).write_text((ROOT / TEMPLATE).read_text())
+        subprocess.run(["git", "apply", str(FAULTS / patch)], cwd=copy, check=True)
+        templates = copy / "hoptrim" / "templates"
+    design = design_file.load("bandgap")
+    return "".join(netlist.render(cell, design) for cell in ("npn_array", "rstring")) + \
+        netlist.render("bandgap", design, templates)
+
+
+def header_lines(corner_name="tt", vdd=3.3):
+    """The model sections, temperature and supply of one corner, as signoff's header gives them."""
+    corner = {c.name: c for c in deck_parts.corners()}[corner_name]
+    lines = [f"* {corner_name}"] + deck_parts.libraries(spice.models_dir(), corner.sections())
+    return lines + [f".temp {corner.temp_c:g}", f".param vdd={vdd:g}"]
