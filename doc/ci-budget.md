@@ -81,3 +81,5 @@ A clean clone of commit 704dd1e ran .ci/run with an empty HOME, pinned to two co
 | whole .ci/run | 1854 s (30.9 min) |
 
 The run stays inside the plan's 48 minutes. The spec part took 1107 s against 1224 s at commit 193d9fc, although it now also runs the stab and startup benches at five corners, which took about 6 s and 20 s per deck when run alone with `signoff sim`. The run's log does not split the spec time by bench, so the fall is not explained here.
+
+A second run, on a clean clone of commit 2a63334 with the same pins, which changes only the bench tests' shared inputs and test names, ended with exit 0 and SIGNOFF OPEN after 1780 s (29.7 min), with 1047 tests passed and the spec part at 1084 s.
