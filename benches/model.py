@@ -2,7 +2,6 @@
 # model.py    Predicted Vref(T) of the bandgap against ngspice
 # ----------------------------------------------------------------------------
 
-import os
 import sys
 from pathlib import Path
 
@@ -155,19 +154,12 @@ def figures(prediction, simulated):
 # Command
 # ============================================================================
 
-def _environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; the bench runs under signoff")
-    return value
-
-
 def main():
     try:
-        corner = _environment("SIGNOFF_CORNER")
-        header = _environment("SIGNOFF_HEADER")
-        netlist = _environment("SIGNOFF_NETLIST")
-        folder = Path(_environment("SIGNOFF_DIR"))
+        corner = deck_parts.environment("SIGNOFF_CORNER")
+        header = deck_parts.environment("SIGNOFF_HEADER")
+        netlist = deck_parts.environment("SIGNOFF_NETLIST")
+        folder = Path(deck_parts.environment("SIGNOFF_DIR"))
         simulated = simulate(folder, header, netlist)
         try:
             prediction = predict.predict(DESIGN, corner, CODES, temps_c=TEMPS_C)
@@ -175,7 +167,7 @@ def main():
                 kitcard.CardError, OSError) as error:
             raise BenchError(f"prediction at {corner}: {error}") from None
         lines = figures(prediction, simulated)
-    except BenchError as error:
+    except (BenchError, deck_parts.DeckError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))

@@ -2,12 +2,12 @@
 # stab.py    Loop margins of the bandgap at the follower's gate
 # ----------------------------------------------------------------------------
 
-import os
 import re
 import sys
 from pathlib import Path
 
 from hoptrim import crossings, design, loop, spice
+from hoptrim import deck as deck_parts
 from hoptrim.design import ROOT
 
 DECK        = ROOT / "benches" / "stab.sp"
@@ -121,20 +121,13 @@ def measure(folder, header, netlist_text, target, deck=DECK):
     return figures(*read_ratios(Path(files[RATIOS])))
 
 
-def _environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; the bench runs under signoff")
-    return value
-
-
 def main():
     try:
-        header = _environment("SIGNOFF_HEADER")
-        netlist = Path(_environment("SIGNOFF_NETLIST"))
-        folder = Path(_environment("SIGNOFF_DIR"))
+        header = deck_parts.environment("SIGNOFF_HEADER")
+        netlist = Path(deck_parts.environment("SIGNOFF_NETLIST"))
+        folder = Path(deck_parts.environment("SIGNOFF_DIR"))
         lines = measure(folder, header, netlist.read_text(), target_v())
-    except (BenchError, OSError) as error:
+    except (BenchError, deck_parts.DeckError, OSError) as error:
         print(f"stab: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))

@@ -332,8 +332,10 @@ listed below with the state that the repair of the operating point left.
        is not caught by its crossing count, since its up sweep stops at a
        fold; it fails the analysis as incomplete with 1.9 V of hysteresis
        instead, and the count case stays a listed miss (strict xfail). The
-       convergence study converged at 274 of 275 points, with no wrong
-       state (doc/bandgap-datasheet.md section 8). From zero state the
+       convergence study at 43b6cf5, with C1, converged at 275 of 275
+       points in the right state, while wider scratch counts still fail
+       about one fresh .op in 200 to 400 at 2.7 V
+       (doc/bandgap-datasheet.md section 8). From zero state the
        start-up bench starts the core at every corner on both ramps (DR6)
    * - CR2
      - the loop has no compensation; at tt, codes 8 and 4, its phase passes

@@ -46,7 +46,6 @@ GRID_TOLERANCE_V = 1e-6
 # shunt moved a crossing by more than 0.1 mV of gate where both runs completed.
 RSHUNT_OHM = 1e14
 
-
 SUBCIRCUIT = "bandgap"
 OPENED     = "bandgap_open"
 PORTS      = ("vdd", "vss", "vref", "trim_mag[0]", "trim_mag[1]", "trim_mag[2]", "trim_mag[3]",

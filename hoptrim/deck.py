@@ -2,6 +2,7 @@
 # deck.py    Corners and trim inputs of the bandgap's decks
 # ----------------------------------------------------------------------------
 
+import os
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -96,3 +97,15 @@ def trim_sources(codes):
             level = "{vdd}" if code >> bit & 1 else "0"
             lines.append(f"{prefix}{bit} {prefix[1:].lower()}{bit} 0 {level}")
     return lines
+
+
+# ============================================================================
+# Benches under signoff
+# ============================================================================
+
+def environment(name):
+    """A variable that signoff sets for a command bench, or DeckError when it is absent."""
+    value = os.environ.get(name)
+    if not value:
+        raise DeckError(f"{name} is not set; the bench runs under signoff")
+    return value

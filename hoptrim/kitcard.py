@@ -168,6 +168,15 @@ def section_parameter(path, section, name):
     return product(found, f"{path.name} {section} {name}")
 
 
+def _number_or_corner(text, corner_file, section, where):
+    """A card value that is a number, or a parameter set in a section of the corner file."""
+    if NUMBER.match(text):
+        return number(text, where)
+    if re.fullmatch(r"\w+", text):
+        return section_parameter(corner_file, section, text)
+    raise CardError(f"{where}: '{text}' is neither a number nor a parameter name")
+
+
 def _value(parameters, key, where):
     if key not in parameters:
         raise CardError(f"{where}: parameter {key} is missing")
@@ -220,12 +229,7 @@ def rppd(section="res_typ", models=None):
     rsh = parameters["rsh"].strip("'\"{}")
 
     # The card names a corner parameter for rsh, so its value comes from cornerRES.lib
-    if NUMBER.match(rsh):
-        sheet = number(rsh, f"{where} rsh")
-    elif re.fullmatch(r"\w+", rsh):
-        sheet = section_parameter(models / RES_CORNER_FILE, section, rsh)
-    else:
-        raise CardError(f"{where}: rsh '{rsh}' is neither a number nor a parameter name")
+    sheet = _number_or_corner(rsh, models / RES_CORNER_FILE, section, f"{where} rsh")
 
     return RppdCard(
         section       = section,
@@ -253,11 +257,5 @@ def cmim(section="cap_typ", models=None):
     for key in ("cj", "cjsw"):
         if key not in pairs:
             raise CardError(f"{where}: parameter {key} is missing")
-    area = pairs["cj"]
-    if NUMBER.match(area):
-        area_f = number(area, f"{where} cj")
-    elif re.fullmatch(r"\w+", area):
-        area_f = section_parameter(models / CAP_CORNER_FILE, section, area)
-    else:
-        raise CardError(f"{where}: cj '{area}' is neither a number nor a parameter name")
-    return area_f, number(pairs["cjsw"], f"{where} cjsw")
+    area = _number_or_corner(pairs["cj"], models / CAP_CORNER_FILE, section, f"{where} cj")
+    return area, number(pairs["cjsw"], f"{where} cjsw")

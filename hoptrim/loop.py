@@ -137,11 +137,12 @@ class LoopModel:
 
     @property
     def pm_deg(self):
-        # The unity crossing of the integrator with the two poles
-        f = self.ugf_hz
-        for _ in range(60):
-            f = self.ugf_hz / (1 + (f / self.pole_hz) ** 2)
-        return 90.0 - 2 * math.degrees(math.atan(f / self.pole_hz))
+        # Unity crossing by bisection, since |T| falls monotonically with f
+        low, high = self.ugf_hz * 1e-6, self.ugf_hz
+        for _ in range(200):
+            middle = math.sqrt(low * high)
+            low, high = (middle, high) if abs(self.gain(middle)) > 1 else (low, middle)
+        return 90.0 - 2 * math.degrees(math.atan(high / self.pole_hz))
 
     @property
     def gm_db(self):

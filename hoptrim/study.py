@@ -32,7 +32,6 @@ SAMPLES    = 10
 
 RIGHT_STATE_PCT = 10.0
 
-
 ANSWER = "study.txt"
 
 # Notes that ngspice prints as each stage of OP_SOLVER ends well

@@ -96,6 +96,16 @@ def _drawn(decibels, degrees):
     return freqs, gains
 
 
+@pytest.mark.parametrize("ratio", [0.3, 1.0, 3.0, 10.0])
+def test_the_models_phase_margin_holds_where_the_poles_lie_below_the_crossing(ratio):
+    """At f_u = ratio f_p the crossing f solves f (1 + (f/f_p)^2) = f_u, by Cardano's formula."""
+    pole = 1e6
+    model = loop.LoopModel(1e-5, 1.0, 1.0, 1e-5 / (2 * math.pi * ratio * pole), pole)
+    half = ratio / 2
+    root = (half + math.sqrt(half ** 2 + 1 / 27)) ** (1 / 3) - (math.sqrt(half ** 2 + 1 / 27) - half) ** (1 / 3)
+    assert model.pm_deg == pytest.approx(90 - 2 * math.degrees(math.atan(root)), abs=1e-6)
+
+
 @pytest.mark.parametrize("first, second", [(50.0, 70.0), (70.0, 50.0)])
 def test_the_least_phase_margin_counts_in_either_order(first, second):
     """Unity crossings near 1 kHz and 100 kHz, each in a flat stretch of phase."""

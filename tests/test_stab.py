@@ -167,3 +167,9 @@ def test_swapped_amplifier_inputs_fail(tmp_path):
     """The loop turns positive, and its DC point latches far from the target."""
     with pytest.raises(stab.BenchError, match="not at its working point"):
         _measure(tmp_path, "amplifier_inputs_swapped.patch")
+
+
+def test_the_bench_outside_signoff_fails_with_its_reason(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert stab.main() == 1
+    assert "SIGNOFF_HEADER is not set" in capsys.readouterr().err
