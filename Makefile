@@ -49,7 +49,13 @@ fit: | $(INSTALLED)
 	$(PYTHON) -m hoptrim fit -j $(JOBS)
 
 size: | $(INSTALLED)
-	$(PYTHON) -m hoptrim size bandgap
+	$(PYTHON) -m hoptrim size bandgap -j $(JOBS)
+
+# Solve from the committed fits and from the fits moved in their sixth digit,
+# up and down, and hold each to the committed whole units; not in `make test`
+.PHONY: size-check
+size-check: | $(INSTALLED)
+	SIZE_JOBS=$(JOBS) $(PYTHON) -m pytest -q tests/size_check.py
 
 derive: | $(INSTALLED)
 	$(PYTHON) -m hoptrim derive

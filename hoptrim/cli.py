@@ -119,13 +119,16 @@ def _study_op(args):
 def _size(args):
     from hoptrim import size
 
-    if args.generations is None:
-        args.generations = size.GENERATIONS
+    if args.rounds is None:
+        args.rounds = size.DESCENT_ROUNDS
     spec = size.read_spec(args.limits)
     evaluator = size.Evaluator(spec, args.fits, args.limits)
-    solution = size.solve(spec, evaluator, args.generations)
+    solution = size.solve(spec, evaluator, args.jobs, args.rounds,
+                          report=lambda line: print(f"hoptrim: {line}", flush=True))
+
+    # The jobs share the work and do not change the design, so the header leaves them out
     defaults = {"limits": "signoff/bandgap.limits.toml", "fits": "models/fit", "out": "designs/bandgap.toml",
-                "generations": size.GENERATIONS}
+                "rounds": size.DESCENT_ROUNDS}
     command = "hoptrim size bandgap" + "".join(
         f" --{key} {getattr(args, key)}" for key, value in defaults.items()
         if str(getattr(args, key)) != str(value))
@@ -168,7 +171,8 @@ def _parser():
     sizer.add_argument("--limits", default="signoff/bandgap.limits.toml")
     sizer.add_argument("--fits", default="models/fit")
     sizer.add_argument("--out", default="designs/bandgap.toml")
-    sizer.add_argument("--generations", type=int, default=None)
+    sizer.add_argument("--rounds", type=int, default=None)
+    sizer.add_argument("-j", "--jobs", type=int, default=1)
     sizer.set_defaults(run=_size)
 
     fits = commands.add_parser("fit", help="fit the device models from the kit")

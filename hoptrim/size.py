@@ -3,12 +3,13 @@
 # ----------------------------------------------------------------------------
 
 import dataclasses
+import functools
+import itertools
 import math
+import multiprocessing
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
-
-from scipy.optimize import differential_evolution
 
 from hoptrim import deck as deck_parts
 from hoptrim import kitcard, loop, predict
@@ -24,7 +25,6 @@ OUT    = ROOT / "designs" / "bandgap.toml"
 # ============================================================================
 
 RATIO             = 8           # density ratio n, the 1:8 of architecture 2.5
-Q2_CHOICES        = (8, 12)
 UNIT_W_UM         = 1.0
 UNIT_L_UM         = 20.0
 RPPD_WIDTH_GROW_M = 0.006e-6    # weff = w + 6 nm in the kit's rppd subcircuit
@@ -182,6 +182,7 @@ def read_spec(limits=LIMITS):
 # Resistors and devices
 # ============================================================================
 
+@functools.lru_cache(maxsize=None)
 def unit_ohm(section="res_typ"):
     """One rppd strip of the string at 27 C."""
     card = kitcard.rppd(section)
@@ -233,19 +234,24 @@ def model_of(candidate, status="sized"):
     )
 
 
-def pair_step(q2_units=4):
+def pair_step(q2_units=4, fit_dir=None):
     """nF VT ln n of the core pair at 27 C and the planned branch current, in volts."""
-    fits = predict.vbe.load("hbt_typ")
+    return _pair_step(q2_units, Path(fit_dir or store.FIT_DIR).resolve())
+
+
+@functools.lru_cache(maxsize=None)
+def _pair_step(q2_units, fit_dir):
+    fits = predict.vbe.load("hbt_typ", fit_dir)
     nf = predict._emission(fits, BRANCH_CURRENT_A / q2_units / RATIO, BRANCH_CURRENT_A / q2_units, 27.0)
     return nf * hbt.thermal_voltage(27.0 + hbt.KELVIN) * math.log(RATIO)
 
 
-def core_units(q2_units):
+def core_units(q2_units, fit_dir=None):
     """R8 from the branch current, R7 from the collector drop and R3 from the tail, in strips."""
     unit = unit_ohm()
-    r8 = max(1, round(pair_step(q2_units) / BRANCH_CURRENT_A / unit))
+    r8 = max(1, round(pair_step(q2_units, fit_dir) / BRANCH_CURRENT_A / unit))
     tail = max(1, round(0.55 / TAIL_CURRENT_A / unit))
-    return r8, core_r7(r8, q2_units), tail
+    return r8, core_r7(r8, q2_units, fit_dir), tail
 
 
 # ============================================================================
@@ -255,12 +261,14 @@ def core_units(q2_units):
 class Evaluator:
     def __init__(self, spec, fit_dir=None, limits=LIMITS):
         self.spec = spec
+        self.fit_dir = fit_dir
         self.inputs = {name: predict.corner_inputs(name, fit_dir, limits) for name in spec.corners}
         try:
             self.sections = {corner.name: corner.sections() for corner in deck_parts.corners(limits)}
         except deck_parts.DeckError as error:
             raise SizeError(str(error)) from None
         self.calls = 0
+        self._model, self._points = None, {}
 
     def curve(self, model, corner="tt", codes=(MAG_RESET, CURV_RESET), shifts=predict.NO_SHIFTS,
               temps_c=predict.TEMPS_C):
@@ -268,6 +276,21 @@ class Evaluator:
         return predict.predict_model(model, self.inputs[corner], codes, temps_c, shifts)
 
     def point(self, model, corner, temp_c, codes=(MAG_RESET, CURV_RESET), shifts=predict.NO_SHIFTS):
+        # The constraints ask for the same points of one model many times over
+        if model != self._model:
+            self._model, self._points = model, {}
+        key = (corner, temp_c, tuple(codes), shifts)
+        if key not in self._points:
+            try:
+                self._points[key] = self._solve_point(model, corner, temp_c, codes, shifts)
+            except (PredictError, mos.MosError, ZeroDivisionError) as error:
+                self._points[key] = error
+        found = self._points[key]
+        if isinstance(found, Exception):
+            raise found
+        return found
+
+    def _solve_point(self, model, corner, temp_c, codes, shifts):
         inputs = self.inputs[corner]
         r = predict.ratio_of_code(model, codes[0])
         beta = predict.beta_of_code(model, codes[1])
@@ -439,9 +462,9 @@ def _grid(value):
     return min(MOS_W_MAX_UM, max(MOS_W_MIN_UM, round(value / MOS_GRID_UM) * MOS_GRID_UM))
 
 
-def core_r7(r8, q2_units=4):
+def core_r7(r8, q2_units=4, fit_dir=None):
     """R7 for the collector drop at the branch current that R8 sets."""
-    return max(2, round(DROP_V * r8 / pair_step(q2_units)))
+    return max(2, round(DROP_V * r8 / pair_step(q2_units, fit_dir)))
 
 
 def reset_top(r7, segment):
@@ -454,34 +477,24 @@ def score(spec, evaluator, candidate):
     return penalised(spec, evaluator, candidate)
 
 
-def least(scored):
-    """The candidate of least score, the first of equal ones; None when none is finite."""
-    best = None
-    for value, candidate in scored:
-        if math.isfinite(value) and (best is None or value < best[0]):
-            best = (value, candidate)
-    return best
+# The model must evaluate wherever the convergence study judges the netlist,
+# the grid of hoptrim/study.py
+GRID_TEMPS_C = (-40.0, 27.0, 125.0)
+GRID_CODES   = ((MAG_RESET, CURV_RESET), (0, 0), (0, CURV_CODES - 1), (TRIM_TAPS - 1, 0),
+                (TRIM_TAPS - 1, CURV_CODES - 1))
 
 
-# Bounds of the continuous search: R8 in strips, (R5 + R9)/R8, R5/(R5 + R9),
-# G, NM17's W, alpha, beta at the reset code, NM18's W and M
-BOUNDS = ((5.0, 16.0), (2.0, 6.0), (0.05, 0.95), (1.0, 1.25), (MOS_W_MIN_UM, 8.0),
-          (0.1, 5.0), (0.2, 8.0), (MOS_W_MIN_UM, 20.0), (1.0, 16.0))
-SEED            = 1
-GENERATIONS     = 40
-POPULATION      = 12
-
-
-def _continuous_model(start, x):
-    r8, k59, f5, gain, w17, alpha, beta, w18 = x
-    unit = unit_ohm()
-    total = k59 * r8 * unit
-    fixed = beta * PM14_UNITS - reset_curv_units()
-    return dataclasses.replace(
-        model_of(start),
-        r8_ohm=r8 * unit, r5_ohm=f5 * total, r9_ohm=(1 - f5) * total,
-        rc_ohm=math.inf if gain <= 1.0 + k59 * r8 / RC_MAX_UNITS else total / (gain - 1),
-        nm17_w_um=w17, nm18_w_um=w18, alpha=alpha, beta_zero=fixed / PM14_UNITS)
+def model_misses(evaluator, model):
+    """Points of the grid, over every corner, where the model cannot evaluate."""
+    missed = 0
+    for name in evaluator.inputs:
+        for temp in GRID_TEMPS_C:
+            for codes in GRID_CODES:
+                try:
+                    evaluator.point(model, name, temp, codes)
+                except (PredictError, mos.MosError, ZeroDivisionError):
+                    missed += 1
+    return missed
 
 
 def violations(spec, evaluator, candidate, model):
@@ -506,7 +519,7 @@ def violations(spec, evaluator, candidate, model):
         lsb = max(abs(matrix[0][1]), abs(matrix[1][1]))
         total += max(0.0, 1.0 - lsb / CURV_LSB_MIN_V)
     reach_low, reach_high = trim_range(evaluator, model)
-    if reach_low >= 0 or reach_high <= 0:
+    if reach_low >= 0 or reach_high <= 0 or model_misses(evaluator, model):
         return math.inf
     down, up = trim_need(evaluator, candidate, model)
     total += max(0.0, down / -reach_low - 1.0) + max(0.0, up / reach_high - 1.0)
@@ -515,92 +528,220 @@ def violations(spec, evaluator, candidate, model):
     return total
 
 
-def penalised(spec, evaluator, candidate, model=None):
+def box_tc(evaluator, candidate):
+    """Predicted box TC at tt and the reset code in ppm/C, infinite where the model fails."""
+    try:
+        return evaluator.curve(model_of(candidate)).box_tc_ppm
+    except (PredictError, mos.MosError, ZeroDivisionError):
+        return math.inf
+
+
+def penalised(spec, evaluator, candidate, model=None, tc_ppm=None):
     """Box TC at tt and the reset code in ppm/C, plus 1000 for each relative miss."""
     model = model or model_of(candidate)
     try:
-        result = evaluator.curve(model)
+        tc_ppm = evaluator.curve(model).box_tc_ppm if tc_ppm is None else tc_ppm
         miss = violations(spec, evaluator, candidate, model)
     except (PredictError, mos.MosError, ZeroDivisionError):
         return math.inf
-    return result.box_tc_ppm + 1e3 * miss
+    return tc_ppm + 1e3 * miss
 
 
-def _continuous(spec, evaluator, start, generations=GENERATIONS):
-    """Seeded differential evolution over the continuous sizes, then rounding to whole units."""
-    def cost(x):
-        trial = dataclasses.replace(start, r8=max(1, round(x[0])), m_ratio=int(round(x[8])))
-        trial = dataclasses.replace(trial, r7=core_r7(trial.r8, trial.q2_units))
-        trial = dataclasses.replace(trial, r6=reset_top(trial.r7, trial.segment))
-        value = penalised(spec, evaluator, trial, _continuous_model(trial, x[:8]))
-        return value if math.isfinite(value) else 1e6
+# ============================================================================
+# Whole-unit descent
+# ============================================================================
 
-    found = differential_evolution(cost, BOUNDS, seed=SEED, maxiter=generations, popsize=POPULATION,
-                                   tol=1e-7, polish=False)
-    r8, k59, f5, gain, w17, alpha, beta, w18, m_ratio = found.x
-    r8 = max(1, round(r8))
-    total = k59 * r8
-    r7 = core_r7(r8, start.q2_units)
-    return dataclasses.replace(
-        start, r8=r8, m_ratio=int(round(m_ratio)), r5=max(1, round(f5 * total)), r9=max(1, round((1 - f5) * total)),
-        rc=0 if gain <= 1.0 + total / RC_MAX_UNITS else max(1, round(total / (gain - 1))),
-        r7=r7, r6=reset_top(r7, start.segment),
-        nm17_w_um=_grid(w17), nm18_w_um=_grid(w18),
-        pm15=max(1, round(alpha * PM14_UNITS)),
-        pm16=max(1, round(beta * PM14_UNITS) - reset_curv_units()))
-
-
-DESCENT_ROUNDS    = 6
+# The descent starts from fixed whole units, the design that the solve of
+# commit 14aa54c found, so that its path does not follow the fits (review CR6).
+START = {"q2_units": 8, "r5": 8, "r8": 5, "r9": 13, "pm15": 14, "pm16": 21, "m_ratio": 11,
+         "nm17_w_um": 1.85, "nm18_w_um": 2.0}
+START_SEGMENT  = 3
+BOX_KEYS       = ("r5", "r9", "r8", "pm15", "pm16", "m_ratio", "nm17_w_um", "nm18_w_um")
+UNIT_BOUNDS    = {"r5": (1, 96), "r9": (1, 96), "r8": (5, 16), "pm15": (2, 100), "pm16": (1, 156),
+                  "m_ratio": (1, 16), "nm17_w_um": (MOS_W_MIN_UM, 8.0), "nm18_w_um": (MOS_W_MIN_UM, 20.0)}
+TIE_PPM        = 0.02       # three times the move of every score when the fits move in their sixth digit
+DESCENT_ROUNDS = 40
+LINE_STEPS     = 8
+SEGMENT_ROUNDS = 3
 
 
 def reset_curv_units(code=CURV_RESET):
     return sum(units for bit, units in enumerate(CURV_UNITS) if code >> bit & 1)
 
 
-def _neighbours(candidate):
-    for key in ("r5", "r9", "rc", "pm15", "pm16"):
-        for step in (-1, 1):
-            value = getattr(candidate, key) + step
-            if value >= 1 and not (key == "rc" and (value > RC_MAX_UNITS or candidate.rc == 0)):
-                yield dataclasses.replace(candidate, **{key: value})
-    for key in ("nm17_w_um", "nm18_w_um"):
-        for step in (-MOS_GRID_UM, MOS_GRID_UM):
-            value = _grid(getattr(candidate, key) + step)
-            if value != getattr(candidate, key):
-                yield dataclasses.replace(candidate, **{key: value})
-
-
-def descend(spec, evaluator, candidate):
-    """Whole-unit coordinate descent from a rounded solution."""
-    current = (score(spec, evaluator, candidate), candidate)
-    for _ in range(DESCENT_ROUNDS):
-        found = least([current] + [(score(spec, evaluator, n), n) for n in _neighbours(candidate)])
-        if found is None or found[1] == current[1]:
-            break
-        current = found
-        candidate = found[1]
-    return current
-
-
-def start_candidate(q2_units, segment):
-    r8, r7, tail = core_units(q2_units)
-    scale = r8 / 6
+def whole(q2_units, r5, r8, r9, pm15, pm16, m_ratio, nm17_w_um, nm18_w_um, segment=START_SEGMENT,
+          fit_dir=None):
+    """A candidate from its free whole units; R7, R6 and the tail follow from them."""
+    r7 = core_r7(r8, q2_units, fit_dir)
     return Candidate(
         q2_units  = q2_units,
-        r5        = max(1, round(8 * scale)),
+        r5        = r5,
         r6        = reset_top(r7, segment),
         r7        = r7,
         r8        = r8,
-        r9        = max(1, round(17 * scale)),
+        r9        = r9,
         rc        = 0,
         segment   = segment,
-        tail      = tail,
-        pm15      = 12,
-        pm16      = 36 - reset_curv_units(),
-        m_ratio   = 8,
-        nm17_w_um = _grid(1.6 / scale),
-        nm18_w_um = 1.0,
+        tail      = core_units(q2_units, fit_dir)[2],
+        pm15      = pm15,
+        pm16      = pm16,
+        m_ratio   = m_ratio,
+        nm17_w_um = _grid(nm17_w_um),
+        nm18_w_um = _grid(nm18_w_um),
     )
+
+
+def candidate_of(loaded):
+    """The candidate of a design file read by hoptrim.design.load."""
+    tables = loaded.tables
+    strips = loaded.rstring.units
+    return Candidate(
+        q2_units  = loaded.npn_array.q2_units,
+        r5        = strips["r5"],
+        r6        = strips["r6"],
+        r7        = strips["r7"],
+        r8        = strips["r8"],
+        r9        = strips["r9"],
+        rc        = tables["compensation"]["rc_units"],
+        segment   = loaded.rstring.trim_segment_units,
+        tail      = tables["amplifier"]["tail_units"],
+        pm15      = tables["mirror"]["pm15_units"],
+        pm16      = tables["mirror"]["pm16_units"],
+        m_ratio   = tables["compensation"]["m_ratio"],
+        nm17_w_um = tables["compensation"]["nm17_w_um"],
+        nm18_w_um = tables["compensation"]["nm18_w_um"],
+    )
+
+
+def start_candidate(fit_dir=None):
+    return whole(**START, fit_dir=fit_dir)
+
+
+def units(candidate):
+    """The free whole units of a candidate, widths counted in grid steps."""
+    return tuple(round(getattr(candidate, key) / MOS_GRID_UM) if key.startswith("nm")
+                 else getattr(candidate, key) for key in BOX_KEYS)
+
+
+def moved(candidate, move, times=1, fit_dir=None):
+    """The candidate moved by times the unit steps of move, None outside UNIT_BOUNDS."""
+    values = {}
+    for key, step in zip(BOX_KEYS, move):
+        low, high = UNIT_BOUNDS[key]
+        if key.startswith("nm"):
+            values[key] = (round(getattr(candidate, key) / MOS_GRID_UM) + times * step) * MOS_GRID_UM
+            inside = low - MOS_GRID_UM / 2 < values[key] < high + MOS_GRID_UM / 2
+        else:
+            values[key] = getattr(candidate, key) + times * step
+            inside = low <= values[key] <= high
+        if not inside:
+            return None
+    return whole(candidate.q2_units, segment=candidate.segment, fit_dir=fit_dir, **values)
+
+
+def box(candidate, fit_dir=None):
+    """Every candidate within one step of each free unit, the candidate itself first."""
+    found = []
+    for move in itertools.product((0, -1, 1), repeat=len(BOX_KEYS)):
+        trial = moved(candidate, move, fit_dir=fit_dir)
+        if trial is not None:
+            found.append((move, trial))
+    return found
+
+
+def pick(scored, current=None):
+    """The choice among scored candidates: the least score, and within TIE_PPM of it the
+    current one, else the fewest units, else the first. None when no score is finite."""
+    finite = [(value, candidate) for value, candidate in scored if math.isfinite(value)]
+    if not finite:
+        return None
+    least_value = min(value for value, _ in finite)
+    near = [(value, candidate) for value, candidate in finite if value <= least_value + TIE_PPM]
+    for value, candidate in near:
+        if candidate == current:
+            return value, candidate
+    return min(near, key=lambda item: sum(units(item[1])))
+
+
+_SHARED = None
+
+
+def _shared_tc(candidate):
+    return box_tc(_SHARED, candidate)
+
+
+class Descent:
+    """Box descent over the free whole units, with one line search along each move."""
+
+    def __init__(self, spec, evaluator, jobs=1):
+        self.spec, self.evaluator, self.jobs = spec, evaluator, jobs
+        self.tc, self.scores = {}, {}
+        self.pool = None
+
+    def __enter__(self):
+        global _SHARED
+        if self.jobs > 1:
+            _SHARED = self.evaluator
+            self.pool = multiprocessing.get_context("fork").Pool(self.jobs)
+        return self
+
+    def __exit__(self, *exc):
+        if self.pool is not None:
+            self.pool.close()
+            self.pool.join()
+
+    def _fill(self, candidates):
+        missing = [c for c in dict.fromkeys(candidates) if c not in self.tc]
+        if self.pool is None:
+            values = [box_tc(self.evaluator, c) for c in missing]
+        else:
+            values = self.pool.map(_shared_tc, missing, chunksize=32)
+        self.tc.update(zip(missing, values))
+
+    def score(self, candidate):
+        if candidate not in self.scores:
+            self._fill([candidate])
+            tc_ppm = self.tc[candidate]
+            self.scores[candidate] = tc_ppm if not math.isfinite(tc_ppm) else \
+                penalised(self.spec, self.evaluator, candidate, tc_ppm=tc_ppm)
+        return self.scores[candidate]
+
+    def best_in_box(self, candidate):
+        """The box's pick; scores are taken in rising TC until no later one can come within TIE_PPM."""
+        members = box(candidate, self.evaluator.fit_dir)
+        self._fill([trial for _, trial in members])
+        order = sorted(range(len(members)), key=lambda i: self.tc[members[i][1]])
+        scored, least_value = [], math.inf
+        for i in order:
+            move, trial = members[i]
+            if self.tc[trial] > least_value + TIE_PPM:
+                break
+            value = self.score(trial)
+            scored.append((i, value))
+            least_value = min(least_value, value)
+        chosen = pick([(value, members[i][1]) for i, value in sorted(scored)], candidate)
+        if chosen is None:
+            return None, None
+        move = next(move for move, trial in members if trial == chosen[1])
+        return chosen, move
+
+    def run(self, candidate, rounds=DESCENT_ROUNDS, report=None):
+        """The settled candidate and its score, and whether it settled within rounds."""
+        current = (self.score(candidate), candidate)
+        for index in range(rounds):
+            chosen, move = self.best_in_box(current[1])
+            if report:
+                report(f"round {index + 1}, box TC {current[0]:.3f} ppm/C at {units(current[1])}, "
+                       f"{len(self.tc)} candidates so far")
+            if chosen is None or chosen[1] == current[1]:
+                return current, True
+            for times in range(2, LINE_STEPS + 2):
+                further = moved(current[1], move, times, self.evaluator.fit_dir)
+                if further is None or not self.score(further) < chosen[0] - TIE_PPM:
+                    break
+                chosen = (self.score(further), further)
+            current = chosen
+        return current, False
 
 
 # ============================================================================
@@ -658,6 +799,8 @@ def checks(spec, evaluator, candidate):
     def vref():
         return evaluator.point(model, "tt", 27.0).vref_v
 
+    add("model_grid", 0, "max", "points", "grid points where the model cannot evaluate",
+        lambda: model_misses(evaluator, model))
     add("vref_low", spec.vref_min_v + VREF_MARGIN_V, "min", "V", "untrimmed Vref at tt, 27 C", vref)
     add("vref_high", spec.vref_max_v - VREF_MARGIN_V, "max", "V", "untrimmed Vref at tt, 27 C", vref)
 
@@ -853,27 +996,28 @@ def finish(spec, evaluator, candidate, score_ppm):
     return Solution(candidate, score_ppm, tuple(rows), sigma, terms, release, miller, target)
 
 
-def solve(spec, evaluator, generations=GENERATIONS, q2_choices=Q2_CHOICES):
-    """The least-TC candidate that meets every constraint, or SizeError with the nearest one."""
-    nearest = None
-    for q2_units in q2_choices:
-        start = start_candidate(q2_units, 3)
-        found = _continuous(spec, evaluator, start, generations)
-        value, candidate = descend(spec, evaluator, found)
-        trimmed = trim_fit(evaluator, candidate)
-        if trimmed is not None:
-            value, candidate = descend(spec, evaluator, trimmed)
-        solution = finish(spec, evaluator, candidate, value)
-        failed = [row for row in solution.checks if not row.passed]
-        if not failed:
-            return solution
-        if nearest is None or len(failed) < len(nearest[1]):
-            nearest = (solution, failed)
-    # A measured miss says more than a figure the model could not evaluate
-    row = max(nearest[1], key=lambda row: (math.isfinite(row.value), relative_miss(row)))
-    error = SizeError(f"constraint {row.name} ({row.about}) is not met: best {row.value:.4g} {row.unit}, "
-                      f"{'at most' if row.sense == 'max' else 'at least'} {row.limit:.4g} {row.unit}")
-    error.solution = nearest[0]
+def solve(spec, evaluator, jobs=1, rounds=DESCENT_ROUNDS, start=None, report=None):
+    """The candidate where the descent from START settles, or SizeError with its reason."""
+    candidate = start or start_candidate(evaluator.fit_dir)
+    with Descent(spec, evaluator, jobs) as descent:
+        for _ in range(SEGMENT_ROUNDS):
+            (value, candidate), settled = descent.run(candidate, rounds, report)
+            trimmed = trim_fit(evaluator, candidate)
+            if not settled or trimmed is None or trimmed.segment == candidate.segment:
+                break
+            candidate = trimmed
+    solution = finish(spec, evaluator, candidate, value)
+    failed = [row for row in solution.checks if not row.passed]
+    if failed:
+        # A measured miss says more than a figure the model could not evaluate
+        row = max(failed, key=lambda row: (math.isfinite(row.value), relative_miss(row)))
+        error = SizeError(f"constraint {row.name} ({row.about}) is not met: best {row.value:.4g} {row.unit}, "
+                          f"{'at most' if row.sense == 'max' else 'at least'} {row.limit:.4g} {row.unit}")
+    elif not settled:
+        error = SizeError(f"the descent did not settle in {rounds} rounds; last box TC {value:.3f} ppm/C")
+    else:
+        return solution
+    error.solution = solution
     raise error
 
 

@@ -9,7 +9,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from hoptrim import cli, design, kitcard, predict, size
+from cases import fit_perturb
+from hoptrim import cli, design, kitcard, predict, size, study
 from hoptrim.design import ROOT
 from hoptrim.fit import store
 from hoptrim.predict import PredictError
@@ -78,7 +79,7 @@ def test_unit_strip_against_the_sheet_and_its_heads():
     assert size.unit_ohm() == pytest.approx(hand, rel=1e-12)
 
 
-@pytest.mark.parametrize("q2_units", size.Q2_CHOICES)
+@pytest.mark.parametrize("q2_units", (8, 12))
 def test_r8_sets_one_microamp_per_branch(q2_units):
     unit = 260.0 * 20e-6 / 1.006e-6 + 70.0
     thermal = BOLTZMANN * ROOM_K / CHARGE
@@ -99,28 +100,194 @@ def test_core_current_at_27c_against_hand_calculation(evaluator):
 
 
 # ============================================================================
-# Choice of the least score
+# Choice among scores
 # ============================================================================
 
+SMALL = size.whole(8, r5=4, r8=6, r9=6, pm15=7, pm16=8, m_ratio=2, nm17_w_um=1.5, nm18_w_um=1.5)
+LARGE = dataclasses.replace(SMALL, r9=9)
+
+
 @pytest.mark.parametrize("scored", [
-    [(2.0, "high"), (1.0, "low")],
-    [(1.0, "low"), (2.0, "high")],
+    [(2.0, LARGE), (1.0, SMALL)],
+    [(1.0, SMALL), (2.0, LARGE)],
 ])
-def test_least_picks_the_lower_score_in_either_order(scored):
-    assert size.least(scored) == (1.0, "low")
+def test_pick_takes_the_lower_score_in_either_order(scored):
+    assert size.pick(scored) == (1.0, SMALL)
 
 
-def test_least_never_picks_an_infinite_score():
-    scored = [(math.inf, "a"), (-math.inf, "b"), (math.nan, "c"), (5.0, "d")]
-    assert size.least(scored) == (5.0, "d")
+def test_pick_never_takes_a_score_that_is_not_finite():
+    scored = [(math.inf, SMALL), (-math.inf, SMALL), (math.nan, SMALL), (5.0, LARGE)]
+    assert size.pick(scored) == (5.0, LARGE)
 
 
-def test_least_of_infinite_scores_only_is_none():
-    assert size.least([(math.inf, "a"), (math.inf, "b")]) is None
+def test_pick_of_scores_that_are_not_finite_is_none():
+    assert size.pick([(math.inf, SMALL), (math.nan, LARGE)]) is None
 
 
-def test_least_keeps_the_first_of_equal_scores():
-    assert size.least([(3.0, "first"), (3.0, "second")]) == (3.0, "first")
+@pytest.mark.parametrize("scored", [
+    [(1.0, LARGE), (1.0 + size.TIE_PPM * 0.99, SMALL)],
+    [(1.0 + size.TIE_PPM * 0.99, SMALL), (1.0, LARGE)],
+])
+def test_pick_takes_the_fewest_units_within_the_tie_in_either_order(scored):
+    assert size.pick(scored)[1] == SMALL
+
+
+@pytest.mark.parametrize("scored", [
+    [(1.0, LARGE), (1.0 + size.TIE_PPM * 1.01, SMALL)],
+    [(1.0 + size.TIE_PPM * 1.01, SMALL), (1.0, LARGE)],
+])
+def test_pick_takes_the_least_score_just_past_the_tie(scored):
+    assert size.pick(scored)[1] == LARGE
+
+
+def test_pick_stays_on_the_current_candidate_within_the_tie():
+    scored = [(1.0, SMALL), (1.0 + size.TIE_PPM * 0.99, LARGE)]
+    assert size.pick(scored, current=LARGE)[1] == LARGE
+
+
+def test_pick_keeps_the_first_of_equal_units():
+    other = dataclasses.replace(SMALL, r5=5, r9=5)
+    assert size.pick([(1.0, other), (1.0, SMALL)])[1] == other
+
+
+# ============================================================================
+# Whole-unit descent
+# ============================================================================
+
+def test_the_box_holds_every_move_once_with_the_candidate_first():
+    members = size.box(SMALL)
+    assert len(members) == 3 ** len(size.BOX_KEYS)
+    assert members[0] == ((0,) * len(size.BOX_KEYS), SMALL)
+    assert len({trial for _, trial in members}) == len(members)
+
+
+def test_the_box_stops_at_one_unit_and_the_least_width():
+    low = size.whole(8, r5=1, r8=6, r9=6, pm15=7, pm16=8, m_ratio=2, nm17_w_um=size.MOS_W_MIN_UM,
+                     nm18_w_um=1.5)
+    members = size.box(low)
+    assert len(members) == 3 ** (len(size.BOX_KEYS) - 2) * 4
+    assert min(trial.r5 for _, trial in members) == 1
+    assert min(trial.nm17_w_um for _, trial in members) == size.MOS_W_MIN_UM
+
+
+@pytest.mark.parametrize("key, value, move", [("m_ratio", 16, 1), ("r8", 5, -1), ("nm17_w_um", 8.0, 1)])
+def test_no_move_passes_a_bound(key, value, move):
+    edge = dataclasses.replace(SMALL, **{key: value})
+    steps = tuple(move if name == key else 0 for name in size.BOX_KEYS)
+    assert size.moved(edge, steps) is None
+    assert size.moved(edge, tuple(-step for step in steps)) is not None
+
+
+def test_a_move_keeps_r7_r6_and_the_widths_on_their_rules():
+    trial = size.moved(SMALL, (0, 0, 1, 0, 0, 0, 1, 0), times=2)
+    assert (trial.r8, trial.r7) == (8, size.core_r7(8, 8))
+    assert trial.r6 == size.reset_top(trial.r7, trial.segment)
+    assert trial.nm17_w_um == size._grid(1.6)
+    assert size.moved(SMALL, (0, 0, 0, 0, 0, 0, 0, -1), times=11) is None
+
+
+# A bowl over the free units with its floor at FLOOR stands in for the model
+FLOOR = (6, 9, 6, 10, 12, 3, 30, 25)
+
+
+def _bowl(candidate):
+    return 10.0 + sum((a - b) ** 2 for a, b in zip(size.units(candidate), FLOOR))
+
+
+@pytest.fixture
+def bowl(monkeypatch):
+    monkeypatch.setattr(size, "box_tc", lambda evaluator, candidate: _bowl(candidate))
+    monkeypatch.setattr(size, "penalised", lambda spec, evaluator, candidate, model=None, tc_ppm=None:
+                        _bowl(candidate))
+    return SimpleNamespace(fit_dir=None)
+
+
+def test_the_descent_settles_on_the_floor_of_a_bowl(bowl):
+    with size.Descent(None, bowl) as descent:
+        (value, found), settled = descent.run(SMALL)
+    assert settled and size.units(found) == FLOOR and value == 10.0
+
+
+def test_the_line_search_takes_fewer_rounds_than_the_distance(bowl):
+    with size.Descent(None, bowl) as descent:
+        _, settled = descent.run(SMALL, rounds=4)
+    assert settled
+
+
+def test_a_descent_cut_short_does_not_settle(bowl):
+    with size.Descent(None, bowl) as descent:
+        (_, found), settled = descent.run(SMALL, rounds=1)
+    assert not settled and size.units(found) != FLOOR
+
+
+def test_the_descent_gives_the_same_floor_on_several_jobs(bowl):
+    with size.Descent(None, bowl, jobs=2) as descent:
+        (_, found), settled = descent.run(SMALL)
+    assert settled and size.units(found) == FLOOR
+
+
+def test_a_kept_point_is_the_point_solved_afresh(evaluator):
+    start = size.start_candidate()
+    model = size.model_of(start)
+    kept = evaluator.point(model, "ss_cold", 85.0, (3, 5))
+    evaluator.point(size.model_of(dataclasses.replace(start, r5=9)), "ss_cold", 85.0, (3, 5))
+    assert evaluator.point(model, "ss_cold", 85.0, (3, 5)) == kept
+    assert evaluator._solve_point(model, "ss_cold", 85.0, (3, 5), predict.NO_SHIFTS) == kept
+    assert evaluator.point(model, "ss_cold", 85.0, (3, 6)) != kept
+
+
+def test_a_kept_failure_fails_again(evaluator, monkeypatch):
+    calls = []
+
+    def broken(*args):
+        calls.append(args)
+        raise PredictError("outside the fit")
+
+    monkeypatch.setattr(evaluator, "_solve_point", broken)
+    model = size.model_of(dataclasses.replace(CANDIDATE, r5=77))
+    for _ in range(2):
+        with pytest.raises(PredictError, match="outside the fit"):
+            evaluator.point(model, "tt", 27.0)
+    assert len(calls) == 1
+
+
+def test_the_committed_design_reads_back_as_its_units():
+    text = (ROOT / "designs" / "bandgap.toml").read_text()
+    tables = tomllib.loads(text)
+    found = size.candidate_of(design.load("bandgap"))
+    assert (found.r5, found.r9, found.r8) == tuple(tables["rstring"]["units"][key] for key in ("r5", "r9", "r8"))
+    assert (found.pm15, found.pm16) == (tables["mirror"]["pm15_units"], tables["mirror"]["pm16_units"])
+    assert found.m_ratio == tables["compensation"]["m_ratio"]
+    assert found.segment == tables["rstring"]["trim"]["segment_units"]
+
+
+def test_the_model_grid_is_the_convergence_study_grid():
+    assert size.GRID_TEMPS_C == study.TEMPS_C
+    assert size.GRID_CODES == study.CODES
+
+
+def test_model_misses_count_each_point_that_fails():
+    failing = {("b", -40.0, (15, 0)), ("a", 125.0, (0, 7))}
+
+    def point(model, name, temp, codes):
+        if (name, temp, codes) in failing:
+            raise PredictError("outside the fit")
+
+    evaluator = SimpleNamespace(inputs={"a": None, "b": None}, point=point)
+    assert size.model_misses(evaluator, None) == 2
+    failing.clear()
+    assert size.model_misses(evaluator, None) == 0
+
+
+@pytest.mark.parametrize("missed", [0, 1])
+def test_one_grid_miss_makes_the_score_infinite(monkeypatch, evaluator, missed):
+    monkeypatch.setattr(size, "model_misses", lambda evaluator, model: missed)
+    value = size.penalised(size.read_spec(), evaluator, size.start_candidate())
+    assert math.isfinite(value) == (missed == 0)
+
+
+def test_the_start_is_the_fixed_table():
+    assert size.units(size.start_candidate()) == (8, 13, 5, 14, 21, 11, 37, 40)
 
 
 # ============================================================================
@@ -229,13 +396,10 @@ def test_command_names_the_missing_fit_file(tmp_path, capsys):
     assert not (tmp_path / "bandgap.toml").exists()
 
 
-# One generation at the one Q2 size keeps the solve short
-def test_command_names_the_supply_limit_it_cannot_meet(tmp_path, capsys, monkeypatch):
-    solve = size.solve
-    monkeypatch.setattr(size, "solve", lambda spec, evaluator, generations:
-                        solve(spec, evaluator, generations, q2_choices=(8,)))
+# No round of descent keeps the solve short
+def test_command_names_the_supply_limit_it_cannot_meet(tmp_path, capsys):
     out = tmp_path / "bandgap.toml"
-    line = _refused(capsys, ["--limits", str(TWO_UA), "--generations", "1", "--out", str(out)])
+    line = _refused(capsys, ["--limits", str(TWO_UA), "--rounds", "0", "--out", str(out)])
     assert "constraint supply_" in line and "at most 2 uA" in line
     assert not out.exists()
 
@@ -417,3 +581,99 @@ def test_the_committed_design_holds_its_compensation():
     for name in ("tt", "ss_cold", "ff_hot", "sf_hot_low", "fs_cold_high"):
         assert checks[f"loop_pm_{name}"] >= size.PM_MIN_DEG
         assert checks[f"loop_gm_{name}"] >= size.GM_MIN_DB
+
+
+# ============================================================================
+# Fits moved in their sixth digit
+# ============================================================================
+
+@pytest.mark.parametrize("value, sign, moved", [
+    (0.5941399, 1, 0.5941409),
+    (0.5941399, -1, 0.5941389),
+    (1.268185, 1, 1.268195),
+    (-5.055902e-06, 1, -5.055892e-06),
+    (4.81e-17, -1, 4.80999e-17),
+])
+def test_sixth_digit_moves_one_unit(value, sign, moved):
+    assert fit_perturb.sixth_digit(value, sign) == pytest.approx(moved, rel=1e-12)
+
+
+@pytest.mark.parametrize("value", [0.0, math.inf, math.nan])
+def test_sixth_digit_refuses_a_value_without_one(value):
+    with pytest.raises(ValueError, match="sixth significant digit"):
+        fit_perturb.sixth_digit(value, 1)
+
+
+def _numbers(path):
+    return tomllib.loads(path.read_text())
+
+
+def _flat(table, prefix=""):
+    for key, value in table.items():
+        name = f"{prefix}{key}"
+        if isinstance(value, dict):
+            yield from _flat(value, name + ".")
+        elif isinstance(value, list):
+            yield from ((f"{name}[{index}]", item) for index, item in enumerate(value))
+        else:
+            yield name, value
+
+
+def test_moved_fit_file_keeps_its_set_points_and_the_card(tmp_path):
+    count = fit_perturb.perturbed_copy(store.FIT_DIR, tmp_path, 1)
+    assert count > 1000
+    old = _numbers(store.FIT_DIR / "hbt_typ.toml")
+    new = _numbers(tmp_path / "hbt_typ.toml")
+    assert new["card"] == old["card"]
+    assert (new["t0_k"], new["temp_min_c"], new["raw_temps_c"]) == (old["t0_k"], old["temp_min_c"], old["raw_temps_c"])
+
+    # VBE near 0.6 V moves by 1 uV, nF near 1.02 by 1e-5
+    curve, was = new["constant"]["i1u"], old["constant"]["i1u"]
+    assert curve["current_a"] == was["current_a"]
+    assert curve["vbe_t0_v"] == pytest.approx(was["vbe_t0_v"] + 1e-6, abs=1e-12)
+    assert curve["vbe_raw_v"] == pytest.approx([value + 1e-6 for value in was["vbe_raw_v"]], abs=1e-12)
+    assert new["nf"]["p0u1_0u8"]["nf"] == pytest.approx(old["nf"]["p0u1_0u8"]["nf"] + 1e-5, abs=1e-12)
+
+    old = _numbers(store.FIT_DIR / "mos_hv_tt.toml")["nmos"]
+    new = _numbers(tmp_path / "mos_hv_tt.toml")["nmos"]
+    for key in ("drain_v", "bulk_v", "gate_max_v", "current_min_a", "current_max_a"):
+        assert new[key] == old[key]
+    assert (new["w1_l2"]["w_um"], new["w1_l2"]["l_um"]) == (old["w1_l2"]["w_um"], old["w1_l2"]["l_um"])
+    assert new["w1_l2"]["vth0_v"] == pytest.approx(old["w1_l2"]["vth0_v"] + 1e-6, abs=1e-12)
+
+
+def test_moved_fit_files_move_every_fitted_number(tmp_path):
+    fit_perturb.perturbed_copy(store.FIT_DIR, tmp_path / "up", 1)
+    fit_perturb.perturbed_copy(store.FIT_DIR, tmp_path / "down", -1)
+    for path in sorted(store.FIT_DIR.glob("*.toml")):
+        old, up, down = (dict(_flat(_numbers(folder / path.name)))
+                         for folder in (store.FIT_DIR, tmp_path / "up", tmp_path / "down"))
+        for key, value in old.items():
+            if key.split(".")[-1].split("[")[0] in fit_perturb.SET_POINTS or key.startswith("card.") \
+                    or not isinstance(value, float) or value == 0.0:
+                continue
+            assert up[key] > value > down[key], f"{path.name} {key}"
+
+
+def test_moved_fits_reach_the_model_by_a_small_step(tmp_path):
+    candidate = size.start_candidate()
+    spec = size.read_spec()
+    base = size.Evaluator(spec).curve(size.model_of(candidate)).box_tc_ppm
+    for sign in (1, -1):
+        folder = tmp_path / str(sign)
+        fit_perturb.perturbed_copy(store.FIT_DIR, folder, sign)
+        moved = size.Evaluator(spec, folder).curve(size.model_of(candidate)).box_tc_ppm
+        assert 0 < abs(moved - base) < 0.05
+
+
+def test_moved_copy_refuses_a_folder_without_fits(tmp_path):
+    with pytest.raises(FileNotFoundError, match="no fit files"):
+        fit_perturb.perturbed_copy(tmp_path, tmp_path / "out", 1)
+
+
+def test_moved_copy_refuses_a_fit_file_without_fitted_numbers(tmp_path):
+    source = tmp_path / "fit"
+    source.mkdir()
+    (source / "hbt_typ.toml").write_text('corner = "hbt_typ"\nt0_k = 300.15\n')
+    with pytest.raises(ValueError, match="no fitted number"):
+        fit_perturb.perturbed_copy(source, tmp_path / "out", 1)

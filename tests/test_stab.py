@@ -147,12 +147,7 @@ def test_the_unity_gain_frequency_matches_the_loop_model_at_tt(committed):
     spec = size.read_spec()
     evaluator = size.Evaluator(spec)
     loaded = design_file.load("bandgap")
-    sys.path.insert(0, str(ROOT / "designs"))
-    try:
-        import rewrite
-    finally:
-        sys.path.pop(0)
-    candidate = rewrite.candidate(loaded)
+    candidate = size.candidate_of(loaded)
     miller = loaded.tables["amplifier"]["miller_units"]
     model = size.loop_model(spec, evaluator, candidate, size.model_of(candidate), "tt", miller)
     assert _figure(committed, "ugf_khz") * 1e3 == pytest.approx(model.ugf_hz, rel=0.30)

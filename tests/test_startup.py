@@ -119,7 +119,7 @@ def test_a_core_without_its_injector_fails_both_ramps(dead, ramp):
 # The deck's own rules on an RC in place of the bandgap
 # ============================================================================
 
-TARGET = 1.1731
+TARGET = 1.17
 
 
 def _rc(share, tau_s):
