@@ -63,11 +63,12 @@ review's own ranking, most severe first within DR1 to DR11.
        curvature code, the column-normalised condition number of the 27 C
        and 85 C reading sensitivities at 30 or less and the reading change
        of one curvature code at 0.1 mV or more
-     - sizer half met in the model by the committed design (condition 8.5
-       to 12.4, least curvature step 0.23 mV, [sizing.checks] of
-       designs/bandgap.toml). Q5 conducts at every temperature at tt in
-       that design, so T1 lies below -40 C there. Trim half open (pending
-       hoptrim:trim:table)
+     - sizer half met in the model by the committed design (condition 7.1
+       to 10.1, least curvature step 0.19 mV, [sizing.checks] of
+       designs/bandgap.toml). In the design before the whole-unit descent
+       Q5 conducted at every temperature at tt, so T1 lay below -40 C
+       there. The present design is not yet read for it (CR5). Trim half
+       open (pending hoptrim:trim:table)
    * - DR4
      - an extracted netlist at ss_cold with 10 degrees of phase margin passes
        every row
@@ -127,9 +128,9 @@ review's own ranking, most severe first within DR1 to DR11.
      - sizer half built. hoptrim/size.py takes sigma(Vref) from the HBT area
        spread of Q1, Q2, Q3 and Q4 and the rppd strip spread (0.40 % per
        strip, from a 300-strip ngspice run), and picks Q2 = 8 units. The
-       committed design gives sigma 12.2 mV (1.04 %), a reach of -6.2 % and
-       +5.4 % against the need of 3 sigma plus the corner spread, and a mean
-       step of 0.77 %. MOS mirror mismatch is left out of sigma. The
+       committed design gives sigma 12.0 mV (1.02 %), a reach of -6.1 % and
+       +5.3 % against the need of 3 sigma plus the corner spread, and a mean
+       step of 0.76 %. MOS mirror mismatch is left out of sigma. The
        40-sample comparison is open until the trim exists (pending
        bandgap:spec:vref_trimmed_mc)
    * - DR9
@@ -140,7 +141,7 @@ review's own ranking, most severe first within DR1 to DR11.
        the supply sensitivity as a sizer constraint
      - the sizer's supply sensitivity against the line bench at tt and
        ff_hot
-     - sizer half built: 0.24 mV/V at tt and 125 C in the committed design,
+     - sizer half built: 0.23 mV/V at tt and 125 C in the committed design,
        from PM8's and PM15's conductance with Early voltages scaled from the
        2 um PMOS fit. NMOS cascodes on Q3, Q4 and NM17 are drawn, PMOS
        cascodes are not (doc/core.md section 6). The comparison with the
@@ -262,7 +263,7 @@ part of it. The faults it showed are listed below.
      - the 40-sample trim bench (row vref_trimmed_mc) and the sizer's
        sigma(Vref) against it (DR8)
      - the committed design has a 120 mV drop and 16 units each for Q3 and
-       Q4, for a pair share of 4.6 mV in the sizer's sigma. Open until the
+       Q4, for a pair share of 4.5 mV in the sizer's sigma. Open until the
        trim exists (pending bandgap:spec:vref_trimmed_mc)
    * - C6
      - Vref moves 9.98 mV per mV of Q2's VBE, so a single-emitter Q2 gives
@@ -333,9 +334,12 @@ listed below with the state that the repair of the operating point left.
        fold; it fails the analysis as incomplete with 1.9 V of hysteresis
        instead, and the count case stays a listed miss (strict xfail). The
        convergence study at 43b6cf5, with C1, converged at 275 of 275
-       points in the right state, while wider scratch counts still fail
-       about one fresh .op in 200 to 400 at 2.7 V
-       (doc/bandgap-datasheet.md section 8). From zero state the
+       points in the right state. On the design of the whole-unit descent
+       (f995dd6) it failed at one point, ss_cold at 27 C, 2.7 V and codes
+       8 and 4, and the tc and model benches failed at sf_hot_low at
+       -10 C and -30 C. Wider scratch counts fail about one fresh .op in
+       200 to 400 at 2.7 V (doc/bandgap-datasheet.md section 8), and no
+       device has been found, so the study half is open. From zero state the
        start-up bench starts the core at every corner on both ramps (DR6)
    * - CR2
      - the loop has no compensation; at tt, codes 8 and 4, its phase passes
@@ -385,21 +389,22 @@ listed below with the state that the repair of the operating point left.
      - ``make`` remade the fits, which differed in their seventh digit, and
        the solve went to another design with a model box TC of 47.5 ppm/C
      - risks a row
-     - the solve picks among near-equal optima by a stated rule and writes
-       figures rounded above the fits' last digits (hoptrim/size.py)
-     - a test that moves every fitted number in its sixth significant
-       digit and must get the same whole-unit design (not built)
-     - open. The fits of commit 32580bb (body bias to 0.7 V) send the
-       solve to another design with a model box TC of 47.8 ppm/C against
-       27.7 ppm/C. designs/bandgap.toml keeps the whole units solved at
-       14aa54c, written by designs/rewrite.py with the sizer's writer. A
-       solve that holds its design against such changes is not landed.
-       Branch sizer (commits 5837f58, 73d52ec and 1969dce, not merged)
-       holds the committed design unless a fresh solve beats it by 2 ppm/C.
-       Its sixth-digit test passed in 59 minutes, but only through the held
-       file: on the moved fits its three seeds ended at 30.6 to 39.7 ppm/C
-       (up) and 26.5 to 37.0 ppm/C (down), all other designs, and a
-       missing design file falls back to that search without a message
+     - a solve whose path does not follow the fits. hoptrim/size.py
+       descends over whole units from a fixed start (the units solved at
+       14aa54c), through boxes of one step in eight free units with a line
+       search along each move. Scores within 0.02 ppm/C count as equal,
+       and the descent then stays, or else takes the fewest units. The
+       differential evolution and its seed are gone, and so is
+       designs/rewrite.py
+     - ``make size-check`` (tests/size_check.py) solves from the committed
+       fits and from every fitted number moved up and down in its sixth
+       significant digit. The first must give designs/bandgap.toml byte for
+       byte and the others its whole units. tests/test_size.py tests the
+       tie rule, the box, the bounds and the descent on a bowl
+     - open until ``make size-check`` passes on a clean clone. Scratch
+       solves on this machine from the committed fits and from the fits
+       moved up and down all ended on the committed whole units, in 7
+       rounds each
    * - CR7
      - a clean clone ran .ci/run in 69 min 26 s on 2 cores, with 25 of 40
        tc samples giving no value

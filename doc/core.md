@@ -163,7 +163,7 @@ The model does not compute the non-dominant poles. It books two equal poles at 2
 
 C1 is a shunt capacitance from g to vss. The follower has unity gain, so a Miller capacitance across it would split no poles, and a shunt capacitance has no right-half-plane zero to null. The sizer takes the least count of cap_cmim units (10 um by 10 um, 0.152 pF at cap_typ) for which the model gives at least 60 degrees and 16 dB at every corner, 15 degrees and 6 dB over the specification. For the committed design that is 5 units, bound by sf_hot_low.
 
-The table compares the model with the stab bench's method at tt on the committed design with 0 to 12 units of C1. The bench figures come from scratch runs of the same injection on build/netlist/bandgap.spice at the commit that added C1.
+The table compares the model with the stab bench's method at tt with 0 to 12 units of C1, on the design that the whole-unit descent later replaced. The bench figures come from scratch runs of the same injection on build/netlist/bandgap.spice at the commit that added C1. doc/bandgap-datasheet.md section 5 compares the model with the bench at every corner on the present design.
 
 | C1 units | model f_u (kHz) | bench f_u (kHz) | model PM (deg) | bench PM (deg) | model GM (dB) | bench GM (dB) |
 |---|---|---|---|---|---|---|
