@@ -401,10 +401,11 @@ listed below with the state that the repair of the operating point left.
        significant digit. The first must give designs/bandgap.toml byte for
        byte and the others its whole units. tests/test_size.py tests the
        tie rule, the box, the bounds and the descent on a bowl
-     - open until ``make size-check`` passes on a clean clone. Scratch
-       solves on this machine from the committed fits and from the fits
-       moved up and down all ended on the committed whole units, in 7
-       rounds each
+     - closed: ``make size-check`` on a clean clone of f995dd6 passed all
+       three cases in 1831 s with 6 jobs. Each solve ran 7 rounds, and the
+       moved fits moved the final score by 0.007 ppm/C. The new design has
+       a model box TC of 22.1 ppm/C and 19.83 ppm/C untrimmed at tt in
+       ngspice (doc/bandgap-datasheet.md sections 3 and 4)
    * - CR7
      - a clean clone ran .ci/run in 69 min 26 s on 2 cores, with 25 of 40
        tc samples giving no value

@@ -24,7 +24,7 @@ A larger trim_mag raises Vref. A larger trim_curv raises beta and lowers ICQ5.
 
 The score is the model's box TC at tt and the reset code, plus 1000 ppm/C for each relative miss of a constraint that the solve can steer. A candidate is out when the model fails at any point of the grid of the convergence study (five corners, -40 C, 27 C and 125 C, and the five trim codes of section 8). Scores within 0.02 ppm/C count as equal. Among equal scores the descent stays where it is, and otherwise it takes the candidate with the fewest units. It stops when no candidate of the box beats the current one by more than 0.02 ppm/C, and a descent that has not stopped after 40 rounds fails the solve. The trim segment is then the least that covers the trim need, and the descent runs again if the segment changed.
 
-Moving every fitted number of models/fit by one in its sixth significant digit moves a score by about 0.007 ppm/C. `make size-check` solves from the committed fits and from the fits moved up and down, and holds each solve to the committed whole units (section 9 gives the run). The solve that wrote the committed file ran 7 rounds over 19572 candidates and ended at a model box TC of 22.1 ppm/C, against 27.7 ppm/C at its start. The table lists the main sizes.
+Moving every fitted number of models/fit by one in its sixth significant digit moves a score by about 0.007 ppm/C. `make size-check` solves from the committed fits and from the fits moved up and down. On a clean clone of commit f995dd6 it passed all three cases in 1831 s with 6 jobs, while other runs shared the machine. The committed fits gave designs/bandgap.toml byte for byte, and the moved fits gave its whole units. The solve that wrote the committed file ran 7 rounds over 19572 candidates and ended at a model box TC of 22.1 ppm/C, against 27.7 ppm/C at its start. The table lists the main sizes.
 
 | item | value |
 |---|---|
@@ -149,7 +149,7 @@ A copy of the first schematic's bias, with PM6 and PM12 on the ICTAT mirror and 
 
 ## 8 Convergence study
 
-`make study-op` ran the plain .op with the benches' procedure over 225 corner points and 50 mismatch points on the netlist of commit f995dd6 (reports/study-op.md). The table lists its summary.
+`make study-op` ran the plain .op with the benches' procedure over 225 corner points and 50 mismatch points at commit 172d908, whose netlist is that of f995dd6 (reports/study-op.md). The table lists its summary.
 
 | figure | value |
 |---|---|
@@ -158,7 +158,7 @@ A copy of the first schematic's bias, with PM6 and PM12 on the ICTAT mirror and 
 | in the right state | 274 of the converged |
 | failures | 1, ss_cold at 27 C, 2.7 V and codes 8 and 4 |
 | wrong states | 0 |
-| median and worst time | 0.9 s and 4.2 s |
+| median and worst time | 0.8 s and 4.1 s |
 | median and worst Newton iterations | 405.5 and 1162 |
 | largest gap to the prediction | 3.08 %, mismatch sample 6 at codes 0 and 7 |
 
