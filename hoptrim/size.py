@@ -45,7 +45,6 @@ MOS_L_UM          = 2.0         # the fitted channel length of NM17 and NM18
 MOS_W_MIN_UM      = 1.0
 MOS_W_MAX_UM      = 40.0
 MOS_GRID_UM       = 0.05
-M_CHOICES         = (1, 2, 4, 8)
 MIRROR_L_UM       = 10.0
 LOAD_L_UM         = 10.0
 FOLLOWER_W_UM     = 20.0
@@ -72,7 +71,6 @@ STEP_MAX_PCT        = 0.8         # half a step stays after trim, 0.1 % is left 
 READINGS_C          = (27.0, 85.0)
 CROSSING_MARGIN     = 0.02        # of ICTAT, either side of T1
 SUPPLY_MARGIN_A     = 1.0e-6
-RC_MAX_UNITS        = 150
 
 # The start-up pull-down's current, booked from one ngspice run of its 16
 # devices at mos_ff, 3.6 V and -40 C (0.22 uA, doc/core.md section 8)
@@ -472,11 +470,6 @@ def reset_top(r7, segment):
     return max(1, round(r7 - MAG_RESET / (TRIM_TAPS - 1) * segment_units(segment)))
 
 
-def score(spec, evaluator, candidate):
-    """Predicted box TC at tt and the reset code, in ppm/C, with the solve's penalties added."""
-    return penalised(spec, evaluator, candidate)
-
-
 # The model must evaluate wherever the convergence study judges the netlist,
 # the grid of hoptrim/study.py
 GRID_TEMPS_C = (-40.0, 27.0, 125.0)
@@ -563,10 +556,6 @@ TIE_PPM        = 0.02       # three times the move of every score when the fits 
 DESCENT_ROUNDS = 40
 LINE_STEPS     = 8
 SEGMENT_ROUNDS = 3
-
-
-def reset_curv_units(code=CURV_RESET):
-    return sum(units for bit, units in enumerate(CURV_UNITS) if code >> bit & 1)
 
 
 def whole(q2_units, r5, r8, r9, pm15, pm16, m_ratio, nm17_w_um, nm18_w_um, segment=START_SEGMENT,
@@ -663,6 +652,7 @@ def pick(scored, current=None):
     return min(near, key=lambda item: sum(units(item[1])))
 
 
+# Forked workers find the evaluator here, so the pool sends them candidates only
 _SHARED = None
 
 
