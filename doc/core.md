@@ -138,14 +138,14 @@ Neither the hold capacitor's orientation, nor a nodeset on the port vref, nor sw
 
 Scratch runs on the netlist of commit f995dd6, the design of the whole-unit descent, found where the procedure fails but no device that causes it. Two points fail every time they are run, ss_cold at 26 C to 28 C, 2.7 V and codes 8 and 4, and sf_hot_low at -10 C and -30 C, 2.7 V and the reset code. Sweeping ngspice's gshunt at the first point traces the path that gmin stepping follows. With large shunts on every node the core is off, with vref at 0.50 V and the amplifier's tail near 10 uV at 1e-7 S. The start-up sees the follower's current there and stays released. That off branch ends at a turning point near 6.28e-8 S, where the solution jumps to the working branch. Dynamic gmin stepping passes the turning point or not depending on where its steps land, and at the failing points a step falls short and the stepping closes onto it.
 
-Every cut that was tried made both failing points converge. The cuts were self-heating off in any group of HBTs, R3 or the string as one ideal resistor, no C1 or no hold capacitor, the loop opened at the follower's gate, the KLU solver and a gmin factor of 3. Two of them leave the circuit's equations as they are, self-heating off in the dummies, whose terminals all sit on vss, and the KLU solver. Temperature scans at the two corners showed that the cuts move the failures to other temperatures, except self-heating off everywhere, which the table above already shows failing elsewhere. A .dc sweep of temperature from a converged neighbour converged at every failing point without gmin stepping. The counts below ran over the five corners from -40 C to 125 C in 1 C steps at 2.7 V, codes 0,0 and 8,4, on the same netlist.
+Every cut that was tried made both failing points converge. The cuts were self-heating off in any group of HBTs, R3 or the string as one ideal resistor, no C1 or no hold capacitor, the loop opened at the follower's gate, the KLU solver and a gmin factor of 3. Two of them leave the circuit's equations as they are, self-heating off in the dummies, whose terminals all sit on vss, and the KLU solver. Temperature scans at the two corners were run for five of the cuts. Self-heating off in the dummies, the KLU solver and R3 as one ideal resistor moved the failures to other temperatures. Self-heating off everywhere and the gmin factor of 3 gave no failure in the scans, but the first fails elsewhere in the table above and the second in the counts below. A .dc sweep of temperature from a converged neighbour converged at every failing point without gmin stepping. The counts below ran over the five corners from -40 C to 125 C in 1 C steps at 2.7 V, codes 0,0 and 8,4, on the same netlist.
 
 | procedure | points | failed |
 |---|---|---|
 | OP_SOLVER | 1660 | 8 |
 | OP_SOLVER with option gminfactor=3 | 1660 | 5, none of them among the 8 |
 
-No point failed under both step sequences, so a bounded second attempt with the other gmin factor would remove nearly every failure. It is not built. ngspice's control language gives no clean test of a failed op, since the failed op still makes a plot, and whether signoff would take a run whose log holds the first attempt's error line was not tried. The turning point also suggests a circuit cause. On the shunt-loaded path the follower carries current while the core is off, and a start-up that watched the core's own branch current might remove the off branch. That was not tried either.
+No point failed under both step sequences, so a bounded second attempt with the other gmin factor would have removed every failure of these counts. It is not built. ngspice's control language gives no clean test of a failed op, since the failed op still makes a plot, and whether signoff would take a run whose log holds the first attempt's error line was not tried. The turning point also suggests a circuit cause. On the shunt-loaded path the follower carries current while the core is off, and a start-up that watched the core's own branch current might remove the off branch. That was not tried either.
 
 A .dc sweep of temperature solves a fresh operating point at its first point, and in the runs of this netlist it failed there at fs_cold_high and in some samples where a fresh .op at the same temperature converged. The tc and model benches therefore run one fresh .op per temperature.
 
