@@ -28,7 +28,7 @@ The make targets below run from the project's root. Each installs what it uses i
 
 | command | what it does |
 |---|---|
-| `make` | the main job, which remakes the fits, solves the sizes into designs/bandgap.toml and writes the cells' GDS and netlists |
+| `make` | the main job, which remakes the fits, solves the sizes into designs/bandgap.toml and writes the cells' GDS and netlists. Fits that differ from the committed ones in their last digits leave the whole units as they are and may move the file's figures in their last digit (`make size-check`) |
 | `make size` | solves the bandgap's sizes from signoff/bandgap.limits.toml and models/fit with `hoptrim size bandgap -j N`, a whole-unit descent from a fixed start, in about 10 minutes on 8 cores, and exits non-zero naming a constraint that the result misses or a descent that did not settle |
 | `make size-check` | solves from the committed fits and from every fitted number moved up and down in its sixth significant digit, and fails unless the first gives designs/bandgap.toml byte for byte and the others its whole units. It runs three solves and stays outside CI |
 | `make cells` | writes the cells' GDS to build/gds and the netlists of npn_array, rstring and bandgap to build/netlist from designs/bandgap.toml |
