@@ -83,3 +83,17 @@ A clean clone of commit 704dd1e ran .ci/run with an empty HOME, pinned to two co
 The run stays inside the plan's 48 minutes. The spec part took 1107 s against 1224 s at commit 193d9fc, although it now also runs the stab and startup benches at five corners, which took about 6 s and 20 s per deck when run alone with `signoff sim`. The run's log does not split the spec time by bench, so the fall is not explained here.
 
 A second run, on a clean clone of commit 2a63334 with the same pins, which changes only the bench tests' shared inputs and test names, ended with exit 0 and SIGNOFF OPEN after 1780 s (29.7 min), with 1047 tests passed and the spec part at 1084 s.
+
+## 7 Run with the design of the whole-unit descent
+
+A clean clone of commit 0f0efd2 ran .ci/run with an empty HOME, pinned to two cores with `taskset -c 6,7`, on 2026-12-25. It ended with exit 0 and SIGNOFF OPEN on both configurations after 1355 s of wall time. No other run shared the machine at the time. The table lists its parts, read from the run's log, with the first part taken as the rest of the whole.
+
+| part | wall |
+|---|---|
+| install, pytest (1088 tests in 182 s), fit check, derivation check, cells, guard-ring check, crossings | about 6.6 min |
+| signoff bandgap, drc, lvs and pex of npn_array and rstring | 18 s |
+| signoff bandgap, spec at five corners with 40 samples | 854 s |
+| signoff bandgap, faults | 70 s |
+| whole .ci/run | 1355 s (22.6 min) |
+
+The run stays inside the plan's 48 minutes. The solve itself and `make size-check` are not part of CI. The size check ran 1831 s with 6 jobs on a clean clone of f995dd6, while a CI run shared the machine (doc/bandgap-datasheet.md section 3). The commits after 0f0efd2 change only documents.
