@@ -402,8 +402,9 @@ listed below with the state that the repair of the operating point left.
        byte and the others its whole units. tests/test_size.py tests the
        tie rule, the box, the bounds and the descent on a bowl
      - closed: ``make size-check`` on a clean clone of f995dd6 passed all
-       three cases in 1831 s with 6 jobs. Each solve ran 7 rounds, and the
-       moved fits moved the final score by 0.007 ppm/C. The new design has
+       three cases in 1831 s with 6 jobs. Scratch solves of the same code
+       from the same three sets of fits each ran 7 rounds, and the moved
+       fits moved the final score by 0.007 ppm/C. The new design has
        a model box TC of 22.1 ppm/C and 19.83 ppm/C untrimmed at tt in
        ngspice (doc/bandgap-datasheet.md sections 3 and 4)
    * - CR7

@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from hoptrim import deck as deck_parts
-from hoptrim import kitcard, loop, predict
+from hoptrim import kitcard, loop, predict, study
 from hoptrim.design import ROOT
 from hoptrim.fit import hbt, mos, store
 from hoptrim.predict import PredictError
@@ -470,19 +470,12 @@ def reset_top(r7, segment):
     return max(1, round(r7 - MAG_RESET / (TRIM_TAPS - 1) * segment_units(segment)))
 
 
-# The model must evaluate wherever the convergence study judges the netlist,
-# the grid of hoptrim/study.py
-GRID_TEMPS_C = (-40.0, 27.0, 125.0)
-GRID_CODES   = ((MAG_RESET, CURV_RESET), (0, 0), (0, CURV_CODES - 1), (TRIM_TAPS - 1, 0),
-                (TRIM_TAPS - 1, CURV_CODES - 1))
-
-
 def model_misses(evaluator, model):
-    """Points of the grid, over every corner, where the model cannot evaluate."""
+    """Points of the convergence study's grid, over every corner, where the model cannot evaluate."""
     missed = 0
     for name in evaluator.inputs:
-        for temp in GRID_TEMPS_C:
-            for codes in GRID_CODES:
+        for temp in study.TEMPS_C:
+            for codes in study.CODES:
                 try:
                     evaluator.point(model, name, temp, codes)
                 except (PredictError, mos.MosError, ZeroDivisionError):

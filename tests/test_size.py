@@ -261,11 +261,6 @@ def test_the_committed_design_reads_back_as_its_units():
     assert found.segment == tables["rstring"]["trim"]["segment_units"]
 
 
-def test_the_model_grid_is_the_convergence_study_grid():
-    assert size.GRID_TEMPS_C == study.TEMPS_C
-    assert size.GRID_CODES == study.CODES
-
-
 def test_model_misses_count_each_point_that_fails():
     failing = {("b", -40.0, (15, 0)), ("a", 125.0, (0, 7))}
 
@@ -275,6 +270,7 @@ def test_model_misses_count_each_point_that_fails():
 
     evaluator = SimpleNamespace(inputs={"a": None, "b": None}, point=point)
     assert size.model_misses(evaluator, None) == 2
+    assert (-40.0, (15, 0)) in {(temp, codes) for temp in study.TEMPS_C for codes in study.CODES}
     failing.clear()
     assert size.model_misses(evaluator, None) == 0
 

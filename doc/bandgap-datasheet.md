@@ -24,7 +24,7 @@ A larger trim_mag raises Vref. A larger trim_curv raises beta and lowers ICQ5.
 
 The score is the model's box TC at tt and the reset code, plus 1000 ppm/C for each relative miss of a constraint that the solve can steer. A candidate is out when the model fails at any point of the grid of the convergence study (five corners, -40 C, 27 C and 125 C, and the five trim codes of section 8). Scores within 0.02 ppm/C count as equal. Among equal scores the descent stays where it is, and otherwise it takes the candidate with the fewest units, each width counted in 50 nm steps. It stops when no candidate of the box beats the current one by more than 0.02 ppm/C, and a descent that has not stopped after 40 rounds fails the solve. The trim segment is then the least that covers the trim need, and the descent runs again if the segment changed.
 
-Moving every fitted number of models/fit by one in its sixth significant digit moves a score by about 0.007 ppm/C. `make size-check` solves from the committed fits and from the fits moved up and down. On a clean clone of commit f995dd6 it passed all three cases in 1831 s with 6 jobs, while other runs shared the machine. The committed fits gave designs/bandgap.toml byte for byte, and the moved fits gave its whole units. The solve that wrote the committed file ran 7 rounds over 19572 candidates and ended at a model box TC of 22.1 ppm/C, against 27.7 ppm/C at its start. The table lists the main sizes.
+Moving every fitted number of models/fit by one in its sixth significant digit moves a score by about 0.007 ppm/C. `make size-check` solves from the committed fits and from the fits moved up and down. On a clean clone of commit f995dd6 it passed all three cases in 1831 s with 6 jobs, while other runs shared the machine. The committed fits gave designs/bandgap.toml byte for byte, and the moved fits gave its whole units. The committed file is the output of a scratch run of that solve with `--out`, whose first line was then written as `hoptrim size bandgap` writes it. The first case of `make size-check` shows that `hoptrim size bandgap` writes the same file byte for byte. That run took 7 rounds over 19572 candidates and ended at a model box TC of 22.1 ppm/C, against 27.7 ppm/C at its start. The table lists the main sizes.
 
 | item | value |
 |---|---|
