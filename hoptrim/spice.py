@@ -2,8 +2,10 @@
 # spice.py    Batch ngspice runs through spicelib in a worker pool
 # ----------------------------------------------------------------------------
 
+import math
 import os
 import queue
+import re
 import shutil
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -22,6 +24,12 @@ KIT = "ihp-sg13g2"
 # .control, where it ran 12 minutes at one point, and while the loop has no
 # compensation it does not settle. A point that fails ends with an error.
 OP_SOLVER = "optran 0 1 0 0 10u 0"
+
+# Second attempt at a point whose operating point failed. Dynamic gmin
+# stepping with a factor of 3 takes other steps past the turning point of the
+# shunt-loaded path (doc/core.md section 9). In counts of 1660 points each,
+# the two step sequences failed at 8 and 5 points and never at the same one.
+OP_RETRY = "option gminfactor=3"
 
 
 class SpiceError(Exception):
@@ -106,7 +114,8 @@ def _prepare(folder):
     shutil.copyfile(_spiceinit(), folder / ".spiceinit")
 
 
-def _run_one(simulator, folder, job):
+def _execute(simulator, folder, job):
+    """Exit status, log path and log text of one ngspice run of the job's deck."""
     for name in job.outputs:
         (folder / name).unlink(missing_ok=True)
     deck = folder / f"{job.name}.cir"
@@ -123,6 +132,11 @@ def _run_one(simulator, folder, job):
         text += report.read_text(errors="replace")
     if status != 0:
         raise SpiceError(f"{job.name}: ngspice exited {status} (log {report})")
+    return report, text
+
+
+def _run_one(simulator, folder, job):
+    report, text = _execute(simulator, folder, job)
     for line in text.splitlines():
         if "error" in line.lower() and "simulation interrupted" not in line.lower():
             raise SpiceError(f"{job.name}: ngspice reported '{line.strip()}' (log {report})")
@@ -162,3 +176,132 @@ def control(lines):
     """A .control block that runs ngspice on one thread."""
     body = "\n".join(lines)
     return f".control\nset num_threads=1\nset wr_singlescale\n{body}\n.endc\n"
+
+
+# ============================================================================
+# Operating points with a bounded second attempt
+# ============================================================================
+
+@dataclass(frozen=True)
+class OpPoint:
+    """One operating point of a deck, with its .param values and temperature."""
+    name:   str
+    params: tuple = ()
+    temp_c: float = None
+
+
+@dataclass(frozen=True)
+class OpResult:
+    values:  tuple
+    retried: tuple
+
+
+MARKER  = re.compile(r"hoptrim point (\d+) (begin|end)")
+FAILURE = re.compile(r"error|simulation\(s\) aborted|simulation interrupted", re.IGNORECASE)
+
+POINTS_FILE = "points.txt"
+
+
+def points_deck(body, points, probes, retry=False):
+    """A deck that runs each point's .op under OP_SOLVER and saves the probes.
+
+    Each point stands between two echoed markers, so the log tells which
+    point an error belongs to. With retry, OP_RETRY precedes every .op. The
+    deck quits at its end, since ngspice in batch mode otherwise reports an
+    empty netlist after a last .op that failed.
+    """
+    count = len(points)
+    lines = ["setplot const", f"let point_index = vector({count})"]
+    lines += [f"let probe{j} = vector({count})" for j in range(len(probes))]
+    for index, point in enumerate(points):
+        lines.append(f"echo hoptrim point {index} begin")
+        lines += [f"alterparam {name} = {value}" for name, value in point.params]
+        lines.append("reset")
+        if point.temp_c is not None:
+            lines.append(f"option temp = {point.temp_c:g}")
+        if retry:
+            lines.append(OP_RETRY)
+        lines += [OP_SOLVER, "op"]
+        lines += [f"let const.probe{j}[{index}] = {probe}" for j, probe in enumerate(probes)]
+        lines.append(f"echo hoptrim point {index} end")
+    lines += ["setplot const", "setscale point_index",
+              f"wrdata {POINTS_FILE} " + " ".join(f"probe{j}" for j in range(len(probes))),
+              "quit"]
+    return body.rstrip("\n") + "\n" + control(lines) + ".end\n"
+
+
+def failed_points(log_text, count):
+    """Indices of the points whose markers enclose an error or lack an end.
+
+    An error outside every point's markers fails the whole run.
+    """
+    failed = set()
+    begun = set()
+    ended = set()
+    current = None
+    for line in log_text.splitlines():
+        found = MARKER.search(line)
+        if found:
+            index, edge = int(found.group(1)), found.group(2)
+            if edge == "begin":
+                current = index
+                begun.add(index)
+            else:
+                ended.add(index)
+                current = None
+            continue
+        if FAILURE.search(line):
+            if current is None:
+                raise SpiceError(f"ngspice reported '{line.strip()}' outside any operating point")
+            failed.add(current)
+    failed |= {index for index in range(count) if index not in begun or index not in ended}
+    return sorted(failed)
+
+
+def _points_values(path, count, probes):
+    rows = read_table(path, 1 + probes)
+    if len(rows) != count:
+        raise SpiceError(f"{Path(path).name}: {len(rows)} rows, expected {count}")
+    return [tuple(row[1:]) for row in rows]
+
+
+def _run_points(simulator, folder, name, body, points, probes, retry):
+    job = Job(name, points_deck(body, points, probes, retry), (POINTS_FILE,))
+    report, _ = _execute(simulator, folder, job)
+    if not report.is_file():
+        raise SpiceError(f"{name}: ngspice wrote no log {report}")
+    failed = failed_points(report.read_text(errors="replace"), len(points))
+    values = _points_values(folder / POINTS_FILE, len(points), len(probes))
+    return values, failed
+
+
+def run_points(name, body, points, probes, folder):
+    """Values of the probes at every point, with one second attempt.
+
+    A point whose .op fails runs once more under OP_RETRY, in a deck of the
+    failed points alone. A point that fails twice fails the run. Every value
+    must be finite.
+    """
+    if not points or not probes:
+        raise SpiceError(f"{name}: no points or no probes")
+    kit_root()
+    os.environ["PDK"] = KIT
+    simulator = _simulator()
+    folder = Path(folder)
+    _prepare(folder)
+
+    values, failed = _run_points(simulator, folder, name, body, points, probes, False)
+    if failed:
+        again = [points[index] for index in failed]
+        second, still = _run_points(simulator, folder, f"{name}_retry", body, again, probes, True)
+        if still:
+            names = ", ".join(again[index].name for index in still)
+            raise SpiceError(f"{name}: the operating point failed twice at {names} "
+                             f"(log {folder / (name + '_retry.log')})")
+        for index, row in zip(failed, second):
+            values[index] = row
+
+    for point, row in zip(points, values):
+        if not all(math.isfinite(value) for value in row):
+            raise SpiceError(f"{name}: a value at {point.name} is not finite ({row})")
+    return OpResult(tuple(values), tuple(points[index].name for index in failed))
