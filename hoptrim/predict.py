@@ -229,9 +229,16 @@ def _drain(nmos, width, length, gate, drain, source, temp_c, what):
 
 @dataclass(frozen=True)
 class Shifts:
-    """Mismatch of one part: Q2's VBE, the pair's VBE step, both in volts."""
-    vbe2_v:  float = 0.0
-    delta_v: float = 0.0
+    """Errors of one part: Q2's VBE and the pair's VBE step in volts, and the
+    relative errors of the PTAT gain (1/R8), of NM17's current and of alpha."""
+    vbe2_v:     float = 0.0
+    delta_v:    float = 0.0
+    ptat_gain:  float = 0.0
+    ictat_gain: float = 0.0
+    alpha_gain: float = 0.0
+
+    def alpha(self, model):
+        return model.alpha * (1 + self.alpha_gain)
 
 
 NO_SHIFTS = Shifts()
@@ -242,6 +249,8 @@ def solve_point(model, fits, nmos, sheet, card, r, beta, temp_c, shifts=NO_SHIFT
     thermal = hbt.thermal_voltage(temp_k)
     r5, r8, r9, rc = (_resistance(value, sheet, card, temp_c)
                       for value in (model.r5_ohm, model.r8_ohm, model.r9_ohm, model.rc_ohm))
+    r8 = r8 / (1 + shifts.ptat_gain)
+    alpha = shifts.alpha(model)
 
     # Core currents and VBE2
     q2_unit_guess = 1e-6
@@ -278,7 +287,7 @@ def solve_point(model, fits, nmos, sheet, card, r, beta, temp_c, shifts=NO_SHIFT
         high = math.log(model.m_ratio * q7) - 1e-9
         low = high - 40.0
         inm18 = math.exp(brentq(excess, low, high, xtol=1e-12, maxiter=200))
-        return inm18, max(0.0, model.alpha * ictat - inm18)
+        return inm18, max(0.0, alpha * ictat - inm18)
 
     # NM17's current falls as its source rises, so a source above the fitted
     # body bias is evaluated at the edge while bracketing, which overstates the
@@ -294,7 +303,7 @@ def solve_point(model, fits, nmos, sheet, card, r, beta, temp_c, shifts=NO_SHIFT
         # NM17's cascode holds its drain near its gate, at vref
         drawn = _drain(nmos, model.nm17_w_um, model.nm17_l_um, source + gate_source,
                        source + gate_source, source, temp_c, "NM17")
-        return drawn - ictat
+        return drawn * (1 + shifts.ictat_gain) - ictat
 
     # Q7 carries beta ICTAT, which must stay inside the fitted currents
     currents = fits.currents("constant")
@@ -377,7 +386,7 @@ def predict_model(model, inputs, codes=(8, 4), temps_c=TEMPS_C, shifts=NO_SHIFTS
         raise PredictError(str(error)) from None
 
     return Prediction(str(design), model.status, inputs.corner, (mag, curv), points, box, first,
-                      found, crossover(points, model.alpha))
+                      found, crossover(points, shifts.alpha(model)))
 
 
 def predict(design, corner_name="tt", codes=(8, 4), fit_dir=None, limits=LIMITS,
