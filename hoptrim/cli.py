@@ -24,7 +24,7 @@ GENERATORS = {
 # Errors of the model steps that end the command with their one-line reason
 HANDLED = {"SpiceError", "FitError", "FitFileError", "CardError", "VbeError", "DeriveError",
            "PredictError", "MosError", "ReportError", "SizeError", "StudyError",
-           "CrossingsError"}
+           "CrossingsError", "TrimError"}
 
 
 def _layout(args):
@@ -150,6 +150,20 @@ def _crossings(args):
     print(f"hoptrim: wrote {path}, {len(results)} of {len(results)} runs have one operating point")
 
 
+def _trim(args):
+    from hoptrim import trim
+
+    picks, refused = trim.trim_file(args.readings, args.out, args.design, args.fits)
+    for pick in picks:
+        print(f"hoptrim: {pick.part}: codes {pick.mag},{pick.curv}, predicted "
+              f"{pick.predicted_27c_v:.6f} V at 27 C and {pick.predicted_tc_ppm:.2f} ppm/C")
+    print(f"hoptrim: wrote {args.out} with {len(picks)} parts")
+    for reason in refused:
+        print(f"hoptrim: {reason}", file=sys.stderr)
+    if refused:
+        raise trim.TrimError(f"{len(refused)} parts have no row in {args.out}")
+
+
 def _parser():
     parser = argparse.ArgumentParser(prog="hoptrim")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -215,6 +229,13 @@ def _parser():
     study_op.add_argument("--out", default="reports/study-op.md")
     study_op.add_argument("--fits", default="models/fit")
     study_op.set_defaults(run=_study_op)
+
+    trimmer = commands.add_parser("trim", help="pick trim codes from 27 C and 85 C readings")
+    trimmer.add_argument("readings", help="CSV of part,vref_27c_v,vref_85c_v at the reset code")
+    trimmer.add_argument("--design", default="designs/bandgap.toml")
+    trimmer.add_argument("--fits", default="models/fit")
+    trimmer.add_argument("--out", default="build/trim/table.csv")
+    trimmer.set_defaults(run=_trim)
 
     crossings = commands.add_parser("crossings", help="count the operating points with the loop opened")
     crossings.add_argument("-j", "--jobs", type=int, default=3)

@@ -99,6 +99,32 @@ def trim_sources(codes):
     return lines
 
 
+def coded_sources():
+    """Trim inputs driven from .param mag and .param curv, so alterparam moves them."""
+    lines = []
+    for prefix, name, bits in (("VTM", "mag", MAG_BITS), ("VTC", "curv", CURV_BITS)):
+        for bit in range(bits):
+            weight = 2 ** bit
+            lines.append(f"{prefix}{bit} {prefix[1:].lower()}{bit} 0 "
+                         f"{{vdd * (floor({name} / {weight}) - 2 * floor({name} / {2 * weight}))}}")
+    return lines
+
+
+def coded_bench(title, includes, codes=(8, 4)):
+    """A bench deck's circuit with coded trim inputs, 1 pF on vref and no analysis."""
+    mag, curv = codes
+    return "\n".join([
+        f"* {title}",
+        *(f'.include "{path}"' for path in includes),
+        f".param mag  = {mag}",
+        f".param curv = {curv}",
+        "VDD vdd 0 {vdd}",
+        *coded_sources(),
+        f"XDUT vdd 0 vref {' '.join(PORTS)} bandgap",
+        "CL vref 0 1p",
+    ]) + "\n"
+
+
 # ============================================================================
 # Benches under signoff
 # ============================================================================

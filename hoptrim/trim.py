@@ -181,8 +181,8 @@ def fit_errors(setting, readings):
             raise TrimError(_inseparable(smallest))
         errors = errors + numpy.linalg.solve(jacobian, residual) * (GAIN_STEP, CURVATURE_STEP)
         if abs(errors[0]) > GAIN_LIMIT or abs(errors[1]) > CURVATURE_LIMIT:
-            raise TrimError(f"the readings need a PTAT gain error of {errors[0]:+.3f} and an "
-                            f"alpha error of {errors[1]:+.3f}, beyond the model's reach of "
+            raise TrimError(f"the readings need a PTAT gain error of {errors[0]:+.3f} and a "
+                            f"curvature error of {errors[1]:+.3f}, beyond the model's reach of "
                             f"{GAIN_LIMIT} and {CURVATURE_LIMIT}")
     else:
         raise TrimError(f"the fit of the part's errors did not settle in {FIT_ITERATIONS} steps")
@@ -204,25 +204,39 @@ def _inseparable(smallest):
 # Code search
 # ============================================================================
 
-def search(setting, errors):
-    """The code pair of least predicted box TC with Vref at 27 C in the window.
+def in_window(vref_v, target, half_pct):
+    return abs(vref_v - target) <= target * half_pct / 100
+
+
+def choose(candidates, reset=RESET_CODES):
+    """The candidate (tc_ppm, mag, curv, ...) of least TC.
 
     Codes within TIE_PPM of the least go to the one nearest the reset code,
     then to the lower magnitude code, then to the lower curvature code.
     """
+    least = min(candidate[0] for candidate in candidates)
+    tied = [c for c in candidates if c[0] <= least + TIE_PPM]
+    return min(tied, key=lambda c: (abs(c[1] - reset[0]) + abs(c[2] - reset[1]), c[1], c[2]))
+
+
+def curvature_visible(setting, errors):
+    """Whether the curvature code moves either reading by the resolution."""
+    low = readings_of(setting, errors, (RESET_CODES[0], 0))
+    high = readings_of(setting, errors, (RESET_CODES[0], setting.model.curv_codes - 1))
+    return float(numpy.max(numpy.abs(high - low))) >= RESOLUTION_V
+
+
+def search(setting, errors):
+    """The code pair of least predicted box TC with Vref at 27 C in the window."""
     model = setting.model
     shifts = predict.Shifts(ptat_gain=errors[0], ictat_gain=errors[1])
-    limit_v = setting.target_v * setting.window_pct / 100
     candidates = []
     for mag in range(model.mag_codes):
         for curv in range(model.curv_codes):
             try:
                 at_27c = _vref(setting, (mag, curv), READING_TEMPS_C[0], shifts)
-            except predict.PredictError:
-                continue
-            if abs(at_27c - setting.target_v) > limit_v:
-                continue
-            try:
+                if not in_window(at_27c, setting.target_v, setting.window_pct):
+                    continue
                 curve = predict.predict_model(model, setting.inputs, (mag, curv),
                                               shifts=shifts)
             except predict.PredictError:
@@ -231,11 +245,7 @@ def search(setting, errors):
     if not candidates:
         raise TrimError(f"no code brings the predicted Vref at 27 C within "
                         f"{setting.window_pct:g} % of {setting.target_v:g} V")
-
-    least = min(tc for tc, *_ in candidates)
-    tied = [c for c in candidates if c[0] <= least + TIE_PPM]
-    reset_mag, reset_curv = RESET_CODES
-    return min(tied, key=lambda c: (abs(c[1] - reset_mag) + abs(c[2] - reset_curv), c[1], c[2]))
+    return choose(candidates)
 
 
 def trim_part(part, vref_27c_v, vref_85c_v, design=DESIGN, fit_dir=None, chosen=None):
@@ -250,6 +260,9 @@ def trim_part(part, vref_27c_v, vref_85c_v, design=DESIGN, fit_dir=None, chosen=
     chosen = chosen or setting(design, fit_dir)
     try:
         errors = fit_errors(chosen, (vref_27c_v, vref_85c_v))
+        if not curvature_visible(chosen, errors):
+            raise TrimError("the curvature code moves neither reading by "
+                            f"{RESOLUTION_V * 1e3:g} mV, so Q5 is off at both temperatures")
         tc, mag, curv, at_27c, curve = search(chosen, errors)
     except TrimError as error:
         raise TrimError(f"part {part}: {error}") from None
