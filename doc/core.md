@@ -186,3 +186,34 @@ The table compares the model with the stab bench's method at tt with 0 to 12 uni
 The model's unity-gain frequency lies 4 % to 16 % above the bench's, and its margins lie below the bench's, so the sizing errs on the side of margin. Without C1 the bench gave -20.7 degrees of phase margin at 2.88 MHz, which is the oscillation the first schematic showed.
 
 The stab bench (benches/stab.py with the deck benches/stab.sp) opens the netlist at NM10's gate as `hoptrim crossings` does, with the closed loop's DC point kept by a 0 V source from g to the gate. Middlebrook's double injection, a voltage through that source and then a current into the gate, gives the return ratio T from 1 Hz to 10 GHz. The bench prints pm_deg, gm_db, ugf_khz and dc_gain_db. It prints no margin, and fails, when T at 1 Hz is not near a positive real number (a loop of positive sense), when the gain never falls through unity or the phase never reaches -180 degrees, and when vref at the DC point lies more than 10 % from the design's target. doc/bandgap-datasheet.md gives its results at the five corners.
+
+## 11 Trim of a part
+
+A part is trimmed from two readings of Vref at the reset code (8, 4), at 27 C and at 85 C, as a tester takes them. `hoptrim trim` (hoptrim/trim.py) knows those two readings, the reset code and designs/bandgap.toml. It knows nothing of the part's corner or mismatch, so equal readings give equal codes at any corner.
+
+The part is the typical model of hoptrim/predict.py with two errors of its own. The table lists them.
+
+| error | how the model applies it | reference step |
+|---|---|---|
+| PTAT gain error | R8 divided by (1 + error), so Q1's current, the PTAT drop on R5 and R9 and NM17's gate move together | 1 % |
+| curvature error | NM17's drawn current multiplied by (1 + error), so ICTAT, alpha ICTAT, beta ICTAT, ICQ5 and T1 move together | 10 % |
+
+Architecture section 6 names the second error the curvature error. In this realization ICTAT and ICQ5 both return through R9 (review CR8), so the MOS corner and NM17's mismatch act on the whole compensation current. An error of alpha alone could not reach the corner parts. In the model, a part at ss_cold needed alpha 104 % low, which is below zero, and a part at ff_hot needed it 140 % high. The error of NM17's current reaches the same parts at -31 % and +50 %.
+
+The fit solves the two readings for the two errors by Newton steps, with the sensitivities taken over a tenth of each reference step. It stops when both readings agree within 0.1 uV, and fails after 30 steps or outside 20 % of gain error and 90 % of current error. The readings separate the errors only when the smallest singular value of the sensitivity matrix, in volts per reference step, is at least 0.1 mV, the measurement resolution of architecture section 2.4. The test is made at every step and again at the solution. The curvature code must then move one of the two readings by 0.1 mV between codes 0 and 7 at the reset magnitude code. A part whose Q5 is off at both temperatures fails there (review DR3).
+
+The model carries ICQ5 at every temperature. A part whose T1 lies below 27 C therefore has the curvature code in both readings and in its prediction (review CR11). In the committed design Q5 conducts at all temperatures at tt, 0.13 uA at 27 C in the model.
+
+The search predicts Vref at 27 C at all 128 code pairs. A pair counts when that prediction lies within the window around [target] vref_v of the design file. The window is the specification's 0.5 % (row vref_trimmed_mc) less the model's own error at 27 C, MODEL_ERROR_PCT of hoptrim/trim.py. For each pair in the window the search predicts the box TC from -40 C to 125 C in 5 C steps. It takes the least. Pairs within 0.01 ppm/C of the least count as tied, and the tie goes to the pair nearest the reset code in the sum of the two code distances, then to the lower magnitude code and then to the lower curvature code. A pair at which the model fails is left out.
+
+The command refuses a part, writes no row for it and exits non-zero, in the cases below. The other parts of the file still get their rows.
+
+| case | reason printed |
+|---|---|
+| the readings cannot separate the two errors | the smallest singular value in mV |
+| the fit needs an error outside its bounds, or does not settle | the errors it reached |
+| the curvature code moves neither reading | Q5 off at both temperatures |
+| no code pair brings the prediction at 27 C inside the window | the window and the target |
+| a missing or unreadable file, a wrong header or field count, a repeated or empty part name, a reading that is not a finite positive number | the file, line and field |
+
+The readings file is a CSV with the header `part,vref_27c_v,vref_85c_v`. The trim table is a CSV with one row per trimmed part, holding both readings, the two codes, the predicted Vref at 27 C, the predicted box TC, the predicted extrema and the two fitted errors. One part takes 1 s to 2.5 s on one core.
