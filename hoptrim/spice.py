@@ -184,10 +184,15 @@ def control(lines):
 
 @dataclass(frozen=True)
 class OpPoint:
-    """One operating point of a deck, with its .param values and temperature."""
+    """One operating point of a deck, with its .param values and temperature.
+
+    The after lines are control lines that run right after the point's .op in
+    each attempt, inside its markers, so their output in the log is the point's.
+    """
     name:   str
     params: tuple = ()
     temp_c: float = None
+    after:  tuple = ()
 
 
 @dataclass(frozen=True)
@@ -221,7 +226,7 @@ def points_deck(body, points, probes, retry=False):
             lines.append(f"option temp = {point.temp_c:g}")
         if retry:
             lines.append(OP_RETRY)
-        lines += [OP_SOLVER, "op"]
+        lines += [OP_SOLVER, "op", *point.after]
         lines += [f"let const.probe{j}[{index}] = {probe}" for j, probe in enumerate(probes)]
         lines.append(f"echo hoptrim point {index} end")
     lines += ["setplot const", "setscale point_index",

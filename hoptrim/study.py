@@ -32,7 +32,11 @@ SAMPLES    = 10
 
 RIGHT_STATE_PCT = 10.0
 
-ANSWER = "study.txt"
+PROBES = ("v(vref)",)
+AFTER  = ("rusage totiter",)
+
+# Names of the attempts, with 0 for a point that converged at neither
+ATTEMPTS = {1: "first", 2: "second"}
 
 # Notes that ngspice prints as each stage of OP_SOLVER ends well
 STAGES = (
@@ -62,7 +66,7 @@ class Point:
 @dataclass(frozen=True)
 class Record:
     name:        str
-    converged:   bool
+    attempt:     int
     vref_v:      object
     predicted_v: object
     seconds:     object
@@ -70,10 +74,16 @@ class Record:
     stage:       str = ""
     reason:      str = ""
 
+    @property
+    def converged(self):
+        return self.attempt in ATTEMPTS
+
 
 @dataclass(frozen=True)
 class Summary:
     points:        int
+    first:         int
+    second:        tuple
     converged:     int
     right:         int
     failures:      tuple
@@ -138,61 +148,65 @@ def mismatch_points(corners, samples=SAMPLES):
 # Deck
 # ============================================================================
 
-def deck(point, models, netlists=NETLISTS):
-    """One .op under OP_SOLVER, with no nodeset and no further option."""
+def body(point, models, netlists=NETLISTS):
+    """The point's circuit, with no nodeset, no solver option and no .control block."""
     sections = deck_parts.MISMATCH if point.seed is not None else point.corner.sections()
-    body = [f"* study-op point {point.name}"]
-    body += deck_parts.libraries(models, sections)
+    lines = [f"* study-op point {point.name}"]
+    lines += deck_parts.libraries(models, sections)
     if point.seed is not None:
-        body.append(f".option seed={point.seed}")
-    body += [f".temp {point.temp_c:g}", f".param vdd={point.vdd_v:g}"]
-    body += [f'.include "{path}"' for path in netlists]
-    body += [
+        lines.append(f".option seed={point.seed}")
+    lines += [f".temp {point.temp_c:g}", f".param vdd={point.vdd_v:g}"]
+    lines += [f'.include "{path}"' for path in netlists]
+    lines += [
         "VDD vdd 0 {vdd}",
         *deck_parts.trim_sources(point.codes),
         f"XDUT vdd 0 vref {' '.join(deck_parts.PORTS)} bandgap",
         "CL vref 0 1p",
     ]
-    control = [spice.OP_SOLVER, "op", f"print v(vref) > {ANSWER}",
-               f"rusage totiter traniter >> {ANSWER}"]
-    return "\n".join(body) + "\n" + spice.control(control) + ".end\n"
+    return "\n".join(lines) + "\n"
+
+
+def op_point(point):
+    return spice.OpPoint(point.name, after=AFTER)
+
+
+def deck(point, models, netlists=NETLISTS, retry=False):
+    """The deck of one attempt at the point, as spice.run_points writes it."""
+    return spice.points_deck(body(point, models, netlists), [op_point(point)], PROBES, retry)
 
 
 # ============================================================================
 # Output
 # ============================================================================
 
-VREF_LINE       = re.compile(r"^v\(vref\)\s*=\s*(\S+)\s*$")
 ITERATIONS_LINE = re.compile(r"^Total iterations\s*=\s*(\S+)\s*$")
 
 
-def read_answer(text):
-    """Vref and the total Newton iteration count from the deck's answer file."""
-    vrefs, counts = [], []
-    for number, line in enumerate(text.splitlines(), 1):
-        line = line.strip()
-        if not line:
-            continue
-        vref = VREF_LINE.match(line)
-        count = ITERATIONS_LINE.match(line)
-        if vref:
-            try:
-                vrefs.append(float(vref.group(1)))
-            except ValueError:
-                raise StudyError(f"line {number}: unparsed vref '{line}'") from None
-        elif count:
-            if not count.group(1).isdigit():
-                raise StudyError(f"line {number}: unparsed iteration count '{line}'")
-            counts.append(int(count.group(1)))
-        elif not line.startswith("Transient iterations"):
-            raise StudyError(f"line {number}: unparsed line '{line}'")
-    if len(vrefs) != 1:
-        raise StudyError(f"{len(vrefs)} vref lines, expected 1")
+def point_section(text):
+    """The log's lines between the begin and end markers of the deck's one point."""
+    lines = text.splitlines()
+    edges = [(number, found.group(1), found.group(2))
+             for number, found in enumerate(spice.MARKER.search(line) for line in lines)
+             if found]
+    if [(index, edge) for _, index, edge in edges] != [("0", "begin"), ("0", "end")]:
+        named = ", ".join(f"{index} {edge}" for _, index, edge in edges) or "none"
+        raise StudyError(f"point markers {named}, expected 0 begin and 0 end")
+    return lines[edges[0][0] + 1:edges[1][0]]
+
+
+def read_attempt(text):
+    """Total Newton iteration count and last reported stage of one attempt's log."""
+    lines = point_section(text)
+    counts = []
+    for line in lines:
+        found = ITERATIONS_LINE.match(line.strip())
+        if found:
+            if not found.group(1).isdigit():
+                raise StudyError(f"unparsed iteration count '{line.strip()}'")
+            counts.append(int(found.group(1)))
     if len(counts) != 1:
         raise StudyError(f"{len(counts)} iteration counts, expected 1")
-    if not math.isfinite(vrefs[0]):
-        raise StudyError(f"vref is {vrefs[0]}")
-    return vrefs[0], counts[0]
+    return counts[0], read_stage("\n".join(lines))
 
 
 def read_stage(text):
@@ -255,6 +269,8 @@ def summarize(records):
             if r.converged and gap_pct(r) is not None]
     return Summary(
         points        = len(records),
+        first         = sum(1 for r in records if r.attempt == 1),
+        second        = tuple(r.name for r in records if r.attempt == 2),
         converged     = sum(1 for r in records if r.converged),
         right         = sum(1 for _, s in states if s == "right"),
         failures      = tuple(r.name for r, s in states if s == "failed"),
@@ -313,28 +329,42 @@ def predictions(points, design=DESIGN, fit_dir=None, limits=LIMITS):
 # Runs
 # ============================================================================
 
-def _read_run(job, found):
-    answer = Path(found[ANSWER])
+def _attempt_logs(point, slot):
+    """Logs of the first and second attempt, as spice.run_points names them."""
+    return slot / f"{point.job}.log", slot / f"{point.job}_retry.log"
+
+
+def _read_log(path):
+    if not path.is_file():
+        raise StudyError(f"{path.name}: no log")
     try:
-        vref, iterations = read_answer(answer.read_text(errors="replace"))
+        return read_attempt(path.read_text(errors="replace"))
     except StudyError as error:
-        raise StudyError(f"{answer.name}: {error}") from None
-    log = answer.with_name(f"{job.name}.log")
-    text = log.read_text(errors="replace") if log.is_file() else ""
-    banner = answer.with_name(f"{job.name}.out")
+        raise StudyError(f"{path.name}: {error}") from None
+
+
+def run_point(point, text, slot):
+    """Attempt, vref, iterations, stage and reason of one point, and the ngspice version.
+
+    The iterations are summed over the attempts the point took, and the stage
+    is the one of the attempt that converged.
+    """
+    logs = _attempt_logs(point, slot)
+    banner = slot / f"{point.job}.out"
+
+    # A log left by an earlier study must not stand in for a run that wrote none
+    for path in (*logs, banner):
+        path.unlink(missing_ok=True)
+
+    try:
+        result = spice.run_points(point.job, text, [op_point(point)], PROBES, slot)
+        attempts = [_read_log(path) for path in logs[:2 if result.retried else 1]]
+    except (spice.SpiceError, StudyError) as error:
+        return (0, None, None, "", str(error)), ""
     version = ngspice_version(banner.read_text(errors="replace")) if banner.is_file() else ""
-    return vref, iterations, read_stage(text), version
-
-
-def run_point(job, slot):
-    start = time.perf_counter()
-    try:
-        vref, iterations, stage, version = spice.run([job], _read_run, folder=slot)[0]
-    except spice.SpiceError as error:
-        return (False, None, None, time.perf_counter() - start, "", str(error)), ""
-    except StudyError as error:
-        return (False, None, None, time.perf_counter() - start, "", str(error)), ""
-    return (True, vref, iterations, time.perf_counter() - start, stage, ""), version
+    attempt = len(attempts)
+    iterations = sum(count for count, _ in attempts)
+    return (attempt, result.values[0][0], iterations, attempts[-1][1], ""), version
 
 
 def run(points, workers=3, folder=FOLDER, fit_dir=None,
@@ -354,28 +384,30 @@ def run(points, workers=3, folder=FOLDER, fit_dir=None,
         slots.put(folder / f"slot{index}")
 
     def task(point):
-        job = spice.Job(point.job, deck(point, models, netlists), (ANSWER,))
+        text = body(point, models, netlists)
         slot = slots.get()
+        start = time.perf_counter()
         try:
-            result = run_point(job, slot)
+            outcome, version = run_point(point, text, slot)
         finally:
+            seconds_taken = time.perf_counter() - start
             slots.put(slot)
         if progress:
-            progress(point, result[0])
-        return result
+            progress(point, outcome)
+        return outcome, seconds_taken, version
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = list(pool.map(task, points))
 
     records = []
-    for point, ((converged, vref, iterations, seconds_taken, stage, reason), _) in \
+    for point, ((attempt, vref, iterations, stage, reason), seconds_taken, _) in \
             zip(points, results):
         predicted, why = expected[point.name]
-        if converged and predicted is None:
+        if attempt in ATTEMPTS and predicted is None:
             reason = f"no prediction: {why}"
-        records.append(Record(point.name, converged, vref, predicted, seconds_taken,
+        records.append(Record(point.name, attempt, vref, predicted, seconds_taken,
                               iterations, stage, reason))
-    versions = sorted({version for _, version in results if version})
+    versions = sorted({version for _, _, version in results if version})
     return records, ", ".join(versions)
 
 
@@ -405,7 +437,7 @@ def _gap(record):
 def _rows(records):
     rows = []
     for record in records:
-        rows.append([record.name, "yes" if record.converged else "no",
+        rows.append([record.name, ATTEMPTS.get(record.attempt, "none"),
                      _figure(record.vref_v, ".5f"), _figure(record.predicted_v, ".5f"),
                      _gap(record), state(record), _figure(record.seconds, ".1f"),
                      _figure(record.iterations, "d"), record.stage,
@@ -419,6 +451,8 @@ def summary_rows(summary):
 
     return [
         ["points", summary.points],
+        ["converged at the first attempt", summary.first],
+        ["converged only at the second attempt", len(summary.second)],
         ["converged", summary.converged],
         ["in the right state", summary.right],
         ["failures", len(summary.failures)],
@@ -448,9 +482,20 @@ def render(records, mismatch_from, command, commit, date, version, workers):
         "",
         f"Every figure below comes from one run of `{command}` at commit {commit} on {date}, "
         f"with ngspice {version or '(version not read)'} on {workers} workers. Each point is "
-        "one ngspice deck with one .op on build/netlist/bandgap.spice and its two cells. The "
-        f"deck's .control block runs `{spice.OP_SOLVER}` before `op`, as "
-        "hoptrim.spice.OP_SOLVER gives it, and has no nodeset and no further option.",
+        "one ngspice deck with one .op on build/netlist/bandgap.spice and its two cells, "
+        "written and run by hoptrim.spice.run_points. The deck's .control block reloads the "
+        f"circuit with `reset` and runs `{spice.OP_SOLVER}` before `op`, as "
+        "hoptrim.spice.OP_SOLVER gives it. The deck has no nodeset and no further option.",
+        "",
+        "A point whose first attempt fails runs once more in a second deck. The second deck is "
+        f"the first with the line `{spice.OP_RETRY}` before OP_SOLVER, as "
+        "hoptrim.spice.OP_RETRY gives it. This option sets the starting factor by which "
+        "dynamic gmin stepping lowers gmin, so the second attempt is a changed sequence of "
+        "gmin steps. It is not a changed circuit. The netlist, the model sections, the seed "
+        "and every other option stay as they were. A point converges when its first attempt "
+        "converges or when its second does, and it fails when both fail. The first "
+        "attempt's failures remain counted in the summary, as the points that converged only "
+        "at the second attempt, and the tables give each of them the attempt second.",
         "",
         "The corner points are the five corners of signoff/bandgap.limits.toml, each with its "
         "process and its res, cap and hbt sections, at -40, 27 and 125 C and at 2.7, 3.3 and "
@@ -459,13 +504,16 @@ def render(records, mismatch_from, command, commit, date, version, workers):
         "mos_tt_mismatch, res_typ_mismatch, cap_typ_mismatch and hbt_typ_mismatch sections, "
         "where sample k runs with `.option seed=k+1`.",
         "",
-        "A point converged when ngspice printed one finite vref and its iteration count and "
-        "reported no error. The iteration count is the line 'Total iterations' that "
-        "`rusage totiter` prints after the .op, the Newton iterations of the run summed over "
-        "every stage of OP_SOLVER. Every run is bounded by counts, which are ngspice's "
-        "default iteration limits for each Newton solve and each gmin stepping stage, since "
-        "OP_SOLVER leaves source stepping and the transient fallback off. The "
-        "time is the wall time of the whole ngspice run, netlist reading included.",
+        "An attempt converged when ngspice reported no error between the point's echoed "
+        "markers in the attempt's log and wrote one finite vref, and the log holds the "
+        "attempt's iteration count. The iteration count is the line 'Total iterations' that "
+        "`rusage totiter` prints after each attempt's .op, the Newton iterations of that "
+        "ngspice run summed over every stage of OP_SOLVER. For a point that took the second "
+        "attempt it is the sum over both attempts. Every run is bounded by counts, which are "
+        "ngspice's default iteration limits for each Newton solve and each gmin stepping "
+        "stage, since OP_SOLVER leaves source stepping and the transient fallback off, and a "
+        "point runs at most twice. The time is the wall time of the point's one or two "
+        "ngspice runs, netlist reading included.",
         "",
         f"A converged point is in the right state when vref lies within {RIGHT_STATE_PCT:g} % "
         "of the prediction of hoptrim.predict for designs/bandgap.toml at the point's corner, "
@@ -476,12 +524,17 @@ def render(records, mismatch_from, command, commit, date, version, workers):
         "",
         "## 2 Summary",
         "",
-        "The table gives the count over all points. The study passes only with no failure, no "
-        "wrong state and no point without a prediction.",
+        "The table gives the count over all points. A point that converged only at the "
+        "second attempt failed its first. The study passes only with no failure, no wrong "
+        "state and no point without a prediction.",
         "",
     ]
     lines += _table(["figure", "value"], summary_rows(summary))
     lines += [
+        "",
+        "The points that converged only at the second attempt are listed below.",
+        "",
+        _named(summary.second),
         "",
         "The points that failed to converge are listed below.",
         "",
@@ -496,11 +549,12 @@ def render(records, mismatch_from, command, commit, date, version, workers):
         _named(summary.unpredicted),
         "",
     ]
-    header = ["point", "converged", "vref (V)", "predicted (V)", "gap (%)", "state", "time (s)",
+    header = ["point", "attempt", "vref (V)", "predicted (V)", "gap (%)", "state", "time (s)",
               "iterations", "stage", "reason"]
     lines += ["## 3 Corner points", "",
-              "The table gives every corner point. The stage is the last step of OP_SOLVER "
-              "that ngspice reported as successful.", ""]
+              "The table gives every corner point. The attempt is the one that converged, "
+              "first or second, or none when both failed. The stage is the last step of "
+              "OP_SOLVER that ngspice reported as successful in that attempt.", ""]
     lines += _table(header, _rows(corner_records))
     lines += ["", "## 4 Mismatch points", "",
               "The table gives every mismatch sample in the same form.", ""]

@@ -6,16 +6,16 @@ import pytest
 
 from hoptrim import deck as deck_parts
 from hoptrim import design as design_file
-from hoptrim import netlist, study
+from hoptrim import netlist, spice, study
 from hoptrim.design import ROOT
 from hoptrim.study import Record, StudyError
 
 from cases import study_cases
 
 
-
-def _record(name, vref=1.2, predicted=1.2, converged=True, seconds=1.0, iterations=300):
-    return Record(name, converged, vref if converged else None, predicted,
+def _record(name, vref=1.2, predicted=1.2, attempt=1, seconds=1.0, iterations=300):
+    converged = attempt in study.ATTEMPTS
+    return Record(name, attempt, vref if converged else None, predicted,
                   seconds, iterations if converged else None)
 
 
@@ -39,8 +39,8 @@ def test_a_state_without_a_prediction_cannot_be_judged():
 
 
 def test_a_failed_point_is_failed_whatever_its_prediction():
-    assert study.state(_record("a", converged=False)) == "failed"
-    assert study.state(_record("b", converged=False, predicted=None)) == "failed"
+    assert study.state(_record("a", attempt=0)) == "failed"
+    assert study.state(_record("b", attempt=0, predicted=None)) == "failed"
 
 
 def test_a_converged_point_without_a_prediction_is_named_so():
@@ -56,7 +56,7 @@ def test_the_summary_counts_and_names_each_kind_of_point():
         _record("right one"),
         _record("right two", vref=1.25),
         _record("wrong", vref=0.1),
-        _record("failed", converged=False),
+        _record("failed", attempt=0),
         _record("unjudged", predicted=None),
     ]
     summary = study.summarize(records)
@@ -67,12 +67,27 @@ def test_the_summary_counts_and_names_each_kind_of_point():
     assert not summary.passed
 
 
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_a_point_converged_at_the_second_attempt_counts_as_converged_and_is_named(order):
+    three = [_record("first"), _record("rescued", attempt=2), _record("failed", attempt=0)]
+    summary = study.summarize([three[index] for index in order])
+    assert (summary.first, summary.second, summary.converged) == (1, ("rescued",), 2)
+    assert summary.failures == ("failed",)
+    assert not summary.passed
+
+
+def test_points_converged_at_either_attempt_pass():
+    summary = study.summarize([_record("a", attempt=2), _record("b")])
+    assert summary.passed
+    assert (summary.first, summary.second) == (1, ("a",))
+
+
 def test_only_right_states_pass():
     assert study.summarize([_record("a"), _record("b", vref=1.3)]).passed
 
 
 @pytest.mark.parametrize("records", [
-    [_record("a"), _record("b", converged=False)],
+    [_record("a"), _record("b", attempt=0)],
     [_record("a"), _record("b", vref=1.33)],
     [_record("a"), _record("b", predicted=None)],
     [],
@@ -102,14 +117,14 @@ def test_the_largest_gap_is_found_in_either_order_and_either_sense(order):
 
 def test_a_failed_point_keeps_its_time_but_has_no_iterations():
     summary = study.summarize([_record("a", iterations=400),
-                               _record("stuck", converged=False, seconds=300.0)])
+                               _record("stuck", attempt=0, seconds=300.0)])
     assert summary.worst_s == (300.0, "stuck")
     assert summary.worst_iter == (400, "a")
 
 
 def test_a_reason_names_its_log_from_the_project_root():
     reason = f"p: ngspice exited 1 (log {ROOT}/build/run/study-op/slot0/worker0/p.log)"
-    record = Record("p", False, None, 1.2, 20.0, None, "", reason)
+    record = Record("p", 0, None, 1.2, 20.0, None, "", reason)
     row = study._rows([record])[0]
     assert row[-1] == "p: ngspice exited 1 (log build/run/study-op/slot0/worker0/p.log)"
 
@@ -118,14 +133,19 @@ def test_a_reason_names_its_log_from_the_project_root():
 # ngspice output
 # ============================================================================
 
-def test_a_good_answer_gives_vref_and_iterations():
-    assert study.read_answer(study_cases.ANSWER) == (pytest.approx(1.173828), 569)
+@pytest.mark.parametrize("log, answer", [
+    (study_cases.FIRST_LOG, (351, "gmin")),
+    (study_cases.FAILED_LOG, (2916, "unreported")),
+    (study_cases.RETRY_LOG, (246, "gmin")),
+])
+def test_an_attempt_log_gives_its_iterations_and_stage(log, answer):
+    assert study.read_attempt(log) == answer
 
 
-@pytest.mark.parametrize("case", sorted(study_cases.GARBLED))
-def test_a_garbled_answer_is_refused(case):
+@pytest.mark.parametrize("case", sorted(study_cases.GARBLED_LOGS))
+def test_a_garbled_attempt_log_is_refused(case):
     with pytest.raises(StudyError):
-        study.read_answer(study_cases.GARBLED[case])
+        study.read_attempt(study_cases.GARBLED_LOGS[case])
 
 
 @pytest.mark.parametrize("log, stage", [
@@ -168,6 +188,179 @@ def test_a_mismatch_deck_reads_the_mismatch_sections_and_its_seed():
     assert "nodeset" not in text and text.count(".option") == 1
 
 
+def test_only_the_second_attempt_changes_the_gmin_factor():
+    point = study.corner_points(study.read_corners())[0]
+    first = study.deck(point, "/models")
+    second = study.deck(point, "/models", retry=True)
+    assert spice.OP_RETRY not in first
+    assert second.replace(spice.OP_RETRY + "\n", "") == first
+    assert f"{spice.OP_RETRY}\n{spice.OP_SOLVER}\nop\nrusage totiter\n" in second
+
+
+def test_each_attempt_counts_its_iterations_inside_the_point_markers():
+    point = study.corner_points(study.read_corners())[0]
+    text = study.deck(point, "/models")
+    inside = text.split("hoptrim point 0 begin\n")[1].split("echo hoptrim point 0 end")[0]
+    assert inside.index("\nop\n") < inside.index("rusage totiter")
+
+
+# ============================================================================
+# Second attempt
+# ============================================================================
+
+CONVERGED = (study_cases.FIRST_LOG, study_cases.POINTS)
+FAILED    = (study_cases.FAILED_LOG, study_cases.FAILED_POINTS)
+RESCUED   = (study_cases.RETRY_LOG, study_cases.POINTS)
+
+
+class FakeNgspice:
+    """Writes the given log and point file of each deck in place of an ngspice run."""
+
+    def __init__(self, answers):
+        self.answers = answers
+        self.decks = {}
+
+    def __call__(self, simulator, folder, job):
+        log, points = self.answers[job.name]
+        self.decks[job.name] = job.deck
+        (folder / f"{job.name}.out").write_text(study_cases.BANNER)
+        report = folder / f"{job.name}.log"
+        report.write_text(log)
+        (folder / spice.POINTS_FILE).write_text(points)
+        return report, log
+
+
+def _points(*names):
+    points = study.corner_points(study.read_corners())
+    return [next(point for point in points if point.name == name) for name in names]
+
+
+def _stand_ins(folder):
+    netlists = []
+    for cell in ("npn_array", "rstring", "bandgap"):
+        path = folder / f"{cell}.spice"
+        path.write_text("* not read by the fake ngspice\n")
+        netlists.append(path)
+    return netlists
+
+
+def _fake_run(monkeypatch, tmp_path, points, answers):
+    fake = FakeNgspice({f"{point.job}{suffix}": answer
+                        for point, (first, second) in zip(points, answers)
+                        for suffix, answer in (("", first), ("_retry", second))})
+    monkeypatch.setattr(spice, "_simulator", lambda: None)
+    monkeypatch.setattr(spice, "_execute", fake)
+    records, version = study.run(points, workers=1, folder=tmp_path / "run",
+                                 netlists=_stand_ins(tmp_path))
+    return records, version, fake
+
+
+def test_a_point_converged_at_the_first_attempt_runs_once(tmp_path, monkeypatch):
+    point = _points("tt 27 C 3.3 V 8,4")
+    records, version, fake = _fake_run(monkeypatch, tmp_path, point, [(CONVERGED, None)])
+    record = records[0]
+    assert (record.attempt, record.iterations, record.stage) == (1, 351, "gmin")
+    assert record.vref_v == pytest.approx(1.17059077)
+    assert list(fake.decks) == [point[0].job]
+    assert version == "45"
+
+
+def test_a_point_rescued_by_the_second_attempt_converges_and_is_listed_so(tmp_path,
+                                                                           monkeypatch):
+    point = _points("tt 27 C 3.3 V 8,4")
+    records, _, fake = _fake_run(monkeypatch, tmp_path, point, [(FAILED, RESCUED)])
+    record = records[0]
+    assert (record.attempt, record.iterations, record.stage) == (2, 2916 + 246, "gmin")
+    assert record.converged and study.state(record) == "right"
+    assert spice.OP_RETRY in fake.decks[f"{point[0].job}_retry"]
+
+    text, summary = study.render(records, 1, "hoptrim study-op", "0000000", "today", "45", 1)
+    assert summary.passed
+    assert "| converged at the first attempt | 0 |" in text
+    assert "| converged only at the second attempt | 1 |" in text
+    assert "| failures | 0 |" in text
+    assert "second attempt are listed below.\n\ntt 27 C 3.3 V 8,4\n" in text
+    assert "| tt 27 C 3.3 V 8,4 | second | 1.17059 |" in text
+    assert "not a changed circuit" in text
+
+
+def test_a_point_that_fails_twice_is_a_failure(tmp_path, monkeypatch):
+    point = _points("tt 27 C 3.3 V 8,4")
+    records, _, _ = _fake_run(monkeypatch, tmp_path, point, [(FAILED, FAILED)])
+    record = records[0]
+    assert (record.attempt, record.vref_v, record.iterations) == (0, None, None)
+    assert "failed twice" in record.reason
+    summary = study.summarize(records)
+    assert summary.failures == ("tt 27 C 3.3 V 8,4",) and not summary.passed
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_a_rescued_point_and_a_point_failed_twice_keep_their_own_results(tmp_path, monkeypatch,
+                                                                         order):
+    points = _points("tt 27 C 3.3 V 8,4", "tt 27 C 2.7 V 8,4")
+    answers = [(FAILED, RESCUED), (FAILED, FAILED)]
+    records, _, _ = _fake_run(monkeypatch, tmp_path, [points[index] for index in order],
+                              [answers[index] for index in order])
+    found = {record.name: record.attempt for record in records}
+    assert found == {"tt 27 C 3.3 V 8,4": 2, "tt 27 C 2.7 V 8,4": 0}
+    assert [record.name for record in records] == [points[index].name for index in order]
+    summary = study.summarize(records)
+    assert (summary.first, summary.second) == (0, ("tt 27 C 3.3 V 8,4",))
+    assert summary.failures == ("tt 27 C 2.7 V 8,4",)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_a_point_converged_at_the_first_attempt_and_a_rescued_one_are_told_apart(
+        tmp_path, monkeypatch, order):
+    points = _points("tt 27 C 3.3 V 8,4", "tt 27 C 2.7 V 8,4")
+    answers = [(CONVERGED, None), (FAILED, RESCUED)]
+    records, _, _ = _fake_run(monkeypatch, tmp_path, [points[index] for index in order],
+                              [answers[index] for index in order])
+    found = {record.name: (record.attempt, record.iterations) for record in records}
+    assert found == {"tt 27 C 3.3 V 8,4": (1, 351), "tt 27 C 2.7 V 8,4": (2, 2916 + 246)}
+    summary = study.summarize(records)
+    assert (summary.first, summary.second, summary.passed) == (1, ("tt 27 C 2.7 V 8,4",), True)
+
+
+@pytest.mark.parametrize("case", sorted(study_cases.GARBLED_LOGS))
+def test_a_garbled_log_fails_the_point(tmp_path, monkeypatch, case):
+    garbled = (study_cases.GARBLED_LOGS[case], study_cases.POINTS)
+    records, _, _ = _fake_run(monkeypatch, tmp_path, _points("tt 27 C 3.3 V 8,4"),
+                              [(garbled, garbled)])
+    assert study.state(records[0]) == "failed"
+    assert records[0].reason
+
+
+@pytest.mark.parametrize("case", sorted(study_cases.GARBLED_POINTS))
+def test_a_garbled_point_file_fails_the_point(tmp_path, monkeypatch, case):
+    garbled = (study_cases.FIRST_LOG, study_cases.GARBLED_POINTS[case])
+    records, _, _ = _fake_run(monkeypatch, tmp_path, _points("tt 27 C 3.3 V 8,4"),
+                              [(garbled, garbled)])
+    assert study.state(records[0]) == "failed"
+    assert records[0].reason
+
+
+def test_a_log_left_by_an_earlier_run_does_not_stand_in_for_a_missing_one(tmp_path,
+                                                                            monkeypatch):
+    point = _points("tt 27 C 3.3 V 8,4")
+    slot = tmp_path / "run" / "slot0"
+    slot.mkdir(parents=True)
+    (slot / f"{point[0].job}_retry.log").write_text(study_cases.RETRY_LOG)
+
+    def no_retry_log(simulator, folder, job):
+        if job.name.endswith("_retry"):
+            (folder / spice.POINTS_FILE).write_text(study_cases.POINTS)
+            return folder / f"{job.name}.log", ""
+        return fake(simulator, folder, job)
+
+    fake = FakeNgspice({point[0].job: FAILED})
+    monkeypatch.setattr(spice, "_simulator", lambda: None)
+    monkeypatch.setattr(spice, "_execute", no_retry_log)
+    records, _ = study.run(point, workers=1, folder=tmp_path / "run",
+                           netlists=_stand_ins(tmp_path))
+    assert study.state(records[0]) == "failed"
+
+
 # ============================================================================
 # ngspice
 # ============================================================================
@@ -183,7 +376,7 @@ def test_one_point_at_tt_converges_in_the_right_state(tmp_path):
     records, version = study.run([point], workers=1, folder=tmp_path / "run",
                                  netlists=_netlists(tmp_path / "netlist"))
     record = records[0]
-    assert record.converged, record.reason
+    assert record.attempt == 1, record.reason
     assert study.state(record) == "right"
     assert record.iterations > 0
     assert version.startswith("45")
