@@ -170,3 +170,12 @@ def test_a_point_that_fails_twice_fails_the_run(tmp_path, monkeypatch):
 def test_a_deck_without_points_is_refused(tmp_path):
     with pytest.raises(spice.SpiceError, match="no points"):
         spice.run_points("diode", DIODE_POINTS, (), ("v(b)",), tmp_path)
+
+
+def test_lines_after_a_point_run_inside_its_markers(tmp_path):
+    points = (spice.OpPoint("1 uA", (("bias", "1u"),), 27.0, after=("echo after the op",)),)
+    spice.run_points("diode", DIODE_POINTS, points, ("v(b)",), tmp_path)
+    log = (tmp_path / "diode.log").read_text().splitlines()
+    begin, after, end = (log.index(line) for line in
+                         ("hoptrim point 0 begin", "after the op", "hoptrim point 0 end"))
+    assert begin < after < end

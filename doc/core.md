@@ -145,7 +145,9 @@ Every cut that was tried made both failing points converge. The cuts were self-h
 | OP_SOLVER | 1660 | 8 |
 | OP_SOLVER with option gminfactor=3 | 1660 | 5, none of them among the 8 |
 
-No point failed under both step sequences, so a bounded second attempt with the other gmin factor would have removed every failure of these counts. It is not built. ngspice's control language gives no clean test of a failed op, since the failed op still makes a plot, and whether signoff would take a run whose log holds the first attempt's error line was not tried. The turning point also suggests a circuit cause. On the shunt-loaded path the follower carries current while the core is off, and a start-up that watched the core's own branch current might remove the off branch. That was not tried either.
+No point failed under both step sequences. The benches and the study that hoptrim drives therefore give a failed point one bounded second attempt, OP_RETRY of hoptrim/spice.py, which is OP_SOLVER after `option gminfactor=3`. hoptrim.spice.run_points echoes a marker before and after each point's .op, so the ngspice log tells which point an error line belongs to, and the failed op's leftover plot is never read. The failed points run once more in a second deck of their own, with the same netlist, sections and seed. A point that fails twice fails the run, and each run prints the points that took the second attempt. The second attempt changes the sequence of gmin steps and not the circuit. The convergence study at b18de4f converged at 275 of 275 points, one of them (ss_cold, 27 C, 2.7 V, codes 8 and 4) only at the second attempt (reports/study-op.md). The plain decks that signoff runs directly (op, startup and stab) keep one attempt, since signoff voids a run whose log holds an error line.
+
+The turning point also suggests a circuit cause. On the shunt-loaded path the follower carries current while the core is off, and a start-up that watched the core's own branch current might remove the off branch. That was not tried.
 
 A .dc sweep of temperature solves a fresh operating point at its first point, and in the runs of this netlist it failed there at fs_cold_high and in some samples where a fresh .op at the same temperature converged. The tc and model benches therefore run one fresh .op per temperature.
 
