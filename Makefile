@@ -68,6 +68,11 @@ report: | $(INSTALLED)
 study-op: $(NETLISTS) | $(INSTALLED)
 	$(PYTHON) -m hoptrim study-op -j $(JOBS)
 
+# Trim picks against a brute-force search in ngspice, run by hand and not in CI
+.PHONY: trim-check
+trim-check: $(NETLISTS) | $(INSTALLED)
+	$(PYTHON) -m hoptrim trim-check -j $(JOBS)
+
 # Remake every fit and the derivation from the kit and hold them to the committed files
 model-check: | $(INSTALLED)
 	$(PYTHON) -m hoptrim fit --check -j $(JOBS)

@@ -24,7 +24,7 @@ GENERATORS = {
 # Errors of the model steps that end the command with their one-line reason
 HANDLED = {"SpiceError", "FitError", "FitFileError", "CardError", "VbeError", "DeriveError",
            "PredictError", "MosError", "ReportError", "SizeError", "StudyError",
-           "CrossingsError", "TrimError"}
+           "CrossingsError", "TrimError", "TrimCheckError"}
 
 
 def _layout(args):
@@ -164,6 +164,25 @@ def _trim(args):
         raise trim.TrimError(f"{len(refused)} parts have no row in {args.out}")
 
 
+def _trim_check(args):
+    from hoptrim import trim_check
+
+    command = f"hoptrim trim-check -j {args.jobs}" + (
+        "" if Path(args.out) == Path("reports/trim.md") else f" --out {args.out}") + (
+        " --window-only" if args.window_only else "")
+
+    def progress(name, seconds):
+        print(f"hoptrim: {name}: {seconds:.0f} s", flush=True)
+
+    path, misses = trim_check.write(args.out, args.jobs, command=command, progress=progress,
+                                    every_code=not args.window_only)
+    print(f"hoptrim: wrote {path}")
+    for miss in misses:
+        print(f"hoptrim: {miss}", file=sys.stderr)
+    if misses:
+        raise trim_check.TrimCheckError(f"{len(misses)} listed misses in {path}")
+
+
 def _parser():
     parser = argparse.ArgumentParser(prog="hoptrim")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -236,6 +255,13 @@ def _parser():
     trimmer.add_argument("--fits", default="models/fit")
     trimmer.add_argument("--out", default="build/trim/table.csv")
     trimmer.set_defaults(run=_trim)
+
+    checker = commands.add_parser("trim-check", help="hold the trim's picks to a brute-force search")
+    checker.add_argument("-j", "--jobs", type=int, default=1)
+    checker.add_argument("--out", default="reports/trim.md")
+    checker.add_argument("--window-only", action="store_true",
+                         help="sweep the temperatures only in the window and at the pick")
+    checker.set_defaults(run=_trim_check)
 
     crossings = commands.add_parser("crossings", help="count the operating points with the loop opened")
     crossings.add_argument("-j", "--jobs", type=int, default=3)
