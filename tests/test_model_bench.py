@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_model_bench.py    Own arithmetic of the model and tc benches
+# test_model_bench.py    Own arithmetic of the model bench
 # ----------------------------------------------------------------------------
 
 import importlib.util
@@ -23,7 +23,6 @@ def _load(name):
 
 
 model = _load("model")
-tc_post = _load("tc_post")
 
 
 def _wrdata(path, temps, values):
@@ -171,45 +170,6 @@ def test_the_command_prints_both_figures(signoff_run, monkeypatch, capsys):
 
 
 # ============================================================================
-# tc bench post-processing
-# ============================================================================
-
-def test_tc_post_gives_the_box_tc_of_a_straight_line(tmp_path):
-    # 1.65 mV / (1.200825 V x 165 K) = 8.3276 ppm/K, and no extremum
-    _sweeps(tmp_path, tc_post.SWEEPS)
-    lines = tc_post.figures(*tc_post.read_curve(tmp_path))
-    assert lines[0].startswith("tc_ppm = ")
-    assert float(lines[0].split("=")[1]) == pytest.approx(8.3276, abs=1e-4)
-    assert lines[1:] == ["extrema = 0"]
-
-
-def test_tc_post_names_each_extremum(tmp_path):
-    values = {t: 1.2 + 1e-6 * (t - 40) ** 2 for t in GRID}
-    _sweeps(tmp_path, tc_post.SWEEPS, values)
-    lines = tc_post.figures(*tc_post.read_curve(tmp_path))
-    assert lines[1:] == ["extrema = 1", "extremum1_c = 40", "extremum 1 is a min of 1.200000 V"]
-
-
-@pytest.mark.parametrize("damage, words", [
-    (lambda path: path.unlink(), "ngspice wrote no output"),
-    (lambda path: path.write_text("no data\n"), "unparsed line"),
-    (lambda path: path.write_text(" 3.0e+01 1.2 1.2\n"), "3 fields, expected 2"),
-])
-def test_tc_post_fails_on_damaged_output(tmp_path, damage, words):
-    _sweeps(tmp_path, tc_post.SWEEPS)
-    damage(tmp_path / tc_post.SWEEPS[1])
-    with pytest.raises(tc_post.PostError, match=words):
-        tc_post.read_curve(tmp_path)
-
-
-def test_tc_post_exits_non_zero_in_one_line(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert tc_post.main() == 1
-    error = capsys.readouterr().err
-    assert error.startswith("tc_post: ") and error.count("\n") == 1
-
-
-# ============================================================================
 # Operating-point procedure
 # ============================================================================
 
@@ -229,7 +189,7 @@ def _solver_before_each_analysis(lines):
     return True
 
 
-@pytest.mark.parametrize("name", ["op.sp", "tc.sp"])
+@pytest.mark.parametrize("name", ["op.sp"])
 def test_each_plain_deck_runs_the_shared_operating_point_procedure(name):
     lines = [line.strip() for line in (ROOT / "benches" / name).read_text().splitlines()]
     assert _solver_before_each_analysis(lines)
