@@ -14,11 +14,7 @@ DESIGN    = ROOT / "designs" / "bandgap.toml"
 CODES     = (8, 4)
 TEMPS_C   = tuple(float(t) for t in range(-40, 130, 5))
 
-# Two runs of temperature points outward from 27 C, each written to its own file
-SWEEPS = (
-    ("model_cold.txt", 25, -40, -5),
-    ("model_hot.txt",  30, 125,  5),
-)
+PROBES    = ("v(vref)",)
 
 
 class BenchError(Exception):
@@ -26,78 +22,31 @@ class BenchError(Exception):
 
 
 # ============================================================================
-# Deck
+# Simulated curve
 # ============================================================================
 
-def temperature_points(temps, vrefs, count):
-    """One fresh .op per temperature of the const vector temps, Vref into vrefs.
+def points(codes=CODES, temps_c=TEMPS_C):
+    """One fresh .op per temperature at the codes.
 
     A .dc sweep of temp failed at its first point at fs_cold_high and in some
     samples, where a fresh .op at the same temperature converged.
     """
-    return [
-        "let point = 0",
-        f"while point lt {count}",
-        f"  let temp_c = const.{temps}[point]",
-        "  reset",
-        "  option temp = $&temp_c",
-        f"  {spice.OP_SOLVER}",
-        "  op",
-        f"  let const.{vrefs}[point] = v(vref)",
-        "  let point = point + 1",
-        "end",
-    ]
+    mag, curv = codes
+    return [spice.OpPoint(f"{temp:g} C", (("mag", mag), ("curv", curv)), temp)
+            for temp in temps_c]
 
 
-def deck(header, netlist, codes=CODES):
-    body = [
-        f"* model bench, Vref over temperature at codes {codes[0]},{codes[1]}",
-        f'.include "{header}"',
-        f'.include "{netlist}"',
-        "VDD vdd 0 {vdd}",
-        *deck_parts.trim_sources(codes),
-        f"XDUT vdd 0 vref {' '.join(deck_parts.PORTS)} bandgap",
-        "CL vref 0 1p",
-    ]
-    control = ["setplot const"]
-    for index, (_, start, stop, step) in enumerate(SWEEPS):
-        count = int(round((stop - start) / step)) + 1
-        control += [f"let temps{index} = {start} + {step} * vector({count})", f"let vrefs{index} = vector({count})"]
-    for index, (_, start, stop, step) in enumerate(SWEEPS):
-        count = int(round((stop - start) / step)) + 1
-        control += temperature_points(f"temps{index}", f"vrefs{index}", count)
-    control.append("setplot const")
-    for index, (name, _, _, _) in enumerate(SWEEPS):
-        control += [f"setscale temps{index}", f"wrdata {name} vrefs{index}"]
-    return "\n".join(body) + "\n" + spice.control(control) + ".end\n"
-
-
-# ============================================================================
-# Simulated curve
-# ============================================================================
-
-def read_curve(files, temps_c=TEMPS_C):
-    """Temperatures and Vref of both sweeps joined, in rising temperature."""
-    rows = []
-    for name, _, _, _ in SWEEPS:
-        try:
-            rows += spice.read_table(Path(files[name]), 2)
-        except spice.SpiceError as error:
-            raise BenchError(str(error)) from None
-    rows.sort()
-    temps = [row[0] for row in rows]
-    if len(temps) != len(temps_c) or any(abs(a - b) > 1e-6 for a, b in zip(temps, temps_c)):
-        raise BenchError(f"the sweeps hold {len(temps)} temperatures, expected the "
-                         f"{len(temps_c)} from {temps_c[0]:g} to {temps_c[-1]:g} C in 5 C steps")
-    return temps, [row[1] for row in rows]
-
-
-def simulate(folder, header, netlist, codes=CODES):
-    job = spice.Job("model", deck(header, netlist, codes), tuple(name for name, *_ in SWEEPS))
+def simulate(folder, header, netlist, codes=CODES, temps_c=TEMPS_C):
+    """Temperatures and Vref at the codes, and the points that took the second attempt."""
+    text = deck_parts.coded_bench(f"model bench, Vref over temperature at codes "
+                                  f"{codes[0]},{codes[1]}", (header, netlist), codes)
     try:
-        return spice.run([job], lambda item, files: read_curve(files), folder=folder)[0]
+        result = spice.run_points("model", text, points(codes, temps_c), PROBES, folder)
     except spice.SpiceError as error:
         raise BenchError(str(error)) from None
+    if len(result.values) != len(temps_c):
+        raise BenchError(f"{len(result.values)} values for {len(temps_c)} temperatures")
+    return (list(temps_c), [row[0] for row in result.values]), result.retried
 
 
 # ============================================================================
@@ -160,13 +109,14 @@ def main():
         header = deck_parts.environment("SIGNOFF_HEADER")
         netlist = deck_parts.environment("SIGNOFF_NETLIST")
         folder = Path(deck_parts.environment("SIGNOFF_DIR"))
-        simulated = simulate(folder, header, netlist)
+        simulated, retried = simulate(folder, header, netlist)
         try:
             prediction = predict.predict(DESIGN, corner, CODES, temps_c=TEMPS_C)
         except (predict.PredictError, vbe.VbeError, mos.MosError, store.FitFileError,
                 kitcard.CardError, OSError) as error:
             raise BenchError(f"prediction at {corner}: {error}") from None
         lines = figures(prediction, simulated)
+        lines += [f"second attempt at {name}" for name in retried]
     except (BenchError, deck_parts.DeckError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -25,24 +25,6 @@ def _load(name):
 model = _load("model")
 
 
-def _wrdata(path, temps, values):
-    path.write_text("".join(f" {t:.10e}  {v:.10e} \n" for t, v in zip(temps, values)))
-    return path
-
-
-def _sweeps(folder, names, values=None):
-    """The two sweeps as the decks write them, outward from the middle."""
-    values = values or {t: 1.2 + 1e-5 * (t + 40) for t in GRID}
-    cold = [t for t in reversed(GRID) if t <= 25]
-    hot = [t for t in GRID if t >= 30]
-    for name, temps in zip(names, (cold, hot)):
-        _wrdata(folder / name, temps, [values[t] for t in temps])
-    return {name: folder / name for name in names}
-
-
-MODEL_FILES = tuple(name for name, *_ in model.SWEEPS)
-
-
 # ============================================================================
 # Model bench: Vref error
 # ============================================================================
@@ -105,60 +87,62 @@ def test_reset_code_drives_magnitude_bit_3_and_curvature_bit_2_high():
     assert high == ["VTM3", "VTC2"]
 
 
-def test_the_two_sweeps_join_into_the_whole_grid(tmp_path):
-    temps, vrefs = model.read_curve(_sweeps(tmp_path, MODEL_FILES))
-    assert temps == GRID
-    assert vrefs[0] == pytest.approx(1.2) and vrefs[-1] == pytest.approx(1.20165)
+def test_the_points_cover_the_grid_at_the_codes():
+    points = model.points((3, 5))
+    assert [point.temp_c for point in points] == GRID
+    assert all(point.params == (("mag", 3), ("curv", 5)) for point in points)
 
 
-def test_a_missing_sweep_fails(tmp_path):
-    files = _sweeps(tmp_path, MODEL_FILES)
-    files[MODEL_FILES[1]].unlink()
-    with pytest.raises(model.BenchError, match="ngspice wrote no output"):
-        model.read_curve(files)
+def _result(values, retried=()):
+    return model.spice.OpResult(tuple((value,) for value in values), retried)
 
 
-def test_a_garbled_sweep_fails(tmp_path):
-    files = _sweeps(tmp_path, MODEL_FILES)
-    path = files[MODEL_FILES[0]]
-    path.write_text(path.read_text().replace("1.2000", "1.2o00", 1))
-    with pytest.raises(model.BenchError, match="unparsed line"):
-        model.read_curve(files)
+def test_the_simulated_curve_is_the_grid_in_order(tmp_path, monkeypatch):
+    monkeypatch.setattr(model.spice, "run_points",
+                        lambda name, body, points, probes, folder: _result([1.2] * len(points)))
+    (temps, vrefs), retried = model.simulate(tmp_path, "header.spice", "cells.spice")
+    assert temps == GRID and vrefs == [1.2] * len(GRID) and retried == ()
 
 
-def test_a_sweep_cut_short_fails(tmp_path):
-    files = _sweeps(tmp_path, MODEL_FILES)
-    path = files[MODEL_FILES[0]]
-    path.write_text("".join(path.read_text().splitlines(keepends=True)[:-1]))
-    with pytest.raises(model.BenchError, match="33 temperatures, expected the 34"):
-        model.read_curve(files)
+def test_a_run_that_fails_twice_fails_the_bench(tmp_path, monkeypatch):
+    def run_points(name, body, points, probes, folder):
+        raise model.spice.SpiceError("model: the operating point failed twice at -10 C")
+
+    monkeypatch.setattr(model.spice, "run_points", run_points)
+    with pytest.raises(model.BenchError, match="failed twice at -10 C"):
+        model.simulate(tmp_path, "header.spice", "cells.spice")
+
+
+def test_a_run_with_a_missing_value_fails_the_bench(tmp_path, monkeypatch):
+    monkeypatch.setattr(model.spice, "run_points",
+                        lambda name, body, points, probes, folder: _result([1.2] * 33))
+    with pytest.raises(model.BenchError, match="33 values for 34 temperatures"):
+        model.simulate(tmp_path, "header.spice", "cells.spice")
 
 
 @pytest.fixture
 def signoff_run(tmp_path, monkeypatch):
-    """The command's environment, with ngspice replaced by files in the run folder."""
+    """The command's environment, with ngspice replaced by given values."""
     for name, value in (("CORNER", "tt"), ("HEADER", tmp_path / "header.spice"),
                         ("NETLIST", tmp_path / "cells.spice"), ("DIR", tmp_path)):
         monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
-
-    def run(jobs, parse, workers=1, folder=None):
-        return [parse(job, {name: tmp_path / name for name in job.outputs}) for job in jobs]
-
-    monkeypatch.setattr(model.spice, "run", run)
     return tmp_path
 
 
-def test_the_command_fails_in_one_line_on_garbled_output(signoff_run, capsys):
-    _sweeps(signoff_run, MODEL_FILES)
-    (signoff_run / MODEL_FILES[1]).write_text("temp v(vref)\n")
+def test_the_command_fails_in_one_line_when_a_point_fails_twice(signoff_run, monkeypatch, capsys):
+    def run_points(name, body, points, probes, folder):
+        raise model.spice.SpiceError("model: the operating point failed twice at 85 C")
+
+    monkeypatch.setattr(model.spice, "run_points", run_points)
     assert model.main() == 1
     error = capsys.readouterr().err
     assert error.startswith("model: ") and error.count("\n") == 1
 
 
-def test_the_command_prints_both_figures(signoff_run, monkeypatch, capsys):
+def test_the_command_prints_both_figures_and_the_second_attempts(signoff_run, monkeypatch, capsys):
     values = {t: 1.2 + 1e-6 * (t - 40) ** 2 for t in GRID}
-    _sweeps(signoff_run, MODEL_FILES, values)
+    monkeypatch.setattr(model.spice, "run_points", lambda name, body, points, probes, folder:
+                        _result([values[p.temp_c] for p in points], ("-10 C",)))
     points = tuple(types.SimpleNamespace(temp_c=t, vref_v=values[t] * 1.001) for t in GRID)
     found = (Extremum("min", 35.0, 1.2),)
     monkeypatch.setattr(model.predict, "predict",
@@ -167,6 +151,7 @@ def test_the_command_prints_both_figures(signoff_run, monkeypatch, capsys):
     lines = capsys.readouterr().out.splitlines()
     assert lines[0] == "vref_error_pct = 0.1"
     assert lines[1] == "extremum_error_c = 5"
+    assert lines[-1] == "second attempt at -10 C"
 
 
 # ============================================================================
@@ -193,11 +178,6 @@ def _solver_before_each_analysis(lines):
 def test_each_plain_deck_runs_the_shared_operating_point_procedure(name):
     lines = [line.strip() for line in (ROOT / "benches" / name).read_text().splitlines()]
     assert _solver_before_each_analysis(lines)
-
-
-def test_the_model_deck_runs_the_shared_operating_point_procedure():
-    text = model.deck("header.spice", "bandgap.spice")
-    assert _solver_before_each_analysis([line.strip() for line in text.splitlines()])
 
 
 def test_a_reset_without_the_procedure_after_it_is_found():
