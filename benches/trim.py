@@ -8,8 +8,9 @@ from pathlib import Path
 
 from hoptrim import deck as deck_parts
 from hoptrim import spice
+from hoptrim.trim import RESET_CODES
 
-RESET       = (8, 4)
+RESET       = RESET_CODES
 MAG_CODES   = tuple(range(2 ** deck_parts.MAG_BITS))
 CURV_CODES  = tuple(range(2 ** deck_parts.CURV_BITS))
 MAG_TEMP_C  = 27.0
@@ -26,6 +27,7 @@ CURV_SENSE = -1
 RESOLUTION_V = 1e-6
 
 PROBES = ("v(vref)",)
+TITLE  = "trim bench, Vref over the magnitude and curvature codes"
 
 
 class BenchError(Exception):
@@ -44,28 +46,9 @@ class Steps:
 # Deck
 # ============================================================================
 
-def trim_inputs():
-    """Trim sources that take their bits from .param mag and .param curv."""
-    lines = [f".param mag  = {RESET[0]}", f".param curv = {RESET[1]}"]
-    for prefix, name, bits in (("VTM", "mag", deck_parts.MAG_BITS), ("VTC", "curv", deck_parts.CURV_BITS)):
-        for bit in range(bits):
-            low, high = 2 ** bit, 2 ** (bit + 1)
-            level = f"{{vdd * (floor({name} / {low}) - 2 * floor({name} / {high}))}}"
-            lines.append(f"{prefix}{bit} {prefix[1:].lower()}{bit} 0 {level}")
-    return lines
-
-
-def deck_body(header, netlist, title):
-    """Header, netlist, supply, trim inputs, the bandgap and its load."""
-    return "\n".join([
-        f"* {title}",
-        f'.include "{header}"',
-        f'.include "{netlist}"',
-        "VDD vdd 0 {vdd}",
-        *trim_inputs(),
-        f"XDUT vdd 0 vref {' '.join(deck_parts.PORTS)} bandgap",
-        "CL vref 0 1p",
-    ]) + "\n"
+def body(header, netlist):
+    """Signoff's header and cells with coded trim inputs at the reset code."""
+    return deck_parts.coded_bench(TITLE, (header, netlist), RESET)
 
 
 def points():
@@ -130,9 +113,8 @@ def figures(result):
 # ============================================================================
 
 def measure(folder, header, netlist):
-    body = deck_body(header, netlist, "trim bench, Vref over the magnitude and curvature codes")
     try:
-        result = spice.run_points("trim", body, points(), PROBES, folder)
+        result = spice.run_points("trim", body(header, netlist), points(), PROBES, folder)
     except spice.SpiceError as error:
         raise BenchError(str(error)) from None
     return figures(result)

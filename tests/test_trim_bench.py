@@ -9,6 +9,7 @@ import sys
 import pytest
 
 from cases import bench_inputs
+from hoptrim import deck as deck_parts
 from hoptrim import predict, spice
 from hoptrim.design import ROOT
 
@@ -133,15 +134,11 @@ def test_a_result_with_a_point_missing_fails():
 # Deck and sense
 # ============================================================================
 
-def _spaced(line):
-    return " ".join(line.split())
-
-
-def test_the_trim_inputs_take_the_op_benchs_form():
-    op_lines = {_spaced(line) for line in (ROOT / "benches" / "op.sp").read_text().splitlines()}
-    sources = [line for line in trim.trim_inputs() if line.startswith("V")]
-    assert len(sources) == 7
-    assert all(_spaced(line) in op_lines for line in sources)
+def test_the_deck_starts_at_the_reset_code_with_coded_trim_inputs():
+    lines = trim.body("header.spice", "netlist.spice").splitlines()
+    assert ".param mag  = 8" in lines and ".param curv = 4" in lines
+    assert all(source in lines for source in deck_parts.coded_sources())
+    assert lines.index('.include "header.spice"') < lines.index('.include "netlist.spice"')
 
 
 def test_the_sweeps_hold_every_code_at_their_temperatures():
