@@ -2,7 +2,7 @@
 
 ## 1 Description
 
-The bandgap block is a curvature-compensated reference for IHP SG13G2 at 2.7 V to 3.6 V. It is a Brokaw-type core with a source follower, an HBT amplifier with NMOS cascodes, the compensation current ICQ5 of the paper's section 2.3, a 4-bit magnitude trim and a 3-bit curvature trim. doc/core.md describes the circuit. This draft gives the sizes of the whole-unit descent, the loop's compensation and the schematic runs of that design. It is not a sign-off datasheet, since signoff has not passed and most rows are open (signoff/pending).
+The bandgap block is a curvature-compensated reference for IHP SG13G2 at 2.7 V to 3.6 V. It is a Brokaw-type core with a source follower, an HBT amplifier with NMOS cascodes, the compensation current ICQ5 of the paper's section 2.3, a 4-bit magnitude trim and a 3-bit curvature trim. doc/core.md describes the circuit. This draft gives the sizes of the whole-unit descent, the loop's compensation, the two-temperature trim and the schematic runs of that design. It is not a sign-off datasheet, since signoff has not passed and most rows are open (signoff/pending).
 
 ## 2 Ports
 
@@ -16,7 +16,7 @@ The ports are listed below, in the order of the subcircuit.
 | trim_mag[0] to trim_mag[3] | input | magnitude trim, static logic, reset code 8 |
 | trim_curv[0] to trim_curv[2] | input | curvature trim, static logic, reset code 4 |
 
-A larger trim_mag raises Vref. A larger trim_curv raises beta and lowers ICQ5.
+A larger trim_mag raises Vref. A larger trim_curv raises beta and lowers ICQ5, so it lowers Vref on the hot side where Q5 conducts.
 
 ## 3 Design from the solve
 
@@ -79,25 +79,27 @@ A `signoff run signoff/bandgap.toml` on this machine, on the tree of commit f995
 
 The rows that the op bench measures hold on the schematic at every corner where they apply. vref_untrimmed gives 1.1706 V at tt, supply_current 8.70 uA at most, and hbt_vce 1.011 V at most. The lowest Vref of the table, 1.1529 V at ss_cold and 3.6 V, is 2.9 mV above the 1.15 V of vref_untrimmed, which the specification asks at tt only.
 
-The tc bench measures Vref from -40 C to 125 C in 5 C steps at the reset code, since the two-temperature trim is not built yet. The figures below are therefore untrimmed.
+The tc bench trims each run as a tester would and then measures Vref from -40 C to 125 C in 5 C steps at the picked codes (section 10). A `signoff run signoff/bandgap.toml` on the tree of commit 257a981 printed the figures below.
 
-| corner | untrimmed box TC | extremum |
-|---|---|---|
-| tt | 19.83 ppm/C | minimum at 20 C |
-| ss_cold | 85.15 ppm/C | none |
-| ff_hot | 80.04 ppm/C | minimum at 118.8 C |
-| sf_hot_low | no value | the .op failed at -10 C and at -30 C |
-| fs_cold_high | 74.16 ppm/C | minimum at 120.5 C |
-| 40 samples at tt | 14.99 ppm/C to 92.36 ppm/C over 39 samples | sample 16 gave no value, its .op failed at 75 C |
+| corner | codes | trimmed box TC | trim error | untrimmed box TC |
+|---|---|---|---|---|
+| tt | 8, 6 | 21.49 ppm/C | -0.004 % | 19.83 ppm/C |
+| ss_cold | 9, 0 | 100.85 ppm/C | -0.245 % | 85.15 ppm/C |
+| ff_hot | 6, 7 | 119.08 ppm/C | +0.062 % | 80.04 ppm/C |
+| sf_hot_low | 8, 0 | 81.69 ppm/C | +0.048 % | 87.22 ppm/C |
+| fs_cold_high | 7, 7 | 90.84 ppm/C | -0.275 % | 74.16 ppm/C |
+| 40 samples at tt | | 14.77 ppm/C to 43.69 ppm/C | -0.398 % to +0.385 % | 14.99 ppm/C to 92.36 ppm/C |
 
-The model bench compares the prediction with ngspice over the same temperatures at the reset code. Its figures are listed below.
+The trim holds Vref at 27 C inside 0.5 % of the target at every corner and in all 40 samples, so vref_trimmed_mc holds on the schematic. The box TC misses tc_typical at tt and tc_corners at the other four corners. At ss_cold, ff_hot and fs_cold_high the trimmed TC is worse than the untrimmed one. The cause is the first-order term R9 ICTAT of this realization, which the MOS corner moves and which neither trim can take out (review CR8). Its repair is the next design step.
+
+The model bench compares the prediction with ngspice over the same temperatures at the reset code. The figures at tt, ss_cold, ff_hot and fs_cold_high come from the run on the tree of f995dd6, whose netlist is the same. The figure at sf_hot_low comes from `signoff sim signoff/bandgap.toml model --corner sf_hot_low --schematic` at commit e147495, after the model bench took up the second attempt of section 8. The whole run at 257a981 gave the same largest figures, 0.350 % and 9.1 C at ff_hot.
 
 | corner | vref_error_pct | extremum_error_c |
 |---|---|---|
 | tt | 0.136 | 6.9 |
 | ss_cold | 0.023 | 0, no extremum in either |
 | ff_hot | 0.350 | 9.1 |
-| sf_hot_low | no value, the .op failed at -10 C and at -30 C | no value |
+| sf_hot_low | 0.087 | 0, no extremum in either |
 | fs_cold_high | 0.224 | 4.1 |
 
 ## 5 Loop
@@ -149,31 +151,24 @@ A copy of the first schematic's bias, with PM6 and PM12 on the ICTAT mirror and 
 
 ## 8 Convergence study
 
-`make study-op` ran the plain .op with the benches' procedure over 225 corner points and 50 mismatch points at commit 172d908, whose netlist is that of f995dd6 (reports/study-op.md). The table lists its summary.
+`make study-op` ran the .op with the benches' procedure over 225 corner points and 50 mismatch points at commit b18de4f (reports/study-op.md). A point whose first .op fails runs once more with OP_RETRY, the same procedure after `option gminfactor=3` (doc/core.md section 9). The table lists its summary.
 
 | figure | value |
 |---|---|
 | points | 275 |
-| converged | 274 |
-| in the right state | 274 of the converged |
-| failures | 1, ss_cold at 27 C, 2.7 V and codes 8 and 4 |
+| converged at the first attempt | 274 |
+| converged only at the second attempt | 1, ss_cold at 27 C, 2.7 V and codes 8 and 4 |
+| failures | 0 |
 | wrong states | 0 |
-| median and worst time | 0.8 s and 4.1 s |
-| median and worst Newton iterations | 405.5 and 1162 |
+| median and worst time | 1.8 s and 10.6 s |
+| median and worst Newton iterations | 406 and 3162 |
 | largest gap to the prediction | 3.08 %, mismatch sample 6 at codes 0 and 7 |
 
-The study fails at one point. The same study on the design before the descent (commit 43b6cf5) passed at all 275 points, and the first netlist without C1 failed at one. Counts over wider grids fail at about one point in 200 to 400 at 2.7 V (doc/core.md section 9), so one failure in 275 is what that rate gives, and a pass of this study is no proof that every .op converges.
+The point that needs the second attempt fails at the first every time it runs. Dynamic gmin stepping closes there onto a turning point of the path that the shunts make, and a factor of 3 takes other steps past it. Wider counts fail at about one fresh .op in 200 to 400 at 2.7 V under the first attempt alone, and in two counts of 1660 points no point failed under both step sequences (doc/core.md section 9). A pass of the study is no proof that every .op converges.
 
-The fresh .op runs of the tc and model benches cover more points, 34 temperatures in each of 45 runs. In the run of section 4, three of them failed, sf_hot_low at -10 C and at -30 C (in the tc and the model bench alike) and sample 16 at 75 C. In the CI run at commit 704dd1e, on the design before the descent, sample 15 at 55 C and sample 38 at 65 C failed. C1's cap_cmim units draw their own mismatch, so the samples of that run are other draws than those of the runs before C1. In the run at commit 36593e7, without C1, sample 26 failed at 75 C, and in the run before it, with PM6 at 4 units, ss_cold and sample 33 failed, both at 45 C. The tried changes of the netlist or the solver moved the failures rather than removed them. The table lists those trials on the tc bench, each a whole run of 5 corners and 40 samples.
+The tc, trim and model benches run every .op through the same second attempt, and each run prints the points that took it. In the run of section 4 all 45 tc runs gave their figures. Six of them took the second attempt at 8 of their 3195 operating points, ss_cold and sf_hot_low at two points each, and fs_cold_high and samples 7, 16 and 25 at one each. The model bench took it at sf_hot_low at -10 C and -30 C, and the trim bench at ss_cold at codes 8 and 4 and at sf_hot_low at codes 8 and 7. The re-reading of the reset code after each tc sweep agreed with the first reading to 0 uV in all 45 runs.
 
-| trial | runs with a failed point, of 45 | points |
-|---|---|---|
-| PM6 at 2 units, no C1, ngspice's SPARSE solver | 1 | sample 26 at 75 C |
-| PM6 at 4 units, SPARSE | 2 | ss_cold at 45 C, sample 33 at 45 C |
-| PM6 at 4 units, R3 as 7 strips of 300 um in place of 105 of 20 um | 2 | tt at 85 C, sample 30 at 110 C |
-| PM6 at 4 units, KLU solver | 20 | at every corner and in 15 samples |
-
-With PM6 at 4 units, the point of sample 33 at 45 C converged with the HBT self-heating off, with KLU, and at 44 C, 45.01 C and 46 C, while a raised Newton limit per step (itl1 of 300 and 1000) did not help. At ss_cold, 45 C failed while 44.999 C and 45.001 C converged. No device was found that causes these failures, so they stand as an open item (section 9).
+A chip's deck that simulates this block should run its .op with `optran 0 1 0 0 10u 0` before `op`, and run a failed point once more after `option gminfactor=3`. ngspice's default procedure fails at some points where these two pass, and its transient fallback ran for minutes at one point (doc/core.md section 9).
 
 ## 9 Known faults and open items
 
@@ -181,8 +176,33 @@ The table lists what this draft does not meet.
 
 | item | state |
 |---|---|
-| rare .op failures | About one fresh .op in 200 to 400 fails at 2.7 V and far fewer at 3.6 V (section 8 and doc/core.md section 9). On this design the failures fall at sf_hot_low at -10 C and -30 C, at ss_cold at 27 C and 2.7 V in the study, and in one tc sample. A run that holds a failure gives no value for its row |
-| untrimmed TC | 19.83 ppm/C at tt and up to 85.15 ppm/C at the other corners, against 15 ppm/C and 30 ppm/C after trim |
-| model | model_vref holds at 0.35 % at most and model_extremum at 9.1 C at most, but sf_hot_low gives no value, since its .op fails at two temperatures |
-| trim | the two-temperature trim is not built, so trim_error_pct is not printed |
+| trimmed TC | 21.49 ppm/C at tt and 81.7 ppm/C to 119.1 ppm/C at the other corners, against 15 ppm/C and 30 ppm/C (section 4, review CR8) |
+| curvature step | the least step of the curvature sweep at ss_cold is 0.096 mV, below the 0.1 mV that architecture section 7.1 asks (section 10) |
+| trim pick | in one of three brute-force cases the pick's simulated TC lies 2.79 ppm/C above the best code in the window (section 10) |
+| first attempt of the .op | one point of the study and about one fresh .op in 200 to 400 at 2.7 V need the second attempt (section 8) |
 | layout | only npn_array and rstring are laid out |
+
+## 10 Trim
+
+A part is trimmed from two readings of Vref at the reset code, at 27 C and at 85 C. On a tester the steps are the following.
+
+1. Hold trim_mag at 8 and trim_curv at 4, and read Vref at 27 C and at 85 C.
+2. Write the readings into a CSV file with the header `part,vref_27c_v,vref_85c_v`, one row per part.
+3. Run `hoptrim trim readings.csv --out table.csv`. The command writes one row per trimmed part and exits non-zero, with the reason, for each part it refuses.
+4. Program the codes of the table's columns mag_code and curv_code.
+
+The trim fits two errors of the part to its readings with the typical model, a PTAT gain error and an error of the compensation current, and picks the code pair of least predicted box TC whose predicted Vref at 27 C lies within 0.4 % of 1.17 V. doc/core.md section 11 gives the model, the window and the tie rule. The trim table lists both readings, the codes, the predicted Vref at 27 C, the predicted box TC and extrema, and the two fitted errors.
+
+The trim bench runs an .op at all 16 magnitude codes at 27 C and at all 8 curvature codes at 125 C. The curvature sweep runs hot, since Q5 conducts on the hot side and every curvature code gives the same Vref where it is off (review CR12). A larger curvature code lowers Vref at 125 C. The run of section 4 printed the figures below, the least step of each sweep in units of its average step and the average steps.
+
+| corner | magnitude least step | magnitude step | curvature least step | curvature step | curvature least step |
+|---|---|---|---|---|---|
+| tt | 0.999 LSB | 8.88 mV | 0.890 LSB | 0.190 mV | 0.169 mV |
+| ss_cold | 0.999 LSB | 8.59 mV | 0.911 LSB | 0.105 mV | 0.096 mV |
+| ff_hot | 0.999 LSB | 9.20 mV | 0.870 LSB | 0.312 mV | 0.272 mV |
+| sf_hot_low | 0.999 LSB | 8.66 mV | 0.895 LSB | 0.143 mV | 0.128 mV |
+| fs_cold_high | 0.999 LSB | 9.16 mV | 0.882 LSB | 0.261 mV | 0.230 mV |
+
+Both rows, at least 0.5 LSB, hold on the schematic at every corner, and the least magnitude step is 0.999 of the average, about 0.76 % of Vref, at every corner. The curvature steps fall from code 0 to code 7 at every corner, and at ss_cold the last two lie under 0.1 mV. With trim_mag bits 0 and 1 swapped the magnitude sweep gives -1.00 LSB and signoff's fault trim_bits_swapped is caught. With two curvature bits swapped the curvature sweep gives -1.08 LSB at tt (tests/test_trim_bench.py).
+
+`make trim-check` holds the trim's picks to a brute-force search over all 128 code pairs in ngspice at ss_cold and in two mismatch samples at tt (reports/trim.md). At ss_cold and in sample 2 the pick lies within 2 ppm/C of the best code whose simulated Vref lies within 0.5 % of the target. In sample 1 the pick (10, 2) gives 22.83 ppm/C against 20.05 ppm/C at the best code (9, 0), whose Vref lies 0.498 % low, and 20.73 ppm/C at the best code inside the trim's 0.4 % window. The model's Vref at 27 C lay within 0.06 % of ngspice at every code of the window in the three cases, inside the 0.1 % that the window books.
