@@ -6,7 +6,8 @@ Design review
 
 This table tracks the findings DR1 to DR11 of the design review of the plan,
 the second-review case R2-1, the review of the chosen core (section 3) and
-the findings CR1 to CR7 of the first whole schematic (section 4). A
+the findings CR1 to CR7 of the first whole schematic (section 4) and
+the findings CR8 to CR14 of the trimmed figures (section 5). A
 finding is closed only when the test or run in its row exists and passes. A
 row that names a later step stays open until that step lands.
 
@@ -68,7 +69,13 @@ review's own ranking, most severe first within DR1 to DR11.
        designs/bandgap.toml). In the design before the whole-unit descent
        Q5 conducted at every temperature at tt, so T1 lay below -40 C
        there. The present design is not yet read for it (CR5). Trim half
-       open (pending hoptrim:trim:table)
+       closed: ``hoptrim trim`` knows only the two readings and the design
+       file, and tests/test_trim.py holds equal readings under two corner
+       names, the tie rule and a part whose Q5 is off at both readings,
+       which must exit non-zero. A part whose T1 lies below 27 C is
+       trimmed, not refused, since the trim's model carries Q5 at 27 C as
+       review CR11 asks. ``make trim-check`` (reports/trim.md) holds the
+       picks to a brute-force ngspice search at ss_cold and in two samples
    * - DR4
      - an extracted netlist at ss_cold with 10 degrees of phase margin passes
        every row
@@ -263,8 +270,11 @@ part of it. The faults it showed are listed below.
      - the 40-sample trim bench (row vref_trimmed_mc) and the sizer's
        sigma(Vref) against it (DR8)
      - the committed design has a 120 mV drop and 16 units each for Q3 and
-       Q4, for a pair share of 4.5 mV in the sizer's sigma. Open until the
-       trim exists (pending bandgap:spec:vref_trimmed_mc)
+       Q4, for a pair share of 4.5 mV in the sizer's sigma. On the
+       schematic the trimmed Vref at 27 C lay within -0.398 % and +0.385 %
+       of the target in all 40 samples (doc/bandgap-datasheet.md section
+       4), so the trim reaches the spread. Open for the layout (pending
+       bandgap:spec:vref_trimmed_mc)
    * - C6
      - Vref moves 9.98 mV per mV of Q2's VBE, so a single-emitter Q2 gives
        a sigma of 2.0 %, not the 1.3 % of architecture section 2.5
@@ -301,7 +311,7 @@ its own values.
      - steps equal within 0.3 % for r from 0.69 to 1.31
 
 4 Review of the first whole schematic
-------------------------------------
+-------------------------------------
 
 An outside reviewer ran the first whole schematic (the design of the first
 solve, commit 83a285a) with plain ngspice decks at the five corners and
@@ -339,8 +349,12 @@ listed below with the state that the repair of the operating point left.
        8 and 4, and the tc and model benches failed at sf_hot_low at
        -10 C and -30 C. Wider scratch counts fail about one fresh .op in
        200 to 400 at 2.7 V (doc/bandgap-datasheet.md section 8), and no
-       device has been found, so the study half is open. From zero state the
-       start-up bench starts the core at every corner on both ramps (DR6)
+       device has been found. With the bounded second attempt of
+       doc/core.md section 9 the study at b18de4f converged at 275 of 275
+       points, all in the right state, one of them only at the second
+       attempt, so the study half is closed by that procedure and not by
+       the circuit. From zero state the start-up bench starts the core at
+       every corner on both ramps (DR6)
    * - CR2
      - the loop has no compensation; at tt, codes 8 and 4, its phase passes
        -180 degrees near 2.5 MHz with 24 dB of gain left
@@ -418,7 +432,107 @@ listed below with the state that the repair of the operating point left.
        cores (doc/ci-budget.md section 5), and a clean clone of 704dd1e,
        with the stab and start-up benches, in 1854 s (section 6)
 
-5 Notes
+5 Review of the trimmed figures
+-------------------------------
+
+An outside reviewer checked the trimmed figures of the design of the
+whole-unit descent and the changed plan (../shared/design-review.md section
+6). Its findings are listed below with the state that the trim left. The
+repair of the compensation, which CR8, CR10, CR11 and CR13 name, is the
+design step after the trim.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 24 26 10
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+     - state
+   * - CR8
+     - NM17's current returns through R9 and adds R9 ICTAT to Vref, 34 mV
+       to 89 mV at 27 C over the MOS corners, so no code pair meets the TC
+       rows with Vref at its target
+     - blocks a row
+     - NM17's current leaves the string, G comes from Rc, and the sizer's
+       objective is the worst trimmed TC over the corners with the trim's
+       own picker (architecture sections 2.3 and 5)
+     - the trimmed tc bench at every corner and over 40 samples, and the
+       model's code oracle at every corner
+     - open. The trimmed tc bench gives 21.49 ppm/C at tt and 81.7 ppm/C
+       to 119.1 ppm/C at the other corners on the present design, the
+       baseline of the repair (doc/bandgap-datasheet.md section 4)
+   * - CR9
+     - without a seed ngspice draws the mismatch again at every reset, so
+       a bench can trim one part and sweep another
+     - blocks a row
+     - benches/tc.py reads the two readings and runs the sweep in two
+       ngspice processes that include signoff's header with its seed, and
+       reads the reset code at 27 C again after the sweep
+     - tests/test_tc_bench.py: the re-reading check just inside and past
+       10 uV, two seeds that give different readings, and the deliberate
+       patch tests/faults/tc_seed_dropped.patch, whose re-reading lay
+       32 mV from the first reading in a scratch run and fails the check
+     - closed: the re-reading agreed to 0 uV in all 45 runs of the
+       sign-off run at 257a981
+   * - CR10
+     - the MOS corner moves T1 from -5 C at ss_cold to 84 C at ff_hot in
+       the reviewer's scratch circuit
+     - blocks a row
+     - a compensation whose two currents see the threshold alike, with T1
+       between 27 C and 85 C at every corner as a sizer constraint checked
+       in ngspice
+     - Q5's current at 27 C and 85 C at five corners and codes 0, 4 and 7
+     - open, for the repair of the compensation
+   * - CR11
+     - mismatch alone gives T1 a sigma of 24.5 K, and Q5 conducts at 27 C
+       in 17 of 40 samples of the scratch circuit
+     - blocks a row
+     - T1 held over 3 sigma of mismatch, and a picker that models Q5 at
+       27 C
+     - a 40-sample run at tt with Q5 off at 27 C and on at 85 C in every
+       sample and every trimmed Vref inside the window
+     - picker half closed: the trim's model carries ICQ5 at every
+       temperature, and tests/test_trim.py trims a part whose Q5 conducts
+       at 27 C. T1 half open, for the repair
+   * - CR12
+     - once Q5 is off at 27 C it is off at -40 C too, so a curvature sweep
+       there gives steps of 0 over 0
+     - blocks a row
+     - the curvature sweep at 125 C, with a least step above 0.1 mV
+     - benches/trim.py at five corners, and tests/test_trim_bench.py, where
+       two swapped curvature bits (tests/faults/trim_curv_bits_swapped.patch)
+       give -1.08 LSB and fail
+     - closed for the row: 0.87 LSB to 0.91 LSB at the five corners. The
+       least step at ss_cold is 0.096 mV, under the 0.1 mV of architecture
+       section 7.1, which stays open in the reason of pending
+       bandgap:spec:trim_curvature_monotonic
+   * - CR13
+     - a 100 us supply ramp stops the start-up transient at ss_cold with
+       "timestep too small" at 39.5 us
+     - risks a row
+     - find the device and mend the circuit, or state the simulator
+       settings that a user's deck needs
+     - the start-up study at 1 us, 10 us, 100 us and 1 ms at every corner
+     - open, for the repair of the compensation
+   * - CR14
+     - about one fresh .op in 340 fails with the benches' procedure, so
+       about 4 of 40 trimmed samples lose their value in each run
+     - blocks a row
+     - a bounded second attempt, OP_RETRY of hoptrim/spice.py, whose use
+       each run prints (doc/core.md section 9)
+     - tests/test_spice.py (a point that fails its first attempt gives the
+       same value at its second, a point that fails twice fails the run,
+       an error outside every point fails the run), and every .op of the
+       45 trimmed tc runs of the sign-off run
+     - bench half closed: all 45 tc runs of the sign-off run at 257a981
+       gave their figures, 8 of their 3195 operating points at the second
+       attempt. The datasheet states the procedure for a chip's deck
+       (doc/bandgap-datasheet.md section 8). No device has been found
+
+6 Notes
 -------
 
 Case R2-1 comes from the second review of the plan, which was made by
