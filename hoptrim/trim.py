@@ -81,15 +81,19 @@ class Setting:
 # Design and window
 # ============================================================================
 
+def _toml(path, what):
+    try:
+        return tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise TrimError(f"{path}: {what} file not found") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise TrimError(f"{path}: not a readable TOML file ({error})") from None
+
+
 def window_pct(limits=LIMITS, model_error_pct=MODEL_ERROR_PCT):
     """Half width of the trim window, the specification's less the model's error."""
     path = Path(limits)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise TrimError(f"{path}: limits file not found") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise TrimError(f"{path}: not a readable TOML file ({error})") from None
+    data = _toml(path, "limits")
     rows = [row for row in data.get("spec", []) if row.get("name") == WINDOW_ROW]
     if len(rows) != 1:
         raise TrimError(f"{path}: {len(rows)} rows named {WINDOW_ROW}, expected 1")
@@ -107,12 +111,7 @@ def window_pct(limits=LIMITS, model_error_pct=MODEL_ERROR_PCT):
 
 def target_v(design=DESIGN):
     path = Path(design)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise TrimError(f"{path}: design file not found") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise TrimError(f"{path}: not a readable TOML file ({error})") from None
+    data = _toml(path, "design")
     value = data.get("target", {}).get("vref_v")
     if isinstance(value, bool) or not isinstance(value, (int, float)) or \
             not math.isfinite(value) or value <= 0:

@@ -2,11 +2,11 @@
 # test_model_bench.py    Own arithmetic of the model bench
 # ----------------------------------------------------------------------------
 
-import importlib.util
 import types
 
 import pytest
 
+from cases import bench_inputs
 from hoptrim import deck as deck_parts
 from hoptrim.curve import Extremum
 from hoptrim.design import ROOT
@@ -14,15 +14,7 @@ from hoptrim.design import ROOT
 GRID = [float(t) for t in range(-40, 130, 5)]
 
 
-def _load(name):
-    # The benches are run as scripts, not installed, so they are loaded from their files
-    spec = importlib.util.spec_from_file_location(f"bench_{name}", ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-model = _load("model")
+model = bench_inputs.load_bench("model")
 
 
 # ============================================================================

@@ -2,8 +2,6 @@
 # test_stab.py    Stab bench, its readers and the planted loops
 # ----------------------------------------------------------------------------
 
-import importlib.util
-import sys
 
 import pytest
 
@@ -12,15 +10,7 @@ from hoptrim import design as design_file
 from hoptrim import size, spice
 from hoptrim.design import ROOT
 
-def _load(name):
-    spec = importlib.util.spec_from_file_location(f"bench_{name}", ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    sys.modules[spec.name] = module
-    spec.loader.exec_module(module)
-    return module
-
-
-stab = _load("stab")
+stab = bench_inputs.load_bench("stab")
 
 RATIO_ROW = "1.0 2900.0 -0.07 -6.2 -8.9e6\n"
 

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import csv
-import importlib.util
 import math
 import re
 import subprocess
@@ -20,15 +19,7 @@ BENCH = ROOT / "benches" / "tc.py"
 FAULT = ROOT / "tests" / "faults" / "tc_seed_dropped.patch"
 
 
-def _load(path, name="bench_tc"):
-    # The benches are run as scripts, not installed, so they are loaded from their files
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-tc = _load(BENCH)
+tc = bench_inputs.load_bench(BENCH)
 
 GRID = [float(t) for t in range(-40, 130, 5)]
 
@@ -458,7 +449,7 @@ def test_the_bench_without_the_seed_fails_its_re_reading(tmp_path):
     first = FAULT.read_text().splitlines()[0]
     assert first.startswith("Deliberate test bug")
     subprocess.run(["git", "apply", str(FAULT)], cwd=copy, check=True)
-    seedless = _load(copy / "benches" / "tc.py", "bench_tc_seedless")
+    seedless = bench_inputs.load_bench(copy / "benches" / "tc.py", "bench_tc_seedless")
 
     header, cells = _inputs(tmp_path, _mismatch_lines(), seed=1)
     # The stand-in keeps the reset code, so the trim cannot fail first on two draws' readings

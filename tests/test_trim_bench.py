@@ -2,9 +2,7 @@
 # test_trim_bench.py    Trim bench, its step figure and the swapped bits
 # ----------------------------------------------------------------------------
 
-import importlib.util
 import re
-import sys
 
 import pytest
 
@@ -14,15 +12,7 @@ from hoptrim import predict, spice
 from hoptrim.design import ROOT
 
 
-def _load(name):
-    spec = importlib.util.spec_from_file_location(f"bench_{name}", ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    sys.modules[spec.name] = module
-    spec.loader.exec_module(module)
-    return module
-
-
-trim = _load("trim")
+trim = bench_inputs.load_bench("trim")
 
 DESIGN = ROOT / "designs" / "bandgap.toml"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")

@@ -2,7 +2,9 @@
 # bench_inputs.py    Netlists and headers for the bench tests
 # ----------------------------------------------------------------------------
 
+import importlib.util
 import subprocess
+import sys
 
 from hoptrim import deck as deck_parts
 from hoptrim import design as design_file
@@ -33,3 +35,13 @@ def header_lines(corner_name="tt", vdd=3.3):
     corner = {c.name: c for c in deck_parts.corners()}[corner_name]
     lines = [f"* {corner_name}"] + deck_parts.libraries(spice.models_dir(), corner.sections())
     return lines + [f".temp {corner.temp_c:g}", f".param vdd={vdd:g}"]
+
+
+def load_bench(path, name=None):
+    """A bench script as a module. The benches run as scripts and are not installed."""
+    path = ROOT / "benches" / f"{path}.py" if isinstance(path, str) else path
+    spec = importlib.util.spec_from_file_location(name or f"bench_{path.stem}", path)
+    module = importlib.util.module_from_spec(spec)
+    sys.modules[spec.name] = module
+    spec.loader.exec_module(module)
+    return module
