@@ -137,7 +137,8 @@ def setting(design=DESIGN, fit_dir=None, limits=LIMITS):
 # Model of one part
 # ============================================================================
 
-def _vref(setting, codes, temp_c, shifts):
+def vref_at(setting, codes, temp_c, shifts):
+    """Vref of the part with the given errors at one temperature and code pair."""
     model, inputs = setting.model, setting.inputs
     point = predict.solve_point(model, inputs.fits, inputs.nmos, inputs.sheet, inputs.card,
                                 predict.ratio_of_code(model, codes[0]),
@@ -149,7 +150,7 @@ def readings_of(setting, errors, codes=RESET_CODES):
     """Predicted readings at 27 C and 85 C for a part with the given errors."""
     shifts = predict.Shifts(ptat_gain=errors[0], ictat_gain=errors[1])
     try:
-        return numpy.array([_vref(setting, codes, temp, shifts) for temp in READING_TEMPS_C])
+        return numpy.array([vref_at(setting, codes, temp, shifts) for temp in READING_TEMPS_C])
     except predict.PredictError as error:
         raise TrimError(f"the model fails for errors {errors[0]:+.4f}, {errors[1]:+.4f}: "
                         f"{error}") from None
@@ -233,7 +234,7 @@ def search(setting, errors):
     for mag in range(model.mag_codes):
         for curv in range(model.curv_codes):
             try:
-                at_27c = _vref(setting, (mag, curv), READING_TEMPS_C[0], shifts)
+                at_27c = vref_at(setting, (mag, curv), READING_TEMPS_C[0], shifts)
                 if not in_window(at_27c, setting.target_v, setting.window_pct):
                     continue
                 curve = predict.predict_model(model, setting.inputs, (mag, curv),

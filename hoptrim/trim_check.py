@@ -328,7 +328,7 @@ def predictions(chosen, pick):
     for mag in range(MAG_CODES):
         for curv in range(CURV_CODES):
             try:
-                found[(mag, curv)] = float(trim._vref(chosen, (mag, curv), TRIM_AT_C, shifts))
+                found[(mag, curv)] = float(trim.vref_at(chosen, (mag, curv), TRIM_AT_C, shifts))
             except predict.PredictError:
                 found[(mag, curv)] = None
     return found

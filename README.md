@@ -38,7 +38,7 @@ The make targets below run from the project's root. Each installs what it uses i
 | `make report` | runs the model's comparisons with ngspice and writes reports/model.md |
 | `make crossings` | opens the loop at the follower's gate and counts the operating points at every corner at 2.7 V and 3.6 V, and fails unless each has exactly one (build/crossings.md) |
 | `make study-op` | runs the convergence study of the .op over 225 corner points and 50 mismatch points, with one second attempt at a failed point, and writes reports/study-op.md, outside CI, in about 3 minutes on 4 workers |
-| `make trim-check` | holds the trim's picks at ss_cold and in two mismatch samples at tt to a brute-force ngspice search over all 128 codes and writes reports/trim.md, outside CI |
+| `make trim-check` | holds the trim's picks at ss_cold and in two mismatch samples at tt to a brute-force ngspice search over all 128 codes and writes reports/trim.md, outside CI, in about 1 hour on 4 workers |
 | `make test` | runs pytest, remakes every fit and the derivation and holds them to the committed files, remakes every layout and netlist from the committed design, runs the own checks and the crossings analysis, runs `signoff run` whole on each configuration in signoff/, prints signoff/pending, and fails when sign-off fails |
 
 The model is also read through the hoptrim command, for example as below.
