@@ -68,6 +68,11 @@ report: | $(INSTALLED)
 study-op: $(NETLISTS) | $(INSTALLED)
 	$(PYTHON) -m hoptrim study-op -j $(JOBS)
 
+# Start-up bench at four ramps and every corner, run by hand and not in CI
+.PHONY: startup-study
+startup-study: $(NETLISTS) | $(INSTALLED)
+	$(PYTHON) -m hoptrim startup-study -j $(JOBS)
+
 # Trim picks against a brute-force search in ngspice, run by hand and not in CI
 .PHONY: trim-check
 trim-check: $(NETLISTS) | $(INSTALLED)

@@ -24,7 +24,7 @@ GENERATORS = {
 # Errors of the model steps that end the command with their one-line reason
 HANDLED = {"SpiceError", "FitError", "FitFileError", "CardError", "VbeError", "DeriveError",
            "PredictError", "MosError", "ReportError", "SizeError", "StudyError",
-           "CrossingsError", "TrimError", "TrimCheckError"}
+           "CrossingsError", "TrimError", "TrimCheckError", "StartupStudyError"}
 
 
 def _layout(args):
@@ -114,6 +114,23 @@ def _study_op(args):
     if not summary.passed:
         raise study.StudyError(f"{len(summary.failures)} failures, {len(summary.wrong)} wrong "
                                f"states, {len(summary.unpredicted)} points without a prediction")
+
+
+def _startup_study(args):
+    from hoptrim import startup_study
+
+    command = f"hoptrim startup-study -j {args.jobs}" + (
+        "" if Path(args.out) == Path("reports/startup-study.md") else f" --out {args.out}")
+
+    def progress(run):
+        print(f"hoptrim: {run.name}: {run.state}", flush=True)
+
+    path, failing = startup_study.write(args.out, args.jobs, command=command, progress=progress)
+    print(f"hoptrim: wrote {path}")
+    for run in failing:
+        print(f"hoptrim: {run.name}: {run.state} {run.failure}".rstrip(), file=sys.stderr)
+    if failing:
+        raise startup_study.StartupStudyError(f"{len(failing)} runs stopped, void or failed in {path}")
 
 
 def _size(args):
@@ -248,6 +265,11 @@ def _parser():
     study_op.add_argument("--out", default="reports/study-op.md")
     study_op.add_argument("--fits", default="models/fit")
     study_op.set_defaults(run=_study_op)
+
+    startup = commands.add_parser("startup-study", help="run the start-up bench at four ramps")
+    startup.add_argument("-j", "--jobs", type=int, default=1)
+    startup.add_argument("--out", default="reports/startup-study.md")
+    startup.set_defaults(run=_startup_study)
 
     trimmer = commands.add_parser("trim", help="pick trim codes from 27 C and 85 C readings")
     trimmer.add_argument("readings", help="CSV of part,vref_27c_v,vref_85c_v at the reset code")
