@@ -382,12 +382,22 @@ def corner_supply(corner, limits=LIMITS):
     raise StartupStudyError(f"corner {corner.name} is not in {limits}")
 
 
+def simulate(simulator, where, text, ramp_us):
+    """Run one deck in the folder where and read its log."""
+    spice._prepare(where)
+    spice._execute(simulator, where, spice.Job("startup", text, ()))
+    log = Path(where) / "startup.log"
+    if not log.is_file():
+        raise StartupStudyError("ngspice wrote no log")
+    return read_log(log.read_text(errors="replace"), ramp_us + WINDOW_US)
+
+
 def run_one(simulator, corner, ramp_us, change, texts, models, folder):
     """One ramp in its own folder. A failed run keeps its reason, never a value."""
     where = Path(folder) / _label(f"{corner.name} {ramp_us:g}us {change.name}")
     shutil.rmtree(where, ignore_errors=True)
     try:
-        spice._prepare(where)
+        where.mkdir(parents=True)
         cells = changed_netlists(texts, change)
         includes = []
         for cell in CELLS:
@@ -395,12 +405,7 @@ def run_one(simulator, corner, ramp_us, change, texts, models, folder):
             path.write_text(cells[cell])
             includes.append(path.name)
         text = deck(header_lines(corner, models), includes, ramp_us, change)
-        job = spice.Job("startup", text, ())
-        spice._execute(simulator, where, job)
-        log = where / "startup.log"
-        if not log.is_file():
-            raise StartupStudyError("ngspice wrote no log")
-        outcome = read_log(log.read_text(errors="replace"), ramp_us + WINDOW_US)
+        outcome = simulate(simulator, where, text, ramp_us)
     except (spice.SpiceError, StartupStudyError, OSError) as error:
         return Run(corner.name, ramp_us, change, failure=str(error).replace(f"{ROOT}/", ""))
     return Run(corner.name, ramp_us, change, outcome)
