@@ -91,9 +91,15 @@ def figures(prediction, simulated):
         found = curve.extrema(temps, vrefs)
     except curve.CurveError as error:
         raise BenchError(str(error)) from None
-    return [
-        f"vref_error_pct = {vref_error_pct(model_points, simulated):.6g}",
-        f"extremum_error_c = {extremum_error_c(prediction.extrema, found):.4g}",
+    lines = [f"vref_error_pct = {vref_error_pct(model_points, simulated):.6g}"]
+
+    # Extrema that do not pair up leave the extremum row without a value, and
+    # the Vref row keeps its own
+    try:
+        lines.append(f"extremum_error_c = {extremum_error_c(prediction.extrema, found):.4g}")
+    except BenchError as error:
+        lines.append(f"no extremum figure, since {error}")
+    return lines + [
         f"extrema of the prediction: {_listed(prediction.extrema)}",
         f"extrema in ngspice: {_listed(found)}",
     ]

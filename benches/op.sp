@@ -39,6 +39,7 @@ set num_threads = 1
 set mags  = ( 8 0 0 15 15 )
 set curvs = ( 4 0 7 0 7 )
 set vce_max = -1e9
+set vce_core_min = 1e9
 let run = 1
 while run le 5
   alterparam mag  = $mags[$&run]
@@ -57,8 +58,8 @@ while run le 5
     print idd_ua
   end
 
-  * Collector-emitter voltage of Q1 to Q7, from a start far above any limit
-  let vce = unitvec(7) * 1e3
+  * Collector-emitter voltage of Q1 to Q9, from a start far above any limit
+  let vce = unitvec(9) * 1e3
   let vce[0] = v(xdut.x) - v(xdut.e1)
   let vce[1] = v(xdut.y) - v(xdut.e)
   let vce[2] = v(xdut.c3) - v(xdut.et)
@@ -66,15 +67,43 @@ while run le 5
   let vce[4] = v(xdut.k) - v(xdut.f)
   let vce[5] = v(xdut.k) - v(xdut.d18)
   let vce[6] = v(xdut.g7)
+  let vce[7] = v(xdut.q8)
+  let vce[8] = v(xdut.p17)
   let run_max = vecmax(vce)
   if run_max gt $vce_max
     set vce_max = "$&run_max"
+  end
+
+  * Least VCE of the core pair Q1 and Q2 (review CR4)
+  let core_min = vecmin(vce[0,1])
+  if core_min lt $vce_core_min
+    set vce_core_min = "$&core_min"
   end
   let run = run + 1
 end
 
 let vce_max_v = $vce_max
 print vce_max_v
+let vce_core_min_v = $vce_core_min
+print vce_core_min_v
+
+* Q5's current at the trim temperatures, code 7 at 27 C and code 0 at 85 C
+* (review CR5), the ends at which Q5 is nearest its crossover
+alterparam mag  = 8
+alterparam curv = 7
+reset
+option temp = 27
+optran 0 1 0 0 10u 0
+op
+let q5_27c_na = @q.xdut.xq5_0.qnpn13g2[ic] * 1e9
+print q5_27c_na
+alterparam curv = 0
+reset
+option temp = 85
+optran 0 1 0 0 10u 0
+op
+let q5_85c_na = @q.xdut.xq5_0.qnpn13g2[ic] * 1e9
+print q5_85c_na
 .endc
 
 .end

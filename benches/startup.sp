@@ -13,7 +13,7 @@
 
 * Vref of the design at tt, 27 C and the reset code, [target] vref_v of
 * designs/bandgap.toml; tests/test_startup.py holds the two equal
-.csparam vref_target = 1.17
+.csparam vref_target = 1.183
 
 * ============================================================================
 * Circuit

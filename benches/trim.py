@@ -19,8 +19,8 @@ CURV_TEMP_C = 125.0
 # A larger magnitude code takes Q4's tap further from vref and raises Vref
 MAG_SENSE = 1
 
-# A larger curvature code raises beta and INM18, so less ICQ5 reaches R9 at 125 C
-CURV_SENSE = -1
+# A larger curvature code raises alpha, so more ICQ5 reaches R9 at 125 C
+CURV_SENSE = 1
 
 # ngspice's vntol. An average step below it cannot be told from the solver's
 # tolerance, so such a sweep fails the run instead of giving a figure.

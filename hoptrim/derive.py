@@ -51,13 +51,15 @@ VBE, VBE2, VBE0, VG0, VTH0, mu      = _make("VBE VBE2 VBE0 VG0 VTH0 mu", positiv
 S, W, L, WL17, WL18                 = _make("S W L WL17 WL18", positive=True)
 alpha, beta, M, g, p                = _make("alpha beta M g p", positive=True)
 ICTAT, ICQ5, P17, m18               = _make("ICTAT ICQ5 P17 m18", positive=True)
-INM18, VDS18, VBE7                  = _make("INM18 VDS18 VBE7", positive=True)
+INM18, VDS18, VBE7, VBE8            = _make("INM18 VDS18 VBE7 VBE8", positive=True)
+I10, Rd                             = _make("I10 Rd", positive=True)
+sense, bias, feed8, feed17, n8      = _make("sense bias feed8 feed17 n8", positive=True)
 channel_modulation,                 = _make("lambda", positive=True)
 N, s                                = _make("N s", positive=True)
 a, b, c, d, e                       = _make("a b c d e", positive=True)
 eta, zeta                           = _make("eta zeta", real=True)
 I1, I2, VX, VY, VE1, VE, VF, VB     = _make("I1 I2 VX VY VE1 VE VF VB", real=True)
-VG7, VD18                           = _make("VG7 VD18", real=True)
+VG7, VD18, VQ8, I9, VP17            = _make("VG7 VD18 VQ8 I9 VP17", real=True)
 dVBE, shift                         = _make("dVBE x", real=True)
 u                                   = _make(" ".join(f"u{j}" for j in range(5)), real=True)
 w                                   = _make(" ".join(f"w{j}" for j in range(5)), real=True)
@@ -117,7 +119,9 @@ class Core:
     vref:       sympy.Expr
     vref_first: sympy.Expr
     gain:       sympy.Expr
-    vgs17:      sympy.Expr
+    feeds:      tuple
+    follower:   sympy.Expr
+    gate17:     sympy.Expr
     g:          sympy.Expr
     p:          sympy.Expr
     collector:  sympy.Expr
@@ -153,7 +157,7 @@ def core():
         ("Q1 base-emitter",        sympy.Eq(VB - VE1, VBE2 - dVBE)),
         ("R8, Q1 emitter current", sympy.Eq(VE1 - VE, emitter * I1 * R8)),
         ("R5, node E",             sympy.Eq(VE - VF, R5 * (emitter * (I1 + ratio) + (VB - VE) / Rc))),
-        ("R9, node F",             sympy.Eq(VF, R9 * ((VE - VF) / R5 + ICTAT + ICQ5))),
+        ("R9, node F",             sympy.Eq(VF, R9 * ((VE - VF) / R5 + ICQ5))),
     )
     unknowns = (I1, VE1, VE, VF, VB)
     solved = solve_unique([eq for _, eq in equations], unknowns, "core loop and nodes")
@@ -163,23 +167,33 @@ def core():
     # results, with the junction difference put back
     diode = {dVBE: junction}
     vref = ideal[VB].xreplace(diode)
-    vref_first = vref.subs({ICTAT: 0, ICQ5: 0})
+    vref_first = vref.subs(ICQ5, 0)
     gain = sympy.factor(sympy.expand(ideal[VB]).coeff(VBE2) - 1) + 1
-    vgs = _collected(ideal[VB] - ideal[VF])
-    g = sympy.factor(sympy.expand(vgs).coeff(VBE2) - 1) + 1
-    p = sympy.factor(sympy.expand(vgs).coeff(dVBE)) * nF * sympy.log(n * r)
-    vgs17 = vgs.xreplace(diode)
-    _require(_same(vgs17, g * VBE2 + p * THERMAL), "VGS17 does not split into VBE2 and VT")
+
+    # node B, where NM10 and NM9 supply the emitter string above F
+    feeds = (
+        ("node B",        sympy.Eq(I10 + I9, (VE - VF) / R5)),
+        ("PM12 into NM9", sympy.Eq(I9, bias * I10 / sense)),
+        ("PM20 into Rd",  sympy.Eq(VP17, Rd * feed17 * I10 / sense)),
+    )
+    fed = solve_unique([eq.subs({VE: ideal[VE], VF: ideal[VF]}) for _, eq in feeds],
+                       (I10, I9, VP17), "follower and NM17's gate")
+    follower = _collected(fed[I10]).xreplace(diode)
+    gate = _collected(fed[VP17])
+    g = sympy.factor(sympy.expand(gate).coeff(VBE2))
+    p = sympy.factor(sympy.expand(gate).coeff(dVBE)) * nF * sympy.log(n * r)
+    gate17 = gate.xreplace(diode)
+    _require(_same(gate17, g * VBE2 + p * THERMAL), "V(P17) does not split into VBE2 and VT")
 
     collector = _collected(ratio.subs(I1, solved[I1])).xreplace(diode)
     return Core(ratio, junction, amplifier, equations, solved, ideal, vref, vref_first,
-                gain, vgs17, g, p, collector)
+                gain, feeds, follower, gate17, g, p, collector)
 
 
 def vref_form(item):
     """The solved vref written with G, checked against the solve."""
-    form = item.gain * VBE2 + (1 + r) * item.junction * (R5 + R9) / R8 + R9 * (ICTAT + ICQ5)
-    _require(_same(form, item.vref), "core: vref does not take the form G VBE2 + PTAT + R9 currents")
+    form = item.gain * VBE2 + (1 + r) * item.junction * (R5 + R9) / R8 + R9 * ICQ5
+    _require(_same(form, item.vref), "core: vref does not take the form G VBE2 + PTAT + R9 ICQ5")
     return form
 
 
@@ -189,11 +203,17 @@ def reduction():
     reduced = sympy.limit(item.vref_first, Rc, sympy.oo).subs({nF: 1, r: 1})
     printed = paper_first_order()
     mapped = printed.xreplace(MAPPING)
+
+    # the whole vref, with ICQ5 R9, against the printed total with R8 for R2
+    total = sympy.limit(vref_form(item), Rc, sympy.oo).subs({nF: 1, r: 1})
+    printed_total = parse(PRINTED["vref"]).subs(R2, R8).subs(VT, THERMAL)
     return {
         "reduced":   _collected(reduced),
         "printed":   printed,
         "mapped":    sympy.simplify(reduced - mapped),
         "unmapped":  sympy.simplify(reduced - printed),
+        "total":     _collected(total),
+        "total_gap": sympy.simplify(total - printed_total.xreplace(MAPPING)),
     }
 
 
@@ -212,7 +232,8 @@ def _lambdified():
 
     # Expanded so that Rc enters only as 1/Rc, and an open Rc (inf) gives 0 there
     vref = sympy.expand(item.vref_first.subs(constants), log=False)
-    vgs = sympy.expand(item.vgs17.subs(constants), log=False)
+    follower = sympy.expand(item.follower.subs(constants), log=False)
+    gate = sympy.expand(item.gate17.subs(constants), log=False)
 
     # In the base fraction 1/beta_F, so that beta_f = inf gives the ideal current
     fraction = sympy.Symbol("fraction", positive=True)
@@ -220,7 +241,9 @@ def _lambdified():
 
     return {
         "vref":      sympy.lambdify((VBE2, nF, T, R5, R8, R9, Rc, r, n), vref, "numpy"),
-        "vgs17":     sympy.lambdify((VBE2, nF, T, R5, R8, Rc, r, n), vgs, "numpy"),
+        "follower":  sympy.lambdify((VBE2, nF, T, R8, Rc, r, n, sense, bias), follower, "numpy"),
+        "gate17":    sympy.lambdify((VBE2, nF, T, R8, Rc, r, n, Rd, feed17, sense, bias), gate,
+                                    "numpy"),
         "collector": sympy.lambdify((nF, T, R8, r, n, fraction), current, "numpy"),
     }
 
@@ -243,17 +266,24 @@ def _checked(values, open_allowed=()):
 
 
 def first_order_vref(vbe2, nf, temp, r5, r8, r9, rc, r, n):
-    """vref of the drawn core without ICTAT and ICQ5, in volts. rc = inf opens Rc."""
+    """vref of the drawn core without ICQ5, in volts. rc = inf opens Rc."""
     values = {"vbe2": vbe2, "nf": nf, "temp": temp, "r5": r5, "r8": r8, "r9": r9,
               "rc": rc, "r": r, "n": n}
     return _lambdified()["vref"](*_checked(values, open_allowed=("rc",)))
 
 
-def vgs17(vbe2, nf, temp, r5, r8, rc, r, n):
-    """Gate-source voltage of NM17, from node B to node F, in volts."""
-    values = {"vbe2": vbe2, "nf": nf, "temp": temp, "r5": r5, "r8": r8,
-              "rc": rc, "r": r, "n": n}
-    return _lambdified()["vgs17"](*_checked(values, open_allowed=("rc",)))
+def follower_current(vbe2, nf, temp, r8, rc, r, n, sense, bias):
+    """Drain current of NM10, the emitter string's less NM9's share, in amperes."""
+    values = {"vbe2": vbe2, "nf": nf, "temp": temp, "r8": r8, "rc": rc, "r": r, "n": n,
+              "sense": sense, "bias": bias}
+    return _lambdified()["follower"](*_checked(values, open_allowed=("rc",)))
+
+
+def gate17(vbe2, nf, temp, r8, rc, r, n, rd, feed, sense, bias):
+    """NM17's gate on Rd with PM20's feed and Q9 open, in volts."""
+    values = {"vbe2": vbe2, "nf": nf, "temp": temp, "r8": r8, "rc": rc, "r": r, "n": n,
+              "rd": rd, "feed": feed, "sense": sense, "bias": bias}
+    return _lambdified()["gate17"](*_checked(values, open_allowed=("rc",)))
 
 
 def q2_collector_current(nf, temp, r8, r, n, beta_f):
@@ -294,13 +324,14 @@ def _one_log(expression, scale, step):
 
 @lru_cache(maxsize=None)
 def branch():
-    # Q7 diode on node G7, Q6 from G7 to NM18's drain D18, node K
+    # Q8 diode on NM18's gate, Q7 diode on node G7, Q6 from G7 to NM18's drain D18, node K
     equations = (
+        ("Q8 base-emitter, node Q8",  sympy.Eq(VQ8, nF * THERMAL * sympy.log(feed8 * I10 / (sense * n8 * IS)))),
         ("Q7 base-emitter, node G7",  sympy.Eq(VG7, nF * THERMAL * sympy.log(beta * ICTAT / IS))),
         ("Q6 base-emitter, node D18", sympy.Eq(VG7 - VD18, nF * THERMAL * sympy.log(INM18 / (M * IS)))),
         ("node K",                    sympy.Eq(alpha * ICTAT, INM18 + ICQ5)),
     )
-    solved = solve_unique([eq for _, eq in equations], [VG7, VD18, ICQ5], "compensation branch")
+    solved = solve_unique([eq for _, eq in equations], [VQ8, VG7, VD18, ICQ5], "compensation branch")
     solved = {x: _one_log(value, nF * THERMAL, f"compensation branch, {x}") if x != ICQ5
               else value for x, value in solved.items()}
 
@@ -309,7 +340,7 @@ def branch():
 
     # drawn equation 3, and Q5 cut off where node K has no excess
     vth = VTH0 - mu * (T - T0)
-    inm18 = S * WL18 / 2 * (VBE7 - vth) ** 2 * (1 + channel_modulation * VDS18)
+    inm18 = S * WL18 / 2 * (VBE8 - vth) ** 2 * (1 + channel_modulation * VDS18)
     conducting = solved[ICQ5]
     icq5 = sympy.Max(0, conducting)
     reverse = sympy.expand(conducting + (INM18 - alpha * ICTAT))
@@ -323,9 +354,10 @@ def branch():
     # units of the drawn forms
     units = []
     for name, form, expected in (
+            ("VBE8",  solved[VQ8], volt),
             ("VBE7",  solved[VG7], volt),
             ("VDS18", vds18, volt),
-            ("INM18", inm18.subs(VDS18, vds18), ampere),
+            ("INM18", inm18.subs({VBE8: solved[VQ8], VDS18: vds18}), ampere),
             ("ICQ5",  icq5, ampere)):
         balances, unit = balance(form, expected)
         _require(balances, f"compensation branch: the units of {name} do not balance ({unit})")
@@ -463,7 +495,7 @@ GLOSSARY = {
     "r":      Entry(1, "collector current of Q2 over Q1, R6eff/R7, 1 at the reset code"),
     "nF":     Entry(1, "emission coefficient nF(T) = NF (1 + TNF (T - Tnom)) at the temperature of use"),
     "beta_F": Entry(1, "forward current gain of Q1 and Q2"),
-    "IS":     Entry(ampere, "saturation current of one npn13G2 unit, as in Q2, Q6 and Q7"),
+    "IS":     Entry(ampere, "saturation current of one npn13G2 unit, as in Q2, Q6, Q7 and Q8"),
     "R2":     Entry(OHM, "start-up resistor of section 2.1", core=False),
     "R5":     Entry(OHM, "upper part of the shared emitter string"),
     "R6":     Entry(OHM, "collector load of Q1 up to the trim tap (R6eff)"),
@@ -471,6 +503,7 @@ GLOSSARY = {
     "R8":     Entry(OHM, "emitter resistor of Q1"),
     "R9":     Entry(OHM, "lower part of the shared emitter string"),
     "Rc":     Entry(OHM, "resistor across Q2's base-emitter junction (R4 in the netlist)"),
+    "Rd":     Entry(OHM, "resistor from NM17's gate P17 to vss"),
     "VBE":    Entry(volt, "base-emitter voltage of section 1.2"),
     "VBE2":   Entry(volt, "base-emitter voltage of Q2"),
     "VBE0":   Entry(volt, "VBE(T0)"),
@@ -487,15 +520,22 @@ GLOSSARY = {
     "alpha":  Entry(1, "mirror ratio PM15/PM14"),
     "beta":   Entry(1, "mirror ratio PM16/PM14"),
     "M":      Entry(1, "emitter ratio of Q6 to Q7"),
+    "sense":  Entry(1, "units of PM13, the diode that carries NM10's current"),
+    "bias":   Entry(1, "units of PM12, which feeds NM9"),
+    "feed8":  Entry(1, "units of PM19, which feeds Q8"),
+    "feed17": Entry(1, "units of PM20, which feeds Rd"),
+    "n8":     Entry(1, "emitters of Q8"),
     "lambda": Entry(1 / volt, "not defined in the paper, read as channel-length modulation"),
-    "g":      Entry(1, "VBE2 coefficient of VGS17"),
-    "p":      Entry(1, "VT coefficient of VGS17"),
-    "P17":    Entry(volt / kelvin, "p k/q, the PTAT slope of VGS17"),
+    "g":      Entry(1, "VBE2 coefficient of NM17's gate voltage V(P17)"),
+    "p":      Entry(1, "VT coefficient of NM17's gate voltage V(P17)"),
+    "P17":    Entry(volt / kelvin, "p k/q, the PTAT slope of NM17's gate voltage"),
     "m18":    Entry(1 / kelvin, "lambda k ln(M alpha/beta)/q, the channel-length term of equation 3 as printed"),
+    "I10":    Entry(ampere, "drain current of the follower NM10"),
     "ICTAT":  Entry(ampere, "drain current of NM17"),
     "ICQ5":   Entry(ampere, "current of the diode-connected Q5 into node F"),
     "INM18":  Entry(ampere, "drain current of NM18, the emitter current of Q6"),
-    "VBE7":   Entry(volt, "base-emitter voltage of Q7, the gate of NM18 and the base of Q6"),
+    "VBE7":   Entry(volt, "base-emitter voltage of Q7, the base of Q6"),
+    "VBE8":   Entry(volt, "base-emitter voltage of Q8, the gate of NM18"),
     "VDS18":  Entry(volt, "drain-source voltage of NM18"),
     "N":      Entry(None, "never defined, printed in ln N", defined=False),
     "s":      Entry(None, "never defined, printed in lower case in b", defined=False),
@@ -763,7 +803,8 @@ def _section_core():
         "The loop B-E1-E and the nodes E and F give five equations in the unknowns I1, V(E1), "
         "V(E), V(F) and V(B), with VBE2 as the known junction voltage. Emitter currents are "
         "(1 + 1/beta_F) times the collector currents, and the base currents return to node B, "
-        "which the follower drives. ICTAT and ICQ5 enter node F.",
+        "which the follower drives. ICQ5 enters node F. NM17's source is on vss, so its "
+        "current enters no node of the core.",
         "",
         *_table(("equation", "sympy form"),
                 [(label, _equation(eq)) for label, eq in item.equations]),
@@ -778,7 +819,19 @@ def _section_core():
                 [(str(x), _code(item.solved[x]), _code(item.ideal[x]))
                  for x in (I1, VE1, VE, VF, VB)]),
         "",
-        "### 3.3 Results",
+        "### 3.3 Follower and the gate of NM17",
+        "",
+        "NM10 and NM9 supply node B with the current of the emitter string above F. PM13, "
+        "sense units on NM10's drain, carries NM10's current I10, and PM12, bias units of "
+        "the same mirror, copies it into NM9, which returns it into node B. PM20, feed17 "
+        "units, drives NM17's gate P17 into Rd. The clamp Q9 on P17 is left out here, so the "
+        "gate voltage below holds while Q9 takes a small part of PM20's current. The "
+        "equations below use V(E) and V(F) with the base currents zero.",
+        "",
+        *_table(("equation", "sympy form"),
+                [(label, _equation(eq)) for label, eq in item.feeds]),
+        "",
+        "### 3.4 Results",
         "",
         "The output is node B, so vref is V(B). The table lists the results that the predict "
         "step uses.",
@@ -786,13 +839,15 @@ def _section_core():
         *_table(("result", "form"), [
             ("vref", _code(vref_form(item))),
             ("G", _code(item.gain)),
-            ("VGS17 = V(B) - V(F)", _code(item.vgs17)),
-            ("VGS17 as g VBE2 + p VT", f"g = {_code(item.g)}, p = {_code(item.p)}"),
+            ("NM10 current I10", _code(item.follower)),
+            ("NM17's gate V(P17), Q9 open", _code(item.gate17)),
+            ("V(P17) as g VBE2 + p VT", f"g = {_code(item.g)}, p = {_code(item.p)}"),
             ("collector current of Q2", _code(item.collector)),
         ]),
         "",
-        "The first-order vref is vref with ICTAT and ICQ5 set to zero. sympy checks that the "
-        "written form of vref equals V(B) of the solve.",
+        "The first-order vref is vref with ICQ5 set to zero. sympy checks that the written "
+        "form of vref equals V(B) of the solve. ICQ5 R9 is the only term of vref that a MOS "
+        "current sets.",
         "",
     ]
     independent = sympy.simplify(sympy.diff(item.solved[VB], beta_F)) == 0
@@ -810,8 +865,10 @@ def _section_core():
         "expressions, with the exact SI values of k and q. The table lists the helpers.",
         "",
         *_table(("helper", "arguments", "result"), [
-            ("`first_order_vref`", "vbe2, nf, temp, r5, r8, r9, rc, r, n", "vref without ICTAT and ICQ5, V"),
-            ("`vgs17`", "vbe2, nf, temp, r5, r8, rc, r, n", "VGS17, V"),
+            ("`first_order_vref`", "vbe2, nf, temp, r5, r8, r9, rc, r, n", "vref without ICQ5, V"),
+            ("`follower_current`", "vbe2, nf, temp, r8, rc, r, n, sense, bias", "I10, A"),
+            ("`gate17`", "vbe2, nf, temp, r8, rc, r, n, rd, feed, sense, bias",
+             "V(P17) with Q9 open, V"),
             ("`q2_collector_current`", "nf, temp, r8, r, n, beta_f", "collector current of Q2, A"),
         ]),
         "",
@@ -849,6 +906,19 @@ def _section_reduction():
         "The reduced form equals the printed one under the mapping. Without it they differ by "
         "one junction difference, 2 VT ln n.",
         "",
+        "The same reduction with ICQ5 kept gives the whole vref of the drawn core. The table "
+        "sets it against the paper's total vref of section 2.3, with R8 in place of the "
+        "printed R2 (note vref of section 8).",
+        "",
+        *_table(("form", "expression"), [
+            ("drawn core, whole vref, reduced", _code(result["total"])),
+            ("paper, total vref, as printed", f"`{PRINTED['vref']}`"),
+            ("reduced minus printed with R8 for R2, with the mapping", _code(result["total_gap"])),
+        ]),
+        "",
+        "The whole vref equals the paper's total under the mapping, since ICQ5 R9 is its only "
+        "MOS-derived term.",
+        "",
     ]
 
 
@@ -868,9 +938,10 @@ def _section_compensation():
         "### 5.1 Equations",
         "",
         "The table sets each equation of the paper's section 2.3 as printed beside the form "
-        "of the drawn circuit. The VBE of equation 2 is the one VBE(T) of section 1.2, and "
-        "NM17's gate-source voltage is VGS17 of the drawn core. The cascode NM11 holds the "
-        "drain of NM17 near vref, so VDS17 is about VGS17. The gate of NM18 is VBE7.",
+        "of the drawn circuit. The VBE of equation 2 is the one VBE(T) of section 1.2. "
+        "NM17's source is on vss, so its gate-source voltage is V(P17) of section 3.3. The "
+        "cascode NM11 holds the drain of NM17 about one VGS below its gate vc, near vref. "
+        "The gate of NM18 is VBE8, the VBE of Q8.",
         "",
         *_table(("equation", "printed", "drawn"), [
             ("2", f"`{EQUATIONS_PRINTED['2']}`", "`ICTAT = S*WL17/2*(g*VBE + p*VT - VTH)^2`"),
@@ -881,33 +952,37 @@ def _section_compensation():
             ("5", f"`{EQUATIONS_PRINTED['5']}`", _equation(sympy.Eq(ICQ5, drawn.icq5))),
         ]),
         "",
-        "### 5.2 Branch of NM18, Q6 and Q7",
+        "### 5.2 Branch of NM18, Q6, Q7 and Q8",
         "",
-        "PM16 feeds beta ICTAT into Q7, one diode-connected npn13G2 unit. Its VBE7 drives "
-        "the gate of NM18 and the base of Q6, which has M units. The emitter of Q6 is the "
-        "drain D18 of NM18, whose source is on vss. The collector of Q6 at node K takes "
-        "alpha ICTAT from PM15, and the excess flows through the diode-connected Q5 into "
-        "node F. Q6 and Q7 share nF and the unit saturation current IS. The base currents "
-        "of Q6 and Q7 are neglected, so Q6 carries INM18. The equations below describe the "
-        "branch.",
+        "PM19, feed8 units of NM10's mirror, feeds Q8, n8 diode-connected npn13G2 units, "
+        "whose VBE8 drives the gate of NM18. PM16 feeds beta ICTAT into Q7, one "
+        "diode-connected unit. Its VBE7 drives the base of Q6, which has M units. The "
+        "emitter of Q6 is the drain D18 of NM18, whose source is on vss. The collector of "
+        "Q6 at node K takes alpha ICTAT from PM15, and the excess flows through the "
+        "diode-connected Q5 into node F. Q6, Q7 and Q8 share nF and the unit saturation "
+        "current IS. The base currents of Q6, Q7 and Q8 are neglected, so Q6 carries INM18. "
+        "The equations below describe the branch.",
         "",
         *_table(("equation", "sympy form"),
                 [(label, _equation(eq)) for label, eq in drawn.equations]),
         "",
-        "sympy.solve returns one solution in V(G7), V(D18) and ICQ5. The table gives the "
-        "results with the unit that the units check finds for each.",
+        "sympy.solve returns one solution in V(Q8), V(G7), V(D18) and ICQ5. The table gives "
+        "the results with the unit that the units check finds for each.",
         "",
         *_table(("result", "form", "unit"), [
+            ("VBE8 = V(Q8)", _code(drawn.solved[VQ8]), units["VBE8"]),
             ("VBE7 = V(G7)", _code(drawn.solved[VG7]), units["VBE7"]),
             ("VDS18 = V(D18)", _code(drawn.vds18), units["VDS18"]),
-            ("INM18", _code(drawn.inm18.subs(VDS18, drawn.vds18)), units["INM18"]),
+            ("INM18", _code(drawn.inm18.subs({VBE8: drawn.solved[VQ8], VDS18: drawn.vds18})),
+             units["INM18"]),
             ("ICQ5", _code(drawn.icq5), units["ICQ5"]),
         ]),
         "",
         "NM18's VDS is the VBE step from Q7 to Q6. INM18 enters its own VDS, so the drawn "
         "equation 3 holds INM18 on both sides and has no closed polynomial form. "
         "hoptrim/predict.py solves the branch at each temperature with the fitted MOS and "
-        "HBT models in place of the square law.",
+        "HBT models in place of the square law. NM17 and NM18 both have their sources on "
+        "vss, so one shift of the threshold enters both gate drives.",
         "",
         "### 5.3 Drawn forms against equations 3 and 5",
         "",
@@ -928,7 +1003,9 @@ def _section_compensation():
         "its INM18 exceeds alpha ICTAT. With the currents crossing in that sense, Q5 of the "
         "drawn circuit conducts above T1, on the hot side, and is cut off below it. The "
         "sense follows from the realization, in which Q6 sinks INM18 from node K and Q5 "
-        "takes what is left of alpha ICTAT. hoptrim predict gives T1 of a sized circuit.",
+        "takes what is left of alpha ICTAT. Below T1 node K falls until Q6 saturates, and "
+        "the equations of section 5.2, which take Q6 as active, give NM18's draw there "
+        "rather than its current. hoptrim predict gives T1 of a sized circuit.",
         "",
         "Equation 3 prints NM18's VDS as VT ln(M alpha/beta), a fixed multiple of VT. The "
         "drawn VDS18 is nF VT ln(M beta ICTAT/INM18) and follows the ratio of the two "
@@ -937,8 +1014,8 @@ def _section_compensation():
         "",
         "### 5.4 Gate drive of NM17",
         "",
-        "The coefficients g and p of VGS17 = g VBE + p VT are listed below for the drawn core "
-        "and for the paper's equation 2.",
+        "The coefficients g and p of V(P17) = g VBE + p VT are listed below for the drawn "
+        "core and for the paper's equation 2.",
         "",
         *_table(("source", "g", "p"), [
             ("drawn core", _code(item.g), _code(item.p)),
@@ -984,7 +1061,7 @@ def _section_series():
         f"    VTH(T)   = {_text(item.vth)}",
         "",
         "The gate drives are polynomials in T. NM18's drive VBE - VTH has the coefficients "
-        "u0 to u4, and NM17's drive VGS17 - VTH has w0 to w4, listed below.",
+        "u0 to u4, and NM17's drive g VBE + p VT - VTH has w0 to w4, listed below.",
         "",
         *_table(("power of T", "u (NM18)", "w (NM17)"),
                 [(str(j), _code(_shortest(item.u[j])), _code(_shortest(item.w[j])))
@@ -1087,8 +1164,8 @@ def _section_notes():
         "term of equation 3 is proportional to T and adds nothing to the constant term.",
         "",
         "vref. The print divides by R2, the start-up resistor of section 2.1, where section "
-        "2.2 divides by R8. With R8 in its place the two forms differ by R9 ICTAT, since the "
-        "drawn core returns NM17's current through R9 as well.",
+        "2.2 divides by R8. With R8 in its place the two forms agree, since NM17's current "
+        "returns to vss and ICQ5 is the only current that the compensation adds to node F.",
         "",
     ]
 
@@ -1100,8 +1177,9 @@ def _section_limits():
         "The report holds no numeric value of a to e, since no MOS or HBT fit enters it. "
         "NM17 and NM18 are modelled here by the paper's square law for the comparison only. "
         "The weak-to-moderate inversion model of architecture section 2.4, the Early factor "
-        "of Q1 and Q2 and the base current of the amplifier's input at X are not part of "
-        "this derivation.",
+        "of Q1 and Q2, the base current of the amplifier's input at X, the clamp Q9 on P17 "
+        "and the mirror errors of PM12, PM19 and PM20 are not part of this derivation. "
+        "hoptrim/predict.py solves the clamp with the HBT fits.",
         "",
     ]
 

@@ -34,27 +34,34 @@ class Corner:
 
 @dataclass(frozen=True)
 class Model:
-    status:        str
-    q2_units:      int
-    ratio:         int
-    r5_ohm:        float
-    r8_ohm:        float
-    r9_ohm:        float
-    rc_ohm:        float
-    mag_reset:     int
+    status:         str
+    q2_units:       int
+    ratio:          int
+    r5_ohm:         float
+    r8_ohm:         float
+    r9_ohm:         float
+    rc_ohm:         float
+    mag_reset:      int
     mag_ratio_zero: float
-    mag_step:      float
-    mag_codes:     int
-    curv_reset:    int
-    curv_codes:    int
-    beta_zero:     float
-    beta_step:     float
-    alpha:         float
-    m_ratio:       int
-    nm17_w_um:     float
-    nm17_l_um:     float
-    nm18_w_um:     float
-    nm18_l_um:     float
+    mag_step:       float
+    mag_codes:      int
+    curv_reset:     int
+    curv_codes:     int
+    alpha_zero:     float
+    alpha_step:     float
+    beta:           float
+    m_ratio:        int
+    sense_units:    int
+    bias_units:     int
+    q8_feed:        int
+    q8_units:       int
+    rd_feed:        int
+    rd_ohm:         float
+    q9_units:       int
+    nm17_w_um:      float
+    nm17_l_um:      float
+    nm18_w_um:      float
+    nm18_l_um:      float
 
 
 @dataclass(frozen=True)
@@ -66,7 +73,10 @@ class Point:
     ictat_a:     float
     inm18_a:     float
     icq5_a:      float
-    source_v:    float
+    follower_a:  float
+    gate17_v:    float
+    gate18_v:    float
+    excess_a:    float
 
 
 @dataclass(frozen=True)
@@ -150,33 +160,40 @@ def load_model(path):
         return _number(values, key, where, kind, least)
 
     model = Model(
-        status     = str(values.get("status", data.get("status", ""))),
-        q2_units   = _number(npn, "q2_units", f"{path} [npn_array]", int, 1),
-        ratio      = _number(npn, "ratio", f"{path} [npn_array]", int, 2),
-        r5_ohm     = number("r5_kohm") * 1e3,
-        r8_ohm     = number("r8_kohm") * 1e3,
-        r9_ohm     = number("r9_kohm") * 1e3,
-        rc_ohm     = number("rc_kohm") * 1e3,
-        mag_reset  = number("mag_reset", int),
+        status         = str(values.get("status", data.get("status", ""))),
+        q2_units       = _number(npn, "q2_units", f"{path} [npn_array]", int, 1),
+        ratio          = _number(npn, "ratio", f"{path} [npn_array]", int, 2),
+        r5_ohm         = number("r5_kohm") * 1e3,
+        r8_ohm         = number("r8_kohm") * 1e3,
+        r9_ohm         = number("r9_kohm") * 1e3,
+        rc_ohm         = number("rc_kohm") * 1e3,
+        mag_reset      = number("mag_reset", int),
         mag_ratio_zero = number("mag_ratio_zero"),
-        mag_step   = number("mag_step"),
-        mag_codes  = number("mag_codes", int, 2),
-        curv_reset = number("curv_reset", int),
-        curv_codes = number("curv_codes", int, 2),
-        beta_zero  = number("beta_zero"),
-        beta_step  = number("beta_step"),
-        alpha      = number("alpha"),
-        m_ratio    = number("m_ratio", int, 1),
-        nm17_w_um  = number("nm17_w_um"),
-        nm17_l_um  = number("nm17_l_um"),
-        nm18_w_um  = number("nm18_w_um"),
-        nm18_l_um  = number("nm18_l_um"),
+        mag_step       = number("mag_step"),
+        mag_codes      = number("mag_codes", int, 2),
+        curv_reset     = number("curv_reset", int),
+        curv_codes     = number("curv_codes", int, 2),
+        alpha_zero     = number("alpha_zero"),
+        alpha_step     = number("alpha_step"),
+        beta           = number("beta"),
+        m_ratio        = number("m_ratio", int, 1),
+        sense_units    = number("sense_units", int, 1),
+        bias_units     = number("bias_units", int, 1),
+        q8_feed        = number("q8_feed", int, 1),
+        q8_units       = number("q8_units", int, 1),
+        rd_feed        = number("rd_feed", int, 1),
+        rd_ohm         = number("rd_kohm") * 1e3,
+        q9_units       = number("q9_units", int, 1),
+        nm17_w_um      = number("nm17_w_um"),
+        nm17_l_um      = number("nm17_l_um"),
+        nm18_w_um      = number("nm18_w_um"),
+        nm18_l_um      = number("nm18_l_um"),
     )
     # Rc of 0 means no resistor across Q2's junction
     if model.rc_ohm == 0:
         model = dataclasses.replace(model, rc_ohm=math.inf)
-    for key in ("r5_ohm", "r8_ohm", "r9_ohm", "mag_ratio_zero", "alpha", "beta_zero",
-                "nm17_w_um", "nm17_l_um", "nm18_w_um", "nm18_l_um"):
+    for key in ("r5_ohm", "r8_ohm", "r9_ohm", "rd_ohm", "mag_ratio_zero", "alpha_zero",
+                "alpha_step", "beta", "nm17_w_um", "nm17_l_um", "nm18_w_um", "nm18_l_um"):
         if getattr(model, key) <= 0:
             raise PredictError(f"{where}: {key} must be above 0")
     return model
@@ -193,10 +210,11 @@ def ratio_of_code(model, mag):
     return model.mag_ratio_zero + mag * model.mag_step
 
 
-def beta_of_code(model, curv):
+def alpha_of_code(model, curv):
+    """PM15 over PM14, the fixed units and the switched ones, at a curvature code."""
     if not 0 <= curv < model.curv_codes:
         raise PredictError(f"curvature code {curv} is outside 0 to {model.curv_codes - 1}")
-    return model.beta_zero + curv * model.beta_step
+    return model.alpha_zero + curv * model.alpha_step
 
 
 def _resistance(value_ohm, sheet_factor, card, temp_c):
@@ -220,11 +238,46 @@ def _vbe_at(fits, current, temp_c, what):
     return _vbe_at_bias(fits, "constant", current, temp_c, what)
 
 
+def _vbe_below(fits, current, temp_c, what):
+    """VBE of one emitter, carried below the fit's least current on the ideal law."""
+    if not current > 0:
+        raise PredictError(f"{temp_c:g} C, {what}: current {current:.3g} A is not positive")
+    least = min(fits.currents("constant"))
+    if current >= least:
+        return _vbe_at(fits, current, temp_c, what)
+
+    # Q8 and Q9 run under 0.1 uA when cold, where no curve was fitted. The fitted VBE at
+    # the least current steps down by nF VT ln(I/Imin), with nF of the lowest pair.
+    thermal = hbt.thermal_voltage(temp_c + hbt.KELVIN)
+    step = _emission(fits, current, least, temp_c) * thermal * math.log(current / least)
+    return _vbe_at(fits, least, temp_c, what) + step
+
+
 def _drain(nmos, width, length, gate, drain, source, temp_c, what):
     try:
         return mos.drain_current(nmos, NMOS, width, length, gate, drain, source, temp_c)
     except mos.MosError as error:
         raise PredictError(f"{temp_c:g} C, {what}: {error}") from None
+
+
+def clamped_gate(fits, feed, rd, units, temp_c):
+    """Voltage of node p17, where PM20's feed splits into Rd and the units of Q9."""
+    most = max(fits.currents("constant"))
+
+    def surplus(log_unit):
+        unit = math.exp(log_unit)
+        return units * unit + _vbe_below(fits, unit, temp_c, "Q9") / rd - feed
+
+    # Q9 takes at most all of the feed, and the root lies below that
+    high = math.log(min(feed / units, most))
+    if surplus(high) < 0:
+        raise PredictError(f"{temp_c:g} C: Q9 carries more than {most:g} A per emitter, "
+                           f"above the fitted currents")
+    low = high - 60.0
+    if surplus(low) > 0:
+        raise PredictError(f"{temp_c:g} C: no voltage of p17 balances PM20's {feed:.3g} A")
+    unit = math.exp(brentq(surplus, low, high, xtol=1e-12, maxiter=200))
+    return _vbe_below(fits, unit, temp_c, "Q9")
 
 
 @dataclass(frozen=True)
@@ -237,20 +290,18 @@ class Shifts:
     ictat_gain: float = 0.0
     alpha_gain: float = 0.0
 
-    def alpha(self, model):
-        return model.alpha * (1 + self.alpha_gain)
-
 
 NO_SHIFTS = Shifts()
 
 
-def solve_point(model, fits, nmos, sheet, card, r, beta, temp_c, shifts=NO_SHIFTS):
+def solve_point(model, fits, nmos, sheet, card, r, alpha, temp_c, shifts=NO_SHIFTS):
     temp_k = temp_c + hbt.KELVIN
     thermal = hbt.thermal_voltage(temp_k)
-    r5, r8, r9, rc = (_resistance(value, sheet, card, temp_c)
-                      for value in (model.r5_ohm, model.r8_ohm, model.r9_ohm, model.rc_ohm))
+    r5, r8, r9, rc, rd = (_resistance(value, sheet, card, temp_c)
+                          for value in (model.r5_ohm, model.r8_ohm, model.r9_ohm, model.rc_ohm,
+                                        model.rd_ohm))
     r8 = r8 / (1 + shifts.ptat_gain)
-    alpha = shifts.alpha(model)
+    alpha = alpha * (1 + shifts.alpha_gain)
 
     # Core currents and VBE2
     q2_unit_guess = 1e-6
@@ -265,81 +316,71 @@ def solve_point(model, fits, nmos, sheet, card, r, beta, temp_c, shifts=NO_SHIFT
     # A shift of the VBE step adds to the junction difference on R8
     extra = (1 + r) * shifts.delta_v / r8
     first = derive.first_order_vref(vbe2, nf, temp_k, r5, r8, r9, rc, r, model.ratio) + extra * (r5 + r9)
-    gate_source = derive.vgs17(vbe2, nf, temp_k, r5, r8, rc, r, model.ratio) + extra * r5
-    emitters = (1 + r) * i1 + extra + vbe2 / rc
 
-    # Compensation currents for a given ICTAT. Q7 (one unit, beta ICTAT) sets
-    # the gate of NM18 and the base of Q6 (M units), whose emitter is NM18's
-    # drain, so NM18's VDS is the VBE step between Q7 and Q6 at Q6's current.
-    def branch(ictat):
-        if ictat <= 0:
-            return 0.0, 0.0
-        q7 = beta * ictat
-        vbe7 = _vbe_at(fits, q7, temp_c, "Q7")
-        step = _emission(fits, q7 / model.m_ratio, q7, temp_c) * thermal
+    # NM10's current, less the share that PM12 returns through NM9
+    share = model.sense_units / (model.sense_units + model.bias_units)
+    follower = float(derive.follower_current(vbe2, nf, temp_k, r8, rc, r, model.ratio,
+                                             model.sense_units, model.bias_units)) + extra * share
 
-        def excess(log_i6):
-            drain = step * (math.log(model.m_ratio * q7) - log_i6)
-            return math.log(_drain(nmos, model.nm18_w_um, model.nm18_l_um, vbe7, drain, 0.0,
-                                   temp_c, "NM18")) - log_i6
+    # Gates of NM17 and NM18 from NM10's mirror
+    gate17 = clamped_gate(fits, model.rd_feed / model.sense_units * follower, rd,
+                          model.q9_units, temp_c)
+    q8_unit = model.q8_feed / model.sense_units * follower / model.q8_units
+    gate18 = _vbe_below(fits, q8_unit, temp_c, "Q8")
 
-        # Q6 at M beta ICTAT leaves NM18 no VDS, so the root lies below it
-        high = math.log(model.m_ratio * q7) - 1e-9
-        low = high - 40.0
-        inm18 = math.exp(brentq(excess, low, high, xtol=1e-12, maxiter=200))
-        return inm18, max(0.0, alpha * ictat - inm18)
+    # NM11 holds NM17's drain a little above vref, where NM17 is saturated, so the
+    # first-order term stands in for it
+    ictat = _drain(nmos, model.nm17_w_um, model.nm17_l_um, gate17, first, 0.0, temp_c, "NM17")
+    ictat = ictat * (1 + shifts.ictat_gain)
+    if not ictat > 0:
+        raise PredictError(f"{temp_c:g} C: NM17 carries {ictat:.3g} A, no current for Q6 and Q7")
 
-    # NM17's current falls as its source rises, so a source above the fitted
-    # body bias is evaluated at the edge while bracketing, which overstates the
-    # current there. A root beyond the edge is refused below.
-    source_limit = max(nmos.devices[NMOS].bulks_v)
+    # Q7 (one unit, beta ICTAT) sets the base of Q6 (M units), whose emitter is NM18's
+    # drain, so NM18's VDS is the VBE step between Q7 and Q6 at Q6's current. Only the
+    # step enters, so Q7 needs no fitted VBE.
+    q7 = model.beta * ictat
+    step = _emission(fits, q7 / model.m_ratio, q7, temp_c) * thermal
 
-    def source_of(ictat):
-        _, icq5 = branch(ictat)
-        return r9 * (emitters + ictat + icq5)
+    def mismatch(log_i6):
+        drain = step * (math.log(model.m_ratio * q7) - log_i6)
+        return math.log(_drain(nmos, model.nm18_w_um, model.nm18_l_um, gate18, drain, 0.0,
+                               temp_c, "NM18")) - log_i6
 
-    def mismatch(ictat):
-        source = min(source_of(ictat), source_limit)
-        # NM17's cascode holds its drain near its gate, at vref
-        drawn = _drain(nmos, model.nm17_w_um, model.nm17_l_um, source + gate_source,
-                       source + gate_source, source, temp_c, "NM17")
-        return drawn * (1 + shifts.ictat_gain) - ictat
+    # Q6 at M beta ICTAT leaves NM18 no VDS, so the root lies below it
+    high = math.log(model.m_ratio * q7) - 1e-9
+    low = high - 40.0
+    inm18 = math.exp(brentq(mismatch, low, high, xtol=1e-12, maxiter=200))
 
-    # Q7 carries beta ICTAT, which must stay inside the fitted currents
-    currents = fits.currents("constant")
-    low, high = min(currents) / beta, max(currents) / beta
-    if mismatch(low) <= 0:
-        raise PredictError(f"{temp_c:g} C: ICTAT is below {low:.3g} A, Q7 leaves the fitted range")
-    if mismatch(high) >= 0:
-        raise PredictError(f"{temp_c:g} C: ICTAT is above {high:.3g} A, Q7 leaves the fitted range")
-    ictat = brentq(mismatch, low, high, xtol=1e-15, rtol=1e-12, maxiter=200)
-    if source_of(ictat) > source_limit:
-        raise PredictError(f"{temp_c:g} C: NM17's source at {source_of(ictat):.3f} V is above "
-                           f"the fitted body bias of {source_limit:g} V")
-    inm18, icq5 = branch(ictat)
+    # Below T1 the circuit saturates Q6, which then carries no more than PM15 and PM16
+    # give. INM18 and the excess there are NM18's draw with Q6 active, whose sign holds.
+    excess = alpha * ictat - inm18
+    icq5 = max(0.0, excess)
 
-    # Refuse a current that the MOS fit has not seen; NM18 matters only while Q5 conducts
+    # Refuse a current that the MOS fit has not seen where it reaches Vref, which is
+    # while Q5 conducts. NM17 falls under the fit's least current when cold, where Q5 is
+    # off and its current reaches no output, so only its upper edge holds always.
     window = nmos.devices[NMOS]
-    checked = [("NM17", ictat)] + ([("NM18", inm18)] if icq5 > 0 else [])
+    checked = [("NM17", ictat), ("NM18", inm18)] if icq5 > 0 else []
+    if ictat > window.current_max_a:
+        checked.append(("NM17", ictat))
     for name, current in checked:
         if not window.current_min_a <= current <= window.current_max_a:
             raise PredictError(f"{temp_c:g} C: {name} carries {current:.3g} A, outside the fitted "
                                f"{window.current_min_a:g} A to {window.current_max_a:g} A")
 
-    return Point(temp_c, first + r9 * (ictat + icq5), first, vbe2, ictat, inm18, icq5,
-                 source_of(ictat))
+    return Point(temp_c, first + r9 * icq5, first, vbe2, ictat, inm18, icq5, follower,
+                 gate17, gate18, excess)
 
 
 # ============================================================================
 # Curve
 # ============================================================================
 
-def crossover(points, alpha):
+def crossover(points):
     """Lowest temperature where alpha ICTAT crosses INM18 in either sense, or None."""
     points = sorted(points, key=lambda point: point.temp_c)
     for a, b in zip(points, points[1:]):
-        da = alpha * a.ictat_a - a.inm18_a
-        db = alpha * b.ictat_a - b.inm18_a
+        da, db = a.excess_a, b.excess_a
         if (da > 0 >= db) or (da <= 0 < db):
             return a.temp_c + (b.temp_c - a.temp_c) * da / (da - db)
     return None
@@ -373,8 +414,8 @@ def corner_inputs(corner_name="tt", fit_dir=None, limits=LIMITS):
 def predict_model(model, inputs, codes=(8, 4), temps_c=TEMPS_C, shifts=NO_SHIFTS, design=""):
     mag, curv = codes
     r = ratio_of_code(model, mag)
-    beta = beta_of_code(model, curv)
-    points = tuple(solve_point(model, inputs.fits, inputs.nmos, inputs.sheet, inputs.card, r, beta,
+    alpha = alpha_of_code(model, curv)
+    points = tuple(solve_point(model, inputs.fits, inputs.nmos, inputs.sheet, inputs.card, r, alpha,
                                t, shifts) for t in temps_c)
     temps = [p.temp_c for p in points]
     vrefs = [p.vref_v for p in points]
@@ -386,7 +427,7 @@ def predict_model(model, inputs, codes=(8, 4), temps_c=TEMPS_C, shifts=NO_SHIFTS
         raise PredictError(str(error)) from None
 
     return Prediction(str(design), model.status, inputs.corner, (mag, curv), points, box, first,
-                      found, crossover(points, shifts.alpha(model)))
+                      found, crossover(points))
 
 
 def predict(design, corner_name="tt", codes=(8, 4), fit_dir=None, limits=LIMITS,
@@ -407,10 +448,11 @@ def render(result):
     if result.status:
         lines.append(f"# design status: {result.status}")
     lines.append(f"# corner: {result.corner.mos}, {result.corner.hbt}, {result.corner.res}")
-    lines.append(f"{'temp_c':>7} {'vref_v':>10} {'first_v':>10} {'ictat_ua':>9} {'icq5_ua':>9}")
+    lines.append(f"{'temp_c':>7} {'vref_v':>10} {'first_v':>10} {'p17_v':>8} {'q8_v':>8} "
+                 f"{'ictat_ua':>9} {'icq5_ua':>9}")
     for p in result.points:
-        lines.append(f"{p.temp_c:7.1f} {p.vref_v:10.6f} {p.first_v:10.6f} "
-                     f"{p.ictat_a * 1e6:9.4f} {p.icq5_a * 1e6:9.4f}")
+        lines.append(f"{p.temp_c:7.1f} {p.vref_v:10.6f} {p.first_v:10.6f} {p.gate17_v:8.4f} "
+                     f"{p.gate18_v:8.4f} {p.ictat_a * 1e6:9.4f} {p.icq5_a * 1e6:9.4f}")
     extrema = ", ".join(f"{e.kind} {e.temp_c:.1f}" for e in result.extrema) or "none"
     t1 = "none in range" if result.t1_c is None else f"{result.t1_c:.1f}"
     lines += [

@@ -208,8 +208,7 @@ def prediction_section(fit_dir):
              "at every corner of the limits file. The design's resistor and compensation values "
              "are provisional until the sizer writes them, so these figures show the model at "
              "work and are not the design's performance. The first-order TC is that of Vref "
-             "without the term R9 (ICTAT + ICQ5), which in this core carries part of the "
-             "first-order balance.", ""]
+             "without ICQ5 R9, the compensation's only term.", ""]
     rows = []
     for corner in CORNERS:
         result = predict.predict(DESIGN, corner, (8, 4), fit_dir=fit_dir)

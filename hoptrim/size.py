@@ -36,7 +36,13 @@ TRIM_TAPS         = 16
 MAG_RESET         = 8
 CURV_CODES        = 8
 CURV_RESET        = 4
-PM14_UNITS        = 20
+PM14_UNITS        = 40          # a curvature code adds 1/40 to alpha
+PM16_UNITS        = 28          # beta of 0.7, fixed
+Q8_UNITS          = 8           # emitters of NM18's gate diode
+Q8_FEED_UNITS     = 1           # PM19 units of the dn mirror
+RD_FEED_UNITS     = 3           # PM20 units of the dn mirror
+Q9_UNITS          = 1           # emitters of the clamp on NM17's gate
+NM17_W_UM         = 3.2
 CURV_UNITS        = (1, 2, 4)
 BIAS_UNITS        = 1           # PM12 units, into the cascode gate vc
 SENSE_UNITS       = 8           # PM13 units, the diode in NM10's drain
@@ -69,7 +75,11 @@ VCE_MARGIN_V        = 0.2
 SENSITIVITY_MAX_V_V = 0.5e-3      # architecture 2.3, at 125 C
 STEP_MAX_PCT        = 0.8         # half a step stays after trim, 0.1 % is left for the trim's own error
 READINGS_C          = (27.0, 85.0)
-CROSSING_MARGIN     = 0.02        # of ICTAT, either side of T1
+CROSSING_MARGIN     = 0.02        # of alpha ICTAT, either side of T1
+
+# The trim temperatures moved in by 3 sigma of T1, 4 K from the 20 mismatch
+# samples of trial p10 in reports/compensation-study.md
+T1_WINDOW_C         = (39.0, 73.0)
 SUPPLY_MARGIN_A     = 1.0e-6
 
 # The start-up pull-down's current, booked from one ngspice run of its 16
@@ -124,6 +134,7 @@ class Candidate:
     tail:      int
     pm15:      int
     pm16:      int
+    rd:        int
     m_ratio:   int
     nm17_w_um: float
     nm18_w_um: float
@@ -199,14 +210,14 @@ def ratio_table(candidate):
     return candidate.r6 / candidate.r7, step
 
 
-def beta_table(candidate):
-    return candidate.pm16 / PM14_UNITS, 1 / PM14_UNITS
+def alpha_table(candidate):
+    return candidate.pm15 / PM14_UNITS, 1 / PM14_UNITS
 
 
 def model_of(candidate, status="sized"):
     unit = unit_ohm()
     zero, step = ratio_table(candidate)
-    beta_zero, beta_step = beta_table(candidate)
+    alpha_zero, alpha_step = alpha_table(candidate)
     return predict.Model(
         status         = status,
         q2_units       = candidate.q2_units,
@@ -221,10 +232,17 @@ def model_of(candidate, status="sized"):
         mag_codes      = TRIM_TAPS,
         curv_reset     = CURV_RESET,
         curv_codes     = CURV_CODES,
-        beta_zero      = beta_zero,
-        beta_step      = beta_step,
-        alpha          = candidate.pm15 / PM14_UNITS,
+        alpha_zero     = alpha_zero,
+        alpha_step     = alpha_step,
+        beta           = candidate.pm16 / PM14_UNITS,
         m_ratio        = candidate.m_ratio,
+        sense_units    = SENSE_UNITS,
+        bias_units     = BIAS_UNITS,
+        q8_feed        = Q8_FEED_UNITS,
+        q8_units       = Q8_UNITS,
+        rd_feed        = RD_FEED_UNITS,
+        rd_ohm         = candidate.rd * unit,
+        q9_units       = Q9_UNITS,
         nm17_w_um      = candidate.nm17_w_um,
         nm17_l_um      = MOS_L_UM,
         nm18_w_um      = candidate.nm18_w_um,
@@ -291,34 +309,38 @@ class Evaluator:
     def _solve_point(self, model, corner, temp_c, codes, shifts):
         inputs = self.inputs[corner]
         r = predict.ratio_of_code(model, codes[0])
-        beta = predict.beta_of_code(model, codes[1])
+        alpha = predict.alpha_of_code(model, codes[1])
         return predict.solve_point(model, inputs.fits, inputs.nmos, inputs.sheet, inputs.card,
-                                   r, beta, temp_c, shifts)
+                                   r, alpha, temp_c, shifts)
 
 
 def core_current(candidate, point):
-    """Current of the emitter string above F, which NM10 feeds."""
-    return point.source_v / (candidate.r9 * unit_ohm()) - point.ictat_a - point.icq5_a
+    """Current of the emitter string above F, which NM10 and NM9 feed together."""
+    return point.follower_a * (SENSE_UNITS + BIAS_UNITS) / SENSE_UNITS
+
+
+def branch_current(model, point):
+    """Current of the compensation's branches: NM17's mirror and the two gate feeds."""
+    alpha = predict.alpha_of_code(model, model.curv_reset)
+    mirror = point.ictat_a * (1 + alpha + model.beta)
+    feeds = point.follower_a * (model.q8_feed + model.rd_feed) / model.sense_units
+    return mirror + feeds
 
 
 def supply_estimate(model, point):
     """Current from vdd at one point, with the booked tail and start-up bleed.
 
-    NM9's current comes from NM10's own through PM12 and returns into vref,
-    so it adds nothing here.
+    NM9's current comes from vdd through PM12 and returns into vref, so the
+    core's current counts once.
     """
-    beta = model.beta_zero + model.curv_reset * model.beta_step
-    mirror = point.ictat_a * (1 + model.alpha + beta)
-    core = point.source_v / model.r9_ohm - point.ictat_a - point.icq5_a
-    return core + mirror + TAIL_CURRENT_A * point.vref_v / 1.2 + STARTUP_BLEED_A
+    core = point.follower_a * (model.sense_units + model.bias_units) / model.sense_units
+    return core + branch_current(model, point) + TAIL_CURRENT_A * point.vref_v / 1.2 + STARTUP_BLEED_A
 
 
 def supply_current(candidate, model, point):
     """Current from vdd at one point, with the tail of the drawn R3."""
-    beta = model.beta_zero + model.curv_reset * model.beta_step
-    mirror = point.ictat_a * (1 + model.alpha + beta)
     tail = max(0.0, point.vref_v - DROP_V - point.vbe2_v) / (candidate.tail * unit_ohm())
-    return core_current(candidate, point) + mirror + tail + STARTUP_BLEED_A
+    return core_current(candidate, point) + branch_current(model, point) + tail + STARTUP_BLEED_A
 
 
 def headroom(spec, evaluator, candidate, model):
@@ -347,7 +369,8 @@ def vce_estimate(evaluator, model):
     """Largest HBT VCE, Q3 and Q4 at the drop plus VBE when cold, Q6 at F plus VBE when hot."""
     cold = evaluator.point(model, "tt", -40.0)
     hot = evaluator.point(model, "tt", 125.0)
-    return max(DROP_V + cold.vbe2_v, hot.source_v + hot.vbe2_v)
+    f_node = model.r9_ohm * (core_current(None, hot) + hot.icq5_a)
+    return max(DROP_V + cold.vbe2_v, f_node + hot.vbe2_v)
 
 
 def readings(evaluator, model, corner, mag, curv):
@@ -360,6 +383,21 @@ def trim_sensitivity(evaluator, model, corner, curv=CURV_RESET):
     mag = readings(evaluator, model, corner, MAG_RESET + 1, curv)
     up = readings(evaluator, model, corner, MAG_RESET, curv + 1)
     return [[mag[0] - base[0], up[0] - base[0]], [mag[1] - base[1], up[1] - base[1]]]
+
+
+def crossing_margins(evaluator, model, corner):
+    """Q5's excess over alpha ICTAT at the ends of the T1 window.
+
+    The cold end takes the largest alpha and must lie below zero, so Q5 is
+    off there at every code; the hot end takes the least and must lie above.
+    """
+    cold_code, hot_code = model.curv_codes - 1, 0
+    low, high = T1_WINDOW_C
+    cold = evaluator.point(model, corner, low, (MAG_RESET, cold_code))
+    hot = evaluator.point(model, corner, high, (MAG_RESET, hot_code))
+    cold_alpha = predict.alpha_of_code(model, cold_code)
+    hot_alpha = predict.alpha_of_code(model, hot_code)
+    return cold.excess_a / (cold_alpha * cold.ictat_a), hot.excess_a / (hot_alpha * hot.ictat_a)
 
 
 def condition(matrix):
@@ -447,7 +485,8 @@ def supply_sensitivity(evaluator, candidate, model, temp_c=125.0):
         pmos_early_v(evaluator, temp_c, LOAD_L_UM)
     mirror = 0.0
     if point.icq5_a > 0:
-        mirror = candidate.r9 * unit_ohm() * model.alpha * point.ictat_a / \
+        alpha = predict.alpha_of_code(model, model.curv_reset)
+        mirror = candidate.r9 * unit_ohm() * alpha * point.ictat_a / \
             pmos_early_v(evaluator, temp_c, MIRROR_L_UM)
     return load + mirror
 
@@ -504,6 +543,8 @@ def violations(spec, evaluator, candidate, model):
             math.isfinite(normalised_condition(matrix)) else 10.0
         lsb = max(abs(matrix[0][1]), abs(matrix[1][1]))
         total += max(0.0, 1.0 - lsb / CURV_LSB_MIN_V)
+        cold, hot = crossing_margins(evaluator, model, name)
+        total += max(0.0, cold / CROSSING_MARGIN + 1.0) + max(0.0, 1.0 - hot / CROSSING_MARGIN)
     reach_low, reach_high = trim_range(evaluator, model)
     if reach_low >= 0 or reach_high <= 0 or model_misses(evaluator, model):
         return math.inf
@@ -537,21 +578,23 @@ def penalised(spec, evaluator, candidate, model=None, tc_ppm=None):
 # Whole-unit descent
 # ============================================================================
 
-# The descent starts from fixed whole units, the design that the solve of
-# commit 14aa54c found, so that its path does not follow the fits (review CR6).
-START = {"q2_units": 8, "r5": 8, "r8": 5, "r9": 13, "pm15": 14, "pm16": 21, "m_ratio": 11,
-         "nm17_w_um": 1.85, "nm18_w_um": 2.0}
+# The descent starts from fixed whole units, so that its path does not follow
+# the fits (review CR6). The start is the compensation of trial p10 of
+# reports/compensation-study.md at L = 2 um, with the core, Rd and alpha moved
+# by hand in the model until every constraint held.
+START = {"q2_units": 8, "r5": 18, "r8": 6, "r9": 7, "rc": 190, "pm15": 14, "rd": 70, "m_ratio": 7,
+         "nm18_w_um": 1.3}
 START_SEGMENT  = 3
-BOX_KEYS       = ("r5", "r9", "r8", "pm15", "pm16", "m_ratio", "nm17_w_um", "nm18_w_um")
-UNIT_BOUNDS    = {"r5": (1, 96), "r9": (1, 96), "r8": (5, 16), "pm15": (2, 100), "pm16": (1, 156),
-                  "m_ratio": (1, 16), "nm17_w_um": (MOS_W_MIN_UM, 8.0), "nm18_w_um": (MOS_W_MIN_UM, 20.0)}
+BOX_KEYS       = ("r5", "r9", "r8", "rc", "pm15", "rd", "m_ratio", "nm18_w_um")
+UNIT_BOUNDS    = {"r5": (1, 96), "r9": (1, 96), "r8": (5, 16), "rc": (40, 400), "pm15": (2, 32),
+                  "rd": (10, 160), "m_ratio": (1, 16), "nm18_w_um": (MOS_W_MIN_UM, 20.0)}
 TIE_PPM        = 0.02       # three times the move of every score when the fits move in their sixth digit
 DESCENT_ROUNDS = 40
 LINE_STEPS     = 8
 SEGMENT_ROUNDS = 3
 
 
-def whole(q2_units, r5, r8, r9, pm15, pm16, m_ratio, nm17_w_um, nm18_w_um, segment=START_SEGMENT,
+def whole(q2_units, r5, r8, r9, rc, pm15, rd, m_ratio, nm18_w_um, segment=START_SEGMENT,
           fit_dir=None):
     """A candidate from its free whole units; R7, R6 and the tail follow from them."""
     r7 = core_r7(r8, q2_units, fit_dir)
@@ -562,13 +605,14 @@ def whole(q2_units, r5, r8, r9, pm15, pm16, m_ratio, nm17_w_um, nm18_w_um, segme
         r7        = r7,
         r8        = r8,
         r9        = r9,
-        rc        = 0,
+        rc        = rc,
         segment   = segment,
         tail      = core_units(q2_units, fit_dir)[2],
         pm15      = pm15,
-        pm16      = pm16,
+        pm16      = PM16_UNITS,
+        rd        = rd,
         m_ratio   = m_ratio,
-        nm17_w_um = _grid(nm17_w_um),
+        nm17_w_um = NM17_W_UM,
         nm18_w_um = _grid(nm18_w_um),
     )
 
@@ -589,6 +633,7 @@ def candidate_of(loaded):
         tail      = tables["amplifier"]["tail_units"],
         pm15      = tables["mirror"]["pm15_units"],
         pm16      = tables["mirror"]["pm16_units"],
+        rd        = tables["compensation"]["rd_units"],
         m_ratio   = tables["compensation"]["m_ratio"],
         nm17_w_um = tables["compensation"]["nm17_w_um"],
         nm18_w_um = tables["compensation"]["nm18_w_um"],
@@ -813,6 +858,12 @@ def checks(spec, evaluator, candidate):
         add(f"curv_lsb_{name}", CURV_LSB_MIN_V * 1e3, "min", "mV",
             f"least reading change of one curvature code, {name}",
             lambda: min(max(abs(m[0][1]), abs(m[1][1])) for m in sweep()) * 1e3)
+        add(f"q5_off_{name}", -CROSSING_MARGIN, "max", "",
+            f"Q5's excess over alpha ICTAT at {T1_WINDOW_C[0]:g} C and the top curvature code, {name}",
+            lambda name=name: crossing_margins(evaluator, model, name)[0])
+        add(f"q5_on_{name}", CROSSING_MARGIN, "min", "",
+            f"Q5's excess over alpha ICTAT at {T1_WINDOW_C[1]:g} C and curvature code 0, {name}",
+            lambda name=name: crossing_margins(evaluator, model, name)[1])
 
     try:
         low, high = trim_range(evaluator, model)
@@ -854,9 +905,15 @@ def unit_current(candidate, point):
     return core_current(candidate, point) / (SENSE_UNITS + BIAS_UNITS)
 
 
+def half_tail(candidate, point):
+    """PM7's current, half the amplifier's tail, with Q3's VBE taken as Q2's."""
+    return max(0.0, point.vref_v - DROP_V - point.vbe2_v) / (candidate.tail * unit_ohm()) / 2
+
+
 def release_units(evaluator, candidate, model):
-    """PM6 units that give twice the pull-down's booked current at the least NM10 current."""
-    least = min(unit_current(candidate, evaluator.point(model, name, temp))
+    """PM6 units, copies of PM7, that give twice the pull-down's booked current at the
+    least half tail of any corner."""
+    least = min(half_tail(candidate, evaluator.point(model, name, temp))
                 for name in evaluator.inputs for temp in (-40.0, 27.0, 125.0))
     return max(1, math.ceil(2 * STARTUP_BLEED_A / least))
 
@@ -868,17 +925,6 @@ def release_units(evaluator, candidate, model):
 def cap_unit_f(section="cap_typ"):
     area, perimeter = kitcard.cmim(section)
     return area * CAP_UNIT_W_UM * CAP_UNIT_L_UM + perimeter * 2 * (CAP_UNIT_W_UM + CAP_UNIT_L_UM)
-
-
-def nm17_gm(evaluator, model, corner, point, temp_c, step_v=1e-3):
-    """NM17's transconductance from the MOS fit, gate on vref and source on F."""
-    inputs = evaluator.inputs[corner]
-
-    def drawn(gate):
-        return mos.drain_current(inputs.nmos, predict.NMOS, model.nm17_w_um, model.nm17_l_um,
-                                 gate, point.vref_v, point.source_v, temp_c)
-
-    return (drawn(point.vref_v + step_v) - drawn(point.vref_v - step_v)) / (2 * step_v)
 
 
 def loop_model(spec, evaluator, candidate, model, corner, miller):
@@ -896,8 +942,8 @@ def loop_model(spec, evaluator, candidate, model, corner, miller):
     first = (total - (0.0 if math.isinf(rc) else point.vbe2_v / rc)) / (1 + ratio)
     second = ratio * first
     core = (first / thermal, second / thermal)
-    ictat = nm17_gm(evaluator, model, corner, point, temp)
-    feedback = loop.core_feedback(*core, ratio * r7, r7, r8, r5, r9, rc, ictat)
+    # NM17's gate hangs on NM10's mirror, not on vref, so it adds no path inside the loop
+    feedback = loop.core_feedback(*core, ratio * r7, r7, r8, r5, r9, rc)
 
     # Q3 runs at a lower density than Q2, so its VBE sits below Q2's
     tail = max(0.0, point.vref_v - second * r7 - point.vbe2_v) / (candidate.tail * unit)
@@ -906,7 +952,7 @@ def loop_model(spec, evaluator, candidate, model, corner, miller):
         vbe3 = point.vbe2_v + thermal * math.log(density)
         tail = max(1e-12, point.vref_v - second * r7 - vbe3) / (candidate.tail * unit)
     follower = total * SENSE_UNITS / (SENSE_UNITS + BIAS_UNITS) / (SLOPE_FACTOR * thermal)
-    load = loop.core_conductance(*core, r8, r5, r9, rc, ictat)
+    load = loop.core_conductance(*core, r8, r5, r9, rc)
     return loop.LoopModel(
         gm_pair_s = tail / 2 / thermal,
         feedback  = feedback,
@@ -1064,11 +1110,14 @@ def render_design(solution, command="hoptrim size bandgap", sources="signoff/ban
         _table("mirror", [("unit_w_um", 2.0), ("unit_l_um", MIRROR_L_UM), ("pm14_units", PM14_UNITS),
                           ("pm15_units", candidate.pm15), ("pm16_units", candidate.pm16),
                           ("curv_units", list(CURV_UNITS)), ("bias_units", BIAS_UNITS),
-                          ("sense_units", SENSE_UNITS)]),
+                          ("sense_units", SENSE_UNITS), ("q8_feed_units", Q8_FEED_UNITS),
+                          ("rd_feed_units", RD_FEED_UNITS)]),
         "",
         _table("compensation", [("rc_units", candidate.rc), ("m_ratio", candidate.m_ratio),
                                 ("nm17_w_um", candidate.nm17_w_um), ("nm17_l_um", MOS_L_UM),
-                                ("nm18_w_um", candidate.nm18_w_um), ("nm18_l_um", MOS_L_UM)]),
+                                ("nm18_w_um", candidate.nm18_w_um), ("nm18_l_um", MOS_L_UM),
+                                ("rd_units", candidate.rd), ("q8_units", Q8_UNITS),
+                                ("q9_units", Q9_UNITS)]),
         "",
         _table("startup", [("pulldown_devices", 16), ("pulldown_w_um", 0.3), ("pulldown_l_um", 50.0),
                            ("inject_w_um", 0.5), ("inject_l_um", 10.0), ("release_units", solution.release),
@@ -1091,10 +1140,14 @@ def render_design(solution, command="hoptrim size bandgap", sources="signoff/ban
             ("mag_codes", TRIM_TAPS), ("mag_reset", MAG_RESET),
             ("mag_ratio_zero", model.mag_ratio_zero), ("mag_step", model.mag_step),
             ("curv_codes", CURV_CODES), ("curv_reset", CURV_RESET),
-            ("beta_zero", model.beta_zero), ("beta_step", model.beta_step),
-            ("alpha", model.alpha), ("m_ratio", candidate.m_ratio),
+            ("alpha_zero", model.alpha_zero), ("alpha_step", model.alpha_step),
+            ("beta", model.beta), ("m_ratio", candidate.m_ratio),
             ("nm17_w_um", candidate.nm17_w_um), ("nm17_l_um", MOS_L_UM),
-            ("nm18_w_um", candidate.nm18_w_um), ("nm18_l_um", MOS_L_UM)],
+            ("nm18_w_um", candidate.nm18_w_um), ("nm18_l_um", MOS_L_UM),
+            ("sense_units", SENSE_UNITS), ("bias_units", BIAS_UNITS),
+            ("q8_feed", Q8_FEED_UNITS), ("q8_units", Q8_UNITS),
+            ("rd_feed", RD_FEED_UNITS), ("rd_kohm", model.rd_ohm / 1e3),
+            ("q9_units", Q9_UNITS)],
             f"Resistors at 27 C from {unit:.1f} ohm per strip at res_typ."),
         "",
         _table("sizing", [("box_tc_ppm", round(solution.score, 3)),

@@ -25,6 +25,13 @@ KIT = "ihp-sg13g2"
 # compensation it does not settle. A point that fails ends with an error.
 OP_SOLVER = "optran 0 1 0 0 10u 0"
 
+# Each point's tolerance, set after its reset, since a reset restores the
+# defaults. At the default reltol of 1e-3 one .op of a tc sweep (tt sample 24,
+# 120 C) converged with 4.4 mV across the 35 ohm head of one rppd strip of R5
+# at an unchanged current, and vref 3.9 mV high. At 1e-4 the same point gave
+# the true value and the other 35 points moved by less than 2 uV.
+OP_TOLERANCE = "option reltol=1e-4"
+
 # Second attempt at a point whose operating point failed. Dynamic gmin
 # stepping with a factor of 3 takes other steps past the turning point of the
 # shunt-loaded path (doc/core.md section 9). In counts of 1660 points each,
@@ -224,6 +231,7 @@ def points_deck(body, points, probes, retry=False):
         lines.append("reset")
         if point.temp_c is not None:
             lines.append(f"option temp = {point.temp_c:g}")
+        lines.append(OP_TOLERANCE)
         if retry:
             lines.append(OP_RETRY)
         lines += [OP_SOLVER, "op", *point.after]

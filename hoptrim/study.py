@@ -317,7 +317,7 @@ def predictions(points, design=DESIGN, fit_dir=None, limits=LIMITS):
             mag, curv = point.codes
             solved = predict.solve_point(model, given.fits, given.nmos, given.sheet, given.card,
                                          predict.ratio_of_code(model, mag),
-                                         predict.beta_of_code(model, curv), point.temp_c)
+                                         predict.alpha_of_code(model, curv), point.temp_c)
             found[key] = (float(solved.vref_v), "")
         except PREDICT_ERRORS as error:
             found[key] = (None, str(error))
@@ -368,12 +368,12 @@ def run_point(point, text, slot):
 
 
 def run(points, workers=3, folder=FOLDER, fit_dir=None,
-        netlists=NETLISTS, progress=None):
+        netlists=NETLISTS, progress=None, design=DESIGN):
     """Records of every point, in the points' order, and the ngspice version."""
     for path in netlists:
         if not Path(path).is_file():
             raise StudyError(f"{path}: netlist not found; run make netlist")
-    expected = predictions(points, fit_dir=fit_dir)
+    expected = predictions(points, design, fit_dir=fit_dir)
     models = spice.models_dir()
     folder = Path(folder)
     workers = max(1, int(workers))

@@ -142,7 +142,7 @@ def vref_at(setting, codes, temp_c, shifts):
     model, inputs = setting.model, setting.inputs
     point = predict.solve_point(model, inputs.fits, inputs.nmos, inputs.sheet, inputs.card,
                                 predict.ratio_of_code(model, codes[0]),
-                                predict.beta_of_code(model, codes[1]), temp_c, shifts)
+                                predict.alpha_of_code(model, codes[1]), temp_c, shifts)
     return point.vref_v
 
 
@@ -258,11 +258,15 @@ def trim_part(part, vref_27c_v, vref_85c_v, design=DESIGN, fit_dir=None, chosen=
                 not math.isfinite(value) or value <= 0:
             raise TrimError(f"part {part}: reading {value!r} is not a positive number")
     chosen = chosen or setting(design, fit_dir)
+    hidden = TrimError("the curvature code moves neither reading by "
+                       f"{RESOLUTION_V * 1e3:g} mV, so Q5 is off at both temperatures")
     try:
+        # Q5 off at both readings hides the curvature error too, so the fit would fail first
+        if not curvature_visible(chosen, (0.0, 0.0)):
+            raise hidden
         errors = fit_errors(chosen, (vref_27c_v, vref_85c_v))
         if not curvature_visible(chosen, errors):
-            raise TrimError("the curvature code moves neither reading by "
-                            f"{RESOLUTION_V * 1e3:g} mV, so Q5 is off at both temperatures")
+            raise hidden
         tc, mag, curv, at_27c, curve = search(chosen, errors)
     except TrimError as error:
         raise TrimError(f"part {part}: {error}") from None

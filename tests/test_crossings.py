@@ -425,10 +425,11 @@ def _counted(text, name, count):
 
 
 def _review_cr1(text):
-    """The circuit of review finding CR1: NM11 on g, and the 30 release units and 2 bias
-    units of the first schematic on the ICTAT mirror."""
+    """The circuit of review finding CR1: NM17 on vref, NM11 on g, and the 30 release units
+    and 2 bias units of the first schematic on the ICTAT mirror."""
+    text = _regated(text, "XNM17", "p17", "vref")
     text = _regated(text, "XNM11", "vc", "g")
-    text = _counted(_regated(text, "XPM6", "dn", "p14"), "XPM6", 30)
+    text = _counted(_regated(text, "XPM6", "d3", "p14"), "XPM6", 30)
     return _counted(_regated(text, "XPM12", "dn", "p14"), "XPM12", 2)
 
 

@@ -86,7 +86,7 @@ def test_a_current_ratio_other_than_one_differs():
 
 def test_base_currents_leave_vref_at_a_given_vbe2():
     solved = derive.core().solved[X["VB"]].xreplace({X["dVBE"]: derive.core().junction})
-    reduced = _paper_case(solved.subs({X["ICTAT"]: 0, X["ICQ5"]: 0}))
+    reduced = _paper_case(solved.subs(X["ICQ5"], 0))
     assert sympy.simplify(reduced - _paper().xreplace(derive.MAPPING)) == 0
     assert sympy.simplify(sympy.diff(solved, X["beta_F"])) == 0
 
@@ -95,6 +95,20 @@ def test_report_reduction_is_zero_with_the_mapping_only():
     result = derive.reduction()
     assert result["mapped"] == 0
     assert sympy.simplify(result["unmapped"] + 2 * X["k"] * X["T"] * sympy.log(X["n"]) / X["q"]) == 0
+
+
+def test_whole_vref_reduces_to_the_papers_total_under_the_mapping():
+    result = derive.reduction()
+    assert result["total_gap"] == 0
+    printed = _paper().xreplace(derive.MAPPING) + X["ICQ5"] * X["R9"]
+    assert sympy.simplify(result["total"] - printed) == 0
+
+
+def test_an_ictat_term_in_vref_would_be_caught():
+    reduced = derive.reduction()["total"] + X["R9"] * X["ICTAT"]
+    printed = derive.parse(derive.PRINTED["vref"]).subs(X["R2"], X["R8"])
+    printed = printed.subs(X["VT"], X["k"] * X["T"] / X["q"]).xreplace(derive.MAPPING)
+    assert sympy.simplify(reduced - printed) == X["R9"] * X["ICTAT"]
 
 
 # ============================================================================
@@ -107,17 +121,28 @@ def test_vref_takes_the_form_of_the_core_datasheet():
     gain = 1 + (X["R5"] + X["R9"]) / X["Rc"]
     typed = gain * X["VBE2"] \
         + (1 + X["r"]) * X["nF"] * vt * sympy.log(X["n"] * X["r"]) * (X["R5"] + X["R9"]) / X["R8"] \
-        + X["R9"] * (X["ICTAT"] + X["ICQ5"])
+        + X["R9"] * X["ICQ5"]
     assert sympy.simplify(sympy.expand_log(item.vref - typed, force=True)) == 0
     assert sympy.simplify(item.gain - gain) == 0
+    assert X["ICTAT"] not in item.vref.free_symbols
 
 
-def test_vgs17_takes_the_form_of_the_core_datasheet():
-    item = derive.core()
+def _string_current():
     vt = X["k"] * X["T"] / X["q"]
-    current = X["nF"] * vt * sympy.log(X["n"] * X["r"]) / X["R8"]
-    typed = X["VBE2"] + X["R5"] * ((1 + X["r"]) * current + X["VBE2"] / X["Rc"])
-    assert sympy.simplify(sympy.expand_log(item.vgs17 - typed, force=True)) == 0
+    return (1 + X["r"]) * X["nF"] * vt * sympy.log(X["n"] * X["r"]) / X["R8"] + X["VBE2"] / X["Rc"]
+
+
+def test_follower_carries_the_string_less_nm9s_share():
+    item = derive.core()
+    typed = _string_current() * X["sense"] / (X["sense"] + X["bias"])
+    assert sympy.simplify(sympy.expand_log(item.follower - typed, force=True)) == 0
+
+
+def test_gate_of_nm17_is_pm20s_share_on_rd():
+    item = derive.core()
+    typed = X["Rd"] * X["feed17"] / (X["sense"] + X["bias"]) * _string_current()
+    assert sympy.simplify(sympy.expand_log(item.gate17 - typed, force=True)) == 0
+    assert sympy.simplify(item.g - X["Rd"] * X["feed17"] / ((X["sense"] + X["bias"]) * X["Rc"])) == 0
 
 
 def test_base_currents_scale_i1_by_beta_over_beta_plus_one():
@@ -200,6 +225,15 @@ def test_drawn_icq5_has_the_reverse_sign_of_equation_5():
     assert drawn.subs(cold) == 0 and printed.subs(cold) == 1
 
 
+def test_gate_of_nm18_is_q8_at_its_share_of_the_follower():
+    item = derive.branch()
+    vt = X["k"] * X["T"] / X["q"]
+    unit = X["feed8"] * X["I10"] / (X["sense"] * X["n8"])
+    expected = X["nF"] * vt * sympy.log(unit / X["IS"])
+    assert sympy.simplify(sympy.expand_log(item.solved[derive.VQ8] - expected, force=True)) == 0
+    assert X["VBE8"] in item.inm18.free_symbols and X["VBE7"] not in item.inm18.free_symbols
+
+
 def test_vds18_is_the_vbe_step_from_q7_to_q6():
     item = derive.branch()
     vt = X["k"] * X["T"] / X["q"]
@@ -211,8 +245,8 @@ def test_vds18_is_the_vbe_step_from_q7_to_q6():
 
 
 def test_units_of_the_drawn_branch_balance():
-    assert derive.branch().units == (("VBE7", "V"), ("VDS18", "V"), ("INM18", "A"),
-                                     ("ICQ5", "A"))
+    assert derive.branch().units == (("VBE8", "V"), ("VBE7", "V"), ("VDS18", "V"),
+                                     ("INM18", "A"), ("ICQ5", "A"))
     assert derive.dimension(sympy.Max(0, X["ICTAT"] - X["INM18"])) == derive.ampere
     with pytest.raises(UnitsError):
         derive.dimension(sympy.Max(X["ICTAT"], X["VBE7"]))
@@ -275,9 +309,9 @@ def test_note_on_c_names_a_true_part_of_the_recomputed_term():
     assert sympy.expand(-X["P17"] * u1 - part - rest) == 0
 
 
-def test_printed_vref_with_r8_for_r2_differs_by_r9_ictat():
+def test_printed_vref_with_r8_for_r2_equals_the_recomputed_one():
     printed = derive.parse(derive.PRINTED["vref"]).subs(X["R2"], X["R8"])
-    assert sympy.simplify(derive.recomputed_vref() - printed - X["R9"] * X["ICTAT"]) == 0
+    assert sympy.simplify(derive.recomputed_vref() - printed) == 0
 
 
 # ============================================================================
@@ -432,12 +466,25 @@ def test_first_order_vref_follows_the_current_ratio():
     assert derive.first_order_vref(**values) == pytest.approx(hand, rel=1e-12)
 
 
-def test_vgs17_by_hand():
+def test_follower_current_by_hand():
+    # (2 x 25.865 mV x ln 8/400 kohm + 0.65 V/2 Mohm) x 8/9 = 0.5279 uA
     vt = VT_SI * 300.15
-    current = vt * math.log(8) / 400e3
-    hand = 0.65 + 600e3 * (2 * current + 0.65 / 2.0e6)
-    got = derive.vgs17(0.65, 1.0, 300.15, 600e3, 400e3, 2.0e6, 1.0, 8.0)
+    hand = (2 * vt * math.log(8) / 400e3 + 0.65 / 2.0e6) * 8 / 9
+    got = derive.follower_current(0.65, 1.0, 300.15, 400e3, 2.0e6, 1.0, 8.0, 8, 1)
     assert got == pytest.approx(hand, rel=1e-12)
+    assert hand == pytest.approx(0.5279e-6, abs=1e-10)
+
+
+def test_gate17_by_hand():
+    vt = VT_SI * 300.15
+    string = 2 * vt * math.log(8) / 400e3 + 0.65 / 2.0e6
+    hand = 300e3 * 3 / 9 * string
+    got = derive.gate17(0.65, 1.0, 300.15, 400e3, 2.0e6, 1.0, 8.0, 300e3, 3, 8, 1)
+    assert got == pytest.approx(hand, rel=1e-12)
+
+    # An open Rc leaves the PTAT part alone
+    opened = derive.gate17(0.65, 1.0, 300.15, 400e3, math.inf, 1.0, 8.0, 300e3, 3, 8, 1)
+    assert opened == pytest.approx(300e3 * 3 / 9 * 2 * vt * math.log(8) / 400e3, rel=1e-12)
 
 
 def test_q2_collector_current_by_hand():
@@ -457,8 +504,12 @@ def test_helpers_follow_the_sympy_expressions():
     symbolic = float(item.vref_first.subs(point))
     numeric = derive.first_order_vref(0.62, 1.02, 350.0, 5e5, 3e5, 2e5, 4e6, 0.95, 8)
     assert numeric == pytest.approx(symbolic, rel=1e-12)
-    symbolic = float(item.vgs17.subs(point))
-    numeric = derive.vgs17(0.62, 1.02, 350.0, 5e5, 3e5, 4e6, 0.95, 8)
+    point |= {X["sense"]: 8, X["bias"]: 1, X["Rd"]: 2.8e5, X["feed17"]: 3}
+    symbolic = float(item.follower.subs(point))
+    numeric = derive.follower_current(0.62, 1.02, 350.0, 3e5, 4e6, 0.95, 8, 8, 1)
+    assert numeric == pytest.approx(symbolic, rel=1e-12)
+    symbolic = float(item.gate17.subs(point))
+    numeric = derive.gate17(0.62, 1.02, 350.0, 3e5, 4e6, 0.95, 8, 2.8e5, 3, 8, 1)
     assert numeric == pytest.approx(symbolic, rel=1e-12)
 
 
@@ -481,6 +532,22 @@ def test_helpers_take_arrays():
 def test_helpers_refuse_garbled_inputs(key, value):
     with pytest.raises(DeriveError):
         derive.first_order_vref(**(HAND | {key: value}))
+
+
+GATE = {"vbe2": 0.65, "nf": 1.0, "temp": 300.15, "r8": 400e3, "rc": math.inf, "r": 1.0,
+        "n": 8.0, "rd": 300e3, "feed": 3, "sense": 8, "bias": 1}
+
+
+@pytest.mark.parametrize("key, value", [
+    ("rd", 0.0),
+    ("rd", math.inf),
+    ("feed", -3),
+    ("sense", math.nan),
+    ("bias", "one"),
+])
+def test_gate17_refuses_garbled_inputs(key, value):
+    with pytest.raises(DeriveError, match=key):
+        derive.gate17(**(GATE | {key: value}))
 
 
 # ============================================================================

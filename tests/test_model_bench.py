@@ -146,6 +146,21 @@ def test_the_command_prints_both_figures_and_the_second_attempts(signoff_run, mo
     assert lines[-1] == "second attempt at -10 C"
 
 
+def test_unpaired_extrema_leave_the_vref_figure_and_no_extremum_figure(signoff_run, monkeypatch, capsys):
+    values = {t: 1.2 + 1e-6 * (t - 40) ** 2 for t in GRID}
+    monkeypatch.setattr(model.spice, "run_points", lambda name, body, points, probes, folder:
+                        _result([values[p.temp_c] for p in points], ()))
+    points = tuple(types.SimpleNamespace(temp_c=t, vref_v=values[t] * 1.001) for t in GRID)
+    found = (Extremum("max", 5.0, 1.2), Extremum("min", 35.0, 1.2))
+    monkeypatch.setattr(model.predict, "predict",
+                        lambda *args, **options: types.SimpleNamespace(points=points, extrema=found))
+    assert model.main() == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "vref_error_pct = 0.1"
+    assert not any(line.startswith("extremum_error_c") for line in lines)
+    assert lines[1].startswith("no extremum figure, since the prediction has 2 extrema")
+
+
 # ============================================================================
 # Operating-point procedure
 # ============================================================================

@@ -172,11 +172,13 @@ def test_npn_array_keeps_the_ratio(q2_units, ratio, tmp_path):
     assert pins[("c2", "b2", "e2", "vss")] == q2_units
 
 
-def test_pm16_has_its_fixed_and_switched_units():
+def test_pm15_has_its_fixed_and_switched_units_and_pm16_its_fixed_ones():
     instances = _instances(_render())
-    pm16 = Counter(nets[1] for _, nets, cell, _ in instances
-                   if cell == "sg13_hv_pmos" and nets[0] == "g7" and nets[2] == "vdd")
-    assert pm16.pop("p14") == 5
+    mirrors = [(nets[0], nets[1]) for _, nets, cell, _ in instances
+               if cell == "sg13_hv_pmos" and nets[2] == "vdd" and nets[0] in ("k", "g7")]
+    assert Counter(gate for drain, gate in mirrors if drain == "g7") == {"p14": 5}
+    pm15 = Counter(gate for drain, gate in mirrors if drain == "k")
+    assert pm15.pop("p14") == 6
 
     switched = []
     for bit in range(3):
@@ -186,9 +188,22 @@ def test_pm16_has_its_fixed_and_switched_units():
         ups = [nets for _, nets, cell, _ in instances
                if cell == "sg13_hv_pmos" and nets[0] == passes[0] and nets[2] == "vdd"]
         assert [nets[1] for nets in ups] == [f"trim_curv[{bit}]"], bit
-        switched.append(pm16.pop(passes[0]))
+        switched.append(pm15.pop(passes[0]))
     assert switched == [1, 2, 4]
-    assert not pm16
+    assert not pm15
+
+
+def test_the_gates_of_nm17_and_nm18_hang_on_the_follower_mirror():
+    instances = _instances(_render())
+    fed = Counter(nets[0] for _, nets, cell, _ in instances
+                  if cell == "sg13_hv_pmos" and nets[1] == "dn" and nets[2] == "vdd")
+    assert fed["q8"] == 1 and fed["p17"] == 3
+    diodes = Counter(nets[0] for _, nets, cell, _ in instances
+                     if cell == "npn13G2" and nets[0] == nets[1] and nets[2] == "vss")
+    assert diodes["q8"] == 2 and diodes["p17"] == 1
+    gates = {name: nets[1:3] for name, nets, cell, _ in instances
+             if name in ("XNM17", "XNM18")}
+    assert gates == {"XNM17": ["p17", "vss"], "XNM18": ["q8", "vss"]}
 
 
 def _rc_strips(text):
@@ -303,11 +318,11 @@ def test_missing_key_refused(table, key, tmp_path):
 
 
 @pytest.mark.parametrize("old, new", [
-    ("curv_units  = [1, 2, 4]", "curv_units  = [1, true, 4]"),
-    ("curv_units  = [1, 2, 4]", "curv_units  = [1, 2.5, 4]"),
-    ("curv_units  = [1, 2, 4]", "curv_units  = 7"),
-    ("rc_units  = 0",          "rc_units  = -1"),
-    ("tail_units   = 7",       "tail_units   = 0"),
+    ("curv_units    = [1, 2, 4]", "curv_units    = [1, true, 4]"),
+    ("curv_units    = [1, 2, 4]", "curv_units    = [1, 2.5, 4]"),
+    ("curv_units    = [1, 2, 4]", "curv_units    = 7"),
+    ("rc_units  = 0",            "rc_units  = -1"),
+    ("tail_units   = 7",         "tail_units   = 0"),
 ])
 def test_bad_value_refused(old, new, tmp_path):
     text = CASE.read_text()

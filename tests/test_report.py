@@ -10,19 +10,19 @@ from hoptrim import cli, curve, predict, report
 from hoptrim.design import ROOT
 from hoptrim.fit import store
 
-DESIGN = ROOT / "tests" / "cases" / "provisional_design.toml"
+DESIGN = ROOT / "tests" / "cases" / "trial_p10_design.toml"
 
 
 # The sizer rewrites designs/bandgap.toml, so the report predicts from the case file
 @pytest.fixture(scope="module", autouse=True)
-def provisional():
+def case_design():
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(report, "DESIGN", DESIGN)
         yield
 
 
 @pytest.fixture(scope="module")
-def written(provisional, tmp_path_factory):
+def written(case_design, tmp_path_factory):
     folder = tmp_path_factory.mktemp("report")
     path, failed = report.write(folder / "model.md", workers=2, folder=folder / "run")
     return path.read_text(), failed

@@ -37,9 +37,10 @@ CANDIDATE = size.Candidate(
     segment   = 3,
     tail      = 105,
     pm15      = 12,
-    pm16      = 32,
+    pm16      = 28,
+    rd        = 54,
     m_ratio   = 8,
-    nm17_w_um = 1.0,
+    nm17_w_um = 3.2,
     nm18_w_um = 1.0,
 )
 
@@ -103,7 +104,7 @@ def test_core_current_at_27c_against_hand_calculation(evaluator):
 # Choice among scores
 # ============================================================================
 
-SMALL = size.whole(8, r5=4, r8=6, r9=6, pm15=7, pm16=8, m_ratio=2, nm17_w_um=1.5, nm18_w_um=1.5)
+SMALL = size.whole(8, r5=4, r8=6, r9=6, rc=60, pm15=7, rd=40, m_ratio=2, nm18_w_um=1.5)
 LARGE = dataclasses.replace(SMALL, r9=9)
 
 
@@ -162,15 +163,15 @@ def test_the_box_holds_every_move_once_with_the_candidate_first():
 
 
 def test_the_box_stops_at_one_unit_and_the_least_width():
-    low = size.whole(8, r5=1, r8=6, r9=6, pm15=7, pm16=8, m_ratio=2, nm17_w_um=size.MOS_W_MIN_UM,
-                     nm18_w_um=1.5)
+    low = size.whole(8, r5=1, r8=6, r9=6, rc=60, pm15=7, rd=40, m_ratio=2, nm18_w_um=size.MOS_W_MIN_UM)
     members = size.box(low)
     assert len(members) == 3 ** (len(size.BOX_KEYS) - 2) * 4
     assert min(trial.r5 for _, trial in members) == 1
-    assert min(trial.nm17_w_um for _, trial in members) == size.MOS_W_MIN_UM
+    assert min(trial.nm18_w_um for _, trial in members) == size.MOS_W_MIN_UM
 
 
-@pytest.mark.parametrize("key, value, move", [("m_ratio", 16, 1), ("r8", 5, -1), ("nm17_w_um", 8.0, 1)])
+@pytest.mark.parametrize("key, value, move", [("m_ratio", 16, 1), ("r8", 5, -1), ("nm18_w_um", 20.0, 1),
+                                               ("rc", 40, -1), ("rd", 160, 1)])
 def test_no_move_passes_a_bound(key, value, move):
     edge = dataclasses.replace(SMALL, **{key: value})
     steps = tuple(move if name == key else 0 for name in size.BOX_KEYS)
@@ -179,15 +180,16 @@ def test_no_move_passes_a_bound(key, value, move):
 
 
 def test_a_move_keeps_r7_r6_and_the_widths_on_their_rules():
-    trial = size.moved(SMALL, (0, 0, 1, 0, 0, 0, 1, 0), times=2)
+    trial = size.moved(SMALL, (0, 0, 1, 0, 0, 0, 0, 1), times=2)
     assert (trial.r8, trial.r7) == (8, size.core_r7(8, 8))
     assert trial.r6 == size.reset_top(trial.r7, trial.segment)
-    assert trial.nm17_w_um == size._grid(1.6)
+    assert trial.nm18_w_um == size._grid(1.6)
+    assert trial.nm17_w_um == size.NM17_W_UM and trial.pm16 == size.PM16_UNITS
     assert size.moved(SMALL, (0, 0, 0, 0, 0, 0, 0, -1), times=11) is None
 
 
 # A bowl over the free units with its floor at FLOOR stands in for the model
-FLOOR = (6, 9, 6, 10, 12, 3, 30, 25)
+FLOOR = (6, 9, 6, 63, 10, 40, 3, 25)
 
 
 def _bowl(candidate):
@@ -258,6 +260,7 @@ def test_the_committed_design_reads_back_as_its_units():
     assert (found.r5, found.r9, found.r8) == tuple(tables["rstring"]["units"][key] for key in ("r5", "r9", "r8"))
     assert (found.pm15, found.pm16) == (tables["mirror"]["pm15_units"], tables["mirror"]["pm16_units"])
     assert found.m_ratio == tables["compensation"]["m_ratio"]
+    assert (found.rc, found.rd) == (tables["compensation"]["rc_units"], tables["compensation"]["rd_units"])
     assert found.segment == tables["rstring"]["trim"]["segment_units"]
 
 
@@ -283,7 +286,7 @@ def test_one_grid_miss_makes_the_score_infinite(monkeypatch, evaluator, missed):
 
 
 def test_the_start_is_the_fixed_table():
-    assert size.units(size.start_candidate()) == (8, 13, 5, 14, 21, 11, 37, 40)
+    assert size.units(size.start_candidate()) == (18, 7, 6, 190, 14, 70, 7, 26)
 
 
 # ============================================================================
@@ -481,23 +484,29 @@ def test_trim_need_adds_three_sigma_to_the_move_on_its_side(monkeypatch, evaluat
 # ============================================================================
 
 @pytest.mark.parametrize("reverse", [False, True])
-def test_release_units_take_the_least_follower_current_in_either_order(monkeypatch, evaluator, reverse):
-    currents = [9e-6, 4.5e-6] * 8
+def test_release_units_take_the_least_half_tail_in_either_order(monkeypatch, evaluator, reverse):
+    currents = [1e-6, 0.5e-6] * 8
     if reverse:
         currents.reverse()
     drawn = iter(currents)
-    monkeypatch.setattr(size, "core_current", lambda candidate, point: next(drawn))
+    monkeypatch.setattr(size, "half_tail", lambda candidate, point: next(drawn))
     monkeypatch.setattr(evaluator, "point", lambda model, name, temp: None)
 
-    # 4.5 uA over 9 units is 0.5 uA a unit, and twice 0.25 uA needs one unit
+    # 0.5 uA a unit, and twice 0.25 uA needs one unit
     assert size.release_units(evaluator, CANDIDATE, None) == 1
 
 
 def test_release_units_round_up_just_past_a_whole_unit(monkeypatch, evaluator):
-    least = (size.SENSE_UNITS + size.BIAS_UNITS) * 2 * size.STARTUP_BLEED_A * 0.999
-    monkeypatch.setattr(size, "core_current", lambda candidate, point: least)
+    least = 2 * size.STARTUP_BLEED_A * 0.999
+    monkeypatch.setattr(size, "half_tail", lambda candidate, point: least)
     monkeypatch.setattr(evaluator, "point", lambda model, name, temp: None)
     assert size.release_units(evaluator, CANDIDATE, None) == 2
+
+
+def test_half_tail_against_hand_calculation():
+    point = SimpleNamespace(vref_v=1.18, vbe2_v=0.66)
+    hand = (1.18 - size.DROP_V - 0.66) / (CANDIDATE.tail * size.unit_ohm()) / 2
+    assert size.half_tail(CANDIDATE, point) == pytest.approx(hand, rel=1e-12)
 
 
 def test_follower_vds_against_hand_calculation(monkeypatch, evaluator):
@@ -673,3 +682,48 @@ def test_moved_copy_refuses_a_fit_file_without_fitted_numbers(tmp_path):
     (source / "hbt_typ.toml").write_text('corner = "hbt_typ"\nt0_k = 300.15\n')
     with pytest.raises(ValueError, match="no fitted number"):
         fit_perturb.perturbed_copy(source, tmp_path / "out", 1)
+
+
+# ============================================================================
+# Crossover window and the compensation's branches
+# ============================================================================
+
+class _Points:
+    """Points by temperature and curvature code, as the evaluator gives them."""
+
+    def __init__(self, table):
+        self.table, self.asked = table, []
+
+    def point(self, model, corner, temp_c, codes=(8, 4)):
+        self.asked.append((corner, temp_c, tuple(codes)))
+        return self.table[(temp_c, codes[1])]
+
+
+def test_crossing_margins_take_the_top_code_cold_and_code_0_hot():
+    model = size.model_of(CANDIDATE)
+    low, high = size.T1_WINDOW_C
+    top = model.curv_codes - 1
+    points = _Points({(low, top): SimpleNamespace(excess_a=-3e-9, ictat_a=20e-9),
+                      (high, 0): SimpleNamespace(excess_a=2e-9, ictat_a=80e-9)})
+    cold, hot = size.crossing_margins(points, model, "tt")
+    assert cold == pytest.approx(-3e-9 / ((12 + 7) / 40 * 20e-9))
+    assert hot == pytest.approx(2e-9 / (12 / 40 * 80e-9))
+    assert points.asked == [("tt", low, (8, top)), ("tt", high, (8, 0))]
+
+
+@pytest.mark.parametrize("cold, hot, passed", [
+    (-0.021, 0.021, (True, True)),
+    (-0.019, 0.019, (False, False)),
+])
+def test_crossing_rows_just_inside_and_just_past_their_margins(monkeypatch, cold, hot, passed):
+    monkeypatch.setattr(size, "crossing_margins", lambda evaluator, model, corner: (cold, hot))
+    rows = {row.name: row for row in size.checks(size.read_spec(), size.Evaluator(size.read_spec()), CANDIDATE)}
+    assert (rows["q5_off_tt"].passed, rows["q5_on_tt"].passed) == passed
+
+
+def test_branch_current_against_hand_calculation():
+    model = size.model_of(CANDIDATE)
+    point = SimpleNamespace(ictat_a=50e-9, follower_a=3e-6)
+    alpha = (12 + 4) / 40
+    hand = 50e-9 * (1 + alpha + 28 / 40) + 3e-6 * (1 + 3) / 8
+    assert size.branch_current(model, point) == pytest.approx(hand, rel=1e-12)

@@ -143,9 +143,18 @@ def test_the_unity_gain_frequency_matches_the_loop_model_at_tt(committed):
     assert _figure(committed, "ugf_khz") * 1e3 == pytest.approx(model.ugf_hz, rel=0.30)
 
 
+# Listed miss: since the repair of the compensation NM17 has its gate on p17 and
+# its source on vss, so NM11 on g closes no loop through the core and the bench
+# finds negative sense. The fault cascode_on_g now stands for review CR3.
+@pytest.mark.xfail(strict=True, reason="NM11 on g closes no loop through the repaired core")
 def test_nm11_on_g_is_a_loop_of_positive_sense(tmp_path):
     with pytest.raises(stab.BenchError, match="positive sense"):
         _measure(tmp_path, "nm11_on_g.patch")
+
+
+def test_cascode_on_g_is_a_loop_of_positive_sense(tmp_path):
+    with pytest.raises(stab.BenchError, match="positive sense"):
+        _measure(tmp_path, "cascode_on_g.patch")
 
 
 def test_swapped_amplifier_inputs_fail(tmp_path):

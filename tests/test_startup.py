@@ -119,7 +119,8 @@ def test_a_core_without_its_injector_fails_both_ramps(dead, ramp):
 # The deck's own rules on an RC in place of the bandgap
 # ============================================================================
 
-TARGET = 1.17
+# The deck's own target, the design's
+TARGET = design_file.load("bandgap").tables["target"]["vref_v"]
 
 
 def _rc(share, tau_s):

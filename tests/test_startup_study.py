@@ -6,6 +6,7 @@ import math
 
 import pytest
 
+from hoptrim import design as design_file
 from hoptrim import spice
 from hoptrim import startup_study as study
 from hoptrim.startup_study import BENCH_RUN, Outcome, Run, StartupStudyError
@@ -185,7 +186,8 @@ def test_a_model_change_that_hits_no_device_fails():
 # The deck's rules on an RC in place of the bandgap
 # ============================================================================
 
-TARGET = 1.17
+# The deck's own target, the design's
+TARGET = design_file.load("bandgap").tables["target"]["vref_v"]
 
 
 def _rc(share, tau_s):

@@ -12,6 +12,9 @@ from hoptrim.study import Record, StudyError
 
 from cases import study_cases
 
+# The sizer rewrites designs/bandgap.toml, so the study predicts from the case file
+DESIGN = ROOT / "tests" / "cases" / "trial_p10_design.toml"
+
 
 def _record(name, vref=1.2, predicted=1.2, attempt=1, seconds=1.0, iterations=300):
     converged = attempt in study.ATTEMPTS
@@ -251,7 +254,7 @@ def _fake_run(monkeypatch, tmp_path, points, answers):
     monkeypatch.setattr(spice, "_simulator", lambda: None)
     monkeypatch.setattr(spice, "_execute", fake)
     records, version = study.run(points, workers=1, folder=tmp_path / "run",
-                                 netlists=_stand_ins(tmp_path))
+                                 netlists=_stand_ins(tmp_path), design=DESIGN)
     return records, version, fake
 
 
@@ -357,7 +360,7 @@ def test_a_log_left_by_an_earlier_run_does_not_stand_in_for_a_missing_one(tmp_pa
     monkeypatch.setattr(spice, "_simulator", lambda: None)
     monkeypatch.setattr(spice, "_execute", no_retry_log)
     records, _ = study.run(point, workers=1, folder=tmp_path / "run",
-                           netlists=_stand_ins(tmp_path))
+                           netlists=_stand_ins(tmp_path), design=DESIGN)
     assert study.state(records[0]) == "failed"
 
 
@@ -366,7 +369,7 @@ def test_a_log_left_by_an_earlier_run_does_not_stand_in_for_a_missing_one(tmp_pa
 # ============================================================================
 
 def _netlists(folder):
-    design = design_file.load("bandgap")
+    design = design_file.load(DESIGN)
     return tuple(netlist.write(cell, design, folder) for cell in ("npn_array", "rstring", "bandgap"))
 
 
@@ -374,7 +377,7 @@ def test_one_point_at_tt_converges_in_the_right_state(tmp_path):
     points = study.corner_points(study.read_corners())
     point = next(p for p in points if p.name == "tt 27 C 3.3 V 8,4")
     records, version = study.run([point], workers=1, folder=tmp_path / "run",
-                                 netlists=_netlists(tmp_path / "netlist"))
+                                 netlists=_netlists(tmp_path / "netlist"), design=DESIGN)
     record = records[0]
     assert record.attempt == 1, record.reason
     assert study.state(record) == "right"
@@ -386,7 +389,8 @@ def test_an_ngspice_error_fails_the_point_and_names_it(tmp_path):
     netlists = _netlists(tmp_path / "netlist")
     netlists[2].write_text("* no bandgap subcircuit\n")
     point = study.corner_points(study.read_corners())[0]
-    records, _ = study.run([point], workers=1, folder=tmp_path / "run", netlists=netlists)
+    records, _ = study.run([point], workers=1, folder=tmp_path / "run", netlists=netlists,
+                           design=DESIGN)
     assert not records[0].converged
     assert "ngspice" in records[0].reason
     assert study.state(records[0]) == "failed"

@@ -285,8 +285,8 @@ def test_the_command_trims_writes_the_table_and_prints_every_figure(fake, tmp_pa
     lines = capsys.readouterr().out.splitlines()
     assert fake.runs == ["tc_readings", "tc_sweep"]
     assert _figure(lines, "mag_code") == 6 and _figure(lines, "curv_code") == 1
-    # (1.17 - 3 mV) / 1.17 - 1 at 27 C
-    assert _figure(lines, "trim_error_pct") == pytest.approx(-0.3e-2 / 1.17 * 100, rel=1e-6)
+    # (1.17 - 3 mV) against the design's target at 27 C
+    assert _figure(lines, "trim_error_pct") == pytest.approx((1.167 / tc.target_v() - 1) * 100, rel=1e-5)
     assert _figure(lines, "reread_shift_uv") == 0
     assert f"readings at the reset code 8,4: {_vref(8, 4, 27):.8f} V at 27 C and " \
            f"{_vref(8, 4, 85):.8f} V at 85 C" in lines

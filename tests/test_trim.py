@@ -12,16 +12,19 @@ import pytest
 from hoptrim import predict, trim
 from hoptrim.design import ROOT
 
+# The sizer rewrites designs/bandgap.toml, so the picker runs on the case file
+DESIGN = ROOT / "tests" / "cases" / "trial_p10_design.toml"
+
 
 @pytest.fixture(scope="module")
 def typical():
-    return trim.setting()
+    return trim.setting(DESIGN)
 
 
 def _design_with_alpha(folder, alpha):
-    text = (ROOT / "designs" / "bandgap.toml").read_text()
+    text = DESIGN.read_text()
     path = folder / "bandgap.toml"
-    path.write_text(re.sub(r"^alpha(\s*)= .*$", rf"alpha\g<1>= {alpha}", text, flags=re.M))
+    path.write_text(re.sub(r"^alpha_zero(\s*)= .*$", rf"alpha_zero\g<1>= {alpha}", text, flags=re.M))
     return path
 
 
@@ -142,12 +145,14 @@ def test_readings_beyond_the_reach_of_the_model_fail(monkeypatch):
 # Parts on the committed design
 # ============================================================================
 
-def test_a_typical_part_keeps_the_reset_code(typical):
+def test_a_typical_part_gets_no_errors_and_the_least_tc_in_the_window(typical):
     readings = trim.readings_of(typical, (0.0, 0.0))
     pick = trim.trim_part("typical", *readings, chosen=typical)
-    assert (pick.mag, pick.curv) == trim.RESET_CODES
     assert (pick.gain_error, pick.curvature_error) == pytest.approx((0.0, 0.0), abs=1e-6)
     assert pick.predicted_27c_v == pytest.approx(readings[0], abs=1e-7)
+
+    # The test design's Vref rises with ICQ5 above T1, so the lowest curvature code is flattest
+    assert (pick.mag, pick.curv) == (8, 0)
 
 
 def test_a_part_with_known_errors_gets_them_back(typical):
@@ -157,22 +162,25 @@ def test_a_part_with_known_errors_gets_them_back(typical):
     assert trim.in_window(pick.predicted_27c_v, typical.target_v, typical.window_pct)
 
 
-def test_a_part_whose_q5_conducts_at_27_c_is_trimmed(typical):
-    # T1 of the committed design lies below 27 C, so the curvature code is in both readings
+def test_a_part_whose_q5_conducts_at_85_c_only_is_trimmed(typical):
+    # T1 of the test design lies between the readings, so the curvature code moves the hot one
     model, inputs = typical.model, typical.inputs
-    point = predict.solve_point(model, inputs.fits, inputs.nmos, inputs.sheet, inputs.card,
-                                predict.ratio_of_code(model, 8), predict.beta_of_code(model, 4),
-                                27.0)
-    assert point.icq5_a > 1e-8
+    points = [predict.solve_point(model, inputs.fits, inputs.nmos, inputs.sheet, inputs.card,
+                                  predict.ratio_of_code(model, 8), predict.alpha_of_code(model, 4),
+                                  temp) for temp in trim.READING_TEMPS_C]
+    assert points[0].icq5_a == 0.0 and points[1].icq5_a > 1e-8
     low = trim.readings_of(typical, (0.0, 0.0), (8, 0))
     high = trim.readings_of(typical, (0.0, 0.0), (8, 7))
-    assert abs(high[0] - low[0]) > trim.RESOLUTION_V
+    assert high[0] == low[0]
+    assert high[1] - low[1] > trim.RESOLUTION_V
     pick = trim.trim_part("warm", *trim.readings_of(typical, (0.0, 0.02)), chosen=typical)
+    assert pick.curvature_error == pytest.approx(0.02, abs=1e-5)
     assert 0 <= pick.curv < model.curv_codes
 
 
 def test_a_part_whose_q5_is_off_at_both_readings_fails(tmp_path):
-    design = _design_with_alpha(tmp_path, 0.1)
+    # Alpha of 0.05 to 0.225 stays under INM18 over ICTAT at 85 C at every curvature code
+    design = _design_with_alpha(tmp_path, 0.05)
     chosen = trim.setting(design)
     readings = trim.readings_of(chosen, (0.0, 0.0))
     with pytest.raises(trim.TrimError, match="moves neither reading"):
@@ -180,7 +188,7 @@ def test_a_part_whose_q5_is_off_at_both_readings_fails(tmp_path):
 
 
 def test_readings_that_no_code_brings_into_the_window_fail(typical):
-    # A PTAT gain 15 % high puts Vref about 7.6 % high, past the magnitude trim's reach
+    # A PTAT gain 15 % high puts Vref about 6.5 % high at 27 C, past the magnitude trim's reach
     readings = trim.readings_of(typical, (0.15, 0.0))
     with pytest.raises(trim.TrimError, match="no code brings"):
         trim.trim_part("high", *readings, chosen=typical)
@@ -194,9 +202,9 @@ def test_readings_far_from_any_part_fail(typical):
 def test_equal_readings_give_equal_codes_under_two_corner_names(typical, monkeypatch):
     readings = trim.readings_of(typical, (-0.004, 0.03))
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    first = trim.trim_part("a", *readings)
+    first = trim.trim_part("a", *readings, design=DESIGN)
     monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold")
-    second = trim.trim_part("a", *readings)
+    second = trim.trim_part("a", *readings, design=DESIGN)
     assert first == second
 
 
@@ -242,7 +250,8 @@ def test_the_command_writes_the_trimmed_parts_and_names_the_others(tmp_path, typ
     path = _readings(tmp_path, "part,vref_27c_v,vref_85c_v\n"
                                f"P1,{good[0]:.7f},{good[1]:.7f}\nP2,1.5,1.5\n")
     out = tmp_path / "table.csv"
-    done = subprocess.run([sys.executable, "-m", "hoptrim", "trim", str(path), "--out", str(out)],
+    done = subprocess.run([sys.executable, "-m", "hoptrim", "trim", str(path), "--out", str(out),
+                           "--design", str(DESIGN)],
                           capture_output=True, text=True, cwd=ROOT)
     assert done.returncode == 1
     assert "part P2" in done.stderr

@@ -56,14 +56,16 @@ l_um    = 2.0
 fingers = 2
 
 [mirror]
-unit_w_um   = 2.0
-unit_l_um   = 10.0
-pm14_units  = 10
-pm15_units  = 6
-pm16_units  = 5
-curv_units  = [1, 2, 4]
-bias_units  = 1
-sense_units = 8
+unit_w_um     = 2.0
+unit_l_um     = 10.0
+pm14_units    = 10
+pm15_units    = 6
+pm16_units    = 5
+curv_units    = [1, 2, 4]
+bias_units    = 1
+sense_units   = 8
+q8_feed_units = 1
+rd_feed_units = 3
 
 [compensation]
 rc_units  = 0
@@ -72,6 +74,9 @@ nm17_w_um = 1.6
 nm17_l_um = 2.0
 nm18_w_um = 1.0
 nm18_l_um = 2.0
+rd_units  = 4
+q8_units  = 2
+q9_units  = 1
 
 [startup]
 pulldown_devices = 4

@@ -24,7 +24,7 @@ The table lists every symbol with the unit that the units check gives it. The ch
 | `r` | collector current of Q2 over Q1, R6eff/R7, 1 at the reset code | 1 |
 | `nF` | emission coefficient nF(T) = NF (1 + TNF (T - Tnom)) at the temperature of use | 1 |
 | `beta_F` | forward current gain of Q1 and Q2 | 1 |
-| `IS` | saturation current of one npn13G2 unit, as in Q2, Q6 and Q7 | A |
+| `IS` | saturation current of one npn13G2 unit, as in Q2, Q6, Q7 and Q8 | A |
 | `R2` | start-up resistor of section 2.1 | V/A |
 | `R5` | upper part of the shared emitter string | V/A |
 | `R6` | collector load of Q1 up to the trim tap (R6eff) | V/A |
@@ -32,6 +32,7 @@ The table lists every symbol with the unit that the units check gives it. The ch
 | `R8` | emitter resistor of Q1 | V/A |
 | `R9` | lower part of the shared emitter string | V/A |
 | `Rc` | resistor across Q2's base-emitter junction (R4 in the netlist) | V/A |
+| `Rd` | resistor from NM17's gate P17 to vss | V/A |
 | `VBE` | base-emitter voltage of section 1.2 | V |
 | `VBE2` | base-emitter voltage of Q2 | V |
 | `VBE0` | VBE(T0) | V |
@@ -48,15 +49,22 @@ The table lists every symbol with the unit that the units check gives it. The ch
 | `alpha` | mirror ratio PM15/PM14 | 1 |
 | `beta` | mirror ratio PM16/PM14 | 1 |
 | `M` | emitter ratio of Q6 to Q7 | 1 |
+| `sense` | units of PM13, the diode that carries NM10's current | 1 |
+| `bias` | units of PM12, which feeds NM9 | 1 |
+| `feed8` | units of PM19, which feeds Q8 | 1 |
+| `feed17` | units of PM20, which feeds Rd | 1 |
+| `n8` | emitters of Q8 | 1 |
 | `lambda` | not defined in the paper, read as channel-length modulation | 1/V |
-| `g` | VBE2 coefficient of VGS17 | 1 |
-| `p` | VT coefficient of VGS17 | 1 |
-| `P17` | p k/q, the PTAT slope of VGS17 | V/K |
+| `g` | VBE2 coefficient of NM17's gate voltage V(P17) | 1 |
+| `p` | VT coefficient of NM17's gate voltage V(P17) | 1 |
+| `P17` | p k/q, the PTAT slope of NM17's gate voltage | V/K |
 | `m18` | lambda k ln(M alpha/beta)/q, the channel-length term of equation 3 as printed | 1/K |
+| `I10` | drain current of the follower NM10 | A |
 | `ICTAT` | drain current of NM17 | A |
 | `ICQ5` | current of the diode-connected Q5 into node F | A |
 | `INM18` | drain current of NM18, the emitter current of Q6 | A |
-| `VBE7` | base-emitter voltage of Q7, the gate of NM18 and the base of Q6 | V |
+| `VBE7` | base-emitter voltage of Q7, the base of Q6 | V |
+| `VBE8` | base-emitter voltage of Q8, the gate of NM18 | V |
 | `VDS18` | drain-source voltage of NM18 | V |
 | `N` | never defined, printed in ln N | none |
 | `s` | never defined, printed in lower case in b | none |
@@ -84,7 +92,7 @@ Q1 has n times the units of Q2, so its saturation current is n IS. The junction 
 
     dVBE = VBE2 - VBE1 = T*k*nF*ln(n*r)/q
 
-The loop B-E1-E and the nodes E and F give five equations in the unknowns I1, V(E1), V(E), V(F) and V(B), with VBE2 as the known junction voltage. Emitter currents are (1 + 1/beta_F) times the collector currents, and the base currents return to node B, which the follower drives. ICTAT and ICQ5 enter node F.
+The loop B-E1-E and the nodes E and F give five equations in the unknowns I1, V(E1), V(E), V(F) and V(B), with VBE2 as the known junction voltage. Emitter currents are (1 + 1/beta_F) times the collector currents, and the base currents return to node B, which the follower drives. ICQ5 enters node F. NM17's source is on vss, so its current enters no node of the core.
 
 | equation | sympy form |
 |---|---|
@@ -92,7 +100,7 @@ The loop B-E1-E and the nodes E and F give five equations in the unknowns I1, V(
 | Q1 base-emitter | `VB - VE1 = VBE2 - dVBE` |
 | R8, Q1 emitter current | `-VE + VE1 = I1*R8*(1 + 1/beta_F)` |
 | R5, node E | `VE - VF = R5*((1 + 1/beta_F)*(I1*r + I1) + (VB - VE)/Rc)` |
-| R9, node F | `VF = R9*(ICQ5 + ICTAT + (VE - VF)/R5)` |
+| R9, node F | `VF = R9*(ICQ5 + (VE - VF)/R5)` |
 
 ### 3.2 Solved unknowns
 
@@ -101,24 +109,35 @@ sympy.solve returns one solution. The table gives it with the base currents and 
 | unknown | with base currents | base currents zero |
 |---|---|---|
 | I1 | `beta_F*dVBE/(R8*(beta_F + 1))` | `dVBE/R8` |
-| VE1 | `ICQ5*R9 + ICTAT*R9 + VBE2*(R5 + R9)/Rc + dVBE*(R5*r + R5 + R8 + R9*r + R9)/R8` | `ICQ5*R9 + ICTAT*R9 + VBE2*(R5 + R9)/Rc + dVBE*(R5*r + R5 + R8 + R9*r + R9)/R8` |
-| VE | `ICQ5*R9 + ICTAT*R9 + VBE2*(R5 + R9)/Rc + dVBE*(R5 + R9)*(r + 1)/R8` | `ICQ5*R9 + ICTAT*R9 + VBE2*(R5 + R9)/Rc + dVBE*(R5 + R9)*(r + 1)/R8` |
-| VF | `ICQ5*R9 + ICTAT*R9 + R9*VBE2/Rc + R9*dVBE*(r + 1)/R8` | `ICQ5*R9 + ICTAT*R9 + R9*VBE2/Rc + R9*dVBE*(r + 1)/R8` |
-| VB | `ICQ5*R9 + ICTAT*R9 + VBE2*(R5 + R9 + Rc)/Rc + dVBE*(R5 + R9)*(r + 1)/R8` | `ICQ5*R9 + ICTAT*R9 + VBE2*(R5 + R9 + Rc)/Rc + dVBE*(R5 + R9)*(r + 1)/R8` |
+| VE1 | `ICQ5*R9 + VBE2*(R5 + R9)/Rc + dVBE*(R5*r + R5 + R8 + R9*r + R9)/R8` | `ICQ5*R9 + VBE2*(R5 + R9)/Rc + dVBE*(R5*r + R5 + R8 + R9*r + R9)/R8` |
+| VE | `ICQ5*R9 + VBE2*(R5 + R9)/Rc + dVBE*(R5 + R9)*(r + 1)/R8` | `ICQ5*R9 + VBE2*(R5 + R9)/Rc + dVBE*(R5 + R9)*(r + 1)/R8` |
+| VF | `ICQ5*R9 + R9*VBE2/Rc + R9*dVBE*(r + 1)/R8` | `ICQ5*R9 + R9*VBE2/Rc + R9*dVBE*(r + 1)/R8` |
+| VB | `ICQ5*R9 + VBE2*(R5 + R9 + Rc)/Rc + dVBE*(R5 + R9)*(r + 1)/R8` | `ICQ5*R9 + VBE2*(R5 + R9 + Rc)/Rc + dVBE*(R5 + R9)*(r + 1)/R8` |
 
-### 3.3 Results
+### 3.3 Follower and the gate of NM17
+
+NM10 and NM9 supply node B with the current of the emitter string above F. PM13, sense units on NM10's drain, carries NM10's current I10, and PM12, bias units of the same mirror, copies it into NM9, which returns it into node B. PM20, feed17 units, drives NM17's gate P17 into Rd. The clamp Q9 on P17 is left out here, so the gate voltage below holds while Q9 takes a small part of PM20's current. The equations below use V(E) and V(F) with the base currents zero.
+
+| equation | sympy form |
+|---|---|
+| node B | `I10 + I9 = (VE - VF)/R5` |
+| PM12 into NM9 | `I9 = I10*bias/sense` |
+| PM20 into Rd | `VP17 = I10*Rd*feed17/sense` |
+
+### 3.4 Results
 
 The output is node B, so vref is V(B). The table lists the results that the predict step uses.
 
 | result | form |
 |---|---|
-| vref | `R9*(ICQ5 + ICTAT) + VBE2*(1 + (R5 + R9)/Rc) + T*k*nF*(R5 + R9)*(r + 1)*ln(n*r)/(R8*q)` |
+| vref | `ICQ5*R9 + VBE2*(1 + (R5 + R9)/Rc) + T*k*nF*(R5 + R9)*(r + 1)*ln(n*r)/(R8*q)` |
 | G | `1 + (R5 + R9)/Rc` |
-| VGS17 = V(B) - V(F) | `R5*T*k*nF*(r + 1)*ln(n*r)/(R8*q) + VBE2*(R5 + Rc)/Rc` |
-| VGS17 as g VBE2 + p VT | g = `R5/Rc + 1`, p = `R5*nF*(r + 1)*ln(n*r)/R8` |
+| NM10 current I10 | `VBE2*sense/(Rc*(bias + sense)) + T*k*nF*sense*(r + 1)*ln(n*r)/(R8*q*(bias + sense))` |
+| NM17's gate V(P17), Q9 open | `Rd*VBE2*feed17/(Rc*(bias + sense)) + Rd*T*feed17*k*nF*(r + 1)*ln(n*r)/(R8*q*(bias + sense))` |
+| V(P17) as g VBE2 + p VT | g = `Rd*feed17/(Rc*(bias + sense))`, p = `Rd*feed17*nF*(r + 1)*ln(n*r)/(R8*(bias + sense))` |
 | collector current of Q2 | `T*beta_F*k*nF*r*ln(n*r)/(R8*q*(beta_F + 1))` |
 
-The first-order vref is vref with ICTAT and ICQ5 set to zero. sympy checks that the written form of vref equals V(B) of the solve.
+The first-order vref is vref with ICQ5 set to zero. sympy checks that the written form of vref equals V(B) of the solve. ICQ5 R9 is the only term of vref that a MOS current sets.
 
 V(B) with base currents does not depend on beta_F at a given VBE2, since R8 fixes Q1's emitter current and both emitter currents scale alike. beta_F enters only through the collector current of Q2, at which VBE2 is to be read.
 
@@ -126,8 +145,9 @@ The predict step evaluates these forms through sympy.lambdify of the same expres
 
 | helper | arguments | result |
 |---|---|---|
-| `first_order_vref` | vbe2, nf, temp, r5, r8, r9, rc, r, n | vref without ICTAT and ICQ5, V |
-| `vgs17` | vbe2, nf, temp, r5, r8, rc, r, n | VGS17, V |
+| `first_order_vref` | vbe2, nf, temp, r5, r8, r9, rc, r, n | vref without ICQ5, V |
+| `follower_current` | vbe2, nf, temp, r8, rc, r, n, sense, bias | I10, A |
+| `gate17` | vbe2, nf, temp, r8, rc, r, n, rd, feed, sense, bias | V(P17) with Q9 open, V |
 | `q2_collector_current` | nf, temp, r8, r, n, beta_f | collector current of Q2, A |
 
 An open Rc is passed as rc = inf, and beta_f = inf sets the base currents to zero. nf is nF(T) at the temperature of the call.
@@ -153,39 +173,51 @@ The reduction sets G = 1 (Rc open, the limit Rc to infinity), nF = 1, r = 1, the
 
 The reduced form equals the printed one under the mapping. Without it they differ by one junction difference, 2 VT ln n.
 
+The same reduction with ICQ5 kept gives the whole vref of the drawn core. The table sets it against the paper's total vref of section 2.3, with R8 in place of the printed R2 (note vref of section 8).
+
+| form | expression |
+|---|---|
+| drawn core, whole vref, reduced | `ICQ5*R9 + VBE2 + 2*T*k*(R5 + R9)*ln(n)/(R8*q)` |
+| paper, total vref, as printed | `VBE2 + 2*VT*ln(n)/R2*(R5 + R8 + R9) + ICQ5*R9` |
+| reduced minus printed with R8 for R2, with the mapping | `0` |
+
+The whole vref equals the paper's total under the mapping, since ICQ5 R9 is its only MOS-derived term.
+
 ## 5 Compensation currents
 
 ### 5.1 Equations
 
-The table sets each equation of the paper's section 2.3 as printed beside the form of the drawn circuit. The VBE of equation 2 is the one VBE(T) of section 1.2, and NM17's gate-source voltage is VGS17 of the drawn core. The cascode NM11 holds the drain of NM17 near vref, so VDS17 is about VGS17. The gate of NM18 is VBE7.
+The table sets each equation of the paper's section 2.3 as printed beside the form of the drawn circuit. The VBE of equation 2 is the one VBE(T) of section 1.2. NM17's source is on vss, so its gate-source voltage is V(P17) of section 3.3. The cascode NM11 holds the drain of NM17 about one VGS below its gate vc, near vref. The gate of NM18 is VBE8, the VBE of Q8.
 
 | equation | printed | drawn |
 |---|---|---|
 | 2 | `ICTAT = 1/2*S*W/L(NM17)*(VBE + VT*ln(n)/R5*(R7 + R8) - VTH)^2` | `ICTAT = S*WL17/2*(g*VBE + p*VT - VTH)^2` |
-| 3 | `INM18 = 1/2*S*W/L(NM18)*(VBE - VTH)^2*(1 + lambda*VT*ln(M*alpha/beta))` | `INM18 = S*WL18*(VDS18*lambda + 1)*(VBE7 - VTH0 + mu*(T - T0))^2/2` with `VDS18 = T*k*nF*ln(ICTAT*M*beta/INM18)/q` |
+| 3 | `INM18 = 1/2*S*W/L(NM18)*(VBE - VTH)^2*(1 + lambda*VT*ln(M*alpha/beta))` | `INM18 = S*WL18*(VDS18*lambda + 1)*(VBE8 - VTH0 + mu*(T - T0))^2/2` with `VDS18 = T*k*nF*ln(ICTAT*M*beta/INM18)/q` |
 | 4 | `VTH(T) = VTH(T0) - mu*(T - T0)` | `VTH = VTH0 - mu*(T - T0)` |
 | 5 | `ICQ5 ~ INM18 - alpha*ICTAT = -a*T^4 + b*T^3 + c*T^2 - d*T - e*T1` | `ICQ5 = Max(0, ICTAT*alpha - INM18)` |
 
-### 5.2 Branch of NM18, Q6 and Q7
+### 5.2 Branch of NM18, Q6, Q7 and Q8
 
-PM16 feeds beta ICTAT into Q7, one diode-connected npn13G2 unit. Its VBE7 drives the gate of NM18 and the base of Q6, which has M units. The emitter of Q6 is the drain D18 of NM18, whose source is on vss. The collector of Q6 at node K takes alpha ICTAT from PM15, and the excess flows through the diode-connected Q5 into node F. Q6 and Q7 share nF and the unit saturation current IS. The base currents of Q6 and Q7 are neglected, so Q6 carries INM18. The equations below describe the branch.
+PM19, feed8 units of NM10's mirror, feeds Q8, n8 diode-connected npn13G2 units, whose VBE8 drives the gate of NM18. PM16 feeds beta ICTAT into Q7, one diode-connected unit. Its VBE7 drives the base of Q6, which has M units. The emitter of Q6 is the drain D18 of NM18, whose source is on vss. The collector of Q6 at node K takes alpha ICTAT from PM15, and the excess flows through the diode-connected Q5 into node F. Q6, Q7 and Q8 share nF and the unit saturation current IS. The base currents of Q6, Q7 and Q8 are neglected, so Q6 carries INM18. The equations below describe the branch.
 
 | equation | sympy form |
 |---|---|
+| Q8 base-emitter, node Q8 | `VQ8 = T*k*nF*ln(I10*feed8/(IS*n8*sense))/q` |
 | Q7 base-emitter, node G7 | `VG7 = T*k*nF*ln(ICTAT*beta/IS)/q` |
 | Q6 base-emitter, node D18 | `-VD18 + VG7 = T*k*nF*ln(INM18/(IS*M))/q` |
 | node K | `ICTAT*alpha = ICQ5 + INM18` |
 
-sympy.solve returns one solution in V(G7), V(D18) and ICQ5. The table gives the results with the unit that the units check finds for each.
+sympy.solve returns one solution in V(Q8), V(G7), V(D18) and ICQ5. The table gives the results with the unit that the units check finds for each.
 
 | result | form | unit |
 |---|---|---|
+| VBE8 = V(Q8) | `T*k*nF*ln(I10*feed8/(IS*n8*sense))/q` | V |
 | VBE7 = V(G7) | `T*k*nF*ln(ICTAT*beta/IS)/q` | V |
 | VDS18 = V(D18) | `T*k*nF*ln(ICTAT*M*beta/INM18)/q` | V |
-| INM18 | `S*WL18*(T*k*lambda*nF*ln(ICTAT*M*beta/INM18)/q + 1)*(VBE7 - VTH0 + mu*(T - T0))^2/2` | A |
+| INM18 | `S*WL18*(T*k*lambda*nF*ln(ICTAT*M*beta/INM18)/q + 1)*(T*k*nF*ln(I10*feed8/(IS*n8*sense))/q - VTH0 + mu*(T - T0))^2/2` | A |
 | ICQ5 | `Max(0, ICTAT*alpha - INM18)` | A |
 
-NM18's VDS is the VBE step from Q7 to Q6. INM18 enters its own VDS, so the drawn equation 3 holds INM18 on both sides and has no closed polynomial form. hoptrim/predict.py solves the branch at each temperature with the fitted MOS and HBT models in place of the square law.
+NM18's VDS is the VBE step from Q7 to Q6. INM18 enters its own VDS, so the drawn equation 3 holds INM18 on both sides and has no closed polynomial form. hoptrim/predict.py solves the branch at each temperature with the fitted MOS and HBT models in place of the square law. NM17 and NM18 both have their sources on vss, so one shift of the threshold enters both gate drives.
 
 ### 5.3 Drawn forms against equations 3 and 5
 
@@ -198,20 +230,20 @@ The table compares the drawn forms with the printed ones. Each entry is the outp
 | drawn VDS18 at T1, where INM18 = alpha ICTAT, and nF = 1 | `T*k*ln(M*beta/alpha)/q` |
 | drawn VDS18 at T1 minus the printed VDS | `2*T*k*ln(beta/alpha)/q` |
 
-The drawn ICQ5 is alpha ICTAT - INM18, the reverse sign of the paper's INM18 - alpha ICTAT. Q5 conducts where alpha ICTAT exceeds INM18 and is cut off where INM18 is the larger. The paper's section 2.3 has Q5 conduct below T1, where its INM18 exceeds alpha ICTAT. With the currents crossing in that sense, Q5 of the drawn circuit conducts above T1, on the hot side, and is cut off below it. The sense follows from the realization, in which Q6 sinks INM18 from node K and Q5 takes what is left of alpha ICTAT. hoptrim predict gives T1 of a sized circuit.
+The drawn ICQ5 is alpha ICTAT - INM18, the reverse sign of the paper's INM18 - alpha ICTAT. Q5 conducts where alpha ICTAT exceeds INM18 and is cut off where INM18 is the larger. The paper's section 2.3 has Q5 conduct below T1, where its INM18 exceeds alpha ICTAT. With the currents crossing in that sense, Q5 of the drawn circuit conducts above T1, on the hot side, and is cut off below it. The sense follows from the realization, in which Q6 sinks INM18 from node K and Q5 takes what is left of alpha ICTAT. Below T1 node K falls until Q6 saturates, and the equations of section 5.2, which take Q6 as active, give NM18's draw there rather than its current. hoptrim predict gives T1 of a sized circuit.
 
 Equation 3 prints NM18's VDS as VT ln(M alpha/beta), a fixed multiple of VT. The drawn VDS18 is nF VT ln(M beta ICTAT/INM18) and follows the ratio of the two currents. At T1 and nF = 1 it is VT ln(M beta/alpha), with alpha and beta in the reverse places of the print, so the two agree only at alpha = beta.
 
 ### 5.4 Gate drive of NM17
 
-The coefficients g and p of VGS17 = g VBE + p VT are listed below for the drawn core and for the paper's equation 2.
+The coefficients g and p of V(P17) = g VBE + p VT are listed below for the drawn core and for the paper's equation 2.
 
 | source | g | p |
 |---|---|---|
-| drawn core | `R5/Rc + 1` | `R5*nF*(r + 1)*ln(n*r)/R8` |
+| drawn core | `Rd*feed17/(Rc*(bias + sense))` | `Rd*feed17*nF*(r + 1)*ln(n*r)/(R8*(bias + sense))` |
 | paper, equation 2 | `1` | `(R7 + R8)*ln(n)/R5` |
 
-Under the mapping of section 4 and at nF = 1 and r = 1, the drawn core gives p = `2*(R5 + R8)*ln(n)/R8` in the paper's names. Equation 2 prints `(R7 + R8)*ln(n)/R5`. nF is held constant in the expansion below, so its slope TNF is carried by the numeric helpers only.
+Under the mapping of section 4 and at nF = 1 and r = 1, the drawn core gives p = `2*Rd*feed17*ln(n)/(R8*(bias + sense))` in the paper's names. Equation 2 prints `(R7 + R8)*ln(n)/R5`. nF is held constant in the expansion below, so its slope TNF is carried by the numeric helpers only.
 
 ## 6 Series and truncation
 
@@ -223,7 +255,7 @@ Equation 1 survives in the extracted text only as a stray 2 and its last term, 1
     VBE(T)   = -T*k*(eta - zeta)*(x^3/3 - x^2/2 + x)/q - T*(-VBE0 + VG0)/T0 + VG0
     VTH(T)   = VTH0 - mu*(T - T0)
 
-The gate drives are polynomials in T. NM18's drive VBE - VTH has the coefficients u0 to u4, and NM17's drive VGS17 - VTH has w0 to w4, listed below.
+The gate drives are polynomials in T. NM18's drive VBE - VTH has the coefficients u0 to u4, and NM17's drive g VBE + p VT - VTH has w0 to w4, listed below.
 
 | power of T | u (NM18) | w (NM17) |
 |---|---|---|
@@ -279,7 +311,7 @@ The comparison is made at the paper's conditions, where g = 1, (W/L)17 = (W/L)18
 | c | `S*W/L * k/q * ln(N)*(R7 + R8)/R5 * (VG0(T0) - VBE(T0) + mu*T0)` | `S*W*(alpha*(-P17^2 - 2*P17*u1 - 2*u0*u2 - u1^2) + 2*m18*u0*u1 + 2*u0*u2 + u1^2)/(2*L)` | no, the form is A/K where A/K^2 belongs | cannot be recomputed | N is never defined. The units do not balance |
 | d | `1/2*S*W/L * k/q * [2*(R7 + R8)/R5*(VG0*ln(N) + ln(N)*mu*T0) - (VG0 - VTH0 + mu*T0)^2*lambda*ln(M*alpha/beta)]` | `S*W*u0*(2*alpha*(P17 + u1) - m18*u0 - 2*u1)/(2*L)` | yes, A/K | cannot be recomputed | N is never defined |
 | e | `1/2*S*W/L * (VG0 - VTH0 + mu*T0)^2 * (1 - ln(M*alpha/beta))` | `S*W*u0^2*(alpha - 1)/(2*L)` | yes, A | differ | Printed minus recomputed is not zero |
-| vref | `VBE2 + 2*VT*ln(n)/R2*(R5 + R8 + R9) + ICQ5*R9` | `ICQ5*R9 + ICTAT*R9 + VBE2 + 2*VT*(R5 + R8 + R9)*ln(n)/R8` | yes, V | cannot be recomputed | R2 is not a device of the core (start-up resistor of section 2.1) |
+| vref | `VBE2 + 2*VT*ln(n)/R2*(R5 + R8 + R9) + ICQ5*R9` | `ICQ5*R9 + VBE2 + 2*VT*(R5 + R8 + R9)*ln(n)/R8` | yes, V | cannot be recomputed | R2 is not a device of the core (start-up resistor of section 2.1) |
 
 The compensated vref is recomputed from the drawn core at G = 1, nF = 1 and r = 1, with the mapping of section 4 taken back into the paper's names.
 
@@ -295,8 +327,8 @@ d. N is never defined. With N read as n and alpha set to 1, the recomputed d is 
 
 e. The print balances and uses defined symbols only, so it is compared in full. The recomputed e is S W/L (alpha - 1) u0^2/2. The print has (1 - ln(M alpha/beta)) in place of (alpha - 1), and + mu T0 where equation 4 gives - mu T0. The channel-length term of equation 3 is proportional to T and adds nothing to the constant term.
 
-vref. The print divides by R2, the start-up resistor of section 2.1, where section 2.2 divides by R8. With R8 in its place the two forms differ by R9 ICTAT, since the drawn core returns NM17's current through R9 as well.
+vref. The print divides by R2, the start-up resistor of section 2.1, where section 2.2 divides by R8. With R8 in its place the two forms agree, since NM17's current returns to vss and ICQ5 is the only current that the compensation adds to node F.
 
 ## 9 What this report does not cover
 
-The report holds no numeric value of a to e, since no MOS or HBT fit enters it. NM17 and NM18 are modelled here by the paper's square law for the comparison only. The weak-to-moderate inversion model of architecture section 2.4, the Early factor of Q1 and Q2 and the base current of the amplifier's input at X are not part of this derivation.
+The report holds no numeric value of a to e, since no MOS or HBT fit enters it. NM17 and NM18 are modelled here by the paper's square law for the comparison only. The weak-to-moderate inversion model of architecture section 2.4, the Early factor of Q1 and Q2, the base current of the amplifier's input at X, the clamp Q9 on P17 and the mirror errors of PM12, PM19 and PM20 are not part of this derivation. hoptrim/predict.py solves the clamp with the HBT fits.
