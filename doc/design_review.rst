@@ -7,7 +7,8 @@ Design review
 This table tracks the findings DR1 to DR11 of the design review of the plan,
 the second-review case R2-1, the review of the chosen core (section 3) and
 the findings CR1 to CR7 of the first whole schematic (section 4) and
-the findings CR8 to CR14 of the trimmed figures (section 5). A
+the findings CR8 to CR14 of the trimmed figures (section 5) and the
+departures of the repaired compensation (section 6). A
 finding is closed only when the test or run in its row exists and passes. A
 row that names a later step stays open until that step lands.
 
@@ -36,11 +37,10 @@ review's own ranking, most severe first within DR1 to DR11.
        test_a_gain_other_than_one_differs,
        test_first_order_vref_scales_vbe2_by_g). Sizer half: the solve at tt
        in 1.15 V to 1.30 V with a model box TC below 15 ppm/C
-     - derivation half closed. Sizer half open: ``hoptrim size bandgap``
-       (designs/bandgap.toml, made at the commit that adds hoptrim/size.py)
-       lands at 1.173 V in the model, inside the window, with a box TC of
-       27.6 ppm/C at tt and the reset code, above 15 ppm/C. The solve found
-       Rc open (G = 1) best and raises Vref with R9 ICTAT instead
+     - closed. The solve of the repaired design (commit 8c5cf53) lands at
+       1.183 V in the model with a box TC of 3.69 ppm/C at tt and the reset
+       code, with Rc of 181 strips (G = 1.138). Before the repair the solve
+       found Rc open best and raised Vref with R9 ICTAT instead (CR8)
    * - DR2
      - a model without nF(T) is 1.5 % low at 125 C and fails model_vref
      - blocks a row
@@ -66,9 +66,9 @@ review's own ranking, most severe first within DR1 to DR11.
        of one curvature code at 0.1 mV or more
      - sizer half met in the model by the committed design (condition 7.1
        to 10.1, least curvature step 0.19 mV, [sizing.checks] of
-       designs/bandgap.toml). In the design before the whole-unit descent
-       Q5 conducted at every temperature at tt, so T1 lay below -40 C
-       there. The present design is not yet read for it (CR5). Trim half
+       designs/bandgap.toml). The repaired design gives condition numbers
+       of 2.79 to 2.83 and a least curvature step of 0.117 mV in the model,
+       and 0.158 mV on the schematic (CR5, CR12). Trim half
        closed: ``hoptrim trim`` knows only the two readings and the design
        file, and tests/test_trim.py holds equal readings under two corner
        names, the tie rule and a part whose Q5 is off at both readings,
@@ -383,22 +383,42 @@ listed below with the state that the repair of the operating point left.
        (tests/faults/amplifier_inputs_swapped.patch) the DC point latches at
        vref 0.614 V and the bench fails on its 10 % window
      - closed on the schematic: NM11's gate is on vc, and the loop is of
-       negative sense at every corner
+       negative sense at every corner. Since the repair of the compensation
+       NM11 on g closes no loop (NM17 has its gate on p17 and its source on
+       vss), so tests/test_stab.py keeps that case as a strict listed miss,
+       and signoff's fault cascode_on_g (NM7's gate on g,
+       tests/faults/cascode_on_g.patch) stands for CR3: the stab bench
+       finds T = -3593 at 1 Hz and fails on positive sense
    * - CR4
      - Q1 runs near saturation at the hot corners, VCE1 0.218 V at ff_hot
      - blocks a row
      - a least VCE of Q1 and Q2 at every corner, held by the sizer and
        checked in ngspice
-     - the op bench's least core VCE at every corner
-     - open, for the sizer's second pass (refinement over ngspice)
+     - the op bench's least core VCE at every corner (vce_core_min_v of
+       benches/op.sp, over the five code points at the corner's temperature)
+     - open. On the repaired design the op bench gives 0.213 V at ff_hot
+       and 0.232 V at sf_hot_low, both at 125 C. VCE1 = VBE1 - I R7, and
+       Q1 runs at about 16 nA per emitter, where VBE1 is about 0.39 V at
+       125 C, so the drop must stay under about 40 mV there. Four attempts
+       in the model on the committed design (a scratch script, not
+       committed) gave the least VCE1 at 125 C and sigma of Vref: 0.225 V
+       and 10.0 mV as committed, 0.300 V and 12.0 mV with the drop at
+       60 mV, 0.338 V and 16.0 mV at 35 mV, 0.345 V and 10.9 mV at 35 mV
+       with 4 Q2 units, and 0.352 V and 11.8 mV at 30 mV with 4 Q2 units.
+       The last is the next solve to try, with a constraint row in the
+       sizer; none was run in ngspice
    * - CR5
      - Q5 conducts at 27 C at tt, so the curvature code moves the 27 C
        reading
      - blocks a row
      - T1 inside its window at every corner, checked in ngspice from Q5's
        current
-     - the op bench's Q5 current at 27 C and 85 C
-     - open, for the sizer's second pass
+     - the op bench's Q5 current at 27 C and code 7 and at 85 C and code 0
+       at every corner, and studies/compensation/samples.py over 40
+       samples at tt (reports/compensation-samples.md)
+     - closed on the schematic: Q5 carries under 1e-7 nA at 27 C and 9.4 nA
+       to 36.1 nA at 85 C at the five corners (doc/bandgap-datasheet.md
+       section 4), and is off at 27 C and on at 85 C in 40 of 40 samples
    * - CR6
      - ``make`` remade the fits, which differed in their seventh digit, and
        the solve went to another design with a model box TC of 47.5 ppm/C
@@ -461,9 +481,15 @@ design step after the trim.
        own picker (architecture sections 2.3 and 5)
      - the trimmed tc bench at every corner and over 40 samples, and the
        model's code oracle at every corner
-     - open. The trimmed tc bench gives 21.49 ppm/C at tt and 81.7 ppm/C
-       to 119.1 ppm/C at the other corners on the present design, the
-       baseline of the repair (doc/bandgap-datasheet.md section 4)
+     - closed for the rows, open for the objective. NM17's current flows to
+       vss, G comes from Rc (181 strips) and ICQ5 R9 is the only MOS term
+       (doc/core.md sections 3 and 7). The trimmed tc bench gives
+       3.42 ppm/C at tt, 4.27 ppm/C to 7.67 ppm/C at the other corners and
+       3.35 ppm/C to 8.77 ppm/C over 40 samples, against 21.49 ppm/C and
+       81.7 ppm/C to 119.1 ppm/C before the repair
+       (doc/bandgap-datasheet.md section 4). The solve still minimises the
+       untrimmed box TC at tt, and the model's code oracle and the table of
+       term shares are not built
    * - CR9
      - without a seed ngspice draws the mismatch again at every reset, so
        a bench can trim one part and sweep another
@@ -484,8 +510,15 @@ design step after the trim.
      - a compensation whose two currents see the threshold alike, with T1
        between 27 C and 85 C at every corner as a sizer constraint checked
        in ngspice
-     - Q5's current at 27 C and 85 C at five corners and codes 0, 4 and 7
-     - open, for the repair of the compensation
+     - Q5's current at 27 C and 85 C at five corners, and the sizer's rows
+       q5_off and q5_on at every corner
+     - closed on the schematic: NM17 and NM18 both have their sources on
+       vss and run in weak inversion, NM17's gate on a PTAT voltage and
+       NM18's on a VBE, so the threshold shift acts on both alike. The
+       model puts T1 at 54.6 C to 61.4 C at the reset code over the corners, and the op bench
+       finds Q5 off at 27 C and on at 85 C at every corner. The brief's
+       CTAT gate for NM17 was tried as trial a0 of
+       reports/compensation-study.md, where T1 ran from 14.6 C to 101.7 C
    * - CR11
      - mismatch alone gives T1 a sigma of 24.5 K, and Q5 conducts at 27 C
        in 17 of 40 samples of the scratch circuit
@@ -494,9 +527,10 @@ design step after the trim.
        27 C
      - a 40-sample run at tt with Q5 off at 27 C and on at 85 C in every
        sample and every trimmed Vref inside the window
-     - picker half closed: the trim's model carries ICQ5 at every
-       temperature, and tests/test_trim.py trims a part whose Q5 conducts
-       at 27 C. T1 half open, for the repair
+     - closed on the schematic at tt: T1 has a mean of 56.3 C and a sigma
+       of 3.7 K over 40 samples, 50.3 C to 65.8 C, and Q5 is off at 27 C
+       and on at 85 C in all 40 (reports/compensation-samples.md). The
+       samples ran at tt and 3.3 V only. Picker half closed as before
    * - CR12
      - once Q5 is off at 27 C it is off at -40 C too, so a curvature sweep
        there gives steps of 0 over 0
@@ -505,10 +539,9 @@ design step after the trim.
      - benches/trim.py at five corners, and tests/test_trim_bench.py, where
        two swapped curvature bits (tests/faults/trim_curv_bits_swapped.patch)
        give -1.08 LSB and fail
-     - closed for the row: 0.87 LSB to 0.91 LSB at the five corners. The
-       least step at ss_cold is 0.096 mV, under the 0.1 mV of architecture
-       section 7.1, which stays open in the reason of pending
-       bandgap:spec:trim_curvature_monotonic
+     - closed: with the curvature code on alpha every code adds one unit of
+       PM15, and the sweep gives 1.000 LSB at every corner with a least
+       step of 0.158 mV at ss_cold
    * - CR13
      - a 100 us supply ramp stops the start-up transient at ss_cold with
        "timestep too small" at 39.5 us
@@ -516,7 +549,13 @@ design step after the trim.
      - find the device and mend the circuit, or state the simulator
        settings that a user's deck needs
      - the start-up study at 1 us, 10 us, 100 us and 1 ms at every corner
-     - open, for the repair of the compensation
+       (``make startup-study``, reports/startup-study.md)
+     - open. The study ran on the design before the repair and again on the
+       repaired design. Before the repair the 100 us ramp at ss_cold
+       stopped at 39.5 us, and self-heating or C1's resistor changed
+       nothing, while a maximum step of a 300th of the ramp or gmin 1e-10
+       ran it. reports/startup-study.md gives the run on the repaired
+       design. No device has been found
    * - CR14
      - about one fresh .op in 340 fails with the benches' procedure, so
        about 4 of 40 trimmed samples lose their value in each run
@@ -532,7 +571,47 @@ design step after the trim.
        attempt. The datasheet states the procedure for a chip's deck
        (doc/bandgap-datasheet.md section 8). No device has been found
 
-6 Notes
+6 Departures of the repaired compensation
+-----------------------------------------
+
+The repair of issue 21 departs from the architecture's wording in the
+points listed below. Each needs the review that an architecture change gets,
+and none has had it yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - point
+     - architecture or brief
+     - drawn, and the reason
+   * - NM17's gate
+     - a CTAT voltage, a VBE of the core or of a diode fed from the core
+       (section 2.4, issue 21)
+     - a PTAT voltage on Rd, fed by PM20 from NM10's mirror and clamped by
+       Q9. With both gates on one VBE, Q5 conducted below T1 and T1 ran over
+       87 K of corners (trial a0, doc/core.md section 7.2)
+   * - curvature trim
+     - three bits on beta, units of PM16 (section 2.5)
+     - three bits on alpha, units of PM15. On beta a code moved the 85 C
+       reading by less than 0.03 mV at ss_cold (trial p9)
+   * - start-up release
+     - releases on the core's own branch current or on vref
+       (section 2.6)
+     - PM6 copies PM7, the amplifier's load, whose current flows only once
+       the core's collectors have risen. NM10's current flows through Rc in
+       the dead state, where the start-up bench found vref held at
+       0.527 V at ss_cold
+   * - T1 window
+     - T1 between the trim temperatures at every corner and over 3 sigma
+     - the sizer holds 39 C to 73 C, the window moved in by 3 sigma of T1,
+       with the sigma of 4 K from trial p10's 20 samples
+   * - bench tolerance
+     - none stated
+     - reltol 1e-4 at every point of hoptrim.spice.run_points, after a false
+       convergence at the default (doc/bandgap-datasheet.md section 8)
+
+7 Notes
 -------
 
 Case R2-1 comes from the second review of the plan, which was made by

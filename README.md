@@ -19,7 +19,8 @@ The bandgap exists as a schematic, and two of its cells are laid out. The table 
 | trim | `hoptrim trim`, the codes of a part from its 27 C and 85 C readings (doc/core.md section 11) |
 | benches | op, tc (after the trim), trim, model, stab and startup on the schematic at every corner (doc/bandgap-datasheet.md) |
 | crossings analysis | the loop opened at the follower's gate, one crossing at every corner and supply |
-| convergence study | the plain .op over 275 points (reports/study-op.md) |
+| convergence study | the plain .op over 275 points, on the design before the compensation's repair (reports/study-op.md) |
+| compensation studies | the trials that chose the repaired compensation (reports/compensation-study.md), Q5 and T1 over 40 mismatch samples (reports/compensation-samples.md) and the start-up ramps (reports/startup-study.md), all outside CI |
 
 Everything not yet built or met stands in signoff/pending, which CI prints on every run.
 
@@ -30,7 +31,7 @@ The make targets below run from the project's root. Each installs what it uses i
 | command | what it does |
 |---|---|
 | `make` | the main job, which remakes the fits, solves the sizes into designs/bandgap.toml and writes the cells' GDS and netlists. Fits that differ from the committed ones in their last digits leave the whole units as they are and may move the file's figures in their last digit (`make size-check`) |
-| `make size` | solves the bandgap's sizes from signoff/bandgap.limits.toml and models/fit with `hoptrim size bandgap -j N`, a whole-unit descent from a fixed start, in about 10 minutes on 8 cores, and exits non-zero naming a constraint that the result misses or a descent that did not settle |
+| `make size` | solves the bandgap's sizes from signoff/bandgap.limits.toml and models/fit with `hoptrim size bandgap -j N`, a whole-unit descent from a fixed start, in about 6 minutes on 6 cores, and exits non-zero naming a constraint that the result misses or a descent that did not settle |
 | `make size-check` | solves from the committed fits and from every fitted number moved up and down in its sixth significant digit, and fails unless the first gives designs/bandgap.toml byte for byte and the others its whole units. It runs three solves and stays outside CI |
 | `make cells` | writes the cells' GDS to build/gds and the netlists of npn_array, rstring and bandgap to build/netlist from designs/bandgap.toml |
 | `make fit` | fits the HBT and MOS models from the kit's ngspice models and writes models/fit |
@@ -39,6 +40,8 @@ The make targets below run from the project's root. Each installs what it uses i
 | `make crossings` | opens the loop at the follower's gate and counts the operating points at every corner at 2.7 V and 3.6 V, and fails unless each has exactly one (build/crossings.md) |
 | `make study-op` | runs the convergence study of the .op over 225 corner points and 50 mismatch points, with one second attempt at a failed point, and writes reports/study-op.md, outside CI, in about 3 minutes on 4 workers |
 | `make trim-check` | holds the trim's picks at ss_cold and in two mismatch samples at tt to a brute-force ngspice search over all 128 codes and writes reports/trim.md, outside CI, in about 1 hour on 4 workers |
+| `make startup-study` | runs the start-up bench's deck at ramps of 1 us, 10 us, 100 us and 1 ms at every corner, with counted changes at each stop, and writes reports/startup-study.md, outside CI |
+| `build/venv/bin/python studies/compensation/samples.py -j N` | reads Q5's current and T1 at tt over 40 mismatch samples and writes reports/compensation-samples.md, outside CI |
 | `make test` | runs pytest, remakes every fit and the derivation and holds them to the committed files, remakes every layout and netlist from the committed design, runs the own checks and the crossings analysis, runs `signoff run` whole on each configuration in signoff/, prints signoff/pending, and fails when sign-off fails |
 
 The model is also read through the hoptrim command, for example as below.

@@ -2,7 +2,7 @@
 
 ## 1 Description
 
-The bandgap block is a curvature-compensated reference for IHP SG13G2 at 2.7 V to 3.6 V. It is a Brokaw-type core with a source follower, an HBT amplifier with NMOS cascodes, the compensation current ICQ5 of the paper's section 2.3, a 4-bit magnitude trim and a 3-bit curvature trim. doc/core.md describes the circuit. This draft gives the sizes of the whole-unit descent, the loop's compensation, the two-temperature trim and the schematic runs of that design. It is not a sign-off datasheet, since signoff has not passed and most rows are open (signoff/pending).
+The bandgap block is a curvature-compensated reference for IHP SG13G2 at 2.7 V to 3.6 V. It is a Brokaw-type core with a source follower, an HBT amplifier with NMOS cascodes, the compensation current ICQ5 of the paper's section 2.3, a 4-bit magnitude trim and a 3-bit curvature trim. doc/core.md describes the circuit. This draft gives the sizes after the repair of the compensation (issue 21), the loop's compensation, the two-temperature trim and the schematic runs of that design. It is not a sign-off datasheet, since signoff has not passed and most rows are open (signoff/pending).
 
 ## 2 Ports
 
@@ -16,105 +16,112 @@ The ports are listed below, in the order of the subcircuit.
 | trim_mag[0] to trim_mag[3] | input | magnitude trim, static logic, reset code 8 |
 | trim_curv[0] to trim_curv[2] | input | curvature trim, static logic, reset code 4 |
 
-A larger trim_mag raises Vref. A larger trim_curv raises beta and lowers ICQ5, so it lowers Vref on the hot side where Q5 conducts.
+A larger trim_mag raises Vref. A larger trim_curv raises alpha and ICQ5, so it raises Vref on the hot side, where Q5 conducts.
 
 ## 3 Design from the solve
 
-`hoptrim size bandgap` (`make size`) solves the whole units of designs/bandgap.toml from the limits and the fits. The solve is a descent over whole units from a fixed start, the units that the solve of commit 14aa54c found, which hoptrim/size.py holds as a table. Because the start does not come from the fits, fits that differ in their last digits give the same path. Each round scores every candidate within one step of the current one in eight free units. These are R5, R9 and R8 in strips, PM15 and PM16 in mirror units, M, and NM17's and NM18's widths in 50 nm steps. The descent moves to the best candidate and goes on along that move while the score falls. R7, R6 and the tail follow from R8 by the rules of doc/core.md, and Rc stays open.
+`hoptrim size bandgap` (`make size`) solves the whole units of designs/bandgap.toml from the limits and the fits. The solve is a descent over whole units from a fixed start, which hoptrim/size.py holds as a table. Because the start does not come from the fits, fits that differ in their last digits give the same path. Each round scores every candidate within one step of the current one in eight free units. These are R5, R9, R8 and Rc in strips, PM15 in mirror units, Rd in strips, M, and NM18's width in 50 nm steps. The descent moves to the best candidate and goes on along that move while the score falls. R7, R6 and the tail follow from R8 by the rules of doc/core.md. PM14 (40 units), PM16 (28 units), NM17 (3.2 um by 2 um), Q8 (8 emitters), Q9 (1 emitter) and the feeds PM19 and PM20 (1 and 3 units) are fixed choices taken from trial p10 of reports/compensation-study.md.
 
-The score is the model's box TC at tt and the reset code, plus 1000 ppm/C for each relative miss of a constraint that the solve can steer. A candidate is out when the model fails at any point of the grid of the convergence study (five corners, -40 C, 27 C and 125 C, and the five trim codes of section 8). Scores within 0.02 ppm/C count as equal. Among equal scores the descent stays where it is, and otherwise it takes the candidate with the fewest units, each width counted in 50 nm steps. It stops when no candidate of the box beats the current one by more than 0.02 ppm/C, and a descent that has not stopped after 40 rounds fails the solve. The trim segment is then the least that covers the trim need, and the descent runs again if the segment changed.
+The score is the model's box TC at tt and the reset code, plus 1000 ppm/C for each relative miss of a constraint that the solve can steer. Among the constraints, Q5's current must lie at least 2 % of alpha ICTAT below NM18's capacity at 39 C and the top curvature code, and at least 2 % above it at 73 C and code 0, at every corner. That holds T1 inside 39 C to 73 C, the two trim temperatures moved in by 3 sigma of T1. A candidate is out when the model fails at any point of the grid of the convergence study. Scores within 0.02 ppm/C count as equal. Among equal scores the descent stays where it is, and otherwise it takes the candidate with the fewest units. It stops when no candidate of the box beats the current one by more than 0.02 ppm/C, and a descent that has not stopped after 40 rounds fails the solve. The trim segment is then the least that covers the trim need, and the descent runs again if the segment changed.
 
-Moving every fitted number of models/fit by one in its sixth significant digit moves a score by about 0.007 ppm/C. `make size-check` solves from the committed fits and from the fits moved up and down. On a clean clone of commit f995dd6 it passed all three cases in 1831 s with 6 jobs, while other runs shared the machine. The committed fits gave designs/bandgap.toml byte for byte, and the moved fits gave its whole units. The committed file is the output of a scratch run of that solve with `--out`, whose first line was then written as `hoptrim size bandgap` writes it. The first case of `make size-check` shows that `hoptrim size bandgap` writes the same file byte for byte. That run took 7 rounds over 19572 candidates and ended at a model box TC of 22.1 ppm/C, against 27.7 ppm/C at its start. The table lists the main sizes.
+The start of the descent is the compensation of trial p10 at L = 2 um, with the core, Rd and alpha moved by hand in the model until every constraint held. From it the solve ran 8 rounds over 44070 candidates in 5 min 28 s on 6 jobs and ended at a model box TC of 3.69 ppm/C, against 11.2 ppm/C at its start. The table lists the main sizes.
 
 | item | value |
 |---|---|
 | Q2 and Q1 | 8 and 64 npn13G2 units |
 | Q3 and Q4 | 16 units each |
 | rppd strip | 1 um by 20 um, 5239 ohm at res_typ |
-| R5, R8, R9 | 8, 5 and 13 strips |
-| R7 and R6 | 11 strips, and 10 strips above a 3-strip trim segment |
-| Rc | open, so G = 1 |
-| alpha, beta at reset | 8/20 and 14/20 of PM14 |
-| M | 16, the bound of the descent |
-| NM17, NM18 | 1.8 um and 1.1 um wide, 2 um long |
-| PM13, PM12, PM6 | 8, 1 and 2 units of the 2 um by 10 um mirror unit |
-| C1 | 5 cap_cmim units of 10 um by 10 um from g to vss, 0.76 pF at cap_typ |
+| R5, R8, R9 | 17, 6 and 8 strips |
+| R7 and R6 | 13 strips, and 12 strips above a 3-strip trim segment |
+| Rc | 181 strips, so G = 1 + (R5 + R9)/Rc = 1.138 |
+| alpha at codes 0 to 7, beta | 12/40 to 19/40, and 28/40 of PM14 |
+| M | 6 |
+| NM17, NM18 | 3.2 um and 1.35 um wide, 2 um long |
+| Rd, Q8, Q9 | 69 strips, 8 emitters and 1 emitter |
+| PM13, PM12, PM19, PM20 | 8, 1, 1 and 3 units of the 2 um by 10 um mirror unit |
+| PM6 | 2 copies of the load PM7, 2 um by 10 um |
+| C1 | 6 cap_cmim units of 10 um by 10 um from g to vss, 0.91 pF at cap_typ |
 
 The model's figures of the same file are listed below. They come from the [sizing] tables of the design file, and each is a prediction, not a simulation.
 
 | figure | value | the sizer's bound |
 |---|---|---|
-| untrimmed Vref at tt, 27 C | 1.1700 V | 1.17 V to 1.28 V |
-| box TC at tt, reset code | 22.1 ppm/C | objective, none |
-| supply current at 27 C, ff_hot | 7.97 uA | 12 uA |
-| PM8's VSD at ss_cold, 2.7 V | 0.46 V | at least 0.15 V |
-| NM10's VDS at ss_cold, 2.7 V | 0.53 V | at least 0.2 V |
-| largest HBT VCE, estimated | 0.93 V | at most 1.4 V |
-| sigma of Vref at 27 C | 12.0 mV | none, it sets the trim reach |
-| trim reach below and above reset | 6.07 % and 5.33 % | the need, 4.78 % and 4.14 % |
-| mean magnitude step | 0.76 % | at most 0.8 % |
-| worst trim condition number | 10.1 | at most 30 |
-| supply sensitivity at 125 C | 0.23 mV/V | at most 0.5 mV/V |
-| loop phase and gain margin, worst corner | 64.1 deg and 18.4 dB, sf_hot_low | at least 60 deg and 16 dB |
+| untrimmed Vref at tt, 27 C | 1.1830 V | 1.17 V to 1.28 V |
+| box TC at tt, reset code | 3.69 ppm/C | objective, none |
+| supply current at 27 C, ff_hot | 8.09 uA | 12 uA |
+| PM8's VSD at ss_cold, 2.7 V | 0.43 V | at least 0.15 V |
+| NM10's VDS at ss_cold, 2.7 V | 0.50 V | at least 0.2 V |
+| largest HBT VCE, estimated | 0.84 V | at most 1.4 V |
+| sigma of Vref at 27 C | 10.0 mV | none, it sets the trim reach |
+| trim reach below and above reset | 4.30 % and 3.73 % | the need |
+| mean magnitude step | 0.54 % | at most 0.8 % |
+| worst trim condition number | 2.83 | at most 30 |
+| least curvature step of one code | 0.117 mV, ss_cold | at least 0.1 mV |
+| Q5's margin at 39 C, top code | -0.43 to -1.14 of alpha ICTAT | at most -0.02 |
+| Q5's margin at 73 C, code 0 | 0.038 to 0.148 of alpha ICTAT, least at sf_hot_low | at least 0.02 |
+| supply sensitivity at 125 C | 0.19 mV/V | at most 0.5 mV/V |
+| loop phase and gain margin, worst corner | 63.4 deg and 18.1 dB, sf_hot_low | at least 60 deg and 16 dB |
 | grid points where the model fails | 0 | none |
-
-Untrimmed Vref sits on the sizer's lower bound of 1.17 V, 20 mV above the specification's 1.15 V, since a lower Vref gave a lower box TC in the model.
 
 ## 4 Results on the schematic
 
-A `signoff run signoff/bandgap.toml` on this machine, on the tree of commit f995dd6, measured the schematic at every corner. It ended SIGNOFF OPEN (spec and faults open), with every failing item in signoff/pending. The op bench printed the figures below. Each deck runs five .op analyses, at the reset code and at the four ends of the codes, and vce_max_v is the largest VCE of any npn13G2 over all five.
+A `signoff run signoff/bandgap.toml` on this machine, on the working tree that became commit 8c5cf53, measured the schematic at every corner. Its benches differ from the commit only in benches/op.sp, where that run also set reltol to 1e-4, and one .op of the op bench failed at ss_cold and 3.6 V. The op figures below therefore come from `signoff sim signoff/bandgap.toml op --schematic` on the deck as committed. Each deck runs five .op analyses, at the reset code and at the four ends of the codes, and vce_max_v is the largest VCE of any npn13G2 over all five. vce_core_min_v is the least VCE of Q1 and Q2 over the same five. The deck then reads Q5's current at 27 C and code 7 and at 85 C and code 0.
 
-| corner and point | vref_v | idd_ua | vce_max_v |
-|---|---|---|---|
-| tt, 3.3 V, 27 C | 1.1706 | 7.05 | 0.923 |
-| tt, 3.6 V | 1.1707 | 7.08 | 0.923 |
-| ss_cold, 3.3 V, 27 C | 1.1579 | 5.88 | 0.895 |
-| ss_cold, 3.6 V | 1.1529 | 5.34 | 0.966 |
-| ff_hot, 3.3 V, 27 C | 1.1904 | 8.70 | 0.952 |
-| ff_hot, 3.6 V | 1.1861 | 9.52 | 0.835 |
-| sf_hot_low, 3.3 V, 27 C | 1.1697 | 7.39 | 0.913 |
-| sf_hot_low, 3.6 V | 1.1816 | 8.72 | 0.798 |
-| fs_cold_high, 3.3 V, 27 C | 1.1771 | 6.90 | 0.937 |
-| fs_cold_high, 3.6 V | 1.1872 | 6.82 | 1.011 |
+| corner and point | vref_v | idd_ua | vce_max_v | vce_core_min_v | Q5 at 27 C, code 7 | Q5 at 85 C, code 0 |
+|---|---|---|---|---|---|---|
+| tt, 3.3 V, 27 C | 1.1830 | 7.27 | 0.716 | 0.432 | 0.0 nA | 19.2 nA |
+| tt, 3.6 V | 1.1830 | 7.30 | 0.718 | 0.432 | 0.0 nA | 19.3 nA |
+| ss_cold, 3.3 V, 27 C | 1.1892 | 6.58 | 0.722 | 0.437 | 0.0 nA | 9.4 nA |
+| ss_cold, 3.6 V, -40 C | 1.1874 | 5.56 | 0.798 | 0.577 | 0.0 nA | 9.4 nA |
+| ff_hot, 3.3 V, 27 C | 1.1792 | 8.22 | 0.714 | 0.428 | 0.0 nA | 35.9 nA |
+| ff_hot, 3.6 V, 125 C | 1.1794 | 10.82 | 0.596 | 0.213 | 0.0 nA | 36.1 nA |
+| sf_hot_low, 3.3 V, 27 C | 1.1952 | 8.03 | 0.727 | 0.443 | 0.0 nA | 13.3 nA |
+| sf_hot_low, 3.6 V, 125 C | 1.1989 | 10.30 | 0.615 | 0.232 | 0.0 nA | 13.4 nA |
+| fs_cold_high, 3.3 V, 27 C | 1.1732 | 6.69 | 0.708 | 0.423 | 0.0 nA | 26.9 nA |
+| fs_cold_high, 3.6 V, -40 C | 1.1750 | 5.58 | 0.787 | 0.566 | 0.0 nA | 27.1 nA |
 
-The rows that the op bench measures hold on the schematic at every corner where they apply. vref_untrimmed gives 1.1706 V at tt, supply_current 8.70 uA at most, and hbt_vce 1.011 V at most. The lowest Vref of the table, 1.1529 V at ss_cold and 3.6 V, is 2.9 mV above the 1.15 V of vref_untrimmed, which the specification asks at tt only.
+The rows that the op bench measures hold on the schematic at every corner where they apply. vref_untrimmed gives 1.1830 V at tt, supply_current 8.22 uA at most, and hbt_vce 0.798 V at most. Q5 carries less than 1e-7 nA at 27 C at the largest alpha and 9.4 nA to 36.1 nA at 85 C at the least, at every corner. The least VCE of Q1 is 0.213 V at ff_hot and 125 C, under the 0.35 V that review CR4 asks (section 9).
 
-The tc bench trims each run as a tester would and then measures Vref from -40 C to 125 C in 5 C steps at the picked codes (section 10). A `signoff run signoff/bandgap.toml` on the tree of commit 257a981 printed the figures below.
+The tc bench trims each run as a tester would and then measures Vref from -40 C to 125 C in 5 C steps at the picked codes (section 10). The same sign-off run printed the figures below.
 
 | corner | codes | trimmed box TC | trim error | untrimmed box TC |
 |---|---|---|---|---|
-| tt | 8, 6 | 21.49 ppm/C | -0.004 % | 19.83 ppm/C |
-| ss_cold | 9, 0 | 100.85 ppm/C | -0.245 % | 85.15 ppm/C |
-| ff_hot | 6, 7 | 119.08 ppm/C | +0.062 % | 80.04 ppm/C |
-| sf_hot_low | 8, 0 | 81.69 ppm/C | +0.048 % | 87.22 ppm/C |
-| fs_cold_high | 7, 7 | 90.84 ppm/C | -0.275 % | 74.16 ppm/C |
-| 40 samples at tt | | 14.77 ppm/C to 43.69 ppm/C | -0.398 % to +0.385 % | 14.99 ppm/C to 92.36 ppm/C |
+| tt | 8, 3 | 3.42 ppm/C | -0.002 % | 3.75 ppm/C |
+| ss_cold | 7, 7 | 4.66 ppm/C | -0.027 % | 15.11 ppm/C |
+| ff_hot | 8, 3 | 7.67 ppm/C | -0.320 % | 7.88 ppm/C |
+| sf_hot_low | 6, 7 | 4.27 ppm/C | -0.055 % | 34.56 ppm/C |
+| fs_cold_high | 9, 4 | 6.04 ppm/C | -0.293 % | 23.10 ppm/C |
+| 40 samples at tt | | 3.35 ppm/C to 8.77 ppm/C | -0.300 % to +0.286 % | 3.67 ppm/C to 100.6 ppm/C |
 
-The trim holds Vref at 27 C inside 0.5 % of the target at every corner and in all 40 samples, so vref_trimmed_mc holds on the schematic. The box TC misses tc_typical at tt and tc_corners at the other four corners. At ss_cold, ff_hot and fs_cold_high the trimmed TC is worse than the untrimmed one. The cause is the first-order term R9 ICTAT of this realization, which the MOS corner moves and which neither trim can take out (review CR8). Its repair is the next design step.
+tc_typical (at most 15 ppm/C) and tc_corners (at most 30 ppm/C at each corner) hold on the schematic after trim, and so does vref_trimmed_mc in all 40 samples. The stretch rows tc_typical_stretch (7 ppm/C) and tc_trimmed_mc_stretch (15 ppm/C) hold too. Before the repair the same bench gave 21.49 ppm/C at tt and 81.7 ppm/C to 119.1 ppm/C at the other corners (review CR8). No tc run of this sign-off run took the second attempt of section 8.
 
-The model bench compares the prediction with ngspice over the same temperatures at the reset code. The figures at tt, ss_cold, ff_hot and fs_cold_high come from the run on the tree of f995dd6, whose netlist is the same. The figure at sf_hot_low comes from `signoff sim signoff/bandgap.toml model --corner sf_hot_low --schematic` at commit e147495, after the model bench took up the second attempt of section 8. The whole run at 257a981 gave the same largest figures, 0.350 % and 9.1 C at ff_hot.
+An earlier sign-off run on the same design, before the bench tolerance of section 8, gave 21.99 ppm/C in sample 24. One of its operating points, at 120 C, had converged falsely, 3.9 mV high. The same point gives the true value with reltol 1e-4, and the benches now run every point of hoptrim.spice.run_points at that tolerance (section 8).
+
+The model bench compares the prediction with ngspice over the same temperatures at the reset code. The same run printed the figures below.
 
 | corner | vref_error_pct | extremum_error_c |
 |---|---|---|
-| tt | 0.136 | 6.9 |
-| ss_cold | 0.023 | 0, no extremum in either |
-| ff_hot | 0.350 | 9.1 |
-| sf_hot_low | 0.087 | 0, no extremum in either |
-| fs_cold_high | 0.224 | 4.1 |
+| tt | 0.037 | none, the prediction has 3 extrema and ngspice 4 |
+| ss_cold | 0.036 | none, the prediction has 3 extrema and ngspice 2 |
+| ff_hot | 0.032 | 3.5 |
+| sf_hot_low | 0.025 | 0, no extremum in either |
+| fs_cold_high | 0.035 | 0.9 |
+
+model_vref holds at every corner. model_extremum has no value at tt and ss_cold. The curve at tt spans 0.67 mV from -40 C to 125 C, and the model's error in shape is 0.3 mV to 0.7 mV, so extrema of a few tens of microvolts appear on one side only. At tt ngspice shows a dip of 40 uV at 120 C that the model lacks, and at ss_cold the model shows a maximum at 99.7 C that ngspice lacks. The row stays open in signoff/pending.
 
 ## 5 Loop
 
-The stab bench breaks the regulation loop at NM10's gate with vref loaded by 1 pF and keeps the closed loop's DC point (doc/core.md section 10). The loop carries 5 cap_cmim units of C1 on g, which the sizer chose from its loop model. The run of section 4 printed the figures below, at each corner's own supply and temperature and the reset code. The model's figures come from hoptrim.size.loop_model for the same design.
+The stab bench breaks the regulation loop at NM10's gate with vref loaded by 1 pF and keeps the closed loop's DC point (doc/core.md section 10). The loop carries 6 cap_cmim units of C1 on g, which the sizer chose from its loop model. The run of section 4 printed the figures below, at each corner's own supply and temperature and the reset code. The model's figures come from the [sizing.checks] table of the design file.
 
-| corner | phase margin | gain margin | unity-gain frequency | loop gain at 1 Hz | model PM, GM, f_u |
+| corner | phase margin | gain margin | unity-gain frequency | loop gain at 1 Hz | model PM, GM |
 |---|---|---|---|---|---|
-| tt | 73.5 deg | 22.1 dB | 499 kHz | 69.5 dB | 68.4 deg, 20.1 dB, 544 kHz |
-| ss_cold | 74.3 deg | 21.4 dB | 421 kHz | 63.3 dB | 71.2 deg, 21.4 dB, 468 kHz |
-| ff_hot | 72.4 deg | 24.4 dB | 592 kHz | 69.4 dB | 64.6 deg, 18.5 dB, 651 kHz |
-| sf_hot_low | 71.6 deg | 23.5 dB | 574 kHz | 55.8 dB | 64.1 deg, 18.4 dB, 665 kHz |
-| fs_cold_high | 74.1 deg | 20.3 dB | 448 kHz | 73.6 dB | 71.3 deg, 21.5 dB, 464 kHz |
+| tt | 73.7 deg | 38.5 dB | 480 kHz | 70.7 dB | 66.4 deg, 19.2 dB |
+| ss_cold | 73.6 deg | 38.4 dB | 438 kHz | 63.4 dB | 68.4 deg, 20.1 dB |
+| ff_hot | 73.9 deg | 38.2 dB | 529 kHz | 70.4 dB | 63.4 deg, 18.1 dB |
+| sf_hot_low | 72.8 deg | 36.9 dB | 514 kHz | 55.3 dB | 63.4 deg, 18.1 dB |
+| fs_cold_high | 74.5 deg | 39.5 dB | 447 kHz | 75.8 dB | 68.5 deg, 20.2 dB |
 
-Both rows, at least 45 degrees and 10 dB, hold on the schematic at every corner. Two planted loops fail the bench (tests/test_stab.py). With NM11's gate back on g the loop is of positive sense, and the bench prints no margin. With the amplifier's inputs swapped the DC point latches far from the target, and the bench voids the run.
+Both rows, at least 45 degrees and 10 dB, hold on the schematic at every corner. The gain margin rose from about 22 dB to about 38 dB against the design before the repair, since NM17 no longer sits between vref and F. The model books the non-dominant poles of that design, so its gain margin is now well under the bench's. Two planted loops fail the bench (tests/test_stab.py). With the cascode NM7's gate on g the loop is of positive sense, and the bench prints no margin (signoff's fault cascode_on_g). With the amplifier's inputs swapped the DC point latches far from the target, and the bench voids the run. NM11's gate on g, the fault of review CR3 on the first schematic, closes no loop through the repaired core and is no longer caught (section 9).
 
 ## 6 Start-up
 
@@ -122,36 +129,38 @@ The start-up bench ramps the supply from zero state and counts the settling of V
 
 | corner | 1 us ramp, from its end | 1 ms ramp, from its end |
 |---|---|---|
-| tt | 2.60 us | 0 us |
-| ss_cold | 7.02 us | 0 us |
-| ff_hot | 1.86 us | 0 us |
-| sf_hot_low | 3.83 us | 0 us |
-| fs_cold_high | 2.06 us | 0 us |
+| tt | 1.85 us | 0 us |
+| ss_cold | 2.94 us | 0 us |
+| ff_hot | 1.71 us | 0 us |
+| sf_hot_low | 3.17 us | 0 us |
+| fs_cold_high | 1.68 us | 0 us |
 
 Both rows, at most 1000 us, and the stretch row of 100 us hold on the schematic at every corner. On the slow ramp the core settles while the supply still rises, so the bench prints 0. Without the injector PM5 the core stays dead and the bench voids both ramps (tests/test_startup.py, and the signoff faults startup_injector_removed and startup_injector_removed_slow).
 
+The first run of the repaired design, with PM6 still a copy of NM10's current, voided both ramps at ss_cold. The core held at vref 0.527 V with the start-up released, since NM10 fed Rc, R5 and R9 while Q1 and Q2 were off. PM6 now copies the amplifier's load PM7 (doc/core.md section 8). reports/startup-study.md gives the ramps of 1 us, 10 us, 100 us and 1 ms at every corner.
+
 ## 7 One operating point
 
-`hoptrim crossings` (`make crossings`) opens the loop at NM10's gate, sweeps that gate from 0 V to vdd and back in 1 mV steps, and counts the crossings of the amplifier's output with the swept gate (doc/core.md section 9). A run on the tree of commit f995dd6 found exactly one crossing at every corner and supply, with the up and down sweeps in agreement. The table lists the crossings.
+`hoptrim crossings` (`make crossings`) opens the loop at NM10's gate, sweeps that gate from 0 V to vdd and back in 1 mV steps, and counts the crossings of the amplifier's output with the swept gate (doc/core.md section 9). A run on the netlist of the repaired design with PM6 on d3 found exactly one crossing at every corner and supply, with the up and down sweeps in agreement. The table lists the crossings.
 
 | corner | vdd | gate at the crossing | vref there |
 |---|---|---|---|
-| tt, 27 C | 2.7 V | 2.1182 V | 1.1701 V |
-| tt, 27 C | 3.6 V | 2.1144 V | 1.1707 V |
-| ss_cold, -40 C | 2.7 V | 2.1712 V | 1.1525 V |
-| ss_cold, -40 C | 3.6 V | 2.1670 V | 1.1529 V |
-| ff_hot, 125 C | 2.7 V | 2.0441 V | 1.1857 V |
-| ff_hot, 125 C | 3.6 V | 2.0396 V | 1.1860 V |
-| sf_hot_low, 125 C | 2.7 V | 2.1231 V | 1.1811 V |
-| sf_hot_low, 125 C | 3.6 V | 2.1186 V | 1.1815 V |
-| fs_cold_high, -40 C | 2.7 V | 2.1293 V | 1.1866 V |
-| fs_cold_high, -40 C | 3.6 V | 2.1254 V | 1.1872 V |
+| tt, 27 C | 2.7 V | 2.1322 V | 1.1825 V |
+| tt, 27 C | 3.6 V | 2.1283 V | 1.1831 V |
+| ss_cold, -40 C | 2.7 V | 2.2162 V | 1.1868 V |
+| ss_cold, -40 C | 3.6 V | 2.2116 V | 1.1872 V |
+| ff_hot, 125 C | 2.7 V | 2.0282 V | 1.1788 V |
+| ff_hot, 125 C | 3.6 V | 2.0243 V | 1.1795 V |
+| sf_hot_low, 125 C | 2.7 V | 2.1371 V | 1.1984 V |
+| sf_hot_low, 125 C | 3.6 V | 2.1327 V | 1.1988 V |
+| fs_cold_high, -40 C | 2.7 V | 2.1177 V | 1.1747 V |
+| fs_cold_high, -40 C | 3.6 V | 2.1134 V | 1.1750 V |
 
-A copy of the first schematic's bias, with PM6 and PM12 on the ICTAT mirror and NM11's gate on g, fails the same analysis. Its upward sweep stops at a fold near 2.13 V of gate, and its two sweeps differ by 1.9 V in v(g), which is the second state of review finding CR1 (tests/test_crossings.py).
+The analysis did not see the dead state of section 6, in which the amplifier carries no current and g holds its charge, since the opened loop forces g. The start-up bench found it. A copy of the first schematic's bias, with NM17's gate on vref, PM6 and PM12 on the ICTAT mirror and NM11's gate on g, fails the same analysis with two branches of v(g), the second state of review finding CR1 (tests/test_crossings.py).
 
 ## 8 Convergence study
 
-`make study-op` ran the .op with the benches' procedure over 225 corner points and 50 mismatch points at commit b18de4f (reports/study-op.md). A point whose first .op fails runs once more with OP_RETRY, the same procedure after `option gminfactor=3` (doc/core.md section 9). The table lists its summary.
+`make study-op` ran the .op with the benches' procedure over 225 corner points and 50 mismatch points at commit b18de4f (reports/study-op.md), on the design before the repair of the compensation. It was not run again on the repaired design. A point whose first .op fails runs once more with OP_RETRY, the same procedure after `option gminfactor=3` (doc/core.md section 9). The table lists its summary.
 
 | figure | value |
 |---|---|
@@ -166,20 +175,25 @@ A copy of the first schematic's bias, with PM6 and PM12 on the ICTAT mirror and 
 
 The point that needs the second attempt fails at the first every time it runs. Dynamic gmin stepping closes there onto a turning point of the path that the shunts make, and a factor of 3 takes other steps past it. Wider counts fail at about one fresh .op in 200 to 400 at 2.7 V under the first attempt alone, and in two counts of 1660 points no point failed under both step sequences (doc/core.md section 9). A pass of the study is no proof that every .op converges.
 
-The tc, trim and model benches run every .op through the same second attempt, and each run prints the points that took it. In the run of section 4 all 45 tc runs gave their figures. Six of them took the second attempt at 8 of their 3195 operating points, ss_cold and sf_hot_low at two points each, and fs_cold_high and samples 7, 16 and 25 at one each. The model bench took it at sf_hot_low at -10 C and -30 C, and the trim bench at ss_cold at codes 8 and 4 and at sf_hot_low at codes 8 and 7. The re-reading of the reset code after each tc sweep agreed with the first reading to 0 uV in all 45 runs.
+The tc, trim and model benches run every .op through the same second attempt, and each run prints the points that took it. In the run of section 4 all 45 tc runs gave their figures, and no point of the tc, trim or model benches took the second attempt. The re-reading of the reset code after each tc sweep agreed with the first reading to 0 uV in all 45 runs.
 
-A chip's deck that simulates this block should run its .op with `optran 0 1 0 0 10u 0` before `op`, and run a failed point once more after `option gminfactor=3`. ngspice's default procedure fails at some points where these two pass, and its transient fallback ran for minutes at one point (doc/core.md section 9).
+Every point of hoptrim.spice.run_points now runs at reltol 1e-4, the line OP_TOLERANCE, set after the point's reset. At the default of 1e-3 one point of an earlier run (sample 24, 120 C, codes 10 and 5) converged with 4.4 mV across the 35 ohm head of one rppd strip of R5 at an unchanged current, which put Vref 3.9 mV high. At 1e-4 the same deck gave the true value at that point and moved the other 35 points by less than 2 uV, in 44 s against 49 s. The plain op deck keeps the default, since at 1e-4 one of its points at ss_cold and 3.6 V failed.
+
+A chip's deck that simulates this block should run its .op with `option reltol=1e-4` and `optran 0 1 0 0 10u 0` before `op`, and run a failed point once more after `option gminfactor=3`. ngspice's default procedure fails at some points where these two pass, and its transient fallback ran for minutes at one point (doc/core.md section 9).
 
 ## 9 Known faults and open items
 
-The table lists what this draft does not meet.
+The table lists what this draft does not meet or has not run.
 
 | item | state |
 |---|---|
-| trimmed TC | 21.49 ppm/C at tt and 81.7 ppm/C to 119.1 ppm/C at the other corners, against 15 ppm/C and 30 ppm/C (section 4, review CR8) |
-| curvature step | the least step of the curvature sweep at ss_cold is 0.096 mV, below the 0.1 mV that architecture section 7.1 asks (section 10) |
-| trim pick | in one of three brute-force cases the pick's simulated TC lies 2.79 ppm/C above the best code in the window (section 10) |
-| first attempt of the .op | one point of the study and about one fresh .op in 200 to 400 at 2.7 V need the second attempt (section 8) |
+| least VCE of Q1 and Q2 | 0.213 V at ff_hot and 0.232 V at sf_hot_low at 125 C, under the 0.35 V of review CR4 (section 4) |
+| model extremum | no value at tt and ss_cold, since extrema of a few tens of microvolts appear on one side only (section 4) |
+| sizer objective | the solve minimises the untrimmed box TC at tt; the trimmed TC at every corner is measured by the benches but is not yet the solve's objective (issue 21, item 5) |
+| share of each term in the corner spread | not computed |
+| trim check and convergence study | reports/trim.md and reports/study-op.md belong to the design before the repair and were not run again |
+| NM11's gate on g | the fault of review CR3 closes no loop in the repaired core, so tests/test_stab.py keeps it as a listed miss, and the fault cascode_on_g stands for CR3 in signoff |
+| beta_mirror_doubled | signoff reports that tc_typical fails without the fault too, so the fault catches nothing; not yet explained |
 | layout | only npn_array and rstring are laid out |
 
 ## 10 Trim
@@ -191,18 +205,18 @@ A part is trimmed from two readings of Vref at the reset code, at 27 C and at 85
 3. Run `hoptrim trim readings.csv --out table.csv`. The command writes one row per trimmed part and exits non-zero, with the reason, for each part it refuses.
 4. Program the codes of the table's columns mag_code and curv_code.
 
-The trim fits two errors of the part to its readings with the typical model, a PTAT gain error and an error of the compensation current, and picks the code pair of least predicted box TC whose predicted Vref at 27 C lies within 0.4 % of 1.17 V. doc/core.md section 11 gives the model, the window and the tie rule. The trim table lists both readings, the codes, the predicted Vref at 27 C, the predicted box TC and extrema, and the two fitted errors.
+The trim fits two errors of the part to its readings with the typical model, a PTAT gain error and an error of NM17's current, and picks the code pair of least predicted box TC whose predicted Vref at 27 C lies within 0.4 % of 1.183 V. doc/core.md section 11 gives the model, the window and the tie rule. The trim table lists both readings, the codes, the predicted Vref at 27 C, the predicted box TC and extrema, and the two fitted errors.
 
-The trim bench runs an .op at all 16 magnitude codes at 27 C and at all 8 curvature codes at 125 C. The curvature sweep runs hot, since Q5 conducts on the hot side and every curvature code gives the same Vref where it is off (review CR12). A larger curvature code lowers Vref at 125 C. The run of section 4 printed the figures below, the least step of each sweep in units of its average step and the average steps.
+The trim bench runs an .op at all 16 magnitude codes at 27 C and at all 8 curvature codes at 125 C. The curvature sweep runs hot, since Q5 conducts on the hot side and every curvature code gives the same Vref where it is off (review CR12). A larger curvature code raises Vref at 125 C. The run of section 4 printed the figures below, the least step of each sweep in units of its average step and the average steps.
 
 | corner | magnitude least step | magnitude step | curvature least step | curvature step | curvature least step |
 |---|---|---|---|---|---|
-| tt | 0.999 LSB | 8.88 mV | 0.890 LSB | 0.190 mV | 0.169 mV |
-| ss_cold | 0.999 LSB | 8.59 mV | 0.911 LSB | 0.105 mV | 0.096 mV |
-| ff_hot | 0.999 LSB | 9.20 mV | 0.870 LSB | 0.312 mV | 0.272 mV |
-| sf_hot_low | 0.999 LSB | 8.66 mV | 0.895 LSB | 0.143 mV | 0.128 mV |
-| fs_cold_high | 0.999 LSB | 9.16 mV | 0.882 LSB | 0.261 mV | 0.230 mV |
+| tt | 0.990 LSB | 6.33 mV | 1.000 LSB | 0.268 mV | 0.268 mV |
+| ss_cold | 0.988 LSB | 6.33 mV | 1.000 LSB | 0.158 mV | 0.158 mV |
+| ff_hot | 0.991 LSB | 6.33 mV | 1.000 LSB | 0.452 mV | 0.452 mV |
+| sf_hot_low | 0.988 LSB | 6.33 mV | 1.000 LSB | 0.206 mV | 0.206 mV |
+| fs_cold_high | 0.991 LSB | 6.33 mV | 1.000 LSB | 0.362 mV | 0.362 mV |
 
-Both rows, at least 0.5 LSB, hold on the schematic at every corner, and the least magnitude step is 0.999 of the average, about 0.76 % of Vref, at every corner. The curvature steps fall from code 0 to code 7 at every corner, and at ss_cold the last two lie under 0.1 mV. With trim_mag bits 0 and 1 swapped the magnitude sweep gives -1.00 LSB and signoff's fault trim_bits_swapped is caught. With two curvature bits swapped the curvature sweep gives -1.08 LSB at tt (tests/test_trim_bench.py).
+Both rows, at least 0.5 LSB, hold on the schematic at every corner. The least magnitude step is 0.99 of the average, about 0.54 % of Vref. Each curvature code adds one unit of PM15 to alpha, so the curvature steps are equal, and the least, 0.158 mV at ss_cold, lies above the 0.1 mV of architecture section 7.1. With trim_mag bits 0 and 1 swapped the magnitude sweep gives -1.01 LSB and signoff's fault trim_bits_swapped is caught. tests/test_trim_bench.py holds a sweep with two curvature bits swapped.
 
-`make trim-check` holds the trim's picks to a brute-force search over all 128 code pairs in ngspice at ss_cold and in two mismatch samples at tt (reports/trim.md). At ss_cold and in sample 2 the pick lies within 2 ppm/C of the best code whose simulated Vref lies within 0.5 % of the target. In sample 1 the pick (10, 2) gives 22.83 ppm/C against 20.05 ppm/C at the best code (9, 0), whose Vref lies 0.498 % low, and 20.73 ppm/C at the best code inside the trim's 0.4 % window. The model's Vref at 27 C lay within 0.06 % of ngspice at every code of the window in the three cases, inside the 0.1 % that the window books.
+`make trim-check` holds the trim's picks to a brute-force search over all 128 code pairs in ngspice at ss_cold and in two mismatch samples at tt (reports/trim.md). It ran on the design before the repair and was not run again, so the figures below belong to that design. At ss_cold and in sample 2 the pick lies within 2 ppm/C of the best code whose simulated Vref lies within 0.5 % of the target. In sample 1 the pick (10, 2) gives 22.83 ppm/C against 20.05 ppm/C at the best code (9, 0), whose Vref lies 0.498 % low, and 20.73 ppm/C at the best code inside the trim's 0.4 % window. The model's Vref at 27 C lay within 0.06 % of ngspice at every code of the window in the three cases, inside the 0.1 % that the window books.

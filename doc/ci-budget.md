@@ -97,3 +97,17 @@ A clean clone of commit 0f0efd2 ran .ci/run with an empty HOME, pinned to two co
 | whole .ci/run | 1355 s (22.6 min) |
 
 The run stays inside the plan's 48 minutes. The solve itself and `make size-check` are not part of CI. The size check ran 1831 s with 6 jobs on a clean clone of f995dd6, while a CI run shared the machine (doc/bandgap-datasheet.md section 3). The commits after 0f0efd2 change only documents.
+
+## 8 Run with the trim
+
+A clean clone of commit dc5d508 ran .ci/run with an empty HOME, pinned to two cores with `taskset -c 6,7`, on 2026-12-26. It ended with exit 0 and SIGNOFF OPEN on both configurations after 2740 s of wall time. Scratch model runs and a solve shared the machine's other six cores at the time. The table lists its parts, read from the run's log, with the first part taken as the rest of the whole.
+
+| part | wall |
+|---|---|
+| install, pytest (1319 tests in 360 s), fit check, derivation check, cells, guard-ring check, crossings | about 10.5 min |
+| signoff bandgap, drc, lvs and pex of npn_array and rstring | 11 s |
+| signoff bandgap, spec at five corners with 40 samples, with the trimmed tc bench and the trim bench | 1932 s |
+| signoff bandgap, faults, now with trim_bits_swapped | 179 s |
+| whole .ci/run | 2740 s (45.7 min) |
+
+The run stays inside the plan's 48 minutes, with 2.3 minutes to spare. The spec part grew from 854 s at commit 0f0efd2 to 1932 s, since each of the 45 tc runs now reads its part at the reset code, trims it and sweeps it again at the picked codes, and the trim bench runs 24 operating points at each corner. The next bench that CI runs needs time taken from another part.

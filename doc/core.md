@@ -25,10 +25,9 @@ The table lists the core's devices and nodes. Node T is the source of the follow
 | Q2, q2_units instances | collector Y, base B | emitter E | small side of the pair |
 | R8 | E1 | E | carries Q1's emitter current, holds the junction difference |
 | R5 | E | F | upper part of the shared emitter string |
-| R9 | F | vss | lower part of the shared string, into which ICTAT and ICQ5 flow |
+| R9 | F | vss | lower part of the shared string, into which ICQ5 flows |
 | Rc (named R4 in the netlist) | B | E | across Q2's base-emitter junction, makes the gain G |
 | B to T | wire | | the bases sit on the output |
-| NM17 | gate B, source F | drain to the mirror PM14 | CTAT current of the compensation |
 
 The amplifier (Q3, Q4, R3, PM7 and PM8, with cascodes) holds X and Y equal and drives NM10's gate. Q4's base is on the tap of R6 at X and Q3's base is on Y. PM7 is the mirror's diode on Q3's collector, and NM10's gate is on Q4's collector. When vref rises above its balance point, Q2's current grows faster than Q1's, Y falls below X, and Q4 pulls NM10's gate down, so the loop is negative. The first draft of this note put Q3 on X, which made the loop positive (review case C1 in doc/design_review.rst).
 
@@ -39,13 +38,12 @@ Q1 and Q2 run with their collectors below their bases by the drop I R6. That dro
 With base currents set to zero, r = I2/I1 the ratio of the collector currents (1 at the reset code) and nF(T) the emission coefficient, the loop B-E1-E and the nodes E and F give the equations below.
 
     I1     = nF VT ln(n r) / R8
-    V(E)   = (R5 + R9) [(1 + r) I1 + VBE2/Rc] + R9 (ICTAT + ICQ5)
+    V(E)   = (R5 + R9) [(1 + r) I1 + VBE2/Rc] + R9 ICQ5
     vref   = VBE2 + V(E)
-           = G VBE2 + (1 + r) nF VT ln(n r) (R5 + R9)/R8 + R9 (ICTAT + ICQ5)
+           = G VBE2 + (1 + r) nF VT ln(n r) (R5 + R9)/R8 + R9 ICQ5
     G      = 1 + (R5 + R9)/Rc
-    VGS17  = V(B) - V(F) = VBE2 + R5 [(1 + r) I1 + VBE2/Rc]
 
-The gate of NM17 sees VBE2 plus a small PTAT part, which is the form of the paper's equation 2. ICTAT and ICQ5 both return to vss through R9.
+Only ICQ5 of the compensation returns to vss through R9. NM17's current flows from the mirror PM14 to vss and never in the string (review CR8). G comes from Rc alone. reports/derivation.md gives the node equations of the drawn circuit, NM10's current and NM17's gate voltage, and their reduction to the paper's total Vref.
 
 ## 4 Mapping onto the paper
 
@@ -55,7 +53,7 @@ With G = 1 (Rc open), nF = 1, r = 1, base currents zero and the compensation off
 
 The magnitude trim moves the amplifier's X input along a divider. R6 is drawn as its upper part (r6a to r6m) and a short trim segment (r6m to r6b, the collector of Q1). A divider of 15 equal strips spans the segment, with the taps tap0 at r6m and tap15 at r6b. A binary tree of 30 NMOS switches connects tap number trim_mag to Q4's base xt, and an inverter on each bit drives the other half of each pair. The input draws only Q4's base current, so no switch carries a branch current. The divider in parallel makes the segment's effective value segment x 15/(segment + 15) strips, so one code moves R6eff by a fifteenth of that, which is a finer step than one strip. A larger code takes a tap further from vref, makes R6eff larger and raises Vref. This departs from the wording of architecture section 2.5 (a tapped segment between R8 and R9), because a tap there would carry a branch current.
 
-The curvature trim is on beta through PM16. PM16 has fixed units and three binary groups of 1, 2 and 4 units. A group is switched by its gate, which a PMOS pass device joins to the mirror line p14 when the bit is high, and a PMOS pull-up holds at vdd when the bit is low. A larger trim_curv gives a larger beta.
+The curvature trim is on alpha through PM15. PM15 has fixed units and three binary groups of 1, 2 and 4 units. A group is switched by its gate, which a PMOS pass device joins to the mirror line p14 when the bit is high, and a PMOS pull-up holds at vdd when the bit is low. A larger trim_curv gives a larger alpha, more ICQ5 above T1 and a higher Vref at 125 C. Section 7 gives the reason for alpha rather than beta.
 
 ## 6 Amplifier, follower and cascode bias
 
@@ -80,42 +78,55 @@ PMOS cascodes on PM7 and PM8 do not fit under 2.7 V at ss and -40 C, where NM10'
 
 ## 7 Curvature compensation
 
-The table lists the compensation as drawn.
+### 7.1 Circuit
+
+The table lists the compensation as drawn. No current of the compensation other than ICQ5 flows in R5, R8 or R9 (review CR8).
 
 | device | connection | role |
 |---|---|---|
-| NM17 | gate vref (node B), source F, drain d17 | ICTAT, with VGS17 = VBE2 plus R5's share of the PTAT drop |
+| PM20 | rd_feed_units of the mirror unit, gate on dn, drain p17 | feeds Rd and Q9 from a copy of NM10's current |
+| Rd | rd_units rppd strips from p17 to vss | makes NM17's gate voltage, a PTAT voltage |
+| Q9 | q9_units emitters, diode from p17 to vss | clamps p17 above T1, which bounds ICQ5 at 125 C |
+| NM17 | gate p17, source vss, drain d17 | I17, a current that grows steeply with temperature |
 | NM11 | gate vc, source d17, drain p14 | cascode that holds NM17's drain near vref |
 | PM14 | diode on p14, pm14_units | the mirror's input |
-| PM15 | pm15_units, drain k | alpha ICTAT |
-| PM16 | fixed and switched units, drain g7 | beta ICTAT |
-| Q7 | one unit, diode on g7 | NM18's gate and Q6's base |
-| Q6 | m_ratio units, collector k, base g7, emitter d18 | sets NM18's VDS as the VBE step between Q7 and Q6 |
-| NM18 | gate g7, drain d18, source vss | INM18 |
-| Q5 | diode from k to F | carries ICQ5 = alpha ICTAT - INM18 into R9 where that is positive |
+| PM15 | pm15_units fixed units and the switched units of trim_curv, drain k | alpha I17, alpha = (pm15_units + code)/pm14_units |
+| PM16 | pm16_units, drain g7 | beta I17, beta fixed |
+| PM19 | q8_feed_units of the mirror unit, gate on dn, drain q8 | feeds Q8 from a copy of NM10's current |
+| Q8 | q8_units emitters, diode from q8 to vss | NM18's gate, a CTAT voltage |
+| Q7 | one unit, diode on g7 | Q6's base |
+| Q6 | m_ratio units, collector k, base g7, emitter d18 | holds NM18's drain at the VBE step between Q7 and Q6 |
+| NM18 | gate q8, drain d18, source vss | INM18 |
+| Q5 | diode from k to F | carries ICQ5 = alpha I17 - INM18 into R9 where that is positive |
 
-NM11's gate is on vc. On g it closed a positive loop inside the regulation loop, since g moved NM17's drain, ICTAT and vref, which the amplifier returned to g (review finding CR3). The first bring-up put it on g because vc then had a second stable state at -40 C, with vc low, NM11 off, no ICTAT and so no current in PM12. That state is gone, since PM12 now mirrors NM10's current and not ICTAT.
+### 7.2 Operation
 
-Q5 conducts where alpha ICTAT exceeds INM18. In this realization that happens above the crossover T1, on the hot side, while the paper's section 2.3 has Q5 conduct below T1. The sizer holds Q5 off at 27 C and on at 85 C at every corner, so the curvature code moves the 85 C reading and not the 27 C one (review finding DR3). No R10 is drawn, because the VBE step of Q6 and Q7 sets NM18's drain voltage without a resistor.
+Vref is the first-order term of section 3 plus ICQ5 R9. Below the crossover T1, NM18 can sink more than alpha I17, so Q6 saturates, node k sits near vss and Q5 is off. Above T1, I17 has grown faster than INM18 and the difference flows through Q5 into R9, which raises the hot end of Vref. Q5 therefore conducts on the hot side of T1, which architecture section 2.4 allows. The sizer holds T1 inside 39 C to 73 C at every corner, the two trim temperatures moved in by 3 sigma of T1, so the curvature code moves the 85 C reading and not the 27 C one (review findings CR5 and DR3).
+
+NM17 and NM18 both have their sources on vss and both run in weak inversion, so a threshold shift of the MOS corner scales both currents alike and moves T1 only through the slope factor. Their gate voltages move apart by about 3 mV/K, the PTAT rise of p17 against the CTAT fall of q8, so a few millivolts of threshold difference move T1 by a few kelvin. The brief of issue 21 named a CTAT voltage for NM17's gate. With both gates on one VBE (trial a0 of reports/compensation-study.md) the ratio of INM18 to I17 rose with temperature, so Q5 conducted below T1, and T1 ran from 14.6 C at ss_cold to 101.7 C at ff_hot. A gate pair whose voltages move together keeps the crossing at a fixed inversion level, where the corner's threshold shift acts as a temperature change. The PTAT gate on NM17 turns the sense and steepens the difference, and in the study's trial p10 T1 stayed between 50.3 C and 61.5 C over the five corners, with a sigma of 3.7 K over 20 mismatch samples at tt.
+
+The curvature trim switches units of alpha and not of beta as architecture section 2.5 states. With beta acting through NM18's drain voltage alone, a code moved INM18 by a few percent of itself and the reading by less than 0.03 mV at ss_cold (trial p9). A unit of alpha moves Q5's current by I17/pm14_units directly. A larger trim_curv gives a larger alpha, more ICQ5 and a higher Vref at 125 C.
+
+In the dead state NM10 carries no current, so PM19 and PM20 give none, p17 and q8 stay at vss, and NM17 and NM18 are off. No bias of the core comes from the compensation (review CR1).
 
 ## 8 Start-up
 
-The start-up keeps node a low while the core is off, so that PM5 injects current into NM10's gate. It releases on the core's own current. The table lists its devices.
+The start-up keeps node a low while the core is off, so that PM5 injects current into NM10's gate. It releases on the amplifier's own current, which flows only once the core's collectors have risen. The table lists its devices.
 
 | device | connection | role |
 |---|---|---|
 | NM1 | pulldown_devices long NMOS in series, gates on vdd, from a to vss | a weak pull-down of node a |
 | C0 | a to vss, cap_cmim | holds a low while vdd ramps |
 | PM5 | source vdd, gate a, drain g | injects current into NM10's gate while a is low |
-| PM6 | release_units of the mirror unit, gate on dn | pulls a up once NM10 carries current, which turns PM5 off |
+| PM6 | release_units copies of the load PM7, gate on d3 | pulls a up once the amplifier carries current, which turns PM5 off |
 
-PM6 mirrors PM13, which carries NM10's current and nothing else. In the dead state NM10 is off, so PM6 gives no current, a stays low and PM5 injects. The first schematic took PM6's gate from the ICTAT mirror p14. ICTAT flows in weak inversion in the dead state, because NM17's gate sits on vref, so PM6 released the start-up while the core was off. PM12 then fed vref through NM9 from the same current, and the state vref 0.486 V held itself (review finding CR1). No bias of the core is now taken from ICTAT. PM12, PM6 and the cascode gate vc all follow NM10's current, which is zero in the dead state.
+PM6 mirrors PM7, the diode of the amplifier's load, which carries half the amplifier's tail. The tail flows only when Q3's and Q4's bases, the collector nodes Y and Xt of the core, sit a VBE above the tail node, so it is zero while the core is off. Until the compensation's repair PM6 mirrored PM13, NM10's own current. With Rc drawn from vref to E, NM10 feeds Rc, R5 and R9 while Q1 and Q2 are off, and at ss_cold the start-up bench found the core held at vref 0.527 V, with a released start-up (a at 2.63 V) and the amplifier's tail at zero. A release on NM10's current is therefore a release on a current that flows in the dead state. The first schematic took PM6's gate from the ICTAT mirror p14. ICTAT flows in weak inversion in the dead state, because NM17's gate sits on vref, so PM6 released the start-up while the core was off. PM12 then fed vref through NM9 from the same current, and the state vref 0.486 V held itself (review finding CR1). No bias of the core is taken from NM17's current. PM12 and the cascode gate vc follow NM10's current, whose share through Rc can flow in the dead state, and PM6 follows the amplifier's current, which cannot.
 
 The start-up bench (benches/startup.sp) ramps the supply from zero state in 1 us and in 1 ms, with the trim inputs on the same ramp, and takes the final value from an .op of the same deck at the end supply. A settle time counts to the last sample outside 1 % of that value, from the ramp's end, and is 0 when the core settles before the ramp ends. A ramp whose Vref at the window's end lies outside the band, or more than 10 % from the design's target, prints no figure and fails the run. The fast ramp settles in 2.1 us to 7.1 us after the ramp at the five corners, and the slow ramp settles before its end (doc/bandgap-datasheet.md section 6). Without PM5 the core stays at 0.054 V and both ramps fail.
 
 The ramp is drawn as 50 straight segments, whose corners are breakpoints that keep ngspice's steps short while the supply rises. As one segment with 0.1 us steps, the 1 us ramp stopped at 145 ns with "timestep too small" at Q5, and at Q6 when Q5's self-heating was off in a scratch run. Nodes k and d18 carry no DC current until ICTAT flows, and capacitance alone moves them then. After the ramp, the default trapezoidal rule with reltol 1e-3 stopped at Q1 at ff_hot and sf_hot_low, and at Q5 at ss_cold, where p14's fall at the core's start pulls k and d18 below vss through PM15's and PM16's gate-drain capacitance. Each npn13G2's self-heating node has a time constant of about 5 ns against steps of microseconds. With Gear integration and reltol 1e-4 every corner ran. The model and the circuit are unchanged by these bench settings.
 
-The pull-down sets the standing current of the start-up after start. One ngspice run of its 16 devices (0.3 um by 50 um) gave 0.22 uA at mos_ff, 3.6 V and -40 C and 0.13 uA at mos_tt, 3.3 V and 27 C, and the sizer books 0.25 uA. The sizer gives PM6 enough units to source twice that at the least NM10 current of any corner. The paper's start-up of section 2.1 uses NM1 to NM6, R1 and R2, and its figure survives only as device names. Its text has NM6 pull node A low as the reference voltage rises. The drawn start-up keeps the roles of injector, release and hold capacitor, and releases on the follower's current instead of on the reference voltage.
+The pull-down sets the standing current of the start-up after start. One ngspice run of its 16 devices (0.3 um by 50 um) gave 0.22 uA at mos_ff, 3.6 V and -40 C and 0.13 uA at mos_tt, 3.3 V and 27 C, and the sizer books 0.25 uA. The sizer gives PM6 enough units to source twice that at the least half tail of any corner. The paper's start-up of section 2.1 uses NM1 to NM6, R1 and R2, and its figure survives only as device names. Its text has NM6 pull node A low as the reference voltage rises. The drawn start-up keeps the roles of injector, release and hold capacitor, and releases on the follower's current instead of on the reference voltage.
 
 ## 9 One operating point
 
@@ -147,6 +158,8 @@ Every cut that was tried made both failing points converge. The cuts were self-h
 
 No point failed under both step sequences. The benches and the study that hoptrim drives therefore give a failed point one bounded second attempt, OP_RETRY of hoptrim/spice.py, which is OP_SOLVER after `option gminfactor=3`. hoptrim.spice.run_points echoes a marker before and after each point's .op, so the ngspice log tells which point an error line belongs to, and the failed op's leftover plot is never read. The failed points run once more in a second deck of their own, with the same netlist, sections and seed. A point that fails twice fails the run, and each run prints the points that took the second attempt. The second attempt changes the sequence of gmin steps and not the circuit. The convergence study at b18de4f converged at 275 of 275 points, one of them (ss_cold, 27 C, 2.7 V, codes 8 and 4) only at the second attempt (reports/study-op.md). The plain decks that signoff runs directly (op, startup and stab) keep one attempt, since signoff voids a run whose log holds an error line.
 
+Every point that hoptrim.spice.run_points runs sets reltol to 1e-4 after its reset, the line OP_TOLERANCE. On the repaired design one .op of a tc sweep (tt sample 24, 120 C) converged at the default reltol with 4.4 mV across the 35 ohm head of one rppd strip of R5 at an unchanged current, which put Vref 3.9 mV high and the sample's TC at 22 ppm/C. At 1e-4 the point gave the true value, and the other points of the deck moved by less than 2 uV. The plain op deck keeps the default, since at 1e-4 one of its points failed at ss_cold and 3.6 V.
+
 The turning point also suggests a circuit cause. On the shunt-loaded path the follower carries current while the core is off, and a start-up that watched the core's own branch current might remove the off branch. That was not tried.
 
 A .dc sweep of temperature solves a fresh operating point at its first point, and in the runs of this netlist it failed there at fs_cold_high and in some samples where a fresh .op at the same temperature converged. The tc and model benches therefore run one fresh .op per temperature.
@@ -157,11 +170,11 @@ The regulation loop is broken at NM10's gate, as the specification's rows loop_p
 
     T(s)    = gm4 beta_c a_f / (s C_g)  x  (parasitic poles)
     f_u     = gm4 beta_c a_f / (2 pi C_g)
-    beta_c  = (gm2 R7 - q1 R6t) / [(1 + R9 g17)(1 + R5 K) + R9 K]
+    beta_c  = (gm2 R7 - q1 R6t) / [1 + (R5 + R9) K]
     q1      = gm1 / (1 + gm1 R8),   K = gm2 + q1 + 1/Rc
     a_f     = gm10 / (gm10 + g_core)
 
-Here gm1 and gm2 are Q1's and Q2's transconductances, R6t is R6 down to the magnitude tap, and g17 is NM17's transconductance. NM17 has its gate on vref and its source on F, so a rise of vref raises ICTAT into R9. That lifts F and takes a share of Q2's base-emitter change away, and at tt it lowers beta_c from 0.25 to 0.20. hoptrim/loop.py holds the equations, and hoptrim/size.py evaluates them at each corner from the model's operating point.
+Here gm1 and gm2 are Q1's and Q2's transconductances and R6t is R6 down to the magnitude tap. NM17's gate hangs on a copy of NM10's current and its drain current leaves the string, so it adds no path inside the loop. The first schematic had NM17 between vref and F, which lowered beta_c by about a fifth at tt. hoptrim/loop.py holds the equations, and hoptrim/size.py evaluates them at each corner from the model's operating point.
 
 The table lists the loop's nodes.
 
@@ -197,14 +210,14 @@ The part is the typical model of hoptrim/predict.py with two errors of its own. 
 
 | error | how the model applies it | reference step |
 |---|---|---|
-| PTAT gain error | R8 divided by (1 + error), so Q1's current, the PTAT drop on R5 and R9 and NM17's gate move together | 1 % |
-| curvature error | NM17's drawn current multiplied by (1 + error), so ICTAT, alpha ICTAT, beta ICTAT, ICQ5 and T1 move together | 10 % |
+| PTAT gain error | R8 divided by (1 + error), so Q1's current, the PTAT drop on R5 and R9, NM10's current and NM17's gate move together | 1 % |
+| curvature error | NM17's drawn current multiplied by (1 + error), so I17, alpha I17, beta I17, ICQ5 and T1 move together | 10 % |
 
-Architecture section 6 names the second error the curvature error. In this realization ICTAT and ICQ5 both return through R9 (review CR8), so the MOS corner and NM17's mismatch act on the whole compensation current. An error of alpha alone could not reach the corner parts. In the model, a part at ss_cold needed alpha 104 % low, which is below zero, and a part at ff_hot needed it 140 % high. The error of NM17's current reaches the same parts at -31 % and +50 %.
+Architecture section 6 names the second error the curvature error. NM17 runs in weak inversion, so the MOS corner and NM17's mismatch act on I17 as a factor, which moves ICQ5 and T1 together. The first schematic returned ICTAT through R9, and there an error of alpha alone could not reach the corner parts (review CR8).
 
 The fit solves the two readings for the two errors by Newton steps, with the sensitivities taken over a tenth of each reference step. It stops when both readings agree within 0.1 uV, and fails after 30 steps or outside 20 % of gain error and 90 % of current error. The readings separate the errors only when the smallest singular value of the sensitivity matrix, in volts per reference step, is at least 0.1 mV, the measurement resolution of architecture section 2.4. The test is made at every step and again at the solution. The curvature code must then move one of the two readings by 0.1 mV between codes 0 and 7 at the reset magnitude code. A part whose Q5 is off at both temperatures fails there (review DR3).
 
-The model carries ICQ5 at every temperature. A part whose T1 lies below 27 C therefore has the curvature code in both readings and in its prediction (review CR11). In the committed design Q5 conducts at all temperatures at tt, 0.13 uA at 27 C in the model.
+The model carries ICQ5 at every temperature. A part whose T1 lies below 27 C therefore has the curvature code in both readings and in its prediction (review CR11). In the committed design Q5 is off at 27 C and conducts at 85 C at every corner in the model, with T1 at 54.6 C to 61.4 C at the reset code (`hoptrim predict` at commit 8c5cf53).
 
 The search predicts Vref at 27 C at all 128 code pairs. A pair counts when that prediction lies within the window around [target] vref_v of the design file. The window is the specification's 0.5 % (row vref_trimmed_mc) less the model's own error at 27 C, MODEL_ERROR_PCT of hoptrim/trim.py. For each pair in the window the search predicts the box TC from -40 C to 125 C in 5 C steps. It takes the least. Pairs within 0.01 ppm/C of the least count as tied, and the tie goes to the pair nearest the reset code in the sum of the two code distances, then to the lower magnitude code and then to the lower curvature code. A pair at which the model fails is left out.
 
