@@ -550,12 +550,16 @@ design step after the trim.
        settings that a user's deck needs
      - the start-up study at 1 us, 10 us, 100 us and 1 ms at every corner
        (``make startup-study``, reports/startup-study.md)
-     - open. The study ran on the design before the repair and again on the
-       repaired design. Before the repair the 100 us ramp at ss_cold
-       stopped at 39.5 us, and self-heating or C1's resistor changed
-       nothing, while a maximum step of a 300th of the ramp or gmin 1e-10
-       ran it. reports/startup-study.md gives the run on the repaired
-       design. No device has been found
+     - open, with the settings stated. On the repaired design 19 of 20
+       ramps settle, and the 100 us ramp at ss_cold stops at 43.0 us at
+       node dn (reports/startup-study.md, at aca7e06). Its stop moves
+       between dn, g, y, Q3, Q5 and Q2 as settings and models change, and
+       a maximum step of a 300th or a 1000th of the ramp, 100 segments, the
+       default reltol or C1 without its resistor each run it to its end,
+       while self-heating off in any group of HBTs does not. Before the
+       repair the same ramp stopped at 39.5 us. No device has been found,
+       and doc/bandgap-datasheet.md section 6 states the step that a
+       user's deck needs
    * - CR14
      - about one fresh .op in 340 fails with the benches' procedure, so
        about 4 of 40 trimmed samples lose their value in each run

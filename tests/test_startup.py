@@ -119,18 +119,8 @@ def test_a_core_without_its_injector_fails_both_ramps(dead, ramp):
 # The deck's own rules on an RC in place of the bandgap
 # ============================================================================
 
-# The deck's own target, the design's
-TARGET = design_file.load("bandgap").tables["target"]["vref_v"]
-
-
-def _rc(share, tau_s):
-    """Vref as share of vdd, settling through one time constant tau_s."""
-    r1 = 1e6
-    r2 = r1 * share / (1 - share)
-    parallel = r1 * r2 / (r1 + r2)
-    return (".subckt bandgap vdd vss vref tm0 tm1 tm2 tm3 tc0 tc1 tc2\n"
-            f"R1 vdd vref {r1:.6g}\nR2 vref vss {r2:.6g}\nC1 vref vss {tau_s / parallel:.6g}\n"
-            ".ends bandgap\n")
+TARGET = bench_inputs.target_v()
+_rc    = bench_inputs.rc_cell
 
 
 @pytest.mark.parametrize("ratio, passed", [(1.098, True), (1.102, False), (0.902, True), (0.898, False)])

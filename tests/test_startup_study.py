@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from hoptrim import design as design_file
+from cases import bench_inputs
 from hoptrim import spice
 from hoptrim import startup_study as study
 from hoptrim.startup_study import BENCH_RUN, Outcome, Run, StartupStudyError
@@ -186,18 +186,8 @@ def test_a_model_change_that_hits_no_device_fails():
 # The deck's rules on an RC in place of the bandgap
 # ============================================================================
 
-# The deck's own target, the design's
-TARGET = design_file.load("bandgap").tables["target"]["vref_v"]
-
-
-def _rc(share, tau_s):
-    """Vref as share of vdd, settling through one time constant tau_s."""
-    r1 = 1e6
-    r2 = r1 * share / (1 - share)
-    parallel = r1 * r2 / (r1 + r2)
-    return (".subckt bandgap vdd vss vref tm0 tm1 tm2 tm3 tc0 tc1 tc2\n"
-            f"R1 vdd vref {r1:.6g}\nR2 vref vss {r2:.6g}\nC1 vref vss {tau_s / parallel:.6g}\n"
-            ".ends bandgap\n")
+TARGET = bench_inputs.target_v()
+_rc    = bench_inputs.rc_cell
 
 
 def _simulate(folder, cells, ramp_us=1):

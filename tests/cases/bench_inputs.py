@@ -30,6 +30,21 @@ def netlists(folder, patch=None):
         netlist.render("bandgap", design, templates)
 
 
+def target_v():
+    """The design's target, which the start-up deck's own window follows."""
+    return design_file.load("bandgap").tables["target"]["vref_v"]
+
+
+def rc_cell(share, tau_s):
+    """A bandgap stand-in whose Vref is share of vdd, settling through tau_s."""
+    r1 = 1e6
+    r2 = r1 * share / (1 - share)
+    parallel = r1 * r2 / (r1 + r2)
+    return (".subckt bandgap vdd vss vref tm0 tm1 tm2 tm3 tc0 tc1 tc2\n"
+            f"R1 vdd vref {r1:.6g}\nR2 vref vss {r2:.6g}\nC1 vref vss {tau_s / parallel:.6g}\n"
+            ".ends bandgap\n")
+
+
 def header_lines(corner_name="tt", vdd=3.3):
     """The model sections, temperature and supply of one corner, as signoff's header gives them."""
     corner = {c.name: c for c in deck_parts.corners()}[corner_name]

@@ -137,7 +137,9 @@ The start-up bench ramps the supply from zero state and counts the settling of V
 
 Both rows, at most 1000 us, and the stretch row of 100 us hold on the schematic at every corner. On the slow ramp the core settles while the supply still rises, so the bench prints 0. Without the injector PM5 the core stays dead and the bench voids both ramps (tests/test_startup.py, and the signoff faults startup_injector_removed and startup_injector_removed_slow).
 
-The first run of the repaired design, with PM6 still a copy of NM10's current, voided both ramps at ss_cold. The core held at vref 0.527 V with the start-up released, since NM10 fed Rc, R5 and R9 while Q1 and Q2 were off. PM6 now copies the amplifier's load PM7 (doc/core.md section 8). reports/startup-study.md gives the ramps of 1 us, 10 us, 100 us and 1 ms at every corner.
+The first run of the repaired design, with PM6 still a copy of NM10's current, voided both ramps at ss_cold. The core held at vref 0.527 V with the start-up released, since NM10 fed Rc, R5 and R9 while Q1 and Q2 were off. PM6 now copies the amplifier's load PM7 (doc/core.md section 8).
+
+`make startup-study` ran the bench's deck with ramps of 1 us, 10 us, 100 us and 1 ms at every corner on the repaired design (reports/startup-study.md, at commit aca7e06). 19 of the 20 ramps settled, the longest 3.17 us after a 1 us ramp at sf_hot_low. The 100 us ramp at ss_cold stopped at 43.0 us with "timestep too small", at node dn, and the node named moved between dn, g, y and three HBTs as settings or models changed. A maximum step of a 300th of the ramp ran it to its end, and so did 100 segments of the ramp, the default reltol and C1 without its series resistor, while self-heating off in any group of HBTs did not. No device has been found. A user's deck that ramps this block's supply should therefore give its transient a maximum step of at most a 300th of the ramp, with Gear integration and reltol 1e-4 as the bench does.
 
 ## 7 One operating point
 
@@ -194,6 +196,7 @@ The table lists what this draft does not meet or has not run.
 | trim check and convergence study | reports/trim.md and reports/study-op.md belong to the design before the repair and were not run again |
 | NM11's gate on g | the fault of review CR3 closes no loop in the repaired core, so tests/test_stab.py keeps it as a listed miss, and the fault cascode_on_g stands for CR3 in signoff |
 | beta_mirror_doubled | signoff reports that tc_typical fails without the fault too, so the fault catches nothing; not yet explained |
+| 100 us supply ramp at ss_cold | stops the transient at 43.0 us under the bench's settings, runs with a maximum step of a 300th of the ramp; no device found (section 6) |
 | layout | only npn_array and rstring are laid out |
 
 ## 10 Trim
@@ -218,5 +221,17 @@ The trim bench runs an .op at all 16 magnitude codes at 27 C and at all 8 curvat
 | fs_cold_high | 0.991 LSB | 6.33 mV | 1.000 LSB | 0.362 mV | 0.362 mV |
 
 Both rows, at least 0.5 LSB, hold on the schematic at every corner. The least magnitude step is 0.99 of the average, about 0.54 % of Vref. Each curvature code adds one unit of PM15 to alpha, so the curvature steps are equal, and the least, 0.158 mV at ss_cold, lies above the 0.1 mV of architecture section 7.1. With trim_mag bits 0 and 1 swapped the magnitude sweep gives -1.01 LSB and signoff's fault trim_bits_swapped is caught. tests/test_trim_bench.py holds a sweep with two curvature bits swapped.
+
+studies/compensation/oracle.py sets the trim's picks beside the model's code oracle, the code pair of least predicted box TC among all 128 whose predicted Vref at 27 C lies within 0.5 % of the target (reports/code-oracle.md, at commit 93e9628). Each pick comes from the two readings that the corner's model predicts at the reset code. The table gives the model's figures, which are predictions and not simulations.
+
+| corner | pick | pick's TC | oracle | oracle's TC |
+|---|---|---|---|---|
+| tt | 8, 4 | 3.69 ppm/C | 8, 4 | 3.69 ppm/C |
+| ss_cold | 7, 7 | 7.67 ppm/C | 7, 7 | 7.67 ppm/C |
+| ff_hot | 8, 4 | 7.81 ppm/C | 8, 3 | 7.79 ppm/C |
+| sf_hot_low | 6, 7 | 5.89 ppm/C | 6, 7 | 5.89 ppm/C |
+| fs_cold_high | 9, 4 | 6.46 ppm/C | 9, 4 | 6.46 ppm/C |
+
+The pick equals the oracle at four corners and lies 0.02 ppm/C above it at ff_hot. On the schematic the tc bench picked the same codes at ss_cold, sf_hot_low and fs_cold_high, and 8, 3 at tt and ff_hot (section 4), since it trims from the simulated readings.
 
 `make trim-check` holds the trim's picks to a brute-force search over all 128 code pairs in ngspice at ss_cold and in two mismatch samples at tt (reports/trim.md). It ran on the design before the repair and was not run again, so the figures below belong to that design. At ss_cold and in sample 2 the pick lies within 2 ppm/C of the best code whose simulated Vref lies within 0.5 % of the target. In sample 1 the pick (10, 2) gives 22.83 ppm/C against 20.05 ppm/C at the best code (9, 0), whose Vref lies 0.498 % low, and 20.73 ppm/C at the best code inside the trim's 0.4 % window. The model's Vref at 27 C lay within 0.06 % of ngspice at every code of the window in the three cases, inside the 0.1 % that the window books.
