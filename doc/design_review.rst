@@ -605,7 +605,9 @@ and none has had it yet.
      - PM6 copies PM7, the amplifier's load, whose current flows only once
        the core's collectors have risen. NM10's current flows through Rc in
        the dead state, where the start-up bench found vref held at
-       0.527 V at ss_cold
+       0.527 V at ss_cold. PM21, half a unit of NM10's current, holds the
+       release where the amplifier leans wholly to Q4, which the crossings
+       analysis reached at ss_cold and 3.6 V
    * - T1 window
      - T1 between the trim temperatures at every corner and over 3 sigma
      - the sizer holds 39 C to 73 C, the window moved in by 3 sigma of T1,

@@ -125,25 +125,25 @@ Both rows, at least 45 degrees and 10 dB, hold on the schematic at every corner.
 
 ## 6 Start-up
 
-The start-up bench ramps the supply from zero state and counts the settling of Vref into 1 % of the final value of an .op at the end supply (doc/core.md section 8). The run of section 4 printed the figures below.
+The start-up bench ramps the supply from zero state and counts the settling of Vref into 1 % of the final value of an .op at the end supply (doc/core.md section 8). The figures below come from `signoff sim signoff/bandgap.toml startup --schematic` on the netlist with the release PM21 of doc/core.md section 8, which the run of section 4 did not yet have.
 
 | corner | 1 us ramp, from its end | 1 ms ramp, from its end |
 |---|---|---|
-| tt | 1.85 us | 0 us |
-| ss_cold | 2.94 us | 0 us |
-| ff_hot | 1.71 us | 0 us |
-| sf_hot_low | 3.17 us | 0 us |
-| fs_cold_high | 1.68 us | 0 us |
+| tt | 2.27 us | 0 us |
+| ss_cold | 4.50 us | 4.02 us |
+| ff_hot | 1.97 us | 0 us |
+| sf_hot_low | 3.93 us | 0 us |
+| fs_cold_high | 1.61 us | 0 us |
 
 Both rows, at most 1000 us, and the stretch row of 100 us hold on the schematic at every corner. On the slow ramp the core settles while the supply still rises, so the bench prints 0. Without the injector PM5 the core stays dead and the bench voids both ramps (tests/test_startup.py, and the signoff faults startup_injector_removed and startup_injector_removed_slow).
 
-The first run of the repaired design, with PM6 still a copy of NM10's current, voided both ramps at ss_cold. The core held at vref 0.527 V with the start-up released, since NM10 fed Rc, R5 and R9 while Q1 and Q2 were off. PM6 now copies the amplifier's load PM7 (doc/core.md section 8).
+The first run of the repaired design, with PM6 still a copy of NM10's current, voided both ramps at ss_cold. With PM6 alone on the amplifier's load, the crossings analysis at ss_cold and 3.6 V stopped at 3.479 V of gate, and PM21, half a unit of NM10's current, was added to the release (doc/core.md section 8). At ss_cold the core now settles 4.0 us after the end of the 1 ms ramp, against 0 us before PM21. The core held at vref 0.527 V with the start-up released, since NM10 fed Rc, R5 and R9 while Q1 and Q2 were off. PM6 now copies the amplifier's load PM7 (doc/core.md section 8).
 
 `make startup-study` ran the bench's deck with ramps of 1 us, 10 us, 100 us and 1 ms at every corner on the repaired design (reports/startup-study.md, at commit aca7e06). 19 of the 20 ramps settled, the longest 3.17 us after a 1 us ramp at sf_hot_low. The 100 us ramp at ss_cold stopped at 43.0 us with "timestep too small", at node dn, and the node named moved between dn, g, y and three HBTs as settings or models changed. A maximum step of a 300th of the ramp ran it to its end, and so did 100 segments of the ramp, the default reltol and C1 without its series resistor, while self-heating off in any group of HBTs did not. No device has been found. A user's deck that ramps this block's supply should therefore give its transient a maximum step of at most a 300th of the ramp, with Gear integration and reltol 1e-4 as the bench does.
 
 ## 7 One operating point
 
-`hoptrim crossings` (`make crossings`) opens the loop at NM10's gate, sweeps that gate from 0 V to vdd and back in 1 mV steps, and counts the crossings of the amplifier's output with the swept gate (doc/core.md section 9). A run on the netlist of the repaired design with PM6 on d3 found exactly one crossing at every corner and supply, with the up and down sweeps in agreement. The table lists the crossings.
+`hoptrim crossings` (`make crossings`) opens the loop at NM10's gate, sweeps that gate from 0 V to vdd and back in 1 mV steps, and counts the crossings of the amplifier's output with the swept gate (doc/core.md section 9). A run on the netlist of the repaired design with PM6 on d3 and PM21 on dn found exactly one crossing at every corner and supply, with the up and down sweeps in agreement. The table lists the crossings.
 
 | corner | vdd | gate at the crossing | vref there |
 |---|---|---|---|

@@ -119,8 +119,9 @@ The start-up keeps node a low while the core is off, so that PM5 injects current
 | C0 | a to vss, cap_cmim | holds a low while vdd ramps |
 | PM5 | source vdd, gate a, drain g | injects current into NM10's gate while a is low |
 | PM6 | release_units copies of the load PM7, gate on d3 | pulls a up once the amplifier carries current, which turns PM5 off |
+| PM21 | half a mirror unit (1 um by 10 um), gate on dn | holds a up while the amplifier leans wholly to Q4 |
 
-PM6 mirrors PM7, the diode of the amplifier's load, which carries half the amplifier's tail. The tail flows only when Q3's and Q4's bases, the collector nodes Y and Xt of the core, sit a VBE above the tail node, so it is zero while the core is off. Until the compensation's repair PM6 mirrored PM13, NM10's own current. With Rc drawn from vref to E, NM10 feeds Rc, R5 and R9 while Q1 and Q2 are off, and at ss_cold the start-up bench found the core held at vref 0.527 V, with a released start-up (a at 2.63 V) and the amplifier's tail at zero. A release on NM10's current is therefore a release on a current that flows in the dead state. The first schematic took PM6's gate from the ICTAT mirror p14. ICTAT flows in weak inversion in the dead state, because NM17's gate sits on vref, so PM6 released the start-up while the core was off. PM12 then fed vref through NM9 from the same current, and the state vref 0.486 V held itself (review finding CR1). No bias of the core is taken from NM17's current. PM12 and the cascode gate vc follow NM10's current, whose share through Rc can flow in the dead state, and PM6 follows the amplifier's current, which cannot.
+PM6 mirrors PM7, the diode of the amplifier's load, which carries half the amplifier's tail. The tail flows only when Q3's and Q4's bases, the collector nodes Y and Xt of the core, sit a VBE above the tail node, so it is zero while the core is off. Until the compensation's repair PM6 mirrored PM13, NM10's own current. With Rc drawn from vref to E, NM10 feeds Rc, R5 and R9 while Q1 and Q2 are off, and at ss_cold the start-up bench found the core held at vref 0.527 V, with a released start-up (a at 2.63 V) and the amplifier's tail at zero. A release on NM10's current is therefore a release on a current that flows in the dead state. The first schematic took PM6's gate from the ICTAT mirror p14. ICTAT flows in weak inversion in the dead state, because NM17's gate sits on vref, so PM6 released the start-up while the core was off. PM12 then fed vref through NM9 from the same current, and the state vref 0.486 V held itself (review finding CR1). PM6 alone lost the release where the amplifier leans wholly to Q4, since PM7 then carries nothing. With the loop opened at NM10's gate at ss_cold and 3.6 V, node a fell as the gate passed 3.3 V, and the crossings analysis stopped at 3.479 V of gate with vref at 2.14 V, where the .op could not be solved. PM21 adds half a unit of NM10's current to the release. In the dead state at ss_cold it sources about 0.03 uA, a sixteenth of the current that Rc carries there, and the start-up bench still starts the core at every corner. No bias of the core is taken from NM17's current. PM12 and the cascode gate vc follow NM10's current, whose share through Rc can flow in the dead state, and PM6 follows the amplifier's current, which cannot.
 
 The start-up bench (benches/startup.sp) ramps the supply from zero state in 1 us and in 1 ms, with the trim inputs on the same ramp, and takes the final value from an .op of the same deck at the end supply. A settle time counts to the last sample outside 1 % of that value, from the ramp's end, and is 0 when the core settles before the ramp ends. A ramp whose Vref at the window's end lies outside the band, or more than 10 % from the design's target, prints no figure and fails the run. The fast ramp settles in 2.1 us to 7.1 us after the ramp at the five corners, and the slow ramp settles before its end (doc/bandgap-datasheet.md section 6). Without PM5 the core stays at 0.054 V and both ramps fail.
 
