@@ -440,7 +440,11 @@ listed below with the state that the repair of the operating point left.
        from the same three sets of fits each ran 7 rounds, and the moved
        fits moved the final score by 0.007 ppm/C. The new design has
        a model box TC of 22.1 ppm/C and 19.83 ppm/C untrimmed at tt in
-       ngspice (doc/bandgap-datasheet.md sections 3 and 4)
+       ngspice (doc/bandgap-datasheet.md sections 3 and 4). Reopened by the
+       repair of the compensation: ``make size-check JOBS=4`` on the tree
+       of aca7e06 passed 2 of 3 cases in 1063 s. The committed fits and the
+       fits moved up gave the committed design, and the fits moved down
+       gave M of 7 for 6 and NM18 1.30 um wide for 1.35 um, a listed miss
    * - CR7
      - a clean clone ran .ci/run in 69 min 26 s on 2 cores, with 25 of 40
        tc samples giving no value

@@ -581,7 +581,7 @@ def penalised(spec, evaluator, candidate, model=None, tc_ppm=None):
 # The descent starts from fixed whole units, so that its path does not follow
 # the fits (review CR6). The start is the compensation of trial p10 of
 # reports/compensation-study.md at L = 2 um, with the core, Rd and alpha moved
-# by hand in the model until every constraint held.
+# in scratch scans of the model until every constraint held.
 START = {"q2_units": 8, "r5": 18, "r8": 6, "r9": 7, "rc": 190, "pm15": 14, "rd": 70, "m_ratio": 7,
          "nm18_w_um": 1.3}
 START_SEGMENT  = 3

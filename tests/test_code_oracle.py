@@ -123,7 +123,7 @@ def test_oracle_at_tt_against_predict_model(typical, model):
     assert at_27c == pytest.approx(point.vref_v, abs=1e-12)
     assert abs(at_27c - TARGET_V) <= EDGE_V
 
-    # No pair in the window by hand beats it beyond the tie
+    # No pair in the window, each computed directly, beats it beyond the tie
     window = [c for c in typical.candidates if abs(c[3] - TARGET_V) <= EDGE_V]
     assert min(c[0] for c in window) >= tc - trim.TIE_PPM
 

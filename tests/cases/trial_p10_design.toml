@@ -1,5 +1,6 @@
 # Test input, trial p10 of the compensation study for issue 21: designs/bandgap.toml with the
-# mirror and compensation of the new circuit and its [prediction] table, kept by hand.
+# mirror and compensation of the new circuit and its [prediction] table, typed from the
+# trial's values and not written by the sizer.
 # ----------------------------------------------------------------------------
 # trial_p10_design.toml    Bandgap sizes of the clamped-gate compensation
 # ----------------------------------------------------------------------------

@@ -24,7 +24,9 @@ A larger trim_mag raises Vref. A larger trim_curv raises alpha and ICQ5, so it r
 
 The score is the model's box TC at tt and the reset code, plus 1000 ppm/C for each relative miss of a constraint that the solve can steer. Among the constraints, Q5's current must lie at least 2 % of alpha ICTAT below NM18's capacity at 39 C and the top curvature code, and at least 2 % above it at 73 C and code 0, at every corner. That holds T1 inside 39 C to 73 C, the two trim temperatures moved in by 3 sigma of T1. A candidate is out when the model fails at any point of the grid of the convergence study. Scores within 0.02 ppm/C count as equal. Among equal scores the descent stays where it is, and otherwise it takes the candidate with the fewest units. It stops when no candidate of the box beats the current one by more than 0.02 ppm/C, and a descent that has not stopped after 40 rounds fails the solve. The trim segment is then the least that covers the trim need, and the descent runs again if the segment changed.
 
-The start of the descent is the compensation of trial p10 at L = 2 um, with the core, Rd and alpha moved by hand in the model until every constraint held. From it the solve ran 8 rounds over 44070 candidates in 5 min 28 s on 6 jobs and ended at a model box TC of 3.69 ppm/C, against 11.2 ppm/C at its start. The table lists the main sizes.
+`make size-check JOBS=4` on the tree of commit aca7e06 ran the solve from the committed fits and from the fits moved up and down in their sixth digit, in 1063 s. The committed fits gave designs/bandgap.toml byte for byte and the fits moved up gave its whole units. The fits moved down gave M of 7 instead of 6 and NM18 1.30 um wide instead of 1.35 um, so the solve's path follows the fits there, and review CR6 is open again.
+
+The start of the descent is the compensation of trial p10 at L = 2 um, with the core, Rd and alpha moved in scratch scans of the model until every constraint held. From it the solve ran 8 rounds over 44070 candidates in 5 min 28 s on 6 jobs and ended at a model box TC of 3.69 ppm/C, against 11.2 ppm/C at its start. The table lists the main sizes.
 
 | item | value |
 |---|---|
