@@ -488,7 +488,7 @@ design step after the trim.
      - closed for the rows, open for the objective. NM17's current flows to
        vss, G comes from Rc (181 strips) and ICQ5 R9 is the only MOS term
        (doc/core.md sections 3 and 7). The trimmed tc bench gives
-       3.42 ppm/C at tt, 4.27 ppm/C to 7.67 ppm/C at the other corners and
+       3.42 ppm/C at tt, 4.27 ppm/C to 7.34 ppm/C at the other corners and
        3.35 ppm/C to 8.77 ppm/C over 40 samples, against 21.49 ppm/C and
        81.7 ppm/C to 119.1 ppm/C before the repair
        (doc/bandgap-datasheet.md section 4). The solve still minimises the

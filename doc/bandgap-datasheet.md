@@ -84,22 +84,22 @@ A `signoff run signoff/bandgap.toml` on this machine, on the working tree that b
 
 The rows that the op bench measures hold on the schematic at every corner where they apply. vref_untrimmed gives 1.1830 V at tt, supply_current 8.22 uA at most, and hbt_vce 0.798 V at most. Q5 carries less than 1e-7 nA at 27 C at the largest alpha and 9.4 nA to 36.1 nA at 85 C at the least, at every corner. The least VCE of Q1 is 0.213 V at ff_hot and 125 C, under the 0.35 V that review CR4 asks (section 9).
 
-The tc bench trims each run as a tester would and then measures Vref from -40 C to 125 C in 5 C steps at the picked codes (section 10). The same sign-off run printed the figures below.
+The tc bench trims each run as a tester would and then measures Vref from -40 C to 125 C in 5 C steps at the picked codes (section 10). A second `signoff run signoff/bandgap.toml`, on the tree of commit 5bf6e5d with the release PM21 of section 6, ended SIGNOFF OPEN and printed the figures below.
 
 | corner | codes | trimmed box TC | trim error | untrimmed box TC |
 |---|---|---|---|---|
 | tt | 8, 3 | 3.42 ppm/C | -0.002 % | 3.75 ppm/C |
 | ss_cold | 7, 7 | 4.66 ppm/C | -0.027 % | 15.11 ppm/C |
-| ff_hot | 8, 3 | 7.67 ppm/C | -0.320 % | 7.88 ppm/C |
+| ff_hot | 8, 3 | 7.34 ppm/C | -0.320 % | 7.88 ppm/C |
 | sf_hot_low | 6, 7 | 4.27 ppm/C | -0.055 % | 34.56 ppm/C |
 | fs_cold_high | 9, 4 | 6.04 ppm/C | -0.293 % | 23.10 ppm/C |
 | 40 samples at tt | | 3.35 ppm/C to 8.77 ppm/C | -0.300 % to +0.286 % | 3.67 ppm/C to 100.6 ppm/C |
 
-tc_typical (at most 15 ppm/C) and tc_corners (at most 30 ppm/C at each corner) hold on the schematic after trim, and so does vref_trimmed_mc in all 40 samples. The stretch rows tc_typical_stretch (7 ppm/C) and tc_trimmed_mc_stretch (15 ppm/C) hold too. Before the repair the same bench gave 21.49 ppm/C at tt and 81.7 ppm/C to 119.1 ppm/C at the other corners (review CR8). No tc run of this sign-off run took the second attempt of section 8.
+tc_typical (at most 15 ppm/C) and tc_corners (at most 30 ppm/C at each corner) hold on the schematic after trim, and so does vref_trimmed_mc in all 40 samples. The stretch rows tc_typical_stretch (7 ppm/C) and tc_trimmed_mc_stretch (15 ppm/C) hold too. Before the repair the same bench gave 21.49 ppm/C at tt and 81.7 ppm/C to 119.1 ppm/C at the other corners (review CR8). One tc run took the second attempt of section 8, sample 36 at 60 C in its sweep. The first run, on the tree of 8c5cf53, gave the same figures except 7.67 ppm/C at ff_hot, 0.33 ppm/C or about 0.06 mV of span more, with the same codes. Its sweep was not kept, so the two were not compared point by point and the difference was not traced.
 
 An earlier sign-off run on the same design, before the bench tolerance of section 8, gave 21.99 ppm/C in sample 24. One of its operating points, at 120 C, had converged falsely, 3.9 mV high. The same point gives the true value with reltol 1e-4, and the benches now run every point of hoptrim.spice.run_points at that tolerance (section 8).
 
-The model bench compares the prediction with ngspice over the same temperatures at the reset code. The same run printed the figures below.
+The model bench compares the prediction with ngspice over the same temperatures at the reset code. The run on the tree of 5bf6e5d printed the figures below, the same to the digits shown as the first run's.
 
 | corner | vref_error_pct | extremum_error_c |
 |---|---|---|
@@ -113,17 +113,17 @@ model_vref holds at every corner. model_extremum has no value at tt and ss_cold.
 
 ## 5 Loop
 
-The stab bench breaks the regulation loop at NM10's gate with vref loaded by 1 pF and keeps the closed loop's DC point (doc/core.md section 10). The loop carries 6 cap_cmim units of C1 on g, which the sizer chose from its loop model. The run of section 4 printed the figures below, at each corner's own supply and temperature and the reset code. The model's figures come from the [sizing.checks] table of the design file.
+The stab bench breaks the regulation loop at NM10's gate with vref loaded by 1 pF and keeps the closed loop's DC point (doc/core.md section 10). The loop carries 6 cap_cmim units of C1 on g, which the sizer chose from its loop model. The run on the tree of 5bf6e5d printed the figures below, at each corner's own supply and temperature and the reset code. The model's figures come from the [sizing.checks] table of the design file.
 
 | corner | phase margin | gain margin | unity-gain frequency | loop gain at 1 Hz | model PM, GM |
 |---|---|---|---|---|---|
-| tt | 73.7 deg | 38.5 dB | 480 kHz | 70.7 dB | 66.4 deg, 19.2 dB |
-| ss_cold | 73.6 deg | 38.4 dB | 438 kHz | 63.4 dB | 68.4 deg, 20.1 dB |
-| ff_hot | 73.9 deg | 38.2 dB | 529 kHz | 70.4 dB | 63.4 deg, 18.1 dB |
-| sf_hot_low | 72.8 deg | 36.9 dB | 514 kHz | 55.3 dB | 63.4 deg, 18.1 dB |
-| fs_cold_high | 74.5 deg | 39.5 dB | 447 kHz | 75.8 dB | 68.5 deg, 20.2 dB |
+| tt | 73.7 deg | 39.1 dB | 480 kHz | 70.7 dB | 66.4 deg, 19.2 dB |
+| ss_cold | 73.6 deg | 38.9 dB | 438 kHz | 63.4 dB | 68.4 deg, 20.1 dB |
+| ff_hot | 73.8 deg | 38.9 dB | 529 kHz | 70.4 dB | 63.4 deg, 18.1 dB |
+| sf_hot_low | 72.8 deg | 37.5 dB | 514 kHz | 55.3 dB | 63.4 deg, 18.1 dB |
+| fs_cold_high | 74.5 deg | 40.1 dB | 447 kHz | 75.8 dB | 68.5 deg, 20.2 dB |
 
-Both rows, at least 45 degrees and 10 dB, hold on the schematic at every corner. The gain margin rose from about 22 dB to about 38 dB against the design before the repair, since NM17 no longer sits between vref and F. The model books the non-dominant poles of that design, so its gain margin is now well under the bench's. Two planted loops fail the bench (tests/test_stab.py). With the cascode NM7's gate on g the loop is of positive sense, and the bench prints no margin (signoff's fault cascode_on_g). With the amplifier's inputs swapped the DC point latches far from the target, and the bench voids the run. NM11's gate on g, the fault of review CR3 on the first schematic, closes no loop through the repaired core and is no longer caught (section 9).
+Both rows, at least 45 degrees and 10 dB, hold on the schematic at every corner. The gain margin rose from about 22 dB to about 39 dB against the design before the repair, since NM17 no longer sits between vref and F. The model books the non-dominant poles of that design, so its gain margin is now well under the bench's. Two planted loops fail the bench (tests/test_stab.py). With the cascode NM7's gate on g the loop is of positive sense, and the bench prints no margin (signoff's fault cascode_on_g). With the amplifier's inputs swapped the DC point latches far from the target, and the bench voids the run. NM11's gate on g, the fault of review CR3 on the first schematic, closes no loop through the repaired core and is no longer caught (section 9).
 
 ## 6 Start-up
 
