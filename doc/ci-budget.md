@@ -111,3 +111,17 @@ A clean clone of commit dc5d508 ran .ci/run with an empty HOME, pinned to two co
 | whole .ci/run | 2740 s (45.7 min) |
 
 The run stays inside the plan's 48 minutes, with 2.3 minutes to spare. The spec part grew from 854 s at commit 0f0efd2 to 1932 s, since each of the 45 tc runs now reads its part at the reset code, trims it and sweeps it again at the picked codes, and the trim bench runs 24 operating points at each corner. The next bench that CI runs needs time taken from another part.
+
+## 9 Run after the repair of the compensation
+
+A clean clone of commit f367e51 ran .ci/run with an empty HOME, pinned to two cores with `taskset -c 0,1`, on 2026-12-26. It ended with exit 0 and SIGNOFF OPEN on both configurations after 3472 s of wall time. No other run shared the machine during its sign-off part, and a sign-off run on six other cores overlapped its first 15 minutes. The table lists its parts, read from the run's log, with the first part taken as the rest of the whole.
+
+| part | wall |
+|---|---|
+| install, pytest (1411 tests in 429 s), fit check, derivation check, cells, guard-ring check, crossings | about 14.4 min |
+| signoff bandgap, drc, lvs and pex of npn_array and rstring | 24 s |
+| signoff bandgap, spec at five corners with 40 samples | 2338 s |
+| signoff bandgap, faults | 224 s |
+| whole .ci/run | 3472 s (57.9 min) |
+
+The run misses the plan's 48 minutes and lies 2.1 minutes inside CI's limit of 60 minutes. The spec part grew from 1932 s to 2338 s. The repaired design adds Rc as 181 strips, Rd as 69 strips, Q8, Q9 and their feeds, which gives the netlist 250 more rppd instances, each with internal nodes of the kit's model, and every .op of the 3240 in the tc runs solves the larger matrix. The remedy is to draw Rc and Rd from longer strips, which changes the design and needs a new solve, and it is not done yet. Until then the next bench that CI runs cannot be added.
