@@ -124,4 +124,4 @@ A clean clone of commit f367e51 ran .ci/run with an empty HOME, pinned to two co
 | signoff bandgap, faults | 224 s |
 | whole .ci/run | 3472 s (57.9 min) |
 
-The run misses the plan's 48 minutes and lies 2.1 minutes inside CI's limit of 60 minutes. The spec part grew from 1932 s to 2338 s. The repaired design adds Rc as 181 strips, Rd as 69 strips, Q8, Q9 and their feeds, which gives the netlist 250 more rppd instances, each with internal nodes of the kit's model, and every .op of the 3240 in the tc runs solves the larger matrix. The remedy is to draw Rc and Rd from longer strips, which changes the design and needs a new solve, and it is not done yet. Until then the next bench that CI runs cannot be added.
+The run misses the plan's 48 minutes and lies 2.1 minutes inside CI's limit of 60 minutes. The spec part grew from 1932 s to 2338 s. The repaired design adds Rc as 181 strips, Rd as 69 strips, Q8, Q9 and their feeds, which gives the netlist 250 more rppd instances, each with internal nodes of the kit's model. That is the likely cause, since every .op of the 3240 in the tc runs solves the larger matrix, but the time per .op was not measured. Drawing Rc and Rd from longer strips would shrink the netlist. It changes the design and needs a new solve, and it is not done yet. Until then the next bench that CI runs cannot be added.
