@@ -520,7 +520,7 @@ design step after the trim.
        vss and run in weak inversion, NM17's gate on a PTAT voltage and
        NM18's on a VBE, so the threshold shift acts on both alike. The
        model puts T1 at 54.6 C to 61.4 C at the reset code over the corners, and the op bench
-       finds Q5 off at 27 C and on at 85 C at every corner. The brief's
+       finds Q5 off at 27 C and on at 85 C at every corner. Issue 21's
        CTAT gate for NM17 was tried as trial a0 of
        reports/compensation-study.md, where T1 ran from 14.6 C to 101.7 C
    * - CR11

@@ -397,6 +397,15 @@ def crossing_margins(evaluator, model, corner):
     hot = evaluator.point(model, corner, high, (MAG_RESET, hot_code))
     cold_alpha = predict.alpha_of_code(model, cold_code)
     hot_alpha = predict.alpha_of_code(model, hot_code)
+
+    # The model refuses NM17 under the MOS fit only while Q5 conducts, so the
+    # margins check both currents against the fit themselves
+    window = evaluator.inputs[corner].nmos.devices[predict.NMOS]
+    for temp, point in ((low, cold), (high, hot)):
+        for name, current in (("NM17", point.ictat_a), ("NM18", point.inm18_a)):
+            if not window.current_min_a <= current <= window.current_max_a:
+                raise PredictError(f"{corner}, {temp:g} C: {name} carries {current:.3g} A, outside "
+                                   f"the fitted {window.current_min_a:g} A to {window.current_max_a:g} A")
     return cold.excess_a / (cold_alpha * cold.ictat_a), hot.excess_a / (hot_alpha * hot.ictat_a)
 
 

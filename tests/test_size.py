@@ -693,6 +693,8 @@ class _Points:
 
     def __init__(self, table):
         self.table, self.asked = table, []
+        window = SimpleNamespace(current_min_a=10e-9, current_max_a=3e-6)
+        self.inputs = {"tt": SimpleNamespace(nmos=SimpleNamespace(devices={predict.NMOS: window}))}
 
     def point(self, model, corner, temp_c, codes=(8, 4)):
         self.asked.append((corner, temp_c, tuple(codes)))
@@ -703,12 +705,25 @@ def test_crossing_margins_take_the_top_code_cold_and_code_0_hot():
     model = size.model_of(CANDIDATE)
     low, high = size.T1_WINDOW_C
     top = model.curv_codes - 1
-    points = _Points({(low, top): SimpleNamespace(excess_a=-3e-9, ictat_a=20e-9),
-                      (high, 0): SimpleNamespace(excess_a=2e-9, ictat_a=80e-9)})
+    points = _Points({(low, top): SimpleNamespace(excess_a=-3e-9, ictat_a=20e-9, inm18_a=15e-9),
+                      (high, 0): SimpleNamespace(excess_a=2e-9, ictat_a=80e-9, inm18_a=22e-9)})
     cold, hot = size.crossing_margins(points, model, "tt")
     assert cold == pytest.approx(-3e-9 / ((12 + 7) / 40 * 20e-9))
     assert hot == pytest.approx(2e-9 / (12 / 40 * 80e-9))
     assert points.asked == [("tt", low, (8, top)), ("tt", high, (8, 0))]
+
+
+@pytest.mark.parametrize("where, current", [("cold", 9.9e-9), ("hot", 3.1e-6)])
+def test_crossing_margins_refuse_a_current_outside_the_mos_fit(where, current):
+    model = size.model_of(CANDIDATE)
+    low, high = size.T1_WINDOW_C
+    top = model.curv_codes - 1
+    table = {(low, top): SimpleNamespace(excess_a=-3e-9, ictat_a=20e-9, inm18_a=15e-9),
+             (high, 0): SimpleNamespace(excess_a=2e-9, ictat_a=80e-9, inm18_a=22e-9)}
+    key = (low, top) if where == "cold" else (high, 0)
+    table[key] = SimpleNamespace(excess_a=-3e-9, ictat_a=current, inm18_a=15e-9)
+    with pytest.raises(PredictError, match="outside the fitted"):
+        size.crossing_margins(_Points(table), model, "tt")
 
 
 @pytest.mark.parametrize("cold, hot, passed", [

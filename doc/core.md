@@ -103,7 +103,7 @@ The table lists the compensation as drawn. No current of the compensation other 
 
 Vref is the first-order term of section 3 plus ICQ5 R9. Below the crossover T1, NM18 can sink more than alpha I17, so Q6 saturates, node k sits near vss and Q5 is off. Above T1, I17 has grown faster than INM18 and the difference flows through Q5 into R9, which raises the hot end of Vref. Q5 therefore conducts on the hot side of T1, which architecture section 2.4 allows. The sizer holds T1 inside 39 C to 73 C at every corner, the two trim temperatures moved in by 3 sigma of T1, so the curvature code moves the 85 C reading and not the 27 C one (review findings CR5 and DR3).
 
-NM17 and NM18 both have their sources on vss and both run in weak inversion, so a threshold shift of the MOS corner scales both currents alike and moves T1 only through the slope factor. Their gate voltages move apart by about 3 mV/K, the PTAT rise of p17 against the CTAT fall of q8, so a few millivolts of threshold difference move T1 by a few kelvin. The brief of issue 21 named a CTAT voltage for NM17's gate. With both gates on one VBE (trial a0 of reports/compensation-study.md) the ratio of INM18 to I17 rose with temperature, so Q5 conducted below T1, and T1 ran from 14.6 C at ss_cold to 101.7 C at ff_hot. A gate pair whose voltages move together keeps the crossing at a fixed inversion level, where the corner's threshold shift acts as a temperature change. The PTAT gate on NM17 turns the sense and steepens the difference, and in the study's trial p10 T1 stayed between 50.3 C and 61.5 C over the five corners, with a sigma of 3.7 K over 20 mismatch samples at tt.
+NM17 and NM18 both have their sources on vss and both run in weak inversion, so a threshold shift of the MOS corner scales both currents alike and moves T1 only through the slope factor. Their gate voltages move apart by about 3 mV/K, the PTAT rise of p17 against the CTAT fall of q8, so a few millivolts of threshold difference move T1 by a few kelvin. Issue 21 named a CTAT voltage for NM17's gate. With both gates on one VBE (trial a0 of reports/compensation-study.md) the ratio of INM18 to I17 rose with temperature, so Q5 conducted below T1, and T1 ran from 14.6 C at ss_cold to 101.7 C at ff_hot. A gate pair whose voltages move together keeps the crossing at a fixed inversion level, where the corner's threshold shift acts as a temperature change. The PTAT gate on NM17 turns the sense and steepens the difference, and in the study's trial p10 T1 stayed between 50.3 C and 61.5 C over the five corners, with a sigma of 3.7 K over 20 mismatch samples at tt.
 
 The curvature trim switches units of alpha and not of beta as architecture section 2.5 states. With beta acting through NM18's drain voltage alone, a code moved INM18 by a few percent of itself and the reading by less than 0.03 mV at ss_cold (trial p9). A unit of alpha moves Q5's current by I17/pm14_units directly. A larger trim_curv gives a larger alpha, more ICQ5 and a higher Vref at 125 C.
 
