@@ -73,6 +73,11 @@ study-op: $(NETLISTS) | $(INSTALLED)
 startup-study: $(NETLISTS) | $(INSTALLED)
 	$(PYTHON) -m hoptrim startup-study -j $(JOBS)
 
+# Start-up bench over mismatch samples at ss_cold and sf_hot_low, not in CI
+.PHONY: startup-mismatch
+startup-mismatch: $(NETLISTS) | $(INSTALLED)
+	STARTUP_JOBS=$(JOBS) $(PYTHON) -m pytest -q tests/startup_mismatch.py
+
 # Trim picks against a brute-force search in ngspice, run by hand and not in CI
 .PHONY: trim-check
 trim-check: $(NETLISTS) | $(INSTALLED)

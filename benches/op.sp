@@ -58,8 +58,8 @@ while run le 5
     print idd_ua
   end
 
-  * Collector-emitter voltage of Q1 to Q9, from a start far above any limit
-  let vce = unitvec(9) * 1e3
+  * Collector-emitter voltage of Q1 to Q10, from a start far above any limit
+  let vce = unitvec(10) * 1e3
   let vce[0] = v(xdut.x) - v(xdut.e1)
   let vce[1] = v(xdut.y) - v(xdut.e)
   let vce[2] = v(xdut.c3) - v(xdut.et)
@@ -69,6 +69,7 @@ while run le 5
   let vce[6] = v(xdut.g7)
   let vce[7] = v(xdut.q8)
   let vce[8] = v(xdut.p17)
+  let vce[9] = v(xdut.c10) - v(xdut.et)
   let run_max = vecmax(vce)
   if run_max gt $vce_max
     set vce_max = "$&run_max"

@@ -47,6 +47,8 @@ CURV_UNITS        = (1, 2, 4)
 BIAS_UNITS        = 1           # PM12 units, into the cascode gate vc
 SENSE_UNITS       = 8           # PM13 units, the diode in NM10's drain
 PAIR_UNITS        = 16
+Q10_UNITS         = 1           # release sense beside Q4, in pair units
+Q10_COPY_UNITS    = 2           # PM23 units into node a, copies of Q10's diode PM22
 MOS_L_UM          = 2.0         # the fitted channel length of NM17 and NM18
 MOS_W_MIN_UM      = 1.0
 MOS_W_MAX_UM      = 40.0
@@ -915,8 +917,10 @@ def unit_current(candidate, point):
 
 
 def half_tail(candidate, point):
-    """PM7's current, half the amplifier's tail, with Q3's VBE taken as Q2's."""
-    return max(0.0, point.vref_v - DROP_V - point.vbe2_v) / (candidate.tail * unit_ohm()) / 2
+    """PM7's current, Q3's share of the amplifier's tail beside Q4 and Q10, with
+    Q3's VBE taken as Q2's."""
+    tail = max(0.0, point.vref_v - DROP_V - point.vbe2_v) / (candidate.tail * unit_ohm())
+    return tail * PAIR_UNITS / (2 * PAIR_UNITS + Q10_UNITS)
 
 
 def release_units(evaluator, candidate, model):
@@ -957,13 +961,13 @@ def loop_model(spec, evaluator, candidate, model, corner, miller):
     # Q3 runs at a lower density than Q2, so its VBE sits below Q2's
     tail = max(0.0, point.vref_v - second * r7 - point.vbe2_v) / (candidate.tail * unit)
     for _ in range(8):
-        density = (tail / 2 / PAIR_UNITS) / (second / candidate.q2_units)
+        density = (tail / (2 * PAIR_UNITS + Q10_UNITS)) / (second / candidate.q2_units)
         vbe3 = point.vbe2_v + thermal * math.log(density)
         tail = max(1e-12, point.vref_v - second * r7 - vbe3) / (candidate.tail * unit)
     follower = total * SENSE_UNITS / (SENSE_UNITS + BIAS_UNITS) / (SLOPE_FACTOR * thermal)
     load = loop.core_conductance(*core, r8, r5, r9, rc)
     return loop.LoopModel(
-        gm_pair_s = tail / 2 / thermal,
+        gm_pair_s = tail * PAIR_UNITS / (2 * PAIR_UNITS + Q10_UNITS) / thermal,
         feedback  = feedback,
         follower  = loop.follower_gain(follower, load),
         c_gate_f  = miller * cap_unit_f(sections["cap"]) + GATE_OWN_F,
@@ -1130,7 +1134,7 @@ def render_design(solution, command="hoptrim size bandgap", sources="signoff/ban
         "",
         _table("startup", [("pulldown_devices", 16), ("pulldown_w_um", 0.3), ("pulldown_l_um", 50.0),
                            ("inject_w_um", 0.5), ("inject_l_um", 10.0), ("release_units", solution.release),
-                           ("hold_units", 1)]),
+                           ("q10_units", Q10_UNITS), ("q10_copy_units", Q10_COPY_UNITS), ("hold_units", 1)]),
         "",
         _table("logic", [("pmos_w_um", 1.0), ("nmos_w_um", 0.5), ("switch_w_um", 1.0), ("l_um", 0.5)]),
         "",

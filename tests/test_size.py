@@ -505,7 +505,8 @@ def test_release_units_round_up_just_past_a_whole_unit(monkeypatch, evaluator):
 
 def test_half_tail_against_hand_calculation():
     point = SimpleNamespace(vref_v=1.18, vbe2_v=0.66)
-    hand = (1.18 - size.DROP_V - 0.66) / (CANDIDATE.tail * size.unit_ohm()) / 2
+    # Q3's 16 units of the 33 that share the tail with Q4 and Q10
+    hand = (1.18 - size.DROP_V - 0.66) / (CANDIDATE.tail * size.unit_ohm()) * 16 / 33
     assert size.half_tail(CANDIDATE, point) == pytest.approx(hand, rel=1e-12)
 
 

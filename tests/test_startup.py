@@ -6,13 +6,12 @@ import re
 
 import pytest
 
-from cases import bench_inputs
+from cases import bench_inputs, startup_samples
 from hoptrim import design as design_file
 from hoptrim import spice
 from hoptrim.design import ROOT
 
 DECK     = ROOT / "benches" / "startup.sp"
-FIGURE   = re.compile(r"^(fast_settle_us|slow_settle_us)\s*=\s*(\S+)\s*$")
 
 
 # ============================================================================
@@ -65,20 +64,9 @@ def test_the_supply_ramp_is_fifty_segments_from_zero_to_vdd():
 
 def _run(folder, patch=None, cells_text=None):
     """The deck at tt as signoff assembles it, and every line that ngspice printed."""
-    header = bench_inputs.header_lines()
-    cells = folder / "cells.spice"
-    cells.write_text(cells_text if cells_text is not None else bench_inputs.netlists(folder, patch))
-    deck = "\n".join(header) + f'\n.include "{cells}"\n' + DECK.read_text().split("\n", 1)[1]
-    job = spice.Job("startup", deck, ())
-    try:
-        spice.run([job], lambda item, found: None, folder=folder / "run")
-        failed = ""
-    except spice.SpiceError as error:
-        failed = str(error)
-    printed = "".join((folder / "run" / "worker0" / name).read_text(errors="replace")
-                      for name in ("startup.out", "startup.log"))
-    figures = {m.group(1): float(m.group(2)) for m in map(FIGURE.match, printed.splitlines()) if m}
-    return figures, failed, printed
+    text = cells_text if cells_text is not None else bench_inputs.netlists(folder, patch)
+    outcome = startup_samples.run(folder, bench_inputs.header_lines(), text)
+    return outcome.figures, outcome.failed, outcome.printed
 
 
 @pytest.fixture(scope="module")

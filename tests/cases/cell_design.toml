@@ -85,6 +85,8 @@ pulldown_l_um    = 50.0
 inject_w_um      = 0.5
 inject_l_um      = 10.0
 release_units    = 6
+q10_units        = 1
+q10_copy_units   = 2
 hold_units       = 1
 
 [logic]

@@ -85,6 +85,8 @@ pulldown_l_um    = 50
 inject_w_um      = 0.5
 inject_l_um      = 10
 release_units    = 2
+q10_units        = 1
+q10_copy_units   = 2
 hold_units       = 1
 
 [logic]
