@@ -7,7 +7,7 @@ Design review
 This table tracks the findings DR1 to DR11 of the design review of the plan,
 the second-review case R2-1, the review of the chosen core (section 3) and
 the findings CR1 to CR7 of the first whole schematic (section 4) and
-the findings CR8 to CR14 of the trimmed figures (section 5) and the
+the findings CR8 to CR15 of the trimmed figures and later runs (section 5) and the
 departures of the repaired compensation (section 6). A
 finding is closed only when the test or run in its row exists and passes. A
 row that names a later step stays open until that step lands.
@@ -332,9 +332,9 @@ listed below with the state that the repair of the operating point left.
      - the start-up releases on ICTAT, which flows in the dead state, and a
        transient op at tt, codes 0 and 0, settles at vref 0.486 V
      - blocks every row
-     - PM13 in NM10's drain carries the follower's own current. The release
-       PM6 and the cascode bias PM12 mirror it, and no bias of the core is
-       taken from ICTAT (doc/core.md sections 6 and 8)
+     - the release PM6 and PM23 copy the amplifier's tail, the cascode
+       bias PM12 mirrors NM10's current, and no bias of the core is taken
+       from ICTAT (doc/core.md sections 6 and 8)
      - ``hoptrim crossings`` (``make crossings``, run in ``make test``),
        tests/test_crossings.py with a planted second crossing, and the
        convergence study ``make study-op`` (reports/study-op.md)
@@ -554,16 +554,14 @@ design step after the trim.
        settings that a user's deck needs
      - the start-up study at 1 us, 10 us, 100 us and 1 ms at every corner
        (``make startup-study``, reports/startup-study.md)
-     - open, with the settings stated. On the repaired design 19 of 20
-       ramps settle, and the 100 us ramp at ss_cold stops at 43.0 us at
-       node dn (reports/startup-study.md, at aca7e06). Its stop moves
-       between dn, g, y, Q3, Q5 and Q2 as settings and models change, and
-       a maximum step of a 300th or a 1000th of the ramp, 100 segments, the
-       default reltol or C1 without its resistor each run it to its end,
-       while self-heating off in any group of HBTs does not. Before the
-       repair the same ramp stopped at 39.5 us. No device has been found,
-       and doc/bandgap-datasheet.md section 6 states the step that a
-       user's deck needs
+     - open, with the settings stated. On the design of 94ddfd8, 18 of 20
+       ramps settle. At ss_cold the 10 us ramp stops at 6.4 us at node dn
+       and the 100 us ramp at 43.5 us at node g (reports/startup-study.md).
+       The stops move between dn, g, y, Q3, Q10 and Q2 as settings and
+       models change. A maximum step of a 300th or a 1000th of the ramp,
+       100 segments or reltol 1e-3 or 1e-5 run both to their end. No
+       device has been found, and doc/bandgap-datasheet.md section 6
+       states the step that a user's deck needs
    * - CR14
      - about one fresh .op in 340 fails with the benches' procedure, so
        about 4 of 40 trimmed samples lose their value in each run
@@ -578,6 +576,13 @@ design step after the trim.
        gave their figures, 8 of their 3195 operating points at the second
        attempt. The datasheet states the procedure for a chip's deck
        (doc/bandgap-datasheet.md section 8). No device has been found
+   * - CR15
+     - after a 1 ms ramp, 6 of 24 mismatch samples at ss_cold cycle near
+       vref 0.66 V
+     - blocks a row
+     - release on the amplifier's tail alone (doc/core.md section 8)
+     - ``make startup-mismatch``
+     - closed, 32 of 32 start
 
 6 Departures of the repaired compensation
 -----------------------------------------
@@ -606,12 +611,11 @@ and none has had it yet.
    * - start-up release
      - releases on the core's own branch current or on vref
        (section 2.6)
-     - PM6 copies PM7, the amplifier's load, whose current flows only once
-       the core's collectors have risen. NM10's current flows through Rc in
-       the dead state, where the start-up bench found vref held at
-       0.527 V at ss_cold. PM21, half a unit of NM10's current, holds the
-       release where the amplifier leans wholly to Q4, which the crossings
-       analysis reached at ss_cold and 3.6 V
+     - PM6 copies PM7, the amplifier's load, and PM23 copies Q10, a unit
+       beside Q4. Both carry shares of the amplifier's tail, which flows
+       only once the core's collectors have risen. NM10's current flows
+       through Rc in the dead state, so no part of the release copies it
+       (doc/core.md section 8)
    * - T1 window
      - T1 between the trim temperatures at every corner and over 3 sigma
      - the sizer holds 39 C to 73 C, the window moved in by 3 sigma of T1,

@@ -26,12 +26,13 @@ The score is the model's box TC at tt and the reset code, plus 1000 ppm/C for ea
 
 `make size-check JOBS=4` on the tree of commit aca7e06 ran the solve from the committed fits and from the fits moved up and down in their sixth digit, in 1063 s. The committed fits gave designs/bandgap.toml byte for byte and the fits moved up gave its whole units. The fits moved down gave M of 7 instead of 6 and NM18 1.30 um wide instead of 1.35 um, so the solve's path follows the fits there, and review CR6 is open again.
 
-The start of the descent is the compensation of trial p10 at L = 2 um, with the core, Rd and alpha moved in scratch scans of the model until every constraint held. From it the solve ran 8 rounds over 44070 candidates in 5 min 28 s on 6 jobs and ended at a model box TC of 3.69 ppm/C, against 11.2 ppm/C at its start. The table lists the main sizes.
+The start of the descent is the compensation of trial p10 at L = 2 um, with the core, Rd and alpha moved in scratch scans of the model until every constraint held. From it the solve ran 8 rounds over 44070 candidates in 6 min 28 s on 4 jobs and ended at a model box TC of 3.69 ppm/C, against 11.2 ppm/C at its start. The table lists the main sizes.
 
 | item | value |
 |---|---|
 | Q2 and Q1 | 8 and 64 npn13G2 units |
 | Q3 and Q4 | 16 units each |
+| Q10 | 1 unit beside Q4, on the same tail |
 | rppd strip | 1 um by 20 um, 5239 ohm at res_typ |
 | R5, R8, R9 | 17, 6 and 8 strips |
 | R7 and R6 | 13 strips, and 12 strips above a 3-strip trim segment |
@@ -42,7 +43,8 @@ The start of the descent is the compensation of trial p10 at L = 2 um, with the 
 | Rd, Q8, Q9 | 69 strips, 8 emitters and 1 emitter |
 | PM13, PM12, PM19, PM20 | 8, 1, 1 and 3 units of the 2 um by 10 um mirror unit |
 | PM6 | 2 copies of the load PM7, 2 um by 10 um |
-| C1 | 6 cap_cmim units of 10 um by 10 um from g to vss, 0.91 pF at cap_typ |
+| PM22, PM23 | Q10's diode and 2 copies of it, each one load unit |
+| C1 | 5 cap_cmim units of 10 um by 10 um from g to vss, 0.76 pF at cap_typ |
 
 The model's figures of the same file are listed below. They come from the [sizing] tables of the design file, and each is a prediction, not a simulation.
 
@@ -62,105 +64,110 @@ The model's figures of the same file are listed below. They come from the [sizin
 | Q5's margin at 39 C, top code | -0.43 to -1.14 of alpha ICTAT | at most -0.02 |
 | Q5's margin at 73 C, code 0 | 0.038 to 0.148 of alpha ICTAT, least at sf_hot_low | at least 0.02 |
 | supply sensitivity at 125 C | 0.19 mV/V | at most 0.5 mV/V |
-| loop phase and gain margin, worst corner | 63.4 deg and 18.1 dB, sf_hot_low | at least 60 deg and 16 dB |
+| loop phase and gain margin, worst corner | 60.4 deg and 17.0 dB, sf_hot_low | at least 60 deg and 16 dB |
 | grid points where the model fails | 0 | none |
 
 ## 4 Results on the schematic
 
-A `signoff run signoff/bandgap.toml` on this machine, on the working tree that became commit 8c5cf53, measured the schematic at every corner. Its benches differ from the commit only in benches/op.sp, where that run also set reltol to 1e-4, and one .op of the op bench failed at ss_cold and 3.6 V. The op figures below therefore come from `signoff sim signoff/bandgap.toml op --schematic` on the deck as committed. Each deck runs five .op analyses, at the reset code and at the four ends of the codes, and vce_max_v is the largest VCE of any npn13G2 over all five. vce_core_min_v is the least VCE of Q1 and Q2 over the same five. The deck then reads Q5's current at 27 C and code 7 and at 85 C and code 0.
+A `signoff run signoff/bandgap.toml` on this machine, on the working tree that became commit 94ddfd8, measured the schematic at every corner and ended SIGNOFF OPEN. Each op deck runs five .op analyses, at the reset code and at the four ends of the codes, and vce_max_v is the largest VCE of any npn13G2 over all five. vce_core_min_v is the least VCE of Q1 and Q2 over the same five. The deck then reads Q5's current at 27 C and code 7 and at 85 C and code 0.
 
 | corner and point | vref_v | idd_ua | vce_max_v | vce_core_min_v | Q5 at 27 C, code 7 | Q5 at 85 C, code 0 |
 |---|---|---|---|---|---|---|
-| tt, 3.3 V, 27 C | 1.1830 | 7.27 | 0.716 | 0.432 | 0.0 nA | 19.2 nA |
-| tt, 3.6 V | 1.1830 | 7.30 | 0.718 | 0.432 | 0.0 nA | 19.3 nA |
-| ss_cold, 3.3 V, 27 C | 1.1892 | 6.58 | 0.722 | 0.437 | 0.0 nA | 9.4 nA |
-| ss_cold, 3.6 V, -40 C | 1.1874 | 5.56 | 0.798 | 0.577 | 0.0 nA | 9.4 nA |
-| ff_hot, 3.3 V, 27 C | 1.1792 | 8.22 | 0.714 | 0.428 | 0.0 nA | 35.9 nA |
-| ff_hot, 3.6 V, 125 C | 1.1794 | 10.82 | 0.596 | 0.213 | 0.0 nA | 36.1 nA |
-| sf_hot_low, 3.3 V, 27 C | 1.1952 | 8.03 | 0.727 | 0.443 | 0.0 nA | 13.3 nA |
-| sf_hot_low, 3.6 V, 125 C | 1.1989 | 10.30 | 0.615 | 0.232 | 0.0 nA | 13.4 nA |
-| fs_cold_high, 3.3 V, 27 C | 1.1732 | 6.69 | 0.708 | 0.423 | 0.0 nA | 26.9 nA |
-| fs_cold_high, 3.6 V, -40 C | 1.1750 | 5.58 | 0.787 | 0.566 | 0.0 nA | 27.1 nA |
+| tt, 3.3 V, 27 C | 1.1830 | 7.28 | 0.822 | 0.432 | 0.0 nA | 19.2 nA |
+| tt, 3.6 V | 1.1831 | 7.30 | 0.823 | 0.432 | 0.0 nA | 19.3 nA |
+| ss_cold, 3.3 V, 27 C | 1.1892 | 6.59 | 0.826 | 0.437 | 0.0 nA | 9.4 nA |
+| ss_cold, 3.6 V, -40 C | 1.1874 | 5.56 | 0.882 | 0.577 | 0.0 nA | 9.4 nA |
+| ff_hot, 3.3 V, 27 C | 1.1792 | 8.22 | 0.821 | 0.428 | 0.0 nA | 35.9 nA |
+| ff_hot, 3.6 V, 125 C | 1.1794 | 10.82 | 0.736 | 0.213 | 0.0 nA | 36.1 nA |
+| sf_hot_low, 3.3 V, 27 C | 1.1952 | 8.04 | 0.837 | 0.443 | 0.0 nA | 13.3 nA |
+| sf_hot_low, 3.6 V, 125 C | 1.1990 | 10.30 | 0.757 | 0.232 | 0.0 nA | 13.4 nA |
+| fs_cold_high, 3.3 V, 27 C | 1.1732 | 6.69 | 0.811 | 0.423 | 0.0 nA | 26.9 nA |
+| fs_cold_high, 3.6 V, -40 C | 1.1750 | 5.58 | 0.870 | 0.566 | 0.0 nA | 27.1 nA |
 
-The rows that the op bench measures hold on the schematic at every corner where they apply. vref_untrimmed gives 1.1830 V at tt, supply_current 8.22 uA at most, and hbt_vce 0.798 V at most. Q5 carries less than 1e-7 nA at 27 C at the largest alpha and 9.4 nA to 36.1 nA at 85 C at the least, at every corner. The least VCE of Q1 is 0.213 V at ff_hot and 125 C, under the 0.35 V that review CR4 asks (section 9).
+The rows that the op bench measures hold on the schematic at every corner where they apply. vref_untrimmed gives 1.1830 V at tt, supply_current 8.22 uA at most, and hbt_vce 0.882 V at most, at ss_cold and 3.6 V. Q5 carries less than 1e-7 nA at 27 C at the largest alpha and 9.4 nA to 36.1 nA at 85 C at the least, at every corner. The least VCE of Q1 is 0.213 V at ff_hot and 125 C, under the 0.35 V that review CR4 asks (section 9).
 
-The tc bench trims each run as a tester would and then measures Vref from -40 C to 125 C in 5 C steps at the picked codes (section 10). A second `signoff run signoff/bandgap.toml`, on the tree of commit 5bf6e5d with the release PM21 of section 6, ended SIGNOFF OPEN and printed the figures below.
+The tc bench trims each run as a tester would and then measures Vref from -40 C to 125 C in 5 C steps at the picked codes (section 10). The same run printed the figures below.
 
 | corner | codes | trimmed box TC | trim error | untrimmed box TC |
 |---|---|---|---|---|
-| tt | 8, 3 | 3.42 ppm/C | -0.002 % | 3.75 ppm/C |
-| ss_cold | 7, 7 | 4.66 ppm/C | -0.027 % | 15.11 ppm/C |
-| ff_hot | 8, 3 | 7.34 ppm/C | -0.320 % | 7.88 ppm/C |
-| sf_hot_low | 6, 7 | 4.27 ppm/C | -0.055 % | 34.56 ppm/C |
-| fs_cold_high | 9, 4 | 6.04 ppm/C | -0.293 % | 23.10 ppm/C |
-| 40 samples at tt | | 3.35 ppm/C to 8.77 ppm/C | -0.300 % to +0.286 % | 3.67 ppm/C to 100.6 ppm/C |
+| tt | 8, 3 | 3.37 ppm/C | -0.000 % | 3.78 ppm/C |
+| ss_cold | 7, 7 | 4.49 ppm/C | -0.024 % | 15.35 ppm/C |
+| ff_hot | 8, 3 | 7.30 ppm/C | -0.319 % | 7.90 ppm/C |
+| sf_hot_low | 6, 7 | 4.17 ppm/C | -0.053 % | 34.82 ppm/C |
+| fs_cold_high | 9, 4 | 6.01 ppm/C | -0.292 % | 23.03 ppm/C |
+| 40 samples at tt | | 3.32 ppm/C to 8.26 ppm/C | -0.308 % to +0.254 % | 3.55 ppm/C to 106.2 ppm/C |
 
-tc_typical (at most 15 ppm/C) and tc_corners (at most 30 ppm/C at each corner) hold on the schematic after trim, and so does vref_trimmed_mc in all 40 samples. The stretch rows tc_typical_stretch (7 ppm/C) and tc_trimmed_mc_stretch (15 ppm/C) hold too. Before the repair the same bench gave 21.49 ppm/C at tt and 81.7 ppm/C to 119.1 ppm/C at the other corners (review CR8). One tc run took the second attempt of section 8, sample 36 at 60 C in its sweep. The first run, on the tree of 8c5cf53, gave the same figures except 7.67 ppm/C at ff_hot, 0.33 ppm/C or about 0.06 mV of span more, with the same codes. Its sweep was not kept, so the two were not compared point by point and the difference was not traced.
+tc_typical (at most 15 ppm/C) and tc_corners (at most 30 ppm/C at each corner) hold on the schematic after trim, and so does vref_trimmed_mc in all 40 samples. The stretch rows tc_typical_stretch (7 ppm/C) and tc_trimmed_mc_stretch (15 ppm/C) hold too. Before the repair the same bench gave 21.49 ppm/C at tt and 81.7 ppm/C to 119.1 ppm/C at the other corners (review CR8). No tc run took the second attempt of section 8. Two earlier sign-off runs, on the trees of 8c5cf53 and 5bf6e5d, gave 7.67 ppm/C and 7.34 ppm/C at ff_hot with the same codes. Their sweeps were not kept, so the runs were not compared point by point and the difference was not traced.
 
-An earlier sign-off run on the same design, before the bench tolerance of section 8, gave 21.99 ppm/C in sample 24. One of its operating points, at 120 C, had converged falsely, 3.9 mV high. The same point gives the true value with reltol 1e-4, and the benches now run every point of hoptrim.spice.run_points at that tolerance (section 8).
+An earlier sign-off run of the repaired compensation, before the bench tolerance of section 8, gave 21.99 ppm/C in sample 24. One of its operating points, at 120 C, had converged falsely, 3.9 mV high. The same point gives the true value with reltol 1e-4, and the benches now run every point of hoptrim.spice.run_points at that tolerance (section 8).
 
-The model bench compares the prediction with ngspice over the same temperatures at the reset code. The run on the tree of 5bf6e5d printed the figures below, the same to the digits shown as the first run's.
+The model bench compares the prediction with ngspice over the same temperatures at the reset code. The same run printed the figures below.
 
 | corner | vref_error_pct | extremum_error_c |
 |---|---|---|
-| tt | 0.037 | none, the prediction has 3 extrema and ngspice 4 |
-| ss_cold | 0.036 | none, the prediction has 3 extrema and ngspice 2 |
-| ff_hot | 0.032 | 3.5 |
-| sf_hot_low | 0.025 | 0, no extremum in either |
-| fs_cold_high | 0.035 | 0.9 |
+| tt | 0.040 | none, the prediction has 3 extrema and ngspice 4 |
+| ss_cold | 0.041 | none, the prediction has 3 extrema and ngspice 2 |
+| ff_hot | 0.034 | 3.3 |
+| sf_hot_low | 0.031 | 0, no extremum in either |
+| fs_cold_high | 0.037 | 0.9 |
 
 model_vref holds at every corner. model_extremum has no value at tt and ss_cold. The curve at tt spans 0.67 mV from -40 C to 125 C, and the model's error in shape is 0.3 mV to 0.7 mV, so extrema of a few tens of microvolts appear on one side only. At tt ngspice shows a dip of 40 uV at 120 C that the model lacks, and at ss_cold the model shows a maximum at 99.7 C that ngspice lacks. The row stays open in signoff/pending.
 
 ## 5 Loop
 
-The stab bench breaks the regulation loop at NM10's gate with vref loaded by 1 pF and keeps the closed loop's DC point (doc/core.md section 10). The loop carries 6 cap_cmim units of C1 on g, which the sizer chose from its loop model. The run on the tree of 5bf6e5d printed the figures below, at each corner's own supply and temperature and the reset code. The model's figures come from the [sizing.checks] table of the design file.
+The stab bench breaks the regulation loop at NM10's gate with vref loaded by 1 pF and keeps the closed loop's DC point (doc/core.md section 10). The loop carries 5 cap_cmim units of C1 on g, which the sizer chose from its loop model. The sign-off run of section 4 printed the figures below, at each corner's own supply and temperature and the reset code. The model's figures come from the [sizing.checks] table of the design file.
 
 | corner | phase margin | gain margin | unity-gain frequency | loop gain at 1 Hz | model PM, GM |
 |---|---|---|---|---|---|
-| tt | 73.7 deg | 39.1 dB | 480 kHz | 70.7 dB | 66.4 deg, 19.2 dB |
-| ss_cold | 73.6 deg | 38.9 dB | 438 kHz | 63.4 dB | 68.4 deg, 20.1 dB |
-| ff_hot | 73.8 deg | 38.9 dB | 529 kHz | 70.4 dB | 63.4 deg, 18.1 dB |
-| sf_hot_low | 72.8 deg | 37.5 dB | 514 kHz | 55.3 dB | 63.4 deg, 18.1 dB |
-| fs_cold_high | 74.5 deg | 40.1 dB | 447 kHz | 75.8 dB | 68.5 deg, 20.2 dB |
+| tt | 71.3 deg | 36.9 dB | 542 kHz | 70.7 dB | 63.6 deg, 18.2 dB |
+| ss_cold | 71.2 deg | 36.7 dB | 496 kHz | 63.5 dB | 65.8 deg, 19.0 dB |
+| ff_hot | 71.5 deg | 36.5 dB | 595 kHz | 70.5 dB | 60.4 deg, 17.0 dB |
+| sf_hot_low | 70.3 deg | 35.2 dB | 578 kHz | 55.7 dB | 60.4 deg, 17.0 dB |
+| fs_cold_high | 72.2 deg | 37.9 dB | 506 kHz | 75.8 dB | 65.9 deg, 19.1 dB |
 
-Both rows, at least 45 degrees and 10 dB, hold on the schematic at every corner. The gain margin rose from about 22 dB to about 39 dB against the design before the repair, since NM17 no longer sits between vref and F. The model books the non-dominant poles of that design, so its gain margin is now well under the bench's. Two planted loops fail the bench (tests/test_stab.py). With the cascode NM7's gate on g the loop is of positive sense, and the bench prints no margin (signoff's fault cascode_on_g). With the amplifier's inputs swapped the DC point latches far from the target, and the bench voids the run. NM11's gate on g, the fault of review CR3 on the first schematic, closes no loop through the repaired core and is no longer caught (section 9).
+Both rows, at least 45 degrees and 10 dB, hold on the schematic at every corner. The gain margin is about 36 dB against about 22 dB before the repair of the compensation, since NM17 no longer sits between vref and F. The model books the non-dominant poles of that earlier design, so its gain margin lies well under the bench's. Two planted loops fail the bench (tests/test_stab.py). With the cascode NM7's gate on g the loop is of positive sense, and the bench prints no margin (signoff's fault cascode_on_g). With the amplifier's inputs swapped the DC point latches far from the target, and the bench voids the run. NM11's gate on g, the fault of review CR3 on the first schematic, closes no loop through the repaired core and is no longer caught (section 9).
 
 ## 6 Start-up
 
-The start-up bench ramps the supply from zero state and counts the settling of Vref into 1 % of the final value of an .op at the end supply (doc/core.md section 8). The figures below come from `signoff sim signoff/bandgap.toml startup --schematic` on the netlist with the release PM21 of doc/core.md section 8, which the run of section 4 did not yet have.
+The start-up bench ramps the supply from zero state and counts the settling of Vref into 1 % of the final value of an .op at the end supply (doc/core.md section 8). The sign-off run of section 4 printed the figures below.
 
 | corner | 1 us ramp, from its end | 1 ms ramp, from its end |
 |---|---|---|
-| tt | 2.27 us | 0 us |
-| ss_cold | 4.50 us | 4.02 us |
-| ff_hot | 1.97 us | 0 us |
-| sf_hot_low | 3.93 us | 0 us |
-| fs_cold_high | 1.61 us | 0 us |
+| tt | 1.14 us | 0 us |
+| ss_cold | 2.32 us | 0 us |
+| ff_hot | 1.31 us | 0 us |
+| sf_hot_low | 2.59 us | 0 us |
+| fs_cold_high | 1.75 us | 0 us |
 
 Both rows, at most 1000 us, and the stretch row of 100 us hold on the schematic at every corner. On the slow ramp the core settles while the supply still rises, so the bench prints 0. Without the injector PM5 the core stays dead and the bench voids both ramps (tests/test_startup.py, and the signoff faults startup_injector_removed and startup_injector_removed_slow).
 
-The first run of the repaired design, with PM6 still a copy of NM10's current, voided both ramps at ss_cold. With PM6 alone on the amplifier's load, the crossings analysis at ss_cold and 3.6 V stopped at 3.479 V of gate, and PM21, half a unit of NM10's current, was added to the release (doc/core.md section 8). At ss_cold the core now settles 4.0 us after the end of the 1 ms ramp, against 0 us before PM21. The core held at vref 0.527 V with the start-up released, since NM10 fed Rc, R5 and R9 while Q1 and Q2 were off. PM6 now copies the amplifier's load PM7 (doc/core.md section 8).
+Every part carries mismatch, so both rows hold for every draw. `make startup-mismatch` (tests/startup_mismatch.py) runs the same deck over 24 samples at ss_cold and 8 at sf_hot_low, with seeds 1 to 24 and 1 to 8. Each sample runs on its corner's own mismatch sections of the kit, mos_ss_mismatch, res_wcs_mismatch, cap_wcs_mismatch and hbt_wcs_mismatch at ss_cold. A sample fails when Vref ends outside 1 % of its own .op on either ramp, or when a settle time passes 1000 us. The run stays outside CI, since its 32 samples take about 17 minutes of CPU time and CI has no time left for them (doc/ci-budget.md section 9). A run on the working tree of commit 94ddfd8, on 7 workers in 2 min 42 s, passed all 64 cases. The table lists its settle times.
 
-`make startup-study` ran the bench's deck with ramps of 1 us, 10 us, 100 us and 1 ms at every corner on the repaired design (reports/startup-study.md, at commit aca7e06). 19 of the 20 ramps settled, the longest 3.17 us after a 1 us ramp at sf_hot_low. The 100 us ramp at ss_cold stopped at 43.0 us with "timestep too small", at node dn, and the node named moved between dn, g, y and three HBTs as settings or models changed. A maximum step of a 300th of the ramp ran it to its end, and so did 100 segments of the ramp, the default reltol and C1 without its series resistor, while self-heating off in any group of HBTs did not. No device has been found. A user's deck that ramps this block's supply should therefore give its transient a maximum step of at most a 300th of the ramp, with Gear integration and reltol 1e-4 as the bench does.
+| corner | samples that start on both ramps | 1 us ramp, from its end | 1 ms ramp, from its end |
+|---|---|---|---|
+| ss_cold | 24 of 24 | 2.22 us to 2.38 us | 0 us in every sample |
+| sf_hot_low | 8 of 8 | 2.46 us to 2.62 us | 0 us in 7 samples, 5.88 us in one |
+
+`make startup-study` ran the bench's deck with ramps of 1 us, 10 us, 100 us and 1 ms at every corner on commit 94ddfd8 (reports/startup-study.md). 18 of the 20 ramps settled, the longest 2.59 us after a 1 us ramp at sf_hot_low. At ss_cold the 10 us ramp stopped at 6.4 us with "timestep too small" at node dn, and the 100 us ramp at 43.5 us at node g. A maximum step of a 300th or a 1000th of the ramp ran both to their end, and so did 100 segments of the ramp and reltol 1e-3 or 1e-5. In a scratch run that is not committed, the same netlist with 6 units of C1 instead of 5 ran the 10 us ramp to its end, so the place where the step collapses moves with small changes. No device has been found (review CR13). A user's deck that ramps this block's supply should therefore give its transient a maximum step of at most a 300th of the ramp, with Gear integration and reltol 1e-4 as the bench does.
 
 ## 7 One operating point
 
-`hoptrim crossings` (`make crossings`) opens the loop at NM10's gate, sweeps that gate from 0 V to vdd and back in 1 mV steps, and counts the crossings of the amplifier's output with the swept gate (doc/core.md section 9). A run on the netlist of the repaired design with PM6 on d3 and PM21 on dn found exactly one crossing at every corner and supply, with the up and down sweeps in agreement. The table lists the crossings.
+`hoptrim crossings` (`make crossings`) opens the loop at NM10's gate, sweeps that gate from 0 V to vdd and back in 1 mV steps, and counts the crossings of the amplifier's output with the swept gate (doc/core.md section 9). `make crossings JOBS=2` on the working tree of commit 94ddfd8 found exactly one crossing at every corner and supply, with the up and down sweeps in agreement. The table lists the crossings.
 
 | corner | vdd | gate at the crossing | vref there |
 |---|---|---|---|
-| tt, 27 C | 2.7 V | 2.1322 V | 1.1825 V |
-| tt, 27 C | 3.6 V | 2.1283 V | 1.1831 V |
-| ss_cold, -40 C | 2.7 V | 2.2162 V | 1.1868 V |
-| ss_cold, -40 C | 3.6 V | 2.2116 V | 1.1872 V |
+| tt, 27 C | 2.7 V | 2.1323 V | 1.1825 V |
+| tt, 27 C | 3.6 V | 2.1284 V | 1.1831 V |
+| ss_cold, -40 C | 2.7 V | 2.2162 V | 1.1869 V |
+| ss_cold, -40 C | 3.6 V | 2.2117 V | 1.1872 V |
 | ff_hot, 125 C | 2.7 V | 2.0282 V | 1.1788 V |
-| ff_hot, 125 C | 3.6 V | 2.0243 V | 1.1795 V |
+| ff_hot, 125 C | 3.6 V | 2.0244 V | 1.1795 V |
 | sf_hot_low, 125 C | 2.7 V | 2.1371 V | 1.1984 V |
-| sf_hot_low, 125 C | 3.6 V | 2.1327 V | 1.1988 V |
+| sf_hot_low, 125 C | 3.6 V | 2.1328 V | 1.1989 V |
 | fs_cold_high, -40 C | 2.7 V | 2.1177 V | 1.1747 V |
 | fs_cold_high, -40 C | 3.6 V | 2.1134 V | 1.1750 V |
 
-The analysis did not see the dead state of section 6, in which the amplifier carries no current and g holds its charge, since the opened loop forces g. The start-up bench found it. A copy of the first schematic's bias, with NM17's gate on vref, PM6 and PM12 on the ICTAT mirror and NM11's gate on g, fails the same analysis with two branches of v(g), the second state of review finding CR1 (tests/test_crossings.py).
+The analysis counts DC crossings with g forced, so it cannot see a state that only a transient holds, such as a start-up that cycles without reaching the operating point. The start-up bench and `make startup-mismatch` cover that (section 6). A copy of the first schematic's bias, with NM17's gate on vref, PM6 and PM12 on the ICTAT mirror and NM11's gate on g, fails the same analysis with two branches of v(g), the second state of review finding CR1 (tests/test_crossings.py).
 
 ## 8 Convergence study
 
@@ -198,7 +205,7 @@ The table lists what this draft does not meet or has not run.
 | trim check and convergence study | reports/trim.md and reports/study-op.md belong to the design before the repair and were not run again |
 | NM11's gate on g | the fault of review CR3 closes no loop in the repaired core, so tests/test_stab.py keeps it as a listed miss, and the fault cascode_on_g stands for CR3 in signoff |
 | beta_mirror_doubled | signoff reports that tc_typical fails without the fault too, so the fault catches nothing; not yet explained |
-| 100 us supply ramp at ss_cold | stops the transient at 43.0 us under the bench's settings, runs with a maximum step of a 300th of the ramp; no device found (section 6) |
+| 10 us and 100 us supply ramps at ss_cold | stop the transient at 6.4 us and 43.5 us under the bench's settings, run with a maximum step of a 300th of the ramp; no device found (section 6) |
 | layout | only npn_array and rstring are laid out |
 
 ## 10 Trim

@@ -18,7 +18,7 @@ The table lists the core's devices and nodes. Node T is the source of the follow
 | device | from | to | role |
 |---|---|---|---|
 | NM10 | dn (drain), gate at the amplifier output | T (source) | source follower that feeds the core |
-| PM13 | vdd to dn, diode, sense_units of the mirror unit | | carries NM10's current, the core's own, for the cascode bias and the start-up release |
+| PM13 | vdd to dn, diode, sense_units of the mirror unit | | carries NM10's current, the core's own, for the cascode bias and the compensation's gate feeds |
 | R6 | T | X | collector load of Q1, a tapped segment for the magnitude trim |
 | R7 | T | Y | collector load of Q2 |
 | Q1, 8 q2_units instances | collector X, base B | emitter E1 | large side of the pair |
@@ -62,7 +62,7 @@ The table lists the amplifier and its bias.
 | device | connection | role |
 |---|---|---|
 | Q3, Q4 | bases on Y and xt, emitters on et | the input pair, pair_units instances each |
-| R3 | et to vss | the tail, no separate bias current |
+| R3 | et to vss | the tail, no separate bias current, shared with Q10 of the start-up (section 8) |
 | NM7, NM8 | gates on vc, on the collectors of Q3 and Q4 | cascodes that hold VCE of the pair below 1.3 V at every supply |
 | PM7, PM8 | mirror load, PM8's drain is node g | the load, long channel for output resistance |
 | C1 | miller_units of cap_cmim from g to vss, each with its PLUS pin on vss | the dominant pole of the loop |
@@ -107,27 +107,32 @@ NM17 and NM18 both have their sources on vss and both run in weak inversion, so 
 
 The curvature trim switches units of alpha and not of beta as architecture section 2.5 states. With beta acting through NM18's drain voltage alone, a code moved INM18 by a few percent of itself and the reading by less than 0.03 mV at ss_cold (trial p9). A unit of alpha moves Q5's current by I17/pm14_units directly. A larger trim_curv gives a larger alpha, more ICQ5 and a higher Vref at 125 C.
 
-In the dead state NM10 carries no current, so PM19 and PM20 give none, p17 and q8 stay at vss, and NM17 and NM18 are off. No bias of the core comes from the compensation (review CR1).
+In the zero state NM10 carries no current, so PM19 and PM20 give none, p17 and q8 stay at vss, and NM17 and NM18 are off. No bias of the core comes from the compensation (review CR1).
 
 ## 8 Start-up
 
-The start-up keeps node a low while the core is off, so that PM5 injects current into NM10's gate. It releases on the amplifier's own current, which flows only once the core's collectors have risen. The table lists its devices.
+The start-up keeps node a low while the core is off, so that PM5 injects current into NM10's gate. It releases on the amplifier's tail, which flows only once the core's collector nodes Y and Xt sit a VBE above the tail node et. The table lists its devices.
 
 | device | connection | role |
 |---|---|---|
 | NM1 | pulldown_devices long NMOS in series, gates on vdd, from a to vss | a weak pull-down of node a |
 | C0 | a to vss, cap_cmim | holds a low while vdd ramps |
 | PM5 | source vdd, gate a, drain g | injects current into NM10's gate while a is low |
-| PM6 | release_units copies of the load PM7, gate on d3 | pulls a up once the amplifier carries current, which turns PM5 off |
-| PM21 | half a mirror unit (1 um by 10 um), gate on dn | holds a up while the amplifier leans wholly to Q4 |
+| PM6 | release_units copies of the load PM7, gate on d3 | pulls a up with Q3's share of the tail |
+| Q10 | q10_units npn13G2 beside Q4, base on xt, emitter on et | takes a share of the tail with Q4 |
+| NM12 | gate on vc, Q10's cascode | holds Q10's VCE below 1.3 V, as NM8 does for Q4 |
+| PM22 | one load unit, diode on Q10's cascoded collector | carries Q10's current |
+| PM23 | q10_copy_units copies of PM22, drains on a | pulls a up with Q10's current |
 
-PM6 mirrors PM7, the diode of the amplifier's load, which carries half the amplifier's tail. The tail flows only when Q3's and Q4's bases, the collector nodes Y and Xt of the core, sit a VBE above the tail node, so it is zero while the core is off. Until the compensation's repair PM6 mirrored PM13, NM10's own current. With Rc drawn from vref to E, NM10 feeds Rc, R5 and R9 while Q1 and Q2 are off, and at ss_cold the start-up bench found the core held at vref 0.527 V, with a released start-up (a at 2.63 V) and the amplifier's tail at zero. A release on NM10's current is therefore a release on a current that flows in the dead state. The first schematic took PM6's gate from the ICTAT mirror p14. ICTAT flows in weak inversion in the dead state, because NM17's gate sits on vref, so PM6 released the start-up while the core was off. PM12 then fed vref through NM9 from the same current, and the state vref 0.486 V held itself (review finding CR1). PM6 alone lost the release where the amplifier leans wholly to Q4, since PM7 then carries nothing. With the loop opened at NM10's gate at ss_cold and 3.6 V, node a fell as the gate passed 3.3 V, and the crossings analysis stopped at 3.479 V of gate with vref at 2.14 V, where the .op could not be solved. PM21 adds half a unit of NM10's current to the release. In the dead state at ss_cold it sources about 0.03 uA, a sixteenth of the current that Rc carries there, and the start-up bench still starts the core at every corner. No bias of the core is taken from NM17's current. PM12 and the cascode gate vc follow NM10's current, whose share through Rc can flow in the dead state, and PM6 follows the amplifier's current, which cannot.
+Q3, Q4 and Q10 share the tail by their units, 16, 16 and 1. At the operating point PM7 carries 16 of the 33 parts, PM6 twice that and PM23 two parts. When vref stands above its balance, the amplifier leans wholly to Q4, and PM7 and PM6 carry nothing. Q10 then carries a 17th of the tail and PM23 holds node a high, so PM5 is off and cannot hold g against Q4's pull-down. With the loop opened, the crossings analysis finds one operating point at every corner and supply (doc/bandgap-datasheet.md section 7).
 
-The start-up bench (benches/startup.sp) ramps the supply from zero state in 1 us and in 1 ms, with the trim inputs on the same ramp, and takes the final value from an .op of the same deck at the end supply. A settle time counts to the last sample outside 1 % of that value, from the ramp's end, and is 0 when the core settles before the ramp ends. A ramp whose Vref at the window's end lies outside the band, or more than 10 % from the design's target, prints no figure and fails the run. The fast ramp settles in 2.1 us to 7.1 us after the ramp at the five corners, and the slow ramp settles before its end (doc/bandgap-datasheet.md section 6). Without PM5 the core stays at 0.054 V and both ramps fail.
+No part of the release copies NM10's current. With Rc drawn from vref to E, NM10 feeds Rc, R5 and R9 while Q1 and Q2 are off, so a copy of its current flows in the dead state. Rc's current lifts E while the core is off, so Q3 and Q4 can conduct a little before Q1 and Q2 do, and the tail in the dead state is small but not zero. Each copy of Q10 adds a 33rd of that tail to the dead state's release, against the weak pull-down, so the two copies add 2 parts to PM6's 32. No bias of the core is taken from NM17's current. PM12 and the cascode gate vc follow NM10's current, and the release follows the amplifier's tail.
+
+The start-up bench (benches/startup.sp) ramps the supply from zero state in 1 us and in 1 ms, with the trim inputs on the same ramp, and takes the final value from an .op of the same deck at the end supply. A settle time counts to the last sample outside 1 % of that value, from the ramp's end, and is 0 when the core settles before the ramp ends. A ramp whose Vref at the window's end lies outside the band, or more than 10 % from the design's target, prints no figure and fails the run. `make startup-mismatch` runs the same deck over mismatch samples at ss_cold and sf_hot_low, on each corner's own mismatch sections of the kit, and fails a sample whose Vref ends outside the band of its own .op on either ramp. doc/bandgap-datasheet.md section 6 gives both runs' figures. Without PM5 the core stays dead and both ramps fail.
 
 The ramp is drawn as 50 straight segments, whose corners are breakpoints that keep ngspice's steps short while the supply rises. As one segment with 0.1 us steps, the 1 us ramp stopped at 145 ns with "timestep too small" at Q5, and at Q6 when Q5's self-heating was off in a scratch run. Nodes k and d18 carry no DC current until ICTAT flows, and capacitance alone moves them then. After the ramp, the default trapezoidal rule with reltol 1e-3 stopped at Q1 at ff_hot and sf_hot_low, and at Q5 at ss_cold, where p14's fall at the core's start pulls k and d18 below vss through PM15's and PM16's gate-drain capacitance. Each npn13G2's self-heating node has a time constant of about 5 ns against steps of microseconds. With Gear integration and reltol 1e-4 every corner ran. The model and the circuit are unchanged by these bench settings.
 
-The pull-down sets the standing current of the start-up after start. One ngspice run of its 16 devices (0.3 um by 50 um) gave 0.22 uA at mos_ff, 3.6 V and -40 C and 0.13 uA at mos_tt, 3.3 V and 27 C, and the sizer books 0.25 uA. The sizer gives PM6 enough units to source twice that at the least half tail of any corner. The paper's start-up of section 2.1 uses NM1 to NM6, R1 and R2, and its figure survives only as device names. Its text has NM6 pull node A low as the reference voltage rises. The drawn start-up keeps the roles of injector, release and hold capacitor, and releases on the follower's current instead of on the reference voltage.
+The pull-down sets the standing current of the start-up after start. One ngspice run of its 16 devices (0.3 um by 50 um) gave 0.22 uA at mos_ff, 3.6 V and -40 C and 0.13 uA at mos_tt, 3.3 V and 27 C, and the sizer books 0.25 uA. The sizer gives PM6 enough units to source twice that at the least share of Q3 in the tail of any corner. Q10's unit and its two copies are fixed choices of the sizer. The paper's start-up of section 2.1 uses NM1 to NM6, R1 and R2, and its figure survives only as device names. Its text has NM6 pull node A low as the reference voltage rises. The drawn start-up keeps the roles of injector, release and hold capacitor, and releases on the amplifier's tail instead of on the reference voltage.
 
 ## 9 One operating point
 
