@@ -13,8 +13,10 @@ The ports are listed below, in the order of the subcircuit.
 | vdd | supply | 2.7 V to 3.6 V |
 | vss | supply | ground and substrate |
 | vref | output | reference, loaded by no more than 1 pF |
-| trim_mag[0] to trim_mag[3] | input | magnitude trim, static logic, reset code 8 |
-| trim_curv[0] to trim_curv[2] | input | curvature trim, static logic, reset code 4 |
+| trim_mag[0] to trim_mag[3] | input | magnitude trim, static CMOS input referred to vdd (high at vdd, low at vss), reset code 8 |
+| trim_curv[0] to trim_curv[2] | input | curvature trim, static CMOS input referred to vdd (high at vdd, low at vss), reset code 4 |
+
+Both trim buses drive the block's own inverters on vdd, so trim logic on a lower supply needs level shifters.
 
 A larger trim_mag raises Vref. A larger trim_curv raises alpha and ICQ5, so it raises Vref on the hot side, where Q5 conducts.
 
@@ -198,6 +200,7 @@ The table lists what this draft does not meet or has not run.
 
 | item | state |
 |---|---|
+| PSRR at 1 kHz | fails the specification's 60 dB on the schematic at sf_hot_low (2.7 V, 125 C), and by more at the higher magnitude codes; no bench of the project measures it yet |
 | least VCE of Q1 and Q2 | 0.213 V at ff_hot and 0.232 V at sf_hot_low at 125 C, under the 0.35 V of review CR4 (section 4) |
 | model extremum | no value at tt and ss_cold, since extrema of a few tens of microvolts appear on one side only (section 4) |
 | sizer objective | the solve minimises the untrimmed box TC at tt; the trimmed TC at every corner is measured by the benches but is not yet the solve's objective (issue 21, item 5) |
