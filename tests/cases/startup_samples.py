@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 from hoptrim import deck as deck_parts
-from hoptrim import spice
+from hoptrim import spice, startup_study
 from hoptrim.design import ROOT
 
 DECK    = ROOT / "benches" / "startup.sp"
@@ -36,23 +36,17 @@ class Outcome:
 # Deck
 # ============================================================================
 
-def _corner_entry(name, limits=LIMITS):
-    data = tomllib.loads(limits.read_text())
-    for entry in data.get("corner", []):
-        if entry.get("name") == name:
-            return entry
-    raise SampleError(f"{limits.name}: no corner named {name}")
-
-
 def header_lines(corner_name, seed, limits=LIMITS):
     """One corner on the kit's mismatch sections of its own models, with a fixed seed."""
     if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
         raise SampleError(f"seed {seed!r} is not a positive whole number")
-    entry = _corner_entry(corner_name, limits)
-    vdd = entry.get("vdd")
-    if isinstance(vdd, bool) or not isinstance(vdd, (int, float)):
-        raise SampleError(f"{limits.name} corner {corner_name}: vdd is {vdd!r}, not a number")
-    corner = {c.name: c for c in deck_parts.corners(limits)}[corner_name]
+    corner = {c.name: c for c in deck_parts.corners(limits)}.get(corner_name)
+    if corner is None:
+        raise SampleError(f"{limits.name}: no corner named {corner_name}")
+    try:
+        vdd = startup_study.corner_supply(corner, limits)
+    except startup_study.StartupStudyError as error:
+        raise SampleError(str(error)) from None
     sections = {kind: f"{name}_mismatch" for kind, name in corner.sections().items()}
     lines = [f"* {corner_name} seed {seed}"] + deck_parts.libraries(spice.models_dir(), sections)
     return lines + [f".temp {corner.temp_c:g}", f".param vdd={vdd:g}", f".option seed={seed}"]
