@@ -206,6 +206,28 @@ def test_the_gates_of_nm17_and_nm18_hang_on_the_follower_mirror():
     assert gates == {"XNM17": ["p17", "vss"], "XNM18": ["q8", "vss"]}
 
 
+def _release_gates(text):
+    """Gates of the PMOS devices that pull the start-up node a up from vdd."""
+    return {nets[1] for _, nets, cell, _ in _instances(text)
+            if cell == "sg13_hv_pmos" and nets[0] == "a" and nets[2] == "vdd"}
+
+
+def test_the_release_copies_the_amplifiers_tail_and_never_nm10():
+    text = _render()
+    assert _release_gates(text) == {"d3", "r10"}
+    instances = _instances(text)
+    q4 = {tuple(nets[1:3]) for name, nets, _, _ in instances if name.startswith("XQ4_")}
+    q10 = {tuple(nets[1:3]) for name, nets, _, _ in instances if name.startswith("XQ10_")}
+    assert q4 == q10 == {("xt", "et")}
+    diode = {name: nets for name, nets, _, _ in instances if name in ("XNM12", "XPM22")}
+    assert diode == {"XNM12": ["r10", "vc", "c10", "vss"], "XPM22": ["r10", "r10", "vdd", "vdd"]}
+
+
+def test_a_release_on_nm10s_mirror_is_seen():
+    text = _render().replace("XPM23_0 a r10 vdd vdd", "XPM23_0 a dn vdd vdd")
+    assert "dn" in _release_gates(text)
+
+
 def _rc_strips(text):
     joined = {"vref"}
     strips = 0

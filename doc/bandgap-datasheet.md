@@ -143,7 +143,7 @@ The start-up bench ramps the supply from zero state and counts the settling of V
 
 Both rows, at most 1000 us, and the stretch row of 100 us hold on the schematic at every corner. On the slow ramp the core settles while the supply still rises, so the bench prints 0. Without the injector PM5 the core stays dead and the bench voids both ramps (tests/test_startup.py, and the signoff faults startup_injector_removed and startup_injector_removed_slow).
 
-Every part carries mismatch, so both rows hold for every draw. `make startup-mismatch` (tests/startup_mismatch.py) runs the same deck over 24 samples at ss_cold and 8 at sf_hot_low, with seeds 1 to 24 and 1 to 8. Each sample runs on its corner's own mismatch sections of the kit, mos_ss_mismatch, res_wcs_mismatch, cap_wcs_mismatch and hbt_wcs_mismatch at ss_cold. A sample fails when Vref ends outside 1 % of its own .op on either ramp, or when a settle time passes 1000 us. The run stays outside CI, since its 32 samples take about 17 minutes of CPU time and CI has no time left for them (doc/ci-budget.md section 9). A run on the working tree of commit 94ddfd8, on 7 workers in 2 min 42 s, passed all 64 cases. The table lists its settle times.
+Every part carries mismatch, so both rows must hold for every draw. `make startup-mismatch` (tests/startup_mismatch.py) runs the same deck over 24 samples at ss_cold and 8 at sf_hot_low, with seeds 1 to 24 and 1 to 8. Each sample runs on its corner's own mismatch sections of the kit, mos_ss_mismatch, res_wcs_mismatch, cap_wcs_mismatch and hbt_wcs_mismatch at ss_cold. A sample fails when Vref ends outside 1 % of its own .op on either ramp, or when a settle time passes 1000 us. The run stays outside CI, since its 32 samples take about 17 minutes of CPU time and CI has no time left for them (doc/ci-budget.md section 9). A run on the working tree of commit 94ddfd8, on 7 workers in 2 min 42 s, passed all 64 cases. The table lists its settle times.
 
 | corner | samples that start on both ramps | 1 us ramp, from its end | 1 ms ramp, from its end |
 |---|---|---|---|
