@@ -126,14 +126,22 @@ pending:
 	@echo "signoff/pending:"
 	@grep -v '^\s*$$' signoff/pending | sed 's/^/    /'
 
+# pytest runs beside the crossings analysis and sign-off, since alone it keeps
+# one of CI's two cores idle for about 8 minutes. Its tests use their own
+# folders, so it shares none with the runs beside it.
 test: $(INSTALLED)
-	$(PYTHON) -m pytest -q
 	$(MAKE) --no-print-directory model-check
-	rm -rf build/gds build/netlist
+	rm -rf build/gds build/netlist build/pytest
 	$(MAKE) --no-print-directory cells
 	$(MAKE) --no-print-directory checks
-	$(MAKE) --no-print-directory crossings
-	$(MAKE) --no-print-directory signoff
+	@mkdir -p build/pytest; \
+	$(PYTHON) -m pytest -q --basetemp=build/pytest/tmp > build/pytest/log.txt 2>&1 & tests=$$!; \
+	status=0; \
+	$(MAKE) --no-print-directory crossings || status=1; \
+	if [ $$status -eq 0 ]; then $(MAKE) --no-print-directory signoff || status=1; fi; \
+	wait $$tests || { status=1; echo "make test: pytest failed"; }; \
+	echo "pytest:"; cat build/pytest/log.txt; \
+	exit $$status
 
 clean:
 	rm -rf build
