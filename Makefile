@@ -126,23 +126,14 @@ pending:
 	@echo "signoff/pending:"
 	@grep -v '^\s*$$' signoff/pending | sed 's/^/    /'
 
-# pytest runs beside the crossings analysis and sign-off, since alone it keeps
-# one of CI's two cores idle for about 8 minutes. Its base folder lies outside
-# the work tree, where a test expects git to find no repository.
 test: $(INSTALLED)
+	$(PYTHON) -m pytest -q
 	$(MAKE) --no-print-directory model-check
-	rm -rf build/gds build/netlist build/pytest.txt
+	rm -rf build/gds build/netlist
 	$(MAKE) --no-print-directory cells
 	$(MAKE) --no-print-directory checks
-	@base=$$(mktemp -d); \
-	$(PYTHON) -m pytest -q --basetemp=$$base/tmp > build/pytest.txt 2>&1 & tests=$$!; \
-	status=0; \
-	$(MAKE) --no-print-directory crossings || status=1; \
-	if [ $$status -eq 0 ]; then $(MAKE) --no-print-directory signoff || status=1; fi; \
-	wait $$tests || { status=1; echo "make test: pytest failed"; }; \
-	echo "pytest:"; cat build/pytest.txt; \
-	rm -rf $$base; \
-	exit $$status
+	$(MAKE) --no-print-directory crossings
+	$(MAKE) --no-print-directory signoff
 
 clean:
 	rm -rf build

@@ -35,7 +35,7 @@ class BenchError(Exception):
 class Run:
     pick:      object
     readings:  tuple      # Vref at the reset code at 27 C and 85 C
-    untrimmed: tuple      # Vref at the reset code over TEMPS_C
+    untrimmed: tuple      # Vref at the reset code over TEMPS_C, empty for a mismatch sample
     trimmed:   tuple      # Vref at the chosen codes over TEMPS_C
     at_27c_v:  float      # Vref at the chosen codes at 27 C
     reread_v:  float      # Vref at the reset code at 27 C after the sweep
@@ -55,11 +55,13 @@ def _point(name, codes, temp_c):
     return spice.OpPoint(name, (("mag", codes[0]), ("curv", codes[1])), temp_c)
 
 
-def reading_points():
-    """The reset code at 27 C, then at every temperature of the grid."""
-    return [_point(f"the reading at {READING_C:g} C at the reset code {RESET[0]},{RESET[1]}",
-                   RESET, READING_C)] + \
-        [_point(f"{temp:g} C at the reset code", RESET, temp) for temp in TEMPS_C]
+def reading_points(whole=True):
+    """The reset code at 27 C, then at every temperature of the grid, or at 85 C alone."""
+    first = [_point(f"the reading at {READING_C:g} C at the reset code {RESET[0]},{RESET[1]}",
+                    RESET, READING_C)]
+    if not whole:
+        return first + [_point(f"the reading at {SECOND_C:g} C at the reset code", RESET, SECOND_C)]
+    return first + [_point(f"{temp:g} C at the reset code", RESET, temp) for temp in TEMPS_C]
 
 
 def sweep_points(codes):
@@ -127,7 +129,10 @@ def figures(result, target):
     lines = [
         f"tc_ppm = {box_tc(TEMPS_C, result.trimmed, 'trimmed'):.6g}",
         f"trim_error_pct = {(result.at_27c_v / target - 1) * 100:.6g}",
-        f"tc_untrimmed_ppm = {box_tc(TEMPS_C, result.untrimmed, 'untrimmed'):.6g}",
+    ]
+    if result.untrimmed:
+        lines.append(f"tc_untrimmed_ppm = {box_tc(TEMPS_C, result.untrimmed, 'untrimmed'):.6g}")
+    lines += [
         f"mag_code = {result.pick.mag}",
         f"curv_code = {result.pick.curv}",
         f"reread_shift_uv = {shift:.4g}",
@@ -141,6 +146,8 @@ def figures(result, target):
         f"trimmed: {result.at_27c_v:.8f} V at {READING_C:g} C against the target {target:g} V",
         f"re-reading at the reset code: {result.reread_v:.8f} V at {READING_C:g} C",
     ]
+    if not result.untrimmed:
+        lines.append("untrimmed curve: not swept, since the part is a mismatch sample")
     lines += [f"second attempt at {name} in the {where} run" for where, name in result.retried]
     return lines
 
@@ -149,19 +156,24 @@ def figures(result, target):
 # Runs
 # ============================================================================
 
-def measure(folder, header, netlist, part, picker=None, design=DESIGN):
+def measure(folder, header, netlist, part, picker=None, design=DESIGN, whole=True):
     """Readings at the reset code, the trim, then the sweep at the chosen codes.
 
     picker stands in for trim.trim_part in the tests. Both runs include the
-    same header, so they see one seed and one mismatch draw.
+    same header, so they see one seed and one mismatch draw. Without whole,
+    the readings run takes the two readings alone and no untrimmed curve.
     """
     picker = picker or trim.trim_part
     folder = Path(folder)
     text = body(header, netlist)
 
-    first, retried_first = run("tc_readings", text, reading_points(), folder)
-    at_27c, untrimmed = first[0], tuple(first[1:])
-    readings = (at_27c, untrimmed[TEMPS_C.index(SECOND_C)])
+    first, retried_first = run("tc_readings", text, reading_points(whole), folder)
+    if whole:
+        untrimmed = tuple(first[1:])
+        readings = (first[0], untrimmed[TEMPS_C.index(SECOND_C)])
+    else:
+        untrimmed = ()
+        readings = (first[0], first[1])
 
     try:
         pick = picker(part, readings[0], readings[1], design=design)
@@ -191,7 +203,12 @@ def main():
         netlist = deck_parts.environment("SIGNOFF_NETLIST")
         folder = Path(deck_parts.environment("SIGNOFF_DIR"))
         target = target_v()
-        result = measure(folder, header, netlist, part_name())
+
+        # A mismatch sample skips the untrimmed curve. No row of the specification
+        # reads it, and over 40 samples its 32 further points took about 13 minutes
+        # of CI's two cores.
+        whole = not os.environ.get("SIGNOFF_SEED")
+        result = measure(folder, header, netlist, part_name(), whole=whole)
         lines = figures(result, target)
     except (BenchError, deck_parts.DeckError) as error:
         print(f"tc: {error}", file=sys.stderr)

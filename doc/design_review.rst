@@ -620,6 +620,12 @@ and none has had it yet.
      - T1 between the trim temperatures at every corner and over 3 sigma
      - the sizer holds 39 C to 73 C, the window moved in by 3 sigma of T1,
        with the sigma of 4 K from trial p10's 20 samples
+   * - tc bench figures
+     - the untrimmed TC of every run (section 6)
+     - the untrimmed TC at the five corners only. A mismatch sample reads
+       the reset code at 27 C and 85 C alone, since no row reads its
+       untrimmed curve, and the 40 samples' curves took about 13 minutes of
+       CI's two cores (doc/ci-budget.md section 10)
    * - bench tolerance
      - none stated
      - reltol 1e-4 at every point of hoptrim.spice.run_points, after a false

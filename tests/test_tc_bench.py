@@ -186,6 +186,12 @@ def test_the_readings_run_reads_27_c_first_then_the_whole_grid_at_the_reset_code
     assert 85.0 in GRID
 
 
+def test_a_sample_reads_the_reset_code_at_27_c_and_85_c_alone():
+    points = tc.reading_points(whole=False)
+    assert [p.temp_c for p in points] == [27.0, 85.0]
+    assert all(dict(p.params) == {"mag": 8, "curv": 4} for p in points)
+
+
 def test_the_sweep_runs_the_chosen_codes_then_reads_the_reset_code_last():
     points = tc.sweep_points((11, 2))
     assert [p.temp_c for p in points] == GRID + [27.0, 27.0]
@@ -206,7 +212,7 @@ def test_the_deck_includes_signoffs_files_and_drives_the_codes_from_params():
 
 
 def test_each_point_of_both_runs_has_the_operating_point_procedure_after_its_reset():
-    for points in (tc.reading_points(), tc.sweep_points((3, 5))):
+    for points in (tc.reading_points(), tc.reading_points(whole=False), tc.sweep_points((3, 5))):
         lines = [line.strip() for line in spice.points_deck(tc.body("h", "c"), points, tc.PROBES).splitlines()]
         resets = [i for i, line in enumerate(lines) if line == "reset"]
         ops = [i for i, line in enumerate(lines) if line == "op"]
@@ -295,6 +301,28 @@ def test_the_command_trims_writes_the_table_and_prints_every_figure(fake, tmp_pa
         ["tt", f"{_vref(8, 4, 27):.7f}", f"{_vref(8, 4, 85):.7f}", "6", "1"]
 
 
+def test_a_sample_prints_every_figure_but_the_untrimmed_one(fake, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    monkeypatch.setattr(trim, "trim_part", _stand_in((6, 1)))
+    assert tc.main() == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert fake.runs == ["tc_readings", "tc_sweep"]
+    assert not any(line.startswith("tc_untrimmed_ppm") for line in lines)
+    assert "untrimmed curve: not swept, since the part is a mismatch sample" in lines
+    for name in ("tc_ppm", "trim_error_pct", "mag_code", "curv_code", "reread_shift_uv"):
+        _figure(lines, name)
+    assert f"readings at the reset code 8,4: {_vref(8, 4, 27):.8f} V at 27 C and " \
+           f"{_vref(8, 4, 85):.8f} V at 85 C" in lines
+
+
+def test_a_corner_prints_the_untrimmed_figure(fake, monkeypatch, capsys):
+    monkeypatch.setattr(trim, "trim_part", _stand_in((6, 1)))
+    assert tc.main() == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert _figure(lines, "tc_untrimmed_ppm") > 0
+    assert not any(line.startswith("untrimmed curve") for line in lines)
+
+
 def test_the_picker_sees_the_two_readings_only(fake, tmp_path):
     seen = []
 
@@ -303,7 +331,9 @@ def test_the_picker_sees_the_two_readings_only(fake, tmp_path):
         return _stand_in((8, 4))(part, *readings)
 
     tc.measure(tmp_path / "run", "h", "c", "ss_cold seed 3", picker)
-    assert seen == [("ss_cold seed 3", (pytest.approx(_vref(8, 4, 27)), pytest.approx(_vref(8, 4, 85))))]
+    tc.measure(tmp_path / "sample", "h", "c", "ss_cold seed 3", picker, whole=False)
+    readings = (pytest.approx(_vref(8, 4, 27)), pytest.approx(_vref(8, 4, 85)))
+    assert seen == [("ss_cold seed 3", readings)] * 2
 
 
 def test_a_trim_failure_fails_the_run_in_one_line_before_the_sweep(fake, tmp_path, monkeypatch, capsys):
@@ -454,4 +484,4 @@ def test_the_bench_without_the_seed_fails_its_re_reading(tmp_path):
     header, cells = _inputs(tmp_path, _mismatch_lines(), seed=1)
     # The stand-in keeps the reset code, so the trim cannot fail first on two draws' readings
     with pytest.raises(seedless.BenchError, match="did not see one mismatch draw"):
-        seedless.measure(tmp_path / "run", header, cells, "tt seed 1", _stand_in((8, 4)))
+        seedless.measure(tmp_path / "run", header, cells, "tt seed 1", _stand_in((8, 4)), whole=False)

@@ -43,7 +43,7 @@ The make targets below run from the project's root. Each installs what it uses i
 | `make startup-study` | runs the start-up bench's deck at ramps of 1 us, 10 us, 100 us and 1 ms at every corner, with counted changes at each stop, and writes reports/startup-study.md, outside CI |
 | `make startup-mismatch` | runs the start-up bench's two ramps over 24 mismatch samples at ss_cold and 8 at sf_hot_low, on each corner's own mismatch sections, and fails a sample whose Vref ends outside 1 % of its own .op, outside CI, in about 3 minutes on 7 workers |
 | `build/venv/bin/python studies/compensation/samples.py -j N` | reads Q5's current and T1 at tt over 40 mismatch samples and writes reports/compensation-samples.md, outside CI |
-| `make test` | remakes every fit and the derivation and holds them to the committed files, remakes every layout and netlist from the committed design, runs the own checks, then runs pytest beside the crossings analysis and `signoff run` whole on each configuration in signoff/, prints signoff/pending and pytest's output, and fails when pytest, the crossings analysis or sign-off fails |
+| `make test` | runs pytest, remakes every fit and the derivation and holds them to the committed files, remakes every layout and netlist from the committed design, runs the own checks and the crossings analysis, runs `signoff run` whole on each configuration in signoff/, prints signoff/pending, and fails when sign-off fails |
 
 The model is also read through the hoptrim command, for example as below.
 

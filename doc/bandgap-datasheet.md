@@ -88,7 +88,7 @@ A `signoff run signoff/bandgap.toml` on this machine, on the working tree that b
 
 The rows that the op bench measures hold on the schematic at every corner where they apply. vref_untrimmed gives 1.1830 V at tt, supply_current 8.22 uA at most, and hbt_vce 0.882 V at most, at ss_cold and 3.6 V. Q5 carries less than 1e-7 nA at 27 C at the largest alpha and 9.4 nA to 36.1 nA at 85 C at the least, at every corner. The least VCE of Q1 is 0.213 V at ff_hot and 125 C, under the 0.35 V that review CR4 asks (section 9).
 
-The tc bench trims each run as a tester would and then measures Vref from -40 C to 125 C in 5 C steps at the picked codes (section 10). The same run printed the figures below.
+The tc bench trims each run as a tester would and then measures Vref from -40 C to 125 C in 5 C steps at the picked codes (section 10). At each corner it also sweeps the reset code for the untrimmed box TC. A mismatch sample reads the reset code at 27 C and 85 C alone, since no row of the specification reads its untrimmed curve. The same run printed the figures below. It ran before that change, so its samples still have an untrimmed figure.
 
 | corner | codes | trimmed box TC | trim error | untrimmed box TC |
 |---|---|---|---|---|

@@ -125,3 +125,23 @@ A clean clone of commit f367e51 ran .ci/run with an empty HOME, pinned to two co
 | whole .ci/run | 3472 s (57.9 min) |
 
 The run misses the plan's 48 minutes and lies 2.1 minutes inside CI's limit of 60 minutes. The spec part grew from 1932 s to 2338 s. The repaired design adds Rc as 181 strips, Rd as 69 strips, Q8, Q9 and their feeds, which gives the netlist 250 more rppd instances, each with internal nodes of the kit's model. That is the likely cause, since every .op of the 3240 in the tc runs solves the larger matrix, but the time per .op was not measured. Drawing Rc and Rd from longer strips would shrink the netlist. It changes the design and needs a new solve, and it is not done yet. Until then the next bench that CI runs cannot be added.
+
+## 10 Run after the start-up repair
+
+A clean clone of commit 29c5da0 ran .ci/run with an empty HOME, pinned to two cores with `taskset -c 0,1`, on 2026-12-26. It ended with exit 0 and SIGNOFF OPEN on both configurations after 3708 s of wall time, past CI's 60 minutes. A scratch ngspice run on four other cores overlapped its first minute. The table lists its parts, read from the run's log, with the first part taken as the rest of the whole.
+
+| part | wall |
+|---|---|
+| install, pytest (1441 tests in 488 s), fit check, derivation check, cells, guard-ring check, crossings | about 15.9 min |
+| signoff bandgap, drc, lvs and pex of npn_array and rstring | 18 s |
+| signoff bandgap, spec at five corners with 40 samples | 2486 s |
+| signoff bandgap, faults | 253 s |
+| whole .ci/run | 3708 s (61.8 min) |
+
+Every part took a few percent longer than at commit f367e51 (section 9), the spec part 2486 s against 2338 s and 2403 s. The design change of issue 27 adds seven devices and removes one and one unit of C1, against about 1500 instances.
+
+The tc bench takes about 85 % of the spec part. From the run folders' file times, its 45 runs took about 4212 s of CPU time, about 1.2 s for each fresh .op. The rppd strips of Rc and Rd are not the cause that section 9 supposed. In a scratch run, 17 fresh .op of the bandgap at tt took 21.7 s as drawn and 20.0 s with Rc and Rd drawn as 36 and 14 strips of 100 um in place of 181 and 69 strips of 20 um. 17 .op in one deck without a reset between them took 20.6 s, so the reload at each reset is not the cause either.
+
+pytest runs alone and keeps one core idle for about 8 minutes. A schedule that ran it beside the crossings analysis and sign-off was tried on the tree of c0958c9 and left out. In that run KLayout's DRC took 192 s against 16 s, and a test that expects no git repository around its folder failed, since the folder lay in build/. The run was stopped before its end. The faults part runs two entries at a time.
+
+The tc bench now skips the untrimmed curve of a mismatch sample and reads the reset code at 27 C and 85 C alone. No row of the specification reads that curve. In `signoff sim signoff/bandgap.toml tc --schematic --samples 2` on four cores, the two samples took 58 s and 66 s against 101 s to 165 s for the corners, each of which still sweeps both curves. Over 40 samples that is about 32 fewer .op each, about 1500 s of CPU time.
