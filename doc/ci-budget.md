@@ -145,3 +145,15 @@ The tc bench takes about 85 % of the spec part. From the run folders' file times
 pytest runs alone and keeps one core idle for about 8 minutes. A schedule that ran it beside the crossings analysis and sign-off was tried on the tree of c0958c9 and left out. In that run KLayout's DRC took 192 s against 16 s, and a test that expects no git repository around its folder failed, since the folder lay in build/. The run was stopped before its end. The faults part runs two entries at a time.
 
 The tc bench now skips the untrimmed curve of a mismatch sample and reads the reset code at 27 C and 85 C alone. No row of the specification reads that curve. In `signoff sim signoff/bandgap.toml tc --schematic --samples 2` on four cores, the two samples took 58 s and 66 s against 101 s to 165 s for the corners, each of which still sweeps both curves. Over 40 samples that is about 32 fewer .op each, about 1500 s of CPU time.
+
+A clean clone of commit 7dc007c, with that change, ran .ci/run with an empty HOME, pinned to two cores with `taskset -c 0,1`, on 2026-12-26. It ended with exit 0 and SIGNOFF OPEN on both configurations after 2711 s of wall time. No other run shared the machine at the time. The table lists its parts, read from the run's log, with the first part taken as the rest of the whole.
+
+| part | wall |
+|---|---|
+| install, pytest (1444 tests in 423 s), fit check, derivation check, cells, guard-ring check, crossings | about 14.8 min |
+| signoff bandgap, drc, lvs and pex of npn_array and rstring | 16 s |
+| signoff bandgap, spec at five corners with 40 samples | 1567 s |
+| signoff bandgap, faults | 242 s |
+| whole .ci/run | 2711 s (45.2 min) |
+
+The run lies inside the plan's 48 minutes and 14.8 minutes inside CI's 60. The 40 samples gave the same trimmed figures as the sign-off run of 94ddfd8 (doc/bandgap-datasheet.md section 4), 3.32 ppm/C to 8.26 ppm/C and a trim error of -0.308 % to +0.254 %. The commits after 7dc007c change only documents, and .ci/run was not run on them again.
