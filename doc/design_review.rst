@@ -587,8 +587,8 @@ design step after the trim.
 6 Departures of the repaired compensation
 -----------------------------------------
 
-The repair of issue 21 departs from the architecture's wording in the
-points listed below. Each needs the review that an architecture change gets,
+The repair of issue 21 and the changes after it depart from the
+architecture's wording in the points listed below. Each needs the review that an architecture change gets,
 and none has had it yet.
 
 .. list-table::

@@ -49,6 +49,7 @@ SENSE_UNITS       = 8           # PM13 units, the diode in NM10's drain
 PAIR_UNITS        = 16
 Q10_UNITS         = 1           # release sense beside Q4, in pair units
 Q10_COPY_UNITS    = 2           # PM23 units into node a, copies of Q10's diode PM22
+TAIL_UNITS        = 2 * PAIR_UNITS + Q10_UNITS      # Q3, Q4 and Q10 on the one tail
 MOS_L_UM          = 2.0         # the fitted channel length of NM17 and NM18
 MOS_W_MIN_UM      = 1.0
 MOS_W_MAX_UM      = 40.0
@@ -920,7 +921,7 @@ def half_tail(candidate, point):
     """PM7's current, Q3's share of the amplifier's tail beside Q4 and Q10, with
     Q3's VBE taken as Q2's."""
     tail = max(0.0, point.vref_v - DROP_V - point.vbe2_v) / (candidate.tail * unit_ohm())
-    return tail * PAIR_UNITS / (2 * PAIR_UNITS + Q10_UNITS)
+    return tail * PAIR_UNITS / TAIL_UNITS
 
 
 def release_units(evaluator, candidate, model):
@@ -961,13 +962,13 @@ def loop_model(spec, evaluator, candidate, model, corner, miller):
     # Q3 runs at a lower density than Q2, so its VBE sits below Q2's
     tail = max(0.0, point.vref_v - second * r7 - point.vbe2_v) / (candidate.tail * unit)
     for _ in range(8):
-        density = (tail / (2 * PAIR_UNITS + Q10_UNITS)) / (second / candidate.q2_units)
+        density = (tail / TAIL_UNITS) / (second / candidate.q2_units)
         vbe3 = point.vbe2_v + thermal * math.log(density)
         tail = max(1e-12, point.vref_v - second * r7 - vbe3) / (candidate.tail * unit)
     follower = total * SENSE_UNITS / (SENSE_UNITS + BIAS_UNITS) / (SLOPE_FACTOR * thermal)
     load = loop.core_conductance(*core, r8, r5, r9, rc)
     return loop.LoopModel(
-        gm_pair_s = tail * PAIR_UNITS / (2 * PAIR_UNITS + Q10_UNITS) / thermal,
+        gm_pair_s = tail * PAIR_UNITS / TAIL_UNITS / thermal,
         feedback  = feedback,
         follower  = loop.follower_gain(follower, load),
         c_gate_f  = miller * cap_unit_f(sections["cap"]) + GATE_OWN_F,

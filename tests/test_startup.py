@@ -9,9 +9,8 @@ import pytest
 from cases import bench_inputs, startup_samples
 from hoptrim import design as design_file
 from hoptrim import spice
-from hoptrim.design import ROOT
 
-DECK     = ROOT / "benches" / "startup.sp"
+DECK     = startup_samples.DECK
 
 
 # ============================================================================
